@@ -7,8 +7,9 @@ VENV     := .venv
 BIN      := $(VENV)/bin
 PAPERPAD := $(BIN)/paperpad
 KITS     := sky130
+TABLES   := sky130 sg13g2
 
-.PHONY: all venv characterise netlist layout views signoff test clean
+.PHONY: all venv characterise plots netlist layout views signoff test clean
 
 all: views signoff
 
@@ -28,8 +29,14 @@ venv: $(PAPERPAD)
 # Views
 # ----------------------------------------------------------------------
 
+# The full sweep takes a few minutes a kit and is not part of `make` or CI;
+# its tables are committed, and the tests re-simulate only their prediction points.
 characterise: | $(PAPERPAD)
-	for kit in $(KITS); do $(PAPERPAD) characterise --kit $$kit --first-cut || exit 1; done
+	for kit in $(TABLES); do $(PAPERPAD) characterise --kit $$kit || exit 1; done
+	$(MAKE) plots
+
+plots: | $(PAPERPAD)
+	for kit in $(TABLES); do $(PAPERPAD) plot --kit $$kit || exit 1; done
 
 netlist: | $(PAPERPAD)
 	for kit in $(KITS); do $(PAPERPAD) size --kit $$kit || exit 1; done

@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------
-# characterise.py     Transistor sweeps and I0, n extraction
+# characterise.py     Transistor sweeps and IC tables
 # ----------------------------------------------------------------------
 
 import io
+import math
+import time
 from pathlib import Path
 
 import numpy as np
@@ -12,9 +14,24 @@ from spicelib import RawRead
 
 from . import ic, kits, spice
 
-FIRST_CUT_LENGTHS = {"sky130": [0.15, 0.5, 1, 2, 5, 16]}
-FIRST_CUT_WIDTH = 2.0
-COLUMNS = ["device", "corner", "temp", "l_um", "w_um", "vds", "n", "i0_a", "fit_rms"]
+LENGTHS = {
+    "sky130": [0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8, 16],
+    "sg13g2": [0.13, 0.18, 0.25, 0.5, 1, 2, 4, 8, 16],
+}
+UNIT_FINGERS = [1.0, 2.0]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+LOW_VDS = 0.2
+GATE_STEP = 0.005
+GATE_START = -0.2
+IC_GRID = np.round(10 ** np.linspace(-3, 2, 51), 6)
+EKV_THRESHOLD = math.log(2) ** 2
+MISMATCH_SAMPLES = 200
+MISMATCH_SEED = 20261225
+
+TABLE_COLUMNS = ["device", "corner", "l_um", "w_um", "vds", "vsb", "n", "i0_a", "ic",
+                 "vgs", "gm_id", "gds_id", "cgg_ff_um2"]
+SUMMARY_COLUMNS = ["device", "corner", "temp", "vdd", "l_um", "w_um", "vds", "vsb", "n", "n_peak",
+                   "i0_a", "vt", "avt_mv_um", "fit_rms", "ic_low", "ic_high"]
 
 
 class CharacteriseError(Exception):
@@ -22,38 +39,84 @@ class CharacteriseError(Exception):
 
 
 # ----------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------
+
+def conditions(kit, corner):
+    """(finger width, VDS, VSB) of every swept instance at a corner, magnitudes in um and V."""
+    half = round(corner.vdd / 2, 4)
+    found = []
+    for width in [kit.min_width] + UNIT_FINGERS:
+        for vds in (LOW_VDS, half, corner.vdd):
+            found.append((width, vds, 0.0))
+    for width in UNIT_FINGERS:
+        found.append((width, half, half))
+    return found
+
+
+def table_corners(kit):
+    return [kit.corner(name) for name in CORNERS]
+
+
+# ----------------------------------------------------------------------
 # Sweeps
 # ----------------------------------------------------------------------
 
-def sweep_deck(kit, polarity, length, width, vdd, vds, corner, temp):
+def sweep_deck(kit, polarity, length, corner):
     sign = 1 if polarity == "n" else -1
-    return "\n".join([
-        f"* {kit.model(polarity)} sweep, L {length} um, W {width} um",
-        *kit.model_lines(corner),
-        f".option temp={temp} tnom=27",
-        f"vd d 0 {sign * vds}",
+    lines = [
+        f"* {kit.model(polarity)} sweeps at {corner.name}, L {length} um",
+        *kit.model_lines(corner.process),
+        f".option temp={corner.temp}",
         "vg g 0 0",
-        f"xm d g 0 0 {kit.model(polarity)} w={width} l={length} nf=1",
+    ]
+    saved = []
+    for index, (width, vds, vsb) in enumerate(conditions(kit, corner), start=1):
+        lines += [
+            f"vd{index} d{index} 0 {sign * vds:g}",
+            f"vb{index} b{index} 0 {-sign * vsb:g}",
+            kit.instance(f"x{index}", f"d{index}", "g", "0", f"b{index}", polarity, width, length),
+        ]
+        saved.append(f"i(vd{index})")
+        saved += [kit.operating_point(f"x{index}", polarity, name) for name in ("gm", "gds", "cgg")]
+    lines += [
         ".control",
-        f"dc vg 0 {sign * vdd} {sign * 0.005}",
-        "write sweep.raw i(vd)",
+        "save " + " ".join(saved),
+        f"dc vg {sign * GATE_START:g} {sign * corner.vdd:g} {sign * GATE_STEP:g}",
+        "write sweep.raw",
         ".endc",
         ".end",
         "",
-    ])
+    ]
+    return "\n".join(lines)
 
 
-def read_sweep(folder):
+def read_sweep(kit, polarity, folder, count):
+    """Gate voltage and, per instance, |ID|, gm, gds and |Cgg| from a sweep's waveform file."""
     path = Path(folder) / "sweep.raw"
     if not path.exists():
         raise CharacteriseError(f"{path}: the sweep wrote no waveform")
     raw = RawRead(str(path))
-    names = raw.get_trace_names()
-    gate = np.abs(np.asarray(raw.get_trace(names[0]).get_wave(), dtype=float))
-    drain = np.abs(np.asarray(raw.get_trace("i(vd)").get_wave(), dtype=float))
+    names = {name.lower(): name for name in raw.get_trace_names()}
+
+    def trace(name):
+        if name.lower() not in names:
+            raise CharacteriseError(f"{path}: the waveform holds no {name}")
+        return np.asarray(raw.get_trace(names[name.lower()]).get_wave(), dtype=float).real
+
+    gate = (1 if polarity == "n" else -1) * trace(raw.get_trace_names()[0])
     if len(gate) < 10:
         raise CharacteriseError(f"{path}: the sweep holds {len(gate)} points")
-    return gate, drain
+    curves = []
+    for index in range(1, count + 1):
+        op = [kit.operating_point(f"x{index}", polarity, name) for name in ("gm", "gds", "cgg")]
+        curves.append({
+            "id": np.abs(trace(f"i(vd{index})")),
+            "gm": np.abs(trace(op[0])),
+            "gds": np.abs(trace(op[1])),
+            "cgg": np.abs(trace(op[2])),
+        })
+    return gate, curves
 
 
 # ----------------------------------------------------------------------
@@ -92,78 +155,200 @@ def fit(gate, drain, width, length, ut):
     return float(n), float(10 ** log_i0), rms
 
 
+def usable(gate, drain):
+    """Mask of the sweep above the leakage floor, where ID rises with VGS.
+
+    Low-threshold devices at the fast corner still conduct at VGS of 0, so the
+    sweep starts below 0 V. Below the weak-inversion region the current flattens
+    onto junction and gate leakage, and those points are left out."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = np.gradient(np.log(np.maximum(drain, 1e-30)), gate)
+    peak = int(np.argmax(slope))
+    mask = np.zeros(len(gate), dtype=bool)
+    index = peak
+    while index >= 0 and slope[index] >= 0.5 * slope[peak]:
+        mask[index] = True
+        index -= 1
+    rising = np.concatenate([[True], np.diff(drain) > 0])
+    mask[peak:] = np.logical_and.accumulate(rising[peak:])
+    return mask
+
+
+def extract(gate, curve, width, length, ut):
+    """Summary values and the resampled table of one swept instance."""
+    mask = usable(gate, curve["id"])
+    if mask.sum() < 20:
+        raise CharacteriseError(f"W {width} um, L {length} um: only {mask.sum()} usable points in the sweep")
+    gate = gate[mask]
+    drain = curve["id"][mask]
+    n, i0, rms = fit(gate, drain, width, length, ut)
+    level = drain / (i0 * width / length)
+    ratio = curve["gm"][mask] / drain
+    columns = {
+        "vgs": gate,
+        "gm_id": ratio,
+        "gds_id": curve["gds"][mask] / drain,
+        "cgg_ff_um2": curve["cgg"][mask] * 1e15 / (width * length),
+    }
+    inside = (IC_GRID >= level[0]) & (IC_GRID <= level[-1])
+    table = {"ic": IC_GRID[inside]}
+    for name, values in columns.items():
+        table[name] = np.interp(np.log(IC_GRID[inside]), np.log(level), values)
+    summary = {
+        "n": n,
+        "n_peak": 1 / (ut * float(np.max(ratio))),
+        "i0_a": i0,
+        "vt": float(np.interp(math.log(EKV_THRESHOLD), np.log(level), gate)),
+        "fit_rms": rms,
+        "ic_low": float(level[0]),
+        "ic_high": float(level[-1]),
+    }
+    return summary, table
+
+
 # ----------------------------------------------------------------------
-# First-cut table
+# Mismatch
 # ----------------------------------------------------------------------
 
-def first_cut(kit, build):
-    corner = kit.corner("tt")
-    lengths = FIRST_CUT_LENGTHS.get(kit.name)
-    if not lengths:
-        raise CharacteriseError(f"{kit.name}: no first-cut lengths are set")
+def mismatch_deck(kit, polarity, length, corner, gates):
+    """One operating point of many mismatched copies of each finger width at its gate voltage."""
+    sign = 1 if polarity == "n" else -1
+    vds = round(corner.vdd / 2, 4)
+    lines = [
+        f"* {kit.model(polarity)} mismatch at {corner.name}, L {length} um",
+        *kit.model_lines(corner.process, mismatch=True),
+        f".option temp={corner.temp} seed={MISMATCH_SEED}",
+        f"vd d 0 {sign * vds:g}",
+    ]
+    for group, (width, gate) in enumerate(gates.items(), start=1):
+        lines.append(f"vg{group} g{group} 0 {sign * gate:.5f}")
+        for sample in range(1, MISMATCH_SAMPLES + 1):
+            name = f"{group}_{sample}"
+            lines += [f"vs{name} d s{name} 0",
+                      kit.instance(f"x{name}", f"s{name}", f"g{group}", "0", "0", polarity, width, length)]
+    saved = [f"i(vs{group}_{sample})" for group in range(1, len(gates) + 1) for sample in range(1, MISMATCH_SAMPLES + 1)]
+    lines += [".control", "save " + " ".join(saved), "op", "write mismatch.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_mismatch(folder, gates):
+    path = Path(folder) / "mismatch.raw"
+    if not path.exists():
+        raise CharacteriseError(f"{path}: the mismatch run wrote no result")
+    raw = RawRead(str(path))
+    names = {name.lower(): name for name in raw.get_trace_names()}
+    found = {}
+    for group, width in enumerate(gates, start=1):
+        currents = []
+        for sample in range(1, MISMATCH_SAMPLES + 1):
+            name = f"i(vs{group}_{sample})"
+            if name not in names:
+                raise CharacteriseError(f"{path}: the result holds no {name}")
+            currents.append(abs(float(np.asarray(raw.get_trace(names[name]).get_wave()).real[0])))
+        found[width] = np.asarray(currents)
+        if not np.all(np.isfinite(found[width])) or np.any(found[width] <= 0):
+            raise CharacteriseError(f"{path}: a mismatch sample of W {width} um carries no current")
+    return found
+
+
+def pelgrom(currents, gm_id, width, length):
+    """Gate-referred mismatch of one device times the root of its area, in mV um."""
+    spread = float(np.std(np.log(currents), ddof=1))
+    return spread / gm_id * math.sqrt(width * length) * 1000
+
+
+# ----------------------------------------------------------------------
+# Full characterisation
+# ----------------------------------------------------------------------
+
+def characterise(kit, build, workers=None):
+    """Sweep every device, corner and length, then the mismatch runs; return (table, summary, seconds)."""
+    started = time.monotonic()
+    root = Path(build) / "characterise" / kit.name
     jobs, keys = [], []
-    for polarity in ("n", "p"):
-        for length in lengths:
-            folder = Path(build) / "characterise" / kit.name / f"{polarity}_{length}"
-            deck = sweep_deck(kit, polarity, length, FIRST_CUT_WIDTH, corner.vdd, corner.vdd / 2,
-                              corner.process, corner.temp)
-            jobs.append((deck, folder, "sweep"))
-            keys.append((polarity, length, folder))
-    spice.run_many(kit, jobs)
-    rows = []
-    ut = kits.thermal_voltage(corner.temp)
-    for polarity, length, folder in keys:
-        gate, drain = read_sweep(folder)
-        n, i0, rms = fit(gate, drain, FIRST_CUT_WIDTH, length, ut)
-        rows.append([kit.model(polarity), corner.name, corner.temp, length, FIRST_CUT_WIDTH,
-                     corner.vdd / 2, round(n, 4), float(f"{i0:.4g}"), round(rms, 4)])
-    return pd.DataFrame(rows, columns=COLUMNS)
+    for corner in table_corners(kit):
+        for polarity in ("n", "p"):
+            for length in LENGTHS[kit.name]:
+                folder = root / "sweep" / f"{polarity}_{corner.name}_{length:g}"
+                jobs.append((sweep_deck(kit, polarity, length, corner), folder, "sweep"))
+                keys.append((corner, polarity, length, folder))
+    spice.run_many(kit, jobs, workers)
+
+    rows, tables, gates = [], [], {}
+    sweeps = keys
+    for corner, polarity, length, folder in sweeps:
+        ut = kits.thermal_voltage(corner.temp)
+        grid = conditions(kit, corner)
+        gate, curves = read_sweep(kit, polarity, folder, len(grid))
+        for (width, vds, vsb), curve in zip(grid, curves):
+            where = f"{kit.model(polarity)} at {corner.name}, L {length} um, W {width} um, VDS {vds} V, VSB {vsb} V"
+            try:
+                summary, table = extract(gate, curve, width, length, ut)
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{where}: {error}") from None
+            key = dict(device=kit.model(polarity), corner=corner.name, l_um=length, w_um=width, vds=vds, vsb=vsb)
+            rows.append({**key, "temp": corner.temp, "vdd": corner.vdd, **summary})
+            frame = pd.DataFrame(table)
+            for name, value in reversed(list(key.items())):
+                frame.insert(0, name, value)
+            frame.insert(6, "n", summary["n"])
+            frame.insert(7, "i0_a", summary["i0_a"])
+            tables.append(frame)
+            if vsb == 0 and vds == round(corner.vdd / 2, 4):
+                gates[(corner.name, polarity, length, width)] = (
+                    float(np.interp(0.0, np.log(table["ic"]), table["vgs"])),
+                    float(np.interp(0.0, np.log(table["ic"]), table["gm_id"])))
+
+    jobs, keys = [], []
+    for corner, polarity, length, _ in sweeps:
+        at = {width: gates[(corner.name, polarity, length, width)][0] for width in [kit.min_width] + UNIT_FINGERS}
+        folder = root / "mismatch" / f"{polarity}_{corner.name}_{length:g}"
+        jobs.append((mismatch_deck(kit, polarity, length, corner, at), folder, "mismatch"))
+        keys.append((corner, polarity, length, folder, at))
+    spice.run_many(kit, jobs, workers)
+    coefficients = {}
+    for corner, polarity, length, folder, at in keys:
+        for width, currents in read_mismatch(folder, at).items():
+            gm_id = gates[(corner.name, polarity, length, width)][1]
+            coefficients[(corner.name, kit.model(polarity), length, width)] = pelgrom(currents, gm_id, width, length)
+
+    summary = pd.DataFrame(rows)
+    summary["avt_mv_um"] = [coefficients[(row.corner, row.device, row.l_um, row.w_um)] for row in summary.itertuples()]
+    return pd.concat(tables, ignore_index=True), summary[SUMMARY_COLUMNS], time.monotonic() - started
 
 
-def write_table(frame, path, command):
+# ----------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------
+
+def table_path(kit):
+    return kits.ROOT / "kits" / kit.name / "ic_table.csv"
+
+
+def summary_path(kit):
+    return kits.ROOT / "kits" / kit.name / "summary.csv"
+
+
+def write_csv(frame, path, title, command, notes, digits=4):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    header = [
-        "# first_cut.csv     Slope factor and I0 at single points, generated",
-        f"# Generated by `{command}` (paperpad/characterise.py); do not edit.",
-        "# n and I0 are fitted together to the EKV gm/ID against IC, IC 0.01 to 10, VSB 0.",
-    ]
+    header = [f"# {path.name}     {title}, generated",
+              f"# Generated by `{command}` (paperpad/characterise.py); do not edit.",
+              *[f"# {line}" for line in notes]]
     buffer = io.StringIO()
-    frame.to_csv(buffer, index=False)
+    frame.to_csv(buffer, index=False, float_format=f"%.{digits}g", lineterminator="\n")
     path.write_text("\n".join(header) + "\n" + buffer.getvalue())
 
 
-def read_table(path):
-    path = Path(path)
-    if not path.exists():
-        raise CharacteriseError(f"{path}: the kit's I0 table is missing; run `paperpad characterise --first-cut`")
-    try:
-        frame = pd.read_csv(path, comment="#")
-    except (pd.errors.ParserError, pd.errors.EmptyDataError) as error:
-        raise CharacteriseError(f"{path}: can't read the table ({error})") from None
-    missing = [column for column in COLUMNS if column not in frame.columns]
-    if missing:
-        raise CharacteriseError(f"{path}: columns {', '.join(missing)} are missing")
-    for column in ("l_um", "n", "i0_a"):
-        numbers = pd.to_numeric(frame[column], errors="coerce")
-        if numbers.isna().any() or (numbers <= 0).any():
-            row = int(numbers.isna().idxmax() if numbers.isna().any() else (numbers <= 0).idxmax())
-            raise CharacteriseError(f"{path}: row {row + 1} has no positive number in column {column}")
-        frame[column] = numbers
-    if frame.empty:
-        raise CharacteriseError(f"{path}: the table holds no rows")
-    return frame
-
-
-def lookup(frame, device, length):
-    """n and I0 of a device at a characterised length; no extrapolation."""
-    rows = frame[(frame["device"] == device) & np.isclose(frame["l_um"], length)]
-    if rows.empty:
-        known = sorted(frame.loc[frame["device"] == device, "l_um"].tolist())
-        raise CharacteriseError(f"{device}: no entry at L {length} um (table holds {known or 'no length'})")
-    row = rows.iloc[0]
-    return float(row["n"]), float(row["i0_a"])
-
-
-def first_cut_path(kit):
-    return kits.ROOT / "kits" / kit.name / "first_cut.csv"
+def write_tables(kit, table, summary, command):
+    write_csv(table, table_path(kit), f"IC tables of the {kit.name} core devices", command, [
+        "One block of rows a device, corner, length, finger width, VDS and VSB (um, V, magnitudes).",
+        "IC = ID / (I0 W/L), resampled at 10 points a decade, so ID / (W/L) is ic * i0_a. vgs in V,",
+        "gm_id and gds_id in 1/V, cgg_ff_um2 = Cgg / (W L). n and i0_a repeat the summary row.",
+    ])
+    write_csv(summary, summary_path(kit), f"Slope factor, I0, VT and mismatch of the {kit.name} core devices",
+              command, [
+                  "n and I0 fitted together to the EKV gm/ID against IC over IC 0.01 to 10; n_peak is 1 / (UT max gm/ID).",
+                  "vt is VGS at IC = ln(2)^2. avt_mv_um is the gate-referred mismatch of one device at IC 1 times",
+                  f"sqrt(W L), from {MISMATCH_SAMPLES} samples of the kit's mismatch models at VDS of half the supply.",
+              ])

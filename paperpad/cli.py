@@ -3,22 +3,32 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
-from . import characterise, kits, size, spice
+from . import characterise, kits, size, spice, tables
 from .layout.place import LayoutError
 
-ERRORS = (kits.KitError, size.DesignError, characterise.CharacteriseError, spice.SpiceError, LayoutError)
+ERRORS = (kits.KitError, size.DesignError, characterise.CharacteriseError, spice.SpiceError, tables.TableError,
+          LayoutError)
 
 
 def do_characterise(arguments):
     kit = kits.get(arguments.kit)
-    if not arguments.first_cut:
-        raise kits.KitError("only --first-cut is built yet; the full grid of tables is still to come")
-    frame = characterise.first_cut(kit, arguments.build)
-    characterise.write_table(frame, characterise.first_cut_path(kit), f"paperpad characterise --kit {kit.name} --first-cut")
-    print(frame.to_string(index=False))
+    workers = arguments.workers or os.cpu_count()
+    table, summary, seconds = characterise.characterise(kit, arguments.build, workers)
+    characterise.write_tables(kit, table, summary, f"paperpad characterise --kit {kit.name}")
+    unit = summary[(summary["l_um"] == 1) & (summary["w_um"] == 2) & (summary["vsb"] == 0)
+                   & (summary["vds"] == summary["vdd"].div(2).round(4))]
+    print(unit[["device", "corner", "n", "n_peak", "i0_a", "vt", "avt_mv_um"]].to_string(index=False))
+    print(f"{len(summary)} sweeps and {len(table)} table rows in {seconds:.0f} s with {workers} workers")
+
+
+def do_plot(arguments):
+    from . import plots
+    for path in plots.run(arguments.kit, arguments.out):
+        print(f"wrote {path}")
 
 
 def do_size(arguments):
@@ -32,6 +42,7 @@ def do_layout(arguments):
 
 STEPS = {
     "characterise": do_characterise,
+    "plot": do_plot,
     "size": do_size,
     "layout": do_layout,
 }
@@ -45,7 +56,9 @@ def parser():
         step.add_argument("--kit", required=True, help="sky130 or sg13g2")
         step.add_argument("--build", type=Path, default=kits.ROOT / "build", help="folder for run folders and outputs")
         if name == "characterise":
-            step.add_argument("--first-cut", action="store_true", help="single-point I0 and n at tt")
+            step.add_argument("--workers", type=int, help="ngspice runs side by side (default: every core)")
+        if name == "plot":
+            step.add_argument("--out", type=Path, help="folder for the PNG files (default: doc/plots)")
         if name == "size":
             step.add_argument("--no-window", action="store_true", help="write the netlist without the common-mode window")
     return top

@@ -62,7 +62,20 @@ class Kit:
         if self.name == "sky130":
             section = process + ("_mm" if mismatch else "")
             return [f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {section}"]
-        raise KitError(f"{self.name}: transistor models are not set up yet")
+        section = f"mos_{process}" + ("_mismatch" if mismatch else "")
+        return [f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib {section}"]
+
+    def instance(self, name, drain, gate, source, bulk, polarity, width, length):
+        """One transistor of one finger, W and L in um."""
+        if self.name == "sky130":
+            return f"{name} {drain} {gate} {source} {bulk} {self.model(polarity)} w={width:g} l={length:g}"
+        return f"{name} {drain} {gate} {source} {bulk} {self.model(polarity)} w={width:g}u l={length:g}u ng=1"
+
+    def operating_point(self, name, polarity, parameter):
+        """ngspice vector of an operating-point parameter of a transistor instance."""
+        model = self.model(polarity)
+        letter = "m" if self.name == "sky130" else "n"
+        return f"@{letter}.{name.lower()}.{letter}{model}[{parameter}]"
 
 
 KITS = {

@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from . import characterise, ic, kits, netlist, spice
+from . import ic, kits, netlist, spice, tables
 
 TOP_KEYS = {"kit", "cell", "vcm", "iref_ua", "device"}
-DEVICE_KEYS = {"role", "l", "finger", "ic", "id_na", "lower", "ratio"}
+DEVICE_KEYS = {"role", "l", "finger", "ic", "id_na", "lower", "ratio", "vds", "vsb"}
+SIZING_CORNER = "tt"
 EDGE_MARGIN = 0.05
 FOLLOW_LIMIT = 0.005
 SWEEP_STEP = 0.01
@@ -31,11 +32,23 @@ class Intent:
     finger: float
     ic: float
     current: float
+    vds: float
+    vsb: float
 
 
 # ----------------------------------------------------------------------
 # Design file
 # ----------------------------------------------------------------------
+
+def bias(table, key, where):
+    """A drain-source or source-bulk voltage of the design file, 0 or more."""
+    if key not in table:
+        raise DesignError(f"{where}: {key} is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise DesignError(f"{where}: {key} must be a voltage of 0 or more, not {value!r}")
+    return float(value)
+
 
 def positive(table, key, where):
     if key not in table:
@@ -78,7 +91,8 @@ def load(path):
         if "lower" in entry:
             continue
         intents[name] = Intent(name, entry.get("role", ""), positive(entry, "l", where), positive(entry, "finger", where),
-                               positive(entry, "ic", where), positive(entry, "id_na", where) * 1e-9)
+                               positive(entry, "ic", where), positive(entry, "id_na", where) * 1e-9,
+                               bias(entry, "vds", where), bias(entry, "vsb", where))
     for name in own:
         entry, where = devices[name], f"{path}: device {name}"
         if "lower" not in entry:
@@ -88,7 +102,7 @@ def load(path):
             raise DesignError(f"{where}: its lower device {entry['lower']!r} has no IC of its own")
         ratio = positive(entry, "ratio", where)
         intents[name] = Intent(name, entry.get("role", ""), positive(entry, "l", where), positive(entry, "finger", where),
-                               lower.ic / ratio, lower.current)
+                               lower.ic / ratio, lower.current, bias(entry, "vds", where), bias(entry, "vsb", where))
     return {
         "kit": kit,
         "cell": cell,
@@ -103,6 +117,7 @@ def load(path):
 # ----------------------------------------------------------------------
 
 def size_devices(kit, intents, table):
+    """Fingers of each device from the IC tables at tt, at the device's own VDS and VSB."""
     sized, report = {}, []
     for name, entry in netlist.TOPOLOGY.items():
         polarity, twin = entry[0], entry[5]
@@ -112,7 +127,11 @@ def size_devices(kit, intents, table):
         if abs(intent.finger / kit.grid - round(intent.finger / kit.grid)) > 1e-6:
             raise DesignError(f"{name}: finger {intent.finger} um is off the kit's {kit.grid} um grid")
         model = kit.model(polarity)
-        n, i0 = characterise.lookup(table, model, intent.length)
+        condition = tables.Condition(model, SIZING_CORNER, intent.length, intent.finger, intent.vds, intent.vsb)
+        try:
+            n, i0 = table.n(condition), table.i0(condition)
+        except tables.TableError as error:
+            raise DesignError(f"{name}: {error}") from None
         parallel, series = ic.units(intent.current, intent.ic, i0, intent.length, intent.finger)
         device = netlist.Sized(name, polarity, model, intent.length, intent.finger, parallel, series)
         drawn = ic.inversion(intent.current, device.width, intent.length * series, i0)
@@ -283,7 +302,7 @@ def run(kit_name, build, check_window=True):
     design = load(design_path)
     if design["kit"].name != kit.name:
         raise DesignError(f"{design_path}: names kit {design['kit'].name}, not {kit.name}")
-    table = characterise.read_table(characterise.first_cut_path(kit))
+    table = tables.load(kit)
     sized, report = size_devices(kit, design["intents"], table)
     command = f"paperpad size --kit {kit.name}"
     header = [

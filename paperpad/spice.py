@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import os
 import re
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
@@ -29,11 +30,20 @@ def run(kit, deck, folder, name="run"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *INIT[kit.name]]
+    environment = dict(os.environ)
+    if kit.name == "sg13g2":
+        # The kit's own .spiceinit loads the PSP model through OSDI and finds it by PDK_ROOT and PDK.
+        kit_init = Path(kits.pdk_path()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        if not kit_init.exists():
+            raise SpiceError(f"{kit_init} is missing")
+        init = [kit_init.read_text(), *init]
+        environment["PDK"] = "ihp-sg13g2"
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              env=environment)
     except FileNotFoundError:
         raise SpiceError("ngspice is not installed") from None
     text = done.stdout + done.stderr

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------
-# test_characterise.py     First-cut I0 and n extraction
+# test_characterise.py     Sweep extraction and the summary figures
 # ----------------------------------------------------------------------
+
+import re
 
 import numpy as np
 import pytest
 
-from paperpad import characterise, kits
+from paperpad import characterise, kits, spice, tables
 
 
 def ekv_sweep(n, i0, width, length, vt=0.45, temp=27.0):
@@ -32,37 +34,69 @@ def test_fit_fails_on_a_sweep_that_never_reaches_moderate_inversion():
         characterise.fit(gate, drain, 2.0, 1.0, kits.thermal_voltage(27))
 
 
-def test_committed_table_reads_and_looks_up():
+def test_usable_part_leaves_out_the_leakage_floor_and_a_falling_tail():
+    gate, drain = ekv_sweep(1.4, 7e-7, 2.0, 1.0)
+    floor = drain + 1e-10
+    floor[-5:] = floor[-6] * np.linspace(0.99, 0.95, 5)
+    mask = characterise.usable(gate, floor)
+    level = floor / (7e-7 * 2.0)
+    assert not mask[0] and not mask[-1] and not mask[-5:].any()
+    assert mask[int(np.argmin(np.abs(level - 1.0)))]
+    first = int(np.argmax(mask))
+    # The floor halves the slope of log ID where the device's own current equals it.
+    assert 5e-11 < drain[first] < 2e-10
+
+
+def test_extract_fails_on_a_sweep_without_current():
+    gate = np.arange(0, 1.8001, 0.005)
+    curve = {name: np.zeros(len(gate)) for name in ("id", "gm", "gds", "cgg")}
+    with pytest.raises(characterise.CharacteriseError, match="only 0 usable points"):
+        characterise.extract(gate, curve, 2.0, 1.0, kits.thermal_voltage(27))
+
+
+def test_extract_gives_the_table_of_an_ekv_device():
+    ut = kits.thermal_voltage(27)
+    gate, drain = ekv_sweep(1.4, 7e-7, 2.0, 1.0)
+    gm = np.gradient(drain, gate)
+    curve = {"id": drain, "gm": gm, "gds": drain * 0.05, "cgg": np.full(len(gate), 2e-15)}
+    summary, table = characterise.extract(gate, curve, 2.0, 1.0, ut)
+    assert summary["n"] == pytest.approx(1.4, rel=0.03)
+    assert summary["i0_a"] == pytest.approx(7e-7, rel=0.05)
+    # The EKV VT is the VGS where IC = ln(2)^2, 0.45 V in ekv_sweep.
+    assert summary["vt"] == pytest.approx(0.45, abs=0.01)
+    assert table["cgg_ff_um2"][0] == pytest.approx(1.0)
+    assert table["gm_id"][0] > table["gm_id"][-1]
+
+
+def test_missing_sweep_file_fails(tmp_path):
     kit = kits.get("sky130")
-    table = characterise.read_table(characterise.first_cut_path(kit))
-    n, i0 = characterise.lookup(table, kit.nmos, 1.0)
-    assert 1.2 < n < 1.7 and 3e-7 < i0 < 1.5e-6
-    with pytest.raises(characterise.CharacteriseError, match="no entry at L 3"):
-        characterise.lookup(table, kit.nmos, 3.0)
+    with pytest.raises(characterise.CharacteriseError, match="the sweep wrote no waveform"):
+        characterise.read_sweep(kit, "n", tmp_path, 1)
 
 
-def test_missing_table_fails(tmp_path):
-    with pytest.raises(characterise.CharacteriseError, match="missing"):
-        characterise.read_table(tmp_path / "first_cut.csv")
+def test_empty_sweep_fails(tmp_path):
+    kit = kits.get("sky130")
+    corner = kit.corner("tt")
+    deck = characterise.sweep_deck(kit, "n", 1.0, corner).replace(
+        f"dc vg {characterise.GATE_START:g} {corner.vdd:g}", f"dc vg 0 0.01")
+    spice.run(kit, deck, tmp_path, "sweep")
+    with pytest.raises(characterise.CharacteriseError, match="the sweep holds 3 points"):
+        characterise.read_sweep(kit, "n", tmp_path, len(characterise.conditions(kit, corner)))
 
 
-def test_garbled_table_fails(cases):
-    with pytest.raises(characterise.CharacteriseError, match="row 2 has no positive number in column i0_a"):
-        characterise.read_table(cases / "first_cut_garbled.csv")
+def test_grid_follows_the_corner_supply():
+    kit = kits.get("sg13g2")
+    grid = characterise.conditions(kit, kit.corner("ss_cold"))
+    assert len(grid) == 11
+    assert (kit.min_width, 1.08, 0.0) in grid and (2.0, 0.54, 0.54) in grid
+    assert (kit.min_width, 0.54, 0.54) not in grid
 
 
-def test_table_without_a_column_fails(tmp_path):
-    path = tmp_path / "first_cut.csv"
-    path.write_text("device,corner,temp,l_um,w_um,vds,n\nx,tt,27,1,2,0.9,1.4\n")
-    with pytest.raises(characterise.CharacteriseError, match="i0_a"):
-        characterise.read_table(path)
-
-
-def test_empty_table_fails(tmp_path):
-    path = tmp_path / "first_cut.csv"
-    path.write_text(",".join(characterise.COLUMNS) + "\n")
-    with pytest.raises(characterise.CharacteriseError, match="no rows"):
-        characterise.read_table(path)
+def test_pelgrom_coefficient_by_hand():
+    # ln ID of two samples 0.02 apart: std 0.01414; over gm/ID 20 that is 0.707 mV,
+    # times sqrt(2 um x 1 um) is 1.0 mV um.
+    currents = np.exp(np.array([-0.01, 0.01]))
+    assert characterise.pelgrom(currents, 20.0, 2.0, 1.0) == pytest.approx(1.0, rel=1e-3)
 
 
 def test_wrong_kit_fails():
@@ -70,6 +104,69 @@ def test_wrong_kit_fails():
         kits.get("nokit")
 
 
-def test_kit_without_models_fails():
-    with pytest.raises(kits.KitError, match="not set up"):
-        kits.get("sg13g2").model_lines("tt")
+# ----------------------------------------------------------------------
+# Summary figures against a second simulation
+# ----------------------------------------------------------------------
+
+def summary_row(kit, device, length=1.0, width=2.0):
+    loaded = tables.load(kit)
+    rows = loaded.summary
+    vds = round(kit.corner("tt").vdd / 2, 4)
+    pick = rows[(rows["device"] == device) & (rows["corner"] == "tt") & (rows["l_um"] == length)
+                & (rows["w_um"] == width) & (rows["vds"] == vds) & (rows["vsb"] == 0)]
+    assert len(pick) == 1
+    return pick.iloc[0]
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_slope_factor_against_the_weak_inversion_slope(name, tmp_path):
+    # n_peak is 1 / (UT max gm/ID); a second run reads the subthreshold slope from two
+    # operating points 20 mV apart around the peak, where ID grows as exp(VGS / (n UT)).
+    kit = kits.get(name)
+    row = summary_row(kit, kit.nmos, 16.0)
+    vds = round(kit.corner("tt").vdd / 2, 4)
+    rows = tables.load(kit).groups[(kit.nmos, "tt", 16.0, 2.0, vds, 0.0)]
+    low = float(rows["vgs"].iloc[int(np.argmax(rows["gm_id"].to_numpy()))]) - 0.01
+    deck = "\n".join([
+        "* subthreshold slope", *kit.model_lines("tt"), f"vd d 0 {vds}", f"vg1 g1 0 {low:.4f}", f"vg2 g2 0 {low + 0.02:.4f}",
+        kit.instance("x1", "d", "g1", "0", "0", "n", 2.0, 16.0), kit.instance("x2", "d", "g2", "0", "0", "n", 2.0, 16.0),
+        ".control", "op", "let ratio = @m.x2.msky130_fd_pr__nfet_01v8[id] / @m.x1.msky130_fd_pr__nfet_01v8[id]"
+        if name == "sky130" else "let ratio = @n.x2.nsg13_lv_nmos[ids] / @n.x1.nsg13_lv_nmos[ids]",
+        "print ratio", ".endc", ".end", ""])
+    found = spice.values(spice.run(kit, deck, tmp_path, "slope"))
+    slope = 0.02 / np.log(spice.need(found, ["ratio"], "slope")[0]) / kits.thermal_voltage(27)
+    print(f"\n{name}: n_peak {row['n_peak']:.3f}, slope {slope:.3f}, fitted n {row['n']:.3f}")
+    assert row["n_peak"] == pytest.approx(slope, rel=0.05)
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_threshold_against_an_operating_point(name, tmp_path):
+    # At VGS = VT the drain current is ln(2)^2 I0 W/L by the definition of the summary.
+    kit = kits.get(name)
+    row = summary_row(kit, kit.nmos)
+    vds = round(kit.corner("tt").vdd / 2, 4)
+    deck = "\n".join([
+        "* current at VT", *kit.model_lines("tt"), f"vd d 0 {vds}", f"vg g 0 {row['vt']:.5f}",
+        kit.instance("x1", "d", "g", "0", "0", "n", 2.0, 1.0),
+        ".control", "op", "let id = -i(vd)", "print id", ".endc", ".end", ""])
+    found = spice.values(spice.run(kit, deck, tmp_path, "vt"))
+    expected = np.log(2) ** 2 * row["i0_a"] * 2.0
+    assert spice.need(found, ["id"], "vt")[0] == pytest.approx(expected, rel=0.03)
+
+
+def test_pelgrom_coefficient_against_diode_offsets(tmp_path):
+    # A second method on 200 samples: diodes forced with the current of IC 1, whose
+    # gate voltages spread directly, with no gm/ID in between.
+    kit = kits.get("sky130")
+    row = summary_row(kit, kit.nmos)
+    current = row["i0_a"] * 2.0
+    lines = ["* diode offsets", *kit.model_lines("tt", mismatch=True), f".option seed={characterise.MISMATCH_SEED + 1}"]
+    for index in range(1, 201):
+        lines += [f"i{index} 0 g{index} {current:.5g}", kit.instance(f"x{index}", f"g{index}", f"g{index}", "0", "0", "n", 2.0, 1.0)]
+    lines += [".control", "op"] + [f"print v(g{index})" for index in range(1, 201)] + [".endc", ".end", ""]
+    text = spice.run(kit, "\n".join(lines), tmp_path, "diodes")
+    gates = np.array([float(value) for value in re.findall(r"^v\(g\d+\) = (\S+)", text, re.M)])
+    assert len(gates) == 200
+    avt = np.std(gates, ddof=1) * np.sqrt(2.0) * 1000
+    print(f"\nAVT {row['avt_mv_um']:.3f} mV um from the tables, {avt:.3f} from diode offsets")
+    assert row["avt_mv_um"] == pytest.approx(avt, rel=0.2)

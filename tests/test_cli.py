@@ -7,15 +7,17 @@ import pytest
 from paperpad import cli
 
 
-@pytest.mark.parametrize("step", ["size", "characterise", "layout"])
+@pytest.mark.parametrize("step", ["size", "characterise", "plot", "layout"])
 def test_unknown_kit_fails_with_its_name(step, capsys):
     assert cli.main([step, "--kit", "nokit"]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
 
 
-def test_characterise_without_first_cut_says_what_is_built(capsys):
-    assert cli.main(["characterise", "--kit", "sky130"]) == 1
-    assert "only --first-cut is built yet" in capsys.readouterr().err
+def test_plot_writes_a_png_for_each_device_and_corner(tmp_path, capsys):
+    assert cli.main(["plot", "--kit", "sg13g2", "--out", str(tmp_path)]) == 0
+    written = sorted(path.name for path in tmp_path.glob("*.png"))
+    assert len(written) == 6 and "sg13g2_sg13_lv_pmos_ff_hot.png" in written
+    assert (tmp_path / written[0]).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 def test_size_of_a_kit_without_a_design_fails(capsys):

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from paperpad import characterise, kits, netlist, size
+from paperpad import kits, netlist, size, tables
 
 DESIGN = kits.ROOT / "designs" / "opamp_sky130.toml"
 
@@ -23,8 +23,7 @@ def edited(tmp_path, old, new):
 def sized_design(path=DESIGN):
     design = size.load(path)
     kit = kits.get("sky130")
-    table = characterise.read_table(characterise.first_cut_path(kit))
-    return size.size_devices(kit, design["intents"], table)
+    return size.size_devices(kit, design["intents"], tables.load(kit))
 
 
 # ----------------------------------------------------------------------
@@ -98,7 +97,7 @@ def test_wrong_kit_fails(tmp_path):
 
 def test_finger_just_under_the_kit_minimum_fails(tmp_path):
     kit = kits.get("sky130")
-    table = characterise.read_table(characterise.first_cut_path(kit))
+    table = tables.load(kit)
     path = edited(tmp_path, "finger  = 1.0", "finger  = 0.415")
     design = size.load(path)
     with pytest.raises(size.DesignError, match="under the kit's minimum"):
@@ -109,18 +108,45 @@ def test_finger_just_under_the_kit_minimum_fails(tmp_path):
 
 def test_finger_off_grid_fails(tmp_path):
     kit = kits.get("sky130")
-    table = characterise.read_table(characterise.first_cut_path(kit))
+    table = tables.load(kit)
     design = size.load(edited(tmp_path, "finger  = 1.0", "finger  = 1.002"))
     with pytest.raises(size.DesignError, match="grid"):
         size.size_devices(kit, design["intents"], table)
 
 
-def test_length_not_in_the_table_fails(tmp_path):
+def test_length_outside_the_tables_fails(tmp_path):
     kit = kits.get("sky130")
-    table = characterise.read_table(characterise.first_cut_path(kit))
-    design = size.load(edited(tmp_path, "l       = 16", "l       = 12"))
-    with pytest.raises(characterise.CharacteriseError, match="no entry at L 12"):
+    table = tables.load(kit)
+    design = size.load(edited(tmp_path, "l       = 16", "l       = 20"))
+    with pytest.raises(size.DesignError, match="MN1: L 20 um lies outside the swept 0.15 to 16 um"):
         size.size_devices(kit, design["intents"], table)
+
+
+def test_vds_outside_the_tables_fails(tmp_path):
+    kit = kits.get("sky130")
+    design = size.load(edited(tmp_path, "vds     = 0.317", "vds     = 0.15"))
+    with pytest.raises(size.DesignError, match="MN2: VDS 0.15 V lies outside the swept 0.2 to 1.8 V at tt"):
+        size.size_devices(kit, design["intents"], tables.load(kit))
+
+
+@pytest.mark.parametrize("old, new, text", [
+    ("vsb     = 0.525", "vsb     = -0.1", "vsb must be a voltage of 0 or more"),
+    ("vsb     = 0.525\n", "", "vsb is missing"),
+    ("vds     = 0.233", 'vds     = "half"', "vds must be a voltage of 0 or more"),
+])
+def test_garbled_bias_fails(tmp_path, old, new, text):
+    with pytest.raises(size.DesignError, match=f"device MP1: {text}"):
+        size.load(edited(tmp_path, old, new))
+
+
+def test_devices_read_the_tables_at_their_own_bias():
+    kit = kits.get("sky130")
+    _, report = sized_design()
+    i0 = {row[0]: row[11] for row in report}
+    table = tables.load(kit)
+    assert i0["MP1"] == pytest.approx(table.i0(tables.Condition(kit.pmos, "tt", 5.0, 2.0, 0.233, 0.525)))
+    assert i0["MN10"] == pytest.approx(table.i0(tables.Condition(kit.nmos, "tt", 1.0, 2.0, 0.586, 0.0)))
+    assert i0["MP1"] != pytest.approx(table.i0(tables.Condition(kit.pmos, "tt", 5.0, 2.0, 0.9, 0.0)), rel=1e-3)
 
 
 # ----------------------------------------------------------------------
@@ -264,9 +290,9 @@ def test_composite_vds_against_an_operating_point(tmp_path):
         f"xupper d d x 0 {kit.nmos} w=200 l=1 nf=100",
         ".control", "op", "let vx = v(x)", "print vx", ".endc", ".end", ""])
     found = spice.values(spice.run(kit, deck, tmp_path, "composite"))
-    table = characterise.read_table(characterise.first_cut_path(kit))
-    _, i0_lower = characterise.lookup(table, kit.nmos, 16)
-    _, i0_upper = characterise.lookup(table, kit.nmos, 1)
+    table = tables.load(kit)
+    i0_lower = table.i0(tables.Condition(kit.nmos, "tt", 16.0, 2.0, 0.2, 0.0))
+    i0_upper = table.i0(tables.Condition(kit.nmos, "tt", 1.0, 2.0, 0.9, 0.0))
     lower = ic.inversion(10e-9, 2, 16, i0_lower)
     upper = ic.inversion(10e-9, 200, 1, i0_upper)
     predicted = ic.composite_vds(lower, upper, kits.thermal_voltage(27))

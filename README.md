@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
     make          # builds every view and runs sign-off
     make test     # runs the tests
 
-`make` creates the virtual environment (.venv, Python 3.11) on first use and installs the package with numpy, scipy, pandas, gdstk, spicelib, klayout and pytest from PyPI. Every package named in the plan is served there, so none is replaced.
+`make` creates the virtual environment (.venv, Python 3.11) on first use and installs the package with numpy, scipy, pandas, matplotlib, gdstk, spicelib, klayout and pytest from PyPI. Every package named in the plan is served there, so none is replaced.
 
 The tools below must be installed on the machine and are not installed by the Makefile.
 
@@ -19,7 +19,7 @@ The tools below must be installed on the machine and are not installed by the Ma
 | Magic 8.3, netgen | extraction and LVS, through signoff |
 | KLayout 0.30 | DRC, through signoff |
 | signoff | the project's sign-off |
-| process kits | sky130A under $PDK_ROOT |
+| process kits | sky130A and ihp-sg13g2 under $PDK_ROOT |
 
 ## 2. Sign-off
 
@@ -31,14 +31,17 @@ Each step reads only what the step before it wrote.
 
 | Command | Reads | Writes |
 |---|---|---|
-| `paperpad characterise --kit sky130 --first-cut` | the kit's models | kits/sky130/first_cut.csv |
-| `paperpad size --kit sky130` | designs/opamp_sky130.toml, the I0 table | cells/opamp_sky130.spice, benches/kit_sky130.sp |
+| `paperpad characterise --kit KIT` | the kit's models and the corners of signoff/opamp_KIT.limits.toml | kits/KIT/ic_table.csv, kits/KIT/summary.csv |
+| `paperpad plot --kit KIT` | kits/KIT/ic_table.csv | doc/plots/KIT_DEVICE_CORNER.png |
+| `paperpad size --kit sky130` | designs/opamp_sky130.toml, the IC tables | cells/opamp_sky130.spice, benches/kit_sky130.sp |
 | `paperpad layout --kit sky130` | cells/opamp_sky130.spice | build/layout/sky130/opamp.gds |
 | `signoff run signoff/opamp_sky130.toml` | all of the above, benches/ | build/signoff/opamp_sky130/ |
 
 `paperpad size` also sweeps the input common mode in unity feedback at every corner and stops, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated.
 
-The generated files (I0 table, netlist, bench parameters) are committed with their generators, and CI rebuilds them and fails when they differ. GDS, extraction and run folders stay under build/ and are never committed.
+`paperpad characterise` sweeps the core devices of a kit (KIT is sky130 or sg13g2) at tt, ss_cold and ff_hot over L, finger width, VDS and VSB, with one ngspice run a folder and as many runs side by side as there are cores; `make characterise` runs it for both kits and then `make plots`. The full sweep is not part of `make` or CI: the tables are committed, and `make test` re-simulates only the bias points of the prediction test, which must agree with the tables within 15% in ID and gm. doc/characterisation.rst gives the method and the figures.
+
+The generated files (IC tables, plots, netlist, bench parameters) are committed with their generators. CI rebuilds the netlist and bench parameters and fails when they differ. GDS, extraction and run folders stay under build/ and are never committed.
 
 ## 4. Layout of the repository
 
@@ -48,9 +51,9 @@ The table lists the folders.
 |---|---|
 | paperpad/ | the Python package, one module a step |
 | designs/ | design intent of each kit |
-| kits/ | I0 and n tables, generated |
+| kits/ | IC tables and summaries of each kit, generated |
 | cells/ | op-amp netlists, generated |
 | benches/ | ngspice testbenches in the sign-off deck form |
 | signoff/ | sign-off configurations, locked limits, the pending list |
-| doc/ | design review table and first-cut report |
+| doc/ | design review table, characterisation and first-cut reports, plots |
 | tests/ | pytest tests, own cases, planted faults |
