@@ -39,7 +39,7 @@ Each step reads only what the step before it wrote.
 
 `paperpad size` also sweeps the input common mode in unity feedback at every corner and stops, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated.
 
-`paperpad characterise` sweeps the core devices of a kit (KIT is sky130 or sg13g2) at tt, ss_cold and ff_hot over L, finger width, VDS and VSB, with one ngspice run a folder and as many runs side by side as there are cores; `make characterise` runs it for both kits and then `make plots`. The full sweep is not part of `make` or CI: the tables are committed, and `make test` re-simulates only the bias points of the prediction test, which must agree with the tables within 15% in ID and gm. doc/characterisation.rst gives the method and the figures.
+`paperpad characterise` sweeps the core devices of a kit (KIT is sky130 or sg13g2) at tt, ss_cold and ff_hot over L, finger width, VDS and VSB, with one ngspice run a folder and as many runs side by side as there are cores. `make characterise` runs it for both kits and then `make plots`. The full sweep is not part of `make` or CI. The tables are committed, and `make test` re-simulates only the bias points of the prediction test, which must agree with the tables within 15% in ID and gm. The kit characterisation report gives the method and the figures.
 
 The generated files (IC tables, plots, netlist, bench parameters) are committed with their generators. CI rebuilds the netlist and bench parameters and fails when they differ. GDS, extraction and run folders stay under build/ and are never committed.
 
