@@ -13,7 +13,7 @@ import pandas as pd
 from . import characterise, kits, spice
 
 KEYS = ["device", "corner", "l_um", "w_um", "vds", "vsb"]
-LOGARITHMIC = {"ic", "id_sq_a", "i0_a"}
+LOGARITHMIC = {"i0_a"}
 
 
 class TableError(Exception):
@@ -174,7 +174,6 @@ class Tables:
             found = {name: float(np.interp(math.log(inversion), np.log(level), rows[name].to_numpy()))
                      for name in ("vgs", "gm_id", "gds_id", "cgg_ff_um2")}
             found["n"], found["i0_a"] = float(rows["n"].iloc[0]), float(rows["i0_a"].iloc[0])
-            found["id_sq_a"] = inversion * found["i0_a"]
             return found
         return self._blend(condition, evaluate)
 
@@ -195,8 +194,8 @@ class Tables:
                 lower = middle
             else:
                 upper = middle
-        found = self.at_ic(condition, math.exp((lower + upper) / 2))
         inversion = math.exp((lower + upper) / 2)
+        found = self.at_ic(condition, inversion)
         current = inversion * found["i0_a"] * width / condition.length
         return {"ic": inversion, "id": current, "gm": current * found["gm_id"], "gds": current * found["gds_id"],
                 "cgg": found["cgg_ff_um2"] * 1e-15 * width * condition.length}

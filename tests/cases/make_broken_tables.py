@@ -1,12 +1,7 @@
 # ----------------------------------------------------------------------
 # make_broken_tables.py     Broken IC tables for the prediction test
 # ----------------------------------------------------------------------
-# Writes, for each kit, two small copies of the committed tables cut down to
-# the rows that the prediction points read: one whose ss_cold and ff_hot rows
-# are exchanged, and one whose n and ic columns are exchanged. The prediction
-# check must fail on both. Run from the project's root:
-#
-#     python tests/cases/make_broken_tables.py
+# Run from the project's root: python tests/cases/make_broken_tables.py
 
 import sys
 from pathlib import Path
