@@ -31,7 +31,7 @@ def simulated(tmp_path_factory):
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", KITS)
-def test_tables_predict_id_and_gm_within_15_percent(name, simulated):
+def test_tables_predict_id_and_gm_within_15_percent(name, simulated, capsys):
     kit = kits.get(name)
     points, values = simulated[name]
     labels = {point.label for point in points}
@@ -40,8 +40,9 @@ def test_tables_predict_id_and_gm_within_15_percent(name, simulated):
     assert len({point.length for point in points}) == 3 and len({point.finger for point in points}) == 3
     assert len({point.vds for point in points}) == 3
     rows = tables.compare(tables.load(kit), points, values, characterise.CORNERS)
-    print(f"\n{name} prediction errors, the worst first")
-    print(tables.format_errors(rows))
+    with capsys.disabled():
+        print(f"\n{name} prediction errors, the worst first")
+        print(tables.format_errors(rows))
     assert len(rows) == 2 * len(points) * len(characterise.CORNERS)
     inversions = {row[0]: float(row[6].split()[1]) for row in rows if row[1] == "tt"}
     assert inversions["weak"] < 0.1 and 0.3 < inversions["moderate"] < 3 and inversions["strong"] > 10
@@ -68,12 +69,13 @@ def test_check_fails_on_exchanged_n_and_ic(name, cases):
         tables.load(kits.get(name), cases / f"{name}_n_ic_swapped_table.csv", cases / f"{name}_n_ic_swapped_summary.csv")
 
 
-def test_points_between_the_swept_values_within_15_percent(tmp_path):
+def test_points_between_the_swept_values_within_15_percent(tmp_path, capsys):
     kit = kits.get("sky130")
     points = tables.read_points(kits.ROOT / "tests" / "cases" / "offgrid_points_sky130.toml")
     rows = tables.prediction_errors(tables.load(kit), points, tmp_path)
-    print("\nsky130 points between the swept values, the worst first")
-    print(tables.format_errors(rows))
+    with capsys.disabled():
+        print("\nsky130 points between the swept values, the worst first")
+        print(tables.format_errors(rows))
     assert tables.failures(rows) == []
 
 
