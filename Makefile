@@ -9,7 +9,7 @@ PAPERPAD := $(BIN)/paperpad
 KITS     := sky130
 TABLES   := sky130 sg13g2
 
-.PHONY: all venv characterise plots netlist layout views signoff test clean
+.PHONY: all venv characterise plots paper netlist layout views signoff test clean
 
 all: views signoff
 
@@ -38,13 +38,16 @@ characterise: | $(PAPERPAD)
 plots: | $(PAPERPAD)
 	for kit in $(TABLES); do $(PAPERPAD) plot --kit $$kit || exit 1; done
 
+paper: | $(PAPERPAD)
+	$(PAPERPAD) paper --kit $(TABLES) --doc
+
 netlist: | $(PAPERPAD)
 	for kit in $(KITS); do $(PAPERPAD) size --kit $$kit || exit 1; done
 
 layout: | $(PAPERPAD)
 	for kit in $(KITS); do $(PAPERPAD) layout --kit $$kit || exit 1; done
 
-views: netlist
+views: netlist paper
 	$(MAKE) layout
 
 # ----------------------------------------------------------------------

@@ -7,11 +7,11 @@ import os
 import sys
 from pathlib import Path
 
-from . import characterise, kits, size, spice, tables
+from . import characterise, kits, paper, size, spice, tables
 from .layout.place import LayoutError
 
 ERRORS = (kits.KitError, size.DesignError, characterise.CharacteriseError, spice.SpiceError, tables.TableError,
-          LayoutError)
+          paper.PaperError, LayoutError)
 
 
 def do_characterise(arguments):
@@ -23,6 +23,19 @@ def do_characterise(arguments):
                    & (summary["vds"] == summary["vdd"].div(2).round(4))]
     print(unit[["device", "corner", "n", "n_peak", "i0_a", "vt", "avt_mv_um"]].to_string(index=False))
     print(f"{len(summary)} sweeps and {len(table)} table rows in {seconds:.0f} s with {workers} workers")
+
+
+def do_paper(arguments):
+    """Print the recompute of each kit; with --doc, write the report of all of them."""
+    if arguments.doc:
+        path = kits.ROOT / "doc" / "paper_recompute.rst"
+        path.write_text(paper.document(arguments.kit))
+        print(f"wrote {path.relative_to(kits.ROOT)}")
+        return
+    for name in arguments.kit:
+        _, table = paper.run(name)
+        print(f"{name}: Table I of the paper with the kit's tt I0")
+        print(table)
 
 
 def do_plot(arguments):
@@ -43,6 +56,7 @@ def do_layout(arguments):
 STEPS = {
     "characterise": do_characterise,
     "plot": do_plot,
+    "paper": do_paper,
     "size": do_size,
     "layout": do_layout,
 }
@@ -53,7 +67,11 @@ def parser():
     steps = top.add_subparsers(dest="step", required=True)
     for name in STEPS:
         step = steps.add_parser(name)
-        step.add_argument("--kit", required=True, help="sky130 or sg13g2")
+        if name == "paper":
+            step.add_argument("--kit", required=True, nargs="+", help="sky130, sg13g2 or both")
+            step.add_argument("--doc", action="store_true", help="write doc/paper_recompute.rst instead of printing")
+        else:
+            step.add_argument("--kit", required=True, help="sky130 or sg13g2")
         step.add_argument("--build", type=Path, default=kits.ROOT / "build", help="folder for run folders and outputs")
         if name == "characterise":
             step.add_argument("--workers", type=int, help="ngspice runs side by side (default: every core)")

@@ -33,6 +33,7 @@ Each step reads only what the step before it wrote.
 |---|---|---|
 | `paperpad characterise --kit KIT` | the kit's models and the corners of signoff/opamp_KIT.limits.toml | kits/KIT/ic_table.csv, kits/KIT/summary.csv |
 | `paperpad plot --kit KIT` | kits/KIT/ic_table.csv | doc/plots/KIT_DEVICE_CORNER.png |
+| `paperpad paper --kit sky130 sg13g2 --doc` | the paper's text in tests/fixtures/, the IC tables | doc/paper_recompute.rst |
 | `paperpad size --kit sky130` | designs/opamp_sky130.toml, the IC tables | cells/opamp_sky130.spice, benches/kit_sky130.sp |
 | `paperpad layout --kit sky130` | cells/opamp_sky130.spice | build/layout/sky130/opamp.gds |
 | `signoff run signoff/opamp_sky130.toml` | all of the above, benches/ | build/signoff/opamp_sky130/ |
@@ -41,7 +42,9 @@ Each step reads only what the step before it wrote.
 
 `paperpad characterise` sweeps the core devices of a kit (KIT is sky130 or sg13g2) at tt, ss_cold and ff_hot over L, finger width, VDS and VSB, with one ngspice run a folder and as many runs side by side as there are cores. `make characterise` runs it for both kits and then `make plots`. The full sweep is not part of `make` or CI. The tables are committed, and `make test` re-simulates only the bias points of the prediction test, which must agree with the tables within 15% in ID and gm. The kit characterisation report gives the method and the figures.
 
-The generated files (IC tables, plots, netlist, bench parameters) are committed with their generators. CI rebuilds the netlist and bench parameters and fails when they differ. GDS, extraction and run folders stay under build/ and are never committed.
+`paperpad paper` recomputes the inversion coefficients of the paper's Table I with each kit's tt I0 and prints them beside the paper's claims, as a comparison with no pass mark. It reads the paper's text from tests/fixtures/, copied unchanged with `cp ../shared/references/composite-cascode-opamp-97db-21uw.txt tests/fixtures/`.
+
+The generated files (IC tables, plots, paper recompute, netlist, bench parameters) are committed with their generators. CI rebuilds the netlist, bench parameters and paper recompute and fails when they differ. GDS, extraction and run folders stay under build/ and are never committed.
 
 ## 4. Layout of the repository
 
