@@ -6,7 +6,7 @@ PYTHON   ?= python3
 VENV     := .venv
 BIN      := $(VENV)/bin
 PAPERPAD := $(BIN)/paperpad
-KITS     := sky130
+KITS     := sky130 sg13g2
 TABLES   := sky130 sg13g2
 
 .PHONY: all venv characterise plots paper netlist layout views signoff test clean

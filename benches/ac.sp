@@ -4,14 +4,17 @@
 vdd   vdd   0    {vdd}
 vss   vss   0    0
 iref  ibias vss  {iref}
-vp    inp   vss  dc {vcm} ac 1
+vp    inp   vss  dc {vcm} ac 0.5
 xdut  inp inn out ibias vdd vss opamp
 cl    out   vss  5p
 
 * servo, buffered so that it does not load the output at AC
 eservo  sense vss  out vss  1
 rservo  sense inn  1k
-cservo  inn   vss  1e9
+cservo  inn   vn   1e9
+
+* opposite half of the drive, at inn behind the servo capacitor
+vn    vn    vss  dc 0 ac 0.5 180
 
 .control
 op

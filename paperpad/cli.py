@@ -45,7 +45,7 @@ def do_plot(arguments):
 
 
 def do_size(arguments):
-    size.run(arguments.kit, arguments.build, check_window=not arguments.no_window)
+    size.run(arguments.kit, arguments.build, check_window=not arguments.no_window, design_path=arguments.design)
 
 
 def do_layout(arguments):
@@ -79,6 +79,7 @@ def parser():
             step.add_argument("--out", type=Path, help="folder for the PNG files (default: doc/plots)")
         if name == "size":
             step.add_argument("--no-window", action="store_true", help="write the netlist without the common-mode window")
+            step.add_argument("--design", type=Path, help="a trial design file; its netlist goes under --build")
     return top
 
 

@@ -65,11 +65,15 @@ class Kit:
         section = f"mos_{process}" + ("_mismatch" if mismatch else "")
         return [f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib {section}"]
 
+    def size_text(self, width, length):
+        """Instance parameters of one finger, W and L in um."""
+        if self.name == "sky130":
+            return f"w={number(width)} l={number(length)}"
+        return f"w={number(width)}u l={number(length)}u ng=1"
+
     def instance(self, name, drain, gate, source, bulk, polarity, width, length):
         """One transistor of one finger, W and L in um."""
-        if self.name == "sky130":
-            return f"{name} {drain} {gate} {source} {bulk} {self.model(polarity)} w={width:g} l={length:g}"
-        return f"{name} {drain} {gate} {source} {bulk} {self.model(polarity)} w={width:g}u l={length:g}u ng=1"
+        return f"{name} {drain} {gate} {source} {bulk} {self.model(polarity)} {self.size_text(width, length)}"
 
     def operating_point(self, name, polarity, parameter):
         """ngspice vector of an operating-point parameter of a transistor instance."""
@@ -84,6 +88,11 @@ KITS = {
     "sg13g2": Kit("sg13g2", "ihp-sg13g2", "sg13_lv_nmos", "sg13_lv_pmos",
                   min_width=0.3, min_length=0.13, grid=0.01),
 }
+
+
+def number(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text or "0"
 
 
 def get(name):

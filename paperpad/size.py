@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from . import ic, kits, netlist, spice, tables
+from . import characterise, ic, kits, netlist, spice, tables
 
-TOP_KEYS = {"kit", "cell", "vcm", "iref_ua", "device"}
+TOP_KEYS = {"kit", "cell", "form", "vcm", "iref_ua", "device"}
 DEVICE_KEYS = {"role", "l", "finger", "ic", "id_na", "lower", "ratio", "vds", "vsb"}
 SIZING_CORNER = "tt"
 EDGE_MARGIN = 0.05
@@ -74,9 +74,12 @@ def load(path):
     cell = table.get("cell", "")
     if not kits.valid_name(cell):
         raise DesignError(f"{path}: cell {cell!r} is not a valid subcircuit name")
+    form = table.get("form", "pmos-input")
+    if form not in netlist.FORMS:
+        raise DesignError(f"{path}: form {form!r} is none of {', '.join(netlist.FORMS)}")
     devices = table.get("device", {})
     intents = {}
-    own = [name for name, entry in netlist.TOPOLOGY.items() if entry[5] is None]
+    own = [name for name, entry in netlist.topology(form).items() if entry[5] is None]
     for name in own:
         if name not in devices:
             raise DesignError(f"{path}: device {name} is missing")
@@ -106,6 +109,7 @@ def load(path):
     return {
         "kit": kit,
         "cell": cell,
+        "form": form,
         "vcm": positive(table, "vcm", str(path)),
         "iref": positive(table, "iref_ua", str(path)) * 1e-6,
         "intents": intents,
@@ -116,10 +120,10 @@ def load(path):
 # Widths
 # ----------------------------------------------------------------------
 
-def size_devices(kit, intents, table):
+def size_devices(kit, intents, table, form="pmos-input"):
     """Fingers of each device from the IC tables at tt, at the device's own VDS and VSB."""
     sized, report = {}, []
-    for name, entry in netlist.TOPOLOGY.items():
+    for name, entry in netlist.topology(form).items():
         polarity, twin = entry[0], entry[5]
         intent = intents[twin or name]
         if intent.finger < kit.min_width or intent.length < kit.min_length:
@@ -166,6 +170,24 @@ SATURATED = {
     "MN10": lambda v: v["out"],
     "MP8":  lambda v: v["vdd"] - v["nb"],
 }
+COMPLEMENT_SATURATED = {
+    "MN5":  lambda v: v["tail"],
+    "MN2":  lambda v: v["d1"] - v["xa"],
+    "MN4":  lambda v: v["n1"] - v["xb"],
+    "MP2":  lambda v: v["ya"] - v["d1"],
+    "MP4":  lambda v: v["yb"] - v["n1"],
+    "MP8":  lambda v: v["z"] - v["n2"],
+    "MN7":  lambda v: v["n2"],
+    "MP10": lambda v: v["vdd"] - v["out"],
+    "MP11": lambda v: v["vdd"] - v["nb"],
+}
+
+# form: the devices that must stay saturated, and n1 - x, the VDS of the
+# output-side upper load device
+FORM_CHECKS = {
+    "pmos-input": (SATURATED, lambda v: v["n1"] - v["yb"]),
+    "nmos-input": (COMPLEMENT_SATURATED, lambda v: v["yb"] - v["n1"]),
+}
 NODES = ["tail", "xa", "xb", "d1", "ya", "yb", "n1", "z", "n2", "nb"]
 
 
@@ -202,9 +224,10 @@ def read_window(folder, vdd):
     return voltages
 
 
-def margins(voltages, inversions, ut):
+def margins(voltages, inversions, ut, form="pmos-input"):
     """Saturation margin of each device and the follower error, at each swept point."""
-    found = {name: drop(voltages) - vdsat(inversions[name], ut) for name, drop in SATURATED.items()}
+    saturated = FORM_CHECKS[form][0]
+    found = {name: drop(voltages) - vdsat(inversions[name], ut) for name, drop in saturated.items()}
     found["follow"] = FOLLOW_LIMIT - np.abs(voltages["out"] - voltages["inp"])
     return found
 
@@ -259,17 +282,98 @@ def common_mode_windows(kit, design, netlist_path, report, build):
     windows, at_vcm = {}, {}
     for corner, (_, folder, _) in zip(corners, jobs):
         voltages = read_window(folder, corner.vdd)
-        found = margins(voltages, inversions, kits.thermal_voltage(corner.temp))
+        found = margins(voltages, inversions, kits.thermal_voltage(corner.temp), design["form"])
         windows[corner.name] = window(voltages["inp"], found)
         at_vcm[corner.name] = {name: float(np.interp(design["vcm"], voltages["inp"], values)) for name, values in found.items()}
+        n1_x = FORM_CHECKS[design["form"]][1](voltages)
+        at_vcm[corner.name]["n1_x"] = float(np.interp(design["vcm"], voltages["inp"], n1_x))
     return windows, at_vcm
 
 
-def format_margins(at_vcm):
-    names = list(SATURATED)
-    lines = [f"{'corner':9s}" + "".join(f"{name:>7s}" for name in names)]
+# ----------------------------------------------------------------------
+# Stage gains
+# ----------------------------------------------------------------------
+
+def gain_deck(kit, cell, netlist_path, corner, vcm, iref):
+    """Open loop as in the ac bench; A1, A2 and A3 at 0.1 Hz from the linearised operating point."""
+    return "\n".join([
+        f"* stage gains of {cell} at {corner.name}",
+        *kit.model_lines(corner.process),
+        f".option temp={corner.temp}",
+        f".include {Path(netlist_path).resolve()}",
+        f"vdd vdd 0 {corner.vdd}",
+        f"iref ibias 0 {iref}",
+        f"vp inp 0 dc {vcm} ac 0.5",
+        f"xdut inp inn out ibias vdd 0 {cell}",
+        "cl out 0 5p",
+        "eservo sense 0 out 0 1",
+        "rservo sense inn 1k",
+        "cservo inn vn 1e9",
+        "vn vn 0 dc 0 ac 0.5 180",
+        ".control",
+        "ac lin 1 0.1 0.1",
+        "let a1_db = db(v(xdut.n1) / (v(inp) - v(inn)))",
+        "let a2_db = db(v(xdut.n2) / v(xdut.n1))",
+        "let a3_db = db(v(out) / v(xdut.n2))",
+        "print a1_db a2_db a3_db",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def stage_gains(kit, design, netlist_path, build):
+    jobs, corners = [], kit.corners()
+    for corner in corners:
+        folder = Path(build) / "size" / kit.name / corner.name
+        jobs.append((gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"]), folder, "gains"))
+    found = {}
+    for corner, text in zip(corners, spice.run_many(kit, jobs)):
+        values = spice.values(text)
+        found[corner.name] = dict(zip(("a1", "a2", "a3"),
+                                      spice.need(values, ["a1_db", "a2_db", "a3_db"], f"gains at {corner.name}")))
+    return found
+
+
+# form: lower and upper driver, lower and upper device of the load on the n1 side
+N1_DEVICES = {
+    "pmos-input": ("MN7", "MN8", "MN3", "MN4"),
+    "nmos-input": ("MP7", "MP8", "MP3", "MP4"),
+}
+
+
+def n1_margin(table, kit, report, form, corner="tt"):
+    """n1 - x less the saturation voltage of the n1-side upper load device, from the tables.
+
+    n1 (from the driver's rail) is the VGS of the driver composite, which carries its current
+    like its lower device at the sum of both ICs, and x is the composite VDS of the load."""
+    rows = {row[0]: row for row in report}
+    driver, driver_upper, lower, upper = N1_DEVICES[form]
+    _, _, length, finger, *_ = rows[driver]
+    polarity = "n" if driver.startswith("MN") else "p"
+    condition = tables.Condition(kit.model(polarity), corner, length, finger, characterise.LOW_VDS, 0.0)
+    gate = table.at_ic(condition, rows[driver][8] + rows[driver_upper][8])["vgs"]
+    ut = kits.thermal_voltage(kit.corner(corner).temp)
+    return gate - ic.composite_vds(rows[lower][8], rows[upper][8], ut) - vdsat(rows[upper][8], ut)
+
+
+def check_margins(at_vcm, form="pmos-input"):
+    """Stop at the least saturation margin under 0 at VCM, naming its device and corner."""
+    worst = None
     for corner, found in at_vcm.items():
-        lines.append(f"{corner:9s}" + "".join(f"{found[name] * 1000:7.0f}" for name in names))
+        for name in FORM_CHECKS[form][0]:
+            if worst is None or found[name] < worst[2]:
+                worst = (corner, name, found[name])
+    if worst is not None and worst[2] < 0:
+        raise DesignError(f"{worst[0]}: {worst[1]} leaves saturation at VCM by {-worst[2] * 1000:.0f} mV")
+
+
+def format_margins(at_vcm, gains, form="pmos-input"):
+    names = list(FORM_CHECKS[form][0])
+    lines = [f"{'corner':9s}{'n1-x':>7s}" + "".join(f"{name:>7s}" for name in names) + f"{'A1 dB':>8s}{'A2 dB':>8s}"]
+    for corner, found in at_vcm.items():
+        lines.append(f"{corner:9s}{found['n1_x'] * 1000:7.0f}" + "".join(f"{found[name] * 1000:7.0f}" for name in names)
+                     + f"{gains[corner]['a1']:8.1f}{gains[corner]['a2']:8.1f}")
     return "\n".join(lines)
 
 
@@ -296,32 +400,45 @@ def bench_parameters(kit, design, command):
     ])
 
 
-def run(kit_name, build, check_window=True):
+def run(kit_name, build, check_window=True, design_path=None):
+    """Size the kit's design, write its netlist and bench parameters, and check the window.
+
+    A trial design given by path writes its netlist under the build folder instead."""
     kit = kits.get(kit_name)
-    design_path = kits.ROOT / "designs" / f"opamp_{kit.name}.toml"
+    trial = design_path is not None
+    design_path = Path(design_path) if trial else kits.ROOT / "designs" / f"opamp_{kit.name}.toml"
     design = load(design_path)
     if design["kit"].name != kit.name:
         raise DesignError(f"{design_path}: names kit {design['kit'].name}, not {kit.name}")
     table = tables.load(kit)
-    sized, report = size_devices(kit, design["intents"], table)
-    command = f"paperpad size --kit {kit.name}"
+    sized, report = size_devices(kit, design["intents"], table, design["form"])
+    command = f"paperpad size --kit {kit.name}" + (f" --design {design_path}" if trial else "")
+    source = design_path.resolve().relative_to(kits.ROOT) if design_path.resolve().is_relative_to(kits.ROOT) else design_path
     header = [
         f"opamp_{kit.name}.spice     Composite cascode op-amp, {kit.name}",
-        f"Generated by `{command}` (paperpad/size.py) from designs/opamp_{kit.name}.toml; do not edit.",
+        f"Generated by `{command}` (paperpad/size.py) from {source}; do not edit.",
         "",
         *format_report(report).split("\n"),
     ]
-    cell_path = kits.ROOT / "cells" / f"opamp_{kit.name}.spice"
-    cell_path.write_text(netlist.write(design["cell"], sized, header))
-    (kits.ROOT / "benches" / f"kit_{kit.name}.sp").write_text(bench_parameters(kit, design, command))
+    if trial:
+        folder = Path(build) / "size" / kit.name / "trial"
+        folder.mkdir(parents=True, exist_ok=True)
+        cell_path = folder / f"opamp_{kit.name}.spice"
+    else:
+        cell_path = kits.ROOT / "cells" / f"opamp_{kit.name}.spice"
+        (kits.ROOT / "benches" / f"kit_{kit.name}.sp").write_text(bench_parameters(kit, design, command))
+    cell_path.write_text(netlist.write(design["cell"], sized, header, kit, design["form"]))
     print(format_report(report))
-    print(f"wrote {cell_path.relative_to(kits.ROOT)}")
+    print(f"wrote {cell_path}")
     if not check_window:
         return None
     windows, at_vcm = common_mode_windows(kit, design, cell_path, report, build)
     print(format_windows(windows))
-    print(f"saturation margin in mV at VCM {design['vcm']:.3f} V (VDS less the EKV saturation voltage)")
-    print(format_margins(at_vcm))
+    gains = stage_gains(kit, design, cell_path, build)
+    print(f"at VCM {design['vcm']:.3f} V: n1 - x and the saturation margins in mV (VDS less the EKV saturation "
+          f"voltage), and the stage gains at 0.1 Hz")
+    print(format_margins(at_vcm, gains, design["form"]))
+    check_margins(at_vcm, design["form"])
     check_vcm(design["vcm"], windows)
     print(f"VCM {design['vcm']:.3f} V lies {EDGE_MARGIN * 1000:.0f} mV or more inside the window at every corner")
     return windows

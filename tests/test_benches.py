@@ -18,9 +18,9 @@ def body(bench):
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
-def run_bench(tmp_path, bench, cell_lines, header=(), parameters="vdd=1.8 vcm=0.3 iref=1e-6"):
+def run_bench(tmp_path, bench, cell_lines, header=(), parameters="vdd=1.8 vcm=0.3 iref=1e-6", kit="sky130"):
     deck = "\n".join([f"* {bench} under test", *header, f".param {parameters}", *cell_lines, body(bench), ".end", ""])
-    return spice.values(spice.run(kits.get("sky130"), deck, tmp_path / bench.replace(".sp", ""), "bench"))
+    return spice.values(spice.run(kits.get(kit), deck, tmp_path / bench.replace(".sp", ""), "bench"))
 
 
 def toy(rout):
@@ -79,14 +79,23 @@ def test_open_loop_and_loop_crossings_agree_on_the_toy(tmp_path):
 # Op-amp schematic at tt
 # ----------------------------------------------------------------------
 
-def schematic_header():
-    kit = kits.get("sky130")
-    return [*kit.model_lines("tt"), ".temp 27", f".include {kits.ROOT / 'cells' / 'opamp_sky130.spice'}"]
+def schematic_header(name="sky130"):
+    kit = kits.get(name)
+    return [*kit.model_lines("tt"), ".temp 27", f".include {kits.ROOT / 'cells' / f'opamp_{name}.spice'}"]
 
 
-def test_open_loop_and_loop_crossings_agree_on_the_schematic(tmp_path):
-    ac = run_bench(tmp_path, "ac.sp", [], header=schematic_header())
-    loop = run_bench(tmp_path, "loop.sp", [], header=schematic_header())
+SCHEMATIC = {
+    "sky130": "vdd=1.8 vcm=0.3 iref=1e-6",
+    "sg13g2": "vdd=1.2 vcm=0.535 iref=1e-6",
+}
+
+
+@pytest.mark.parametrize("name", sorted(SCHEMATIC))
+def test_open_loop_and_loop_crossings_agree_on_the_schematic(tmp_path, name):
+    # The ac bench drives half on inp and half at inn, so no common mode rides on the drive.
+    ac = run_bench(tmp_path, "ac.sp", [], schematic_header(name), SCHEMATIC[name], name)
+    loop = run_bench(tmp_path, "loop.sp", [], schematic_header(name), SCHEMATIC[name], name)
+    print(f"\n{name}: ac {ac['ugb_khz']:.1f} kHz, loop {loop['ugb_khz']:.1f} kHz")
     assert ac["ugb_khz"] == pytest.approx(loop["ugb_khz"], rel=0.10)
 
 

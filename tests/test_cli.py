@@ -4,7 +4,7 @@
 
 import pytest
 
-from paperpad import cli
+from paperpad import cli, kits
 
 
 @pytest.mark.parametrize("step", ["size", "characterise", "plot", "layout"])
@@ -20,8 +20,9 @@ def test_plot_writes_a_png_for_each_device_and_corner(tmp_path, capsys):
     assert (tmp_path / written[0]).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
-def test_size_of_a_kit_without_a_design_fails(capsys):
-    assert cli.main(["size", "--kit", "sg13g2"]) == 1
+def test_size_of_a_kit_without_a_design_fails(capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(kits, "ROOT", tmp_path)
+    assert cli.main(["size", "--kit", "sg13g2", "--build", str(tmp_path / "build")]) == 1
     assert "design file is missing" in capsys.readouterr().err
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_layout.py     SKY130 device primitives and op-amp layout
+# test_layout.py     Device primitives and op-amp layouts of both kits
 # ----------------------------------------------------------------------
 
 import re
@@ -8,7 +8,7 @@ import gdstk
 import pytest
 
 from paperpad import cli, kits
-from paperpad.layout import place, sky130, top
+from paperpad.layout import place, sg13g2, sky130, top
 from paperpad.layout.place import LayoutError
 from paperpad.layout.sky130 import RULES, nm
 
@@ -164,11 +164,6 @@ def test_nokit_fails(tmp_path, capsys):
     assert cli.main(["layout", "--kit", "nokit", "--build", str(tmp_path)]) == 1
 
 
-def test_sg13g2_is_not_built_yet(tmp_path, capsys):
-    assert cli.main(["layout", "--kit", "sg13g2", "--build", str(tmp_path)]) == 1
-    assert "not built yet" in capsys.readouterr().err
-
-
 # ----------------------------------------------------------------------
 # Op-amp
 # ----------------------------------------------------------------------
@@ -189,3 +184,113 @@ def test_opamp_gds_has_every_finger_and_port(tmp_path, root):
     assert labels == {"inp", "inn", "out", "ibias", "vdd", "vss"}
     (x0, y0), (x1, y1) = cell.bounding_box()
     assert (x1 - x0) * (y1 - y0) < 20000
+
+
+# ----------------------------------------------------------------------
+# SG13G2
+# ----------------------------------------------------------------------
+
+def instance_count(path):
+    return sum(line.startswith("X") for line in path.read_text().splitlines())
+
+
+@pytest.fixture(scope="module")
+def sg13g2_build(tmp_path_factory):
+    """The layout of a copy of the netlist, so that a resize during the run cannot split the tests."""
+    build = tmp_path_factory.mktemp("sg13g2")
+    path = build / "opamp_sg13g2.spice"
+    path.write_text((kits.ROOT / "cells" / "opamp_sg13g2.spice").read_text())
+    return build, path, top.run("sg13g2", build, netlist_path=path)
+
+
+def test_sg13g2_netlist_is_read_with_units_and_gates(tmp_path, root):
+    path = tmp_path / "opamp_sg13g2.spice"
+    path.write_text(HEAD + "XMN1_1 xa inn tail vss sg13_lv_nmos w=2u l=0.5u ng=1\n"
+                           "XMN1_2 xa inn tail vss sg13_lv_nmos w=4u l=0.5u ng=2\n.ends\n")
+    device, = place.read_netlist(path, kits.get("sg13g2"))
+    assert (device.name, device.fingers, device.finger, device.length) == ("MN1", 3, 2.0, 0.5)
+
+    path = root / "cells" / "opamp_sg13g2.spice"
+    devices = place.read_netlist(path, kits.get("sg13g2"))
+    assert sum(device.fingers * device.series for device in devices) == instance_count(path)
+
+
+def test_sg13g2_device_library_holds_every_size(sg13g2_build):
+    build, path, _ = sg13g2_build
+    devices = place.read_netlist(path, kits.get("sg13g2"))
+    library = gdstk.read_gds(build / "layout" / sg13g2.LIBRARY)
+    wanted = {sg13g2.unit_name(*size) for size in top.unit_sizes(devices)}
+    assert {cell.name for cell in library.cells} == wanted
+
+
+def test_sg13g2_opamp_gds_has_every_finger_and_port(sg13g2_build):
+    _, path, target = sg13g2_build
+    assert target.name == "opamp.gds" and target.parent.name == "sg13g2"
+    cell = next(cell for cell in gdstk.read_gds(target).top_level() if cell.name == "opamp")
+    poly = cell.get_polygons(layer=5, datatype=0)
+    activ = cell.get_polygons(layer=1, datatype=0)
+    assert len(gdstk.boolean(poly, activ, "and")) == instance_count(path)
+
+    labels = {label.text for label in cell.labels if (label.layer, label.texttype) == sg13g2.LABEL}
+    assert labels == {"inp", "inn", "out", "ibias", "vdd", "vss"}
+
+
+def test_sg13g2_stack_reaches_the_buses_only_at_its_ends():
+    shapes = sg13g2.mosfet("n", 2.0, 2.0, 1, series=4)
+    assert len(shapes.places) == 4
+    source, drain = shapes.marks["source"], shapes.marks["drain"]
+    down = [rect for rect in shapes.rects["met1"] if rect[1] <= source[3] and rect[3] > source[3]]
+    up = [rect for rect in shapes.rects["met1"] if rect[0] >= 0 and rect[3] >= drain[1] and rect[1] < drain[1]]
+    assert len(down) == 1 and len(up) == 1
+
+
+def test_sg13g2_gates_keep_the_poly_space():
+    shapes = sg13g2.mosfet("p", 1.0, 0.13, 5)
+    xs = sorted(x for _, x, _ in shapes.places)
+    spaces = [right - left - nm(0.13) for left, right in zip(xs, xs[1:])]
+    assert min(spaces) >= nm(sg13g2.RULES["poly_space"])
+
+
+def test_sg13g2_finger_under_the_contact_row_is_refused():
+    with pytest.raises(LayoutError, match="under the 0.3 um"):
+        sg13g2.mosfet("n", 0.25, 0.5, 1)
+
+
+def test_sg13g2_missing_netlist_fails_clearly(tmp_path):
+    with pytest.raises(LayoutError, match="netlist is missing"):
+        top.run("sg13g2", tmp_path, netlist_path=tmp_path / "opamp_sg13g2.spice")
+
+
+def test_sg13g2_missing_device_library_fails_clearly(tmp_path):
+    with pytest.raises(LayoutError, match="device library is missing"):
+        sg13g2.read_library(tmp_path / sg13g2.LIBRARY, [("n", 2.0, 0.5)])
+
+
+def test_sg13g2_library_without_a_size_fails_clearly(tmp_path):
+    library = gdstk.Library()
+    library.add(gdstk.Cell(sg13g2.unit_name("p", 1.0, 0.5)))
+    library.write_gds(tmp_path / sg13g2.LIBRARY)
+    with pytest.raises(LayoutError, match="has no cell nmos_w2000_l500"):
+        sg13g2.read_library(tmp_path / sg13g2.LIBRARY, [("n", 2.0, 0.5)])
+
+
+def test_sg13g2_pcell_of_the_wrong_size_is_refused(tmp_path):
+    cell = gdstk.Cell(sg13g2.unit_name("n", 2.0, 0.5))
+    cell.add(gdstk.rectangle((0, 0), (1.18, 1.0), *sg13g2.LAYERS["activ"]))
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(tmp_path / sg13g2.LIBRARY)
+    with pytest.raises(LayoutError, match="activ spans"):
+        sg13g2.read_library(tmp_path / sg13g2.LIBRARY, [("n", 2.0, 0.5)])
+
+
+def test_sg13g2_without_the_kit_fails_clearly(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(LayoutError, match="KLayout folder with the SG13_dev PCells is missing"):
+        top.run("sg13g2", tmp_path)
+
+
+def test_sg13g2_without_klayout_fails_clearly(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LayoutError, match="klayout is not on PATH"):
+        top.run("sg13g2", tmp_path)

@@ -155,7 +155,7 @@ def test_devices_read_the_tables_at_their_own_bias():
 
 def test_netlist_has_every_device_once_and_no_multiplier():
     sized, _ = sized_design()
-    text = netlist.write("opamp", sized, ["test"])
+    text = netlist.write("opamp", sized, ["test"], kits.get("sky130"))
     assert ".subckt opamp inp inn out ibias vdd vss" in text
     names = re.findall(r"^X(\w+)", text, re.M)
     stack = [name for name in names if name.startswith("MP5")]
@@ -169,7 +169,7 @@ def test_netlist_has_every_device_once_and_no_multiplier():
 
 def test_fingers_are_written_apart():
     device = netlist.Sized("MN11", "n", "nmodel", 1.0, 2.0, 3, 1)
-    assert netlist.instances(device) == [
+    assert netlist.instances(device, kits.get("sky130")) == [
         "XMN11_1 nb nb vss vss nmodel w=2 l=1",
         "XMN11_2 nb nb vss vss nmodel w=2 l=1",
         "XMN11_3 nb nb vss vss nmodel w=2 l=1",
@@ -178,7 +178,7 @@ def test_fingers_are_written_apart():
 
 def test_stack_runs_from_source_to_drain():
     device = netlist.Sized("MP5", "p", "pmodel", 0.5, 1.0, 1, 3)
-    lines = netlist.instances(device)
+    lines = netlist.instances(device, kits.get("sky130"))
     assert lines == [
         "XMP5A tail_1 ibias vdd vdd pmodel w=1 l=0.5",
         "XMP5B tail_2 ibias tail_1 vdd pmodel w=1 l=0.5",
@@ -190,7 +190,7 @@ def test_committed_netlist_is_the_one_the_design_gives():
     sized, report = sized_design()
     committed = (kits.ROOT / "cells" / "opamp_sky130.spice").read_text()
     body = committed[committed.index(".subckt"):]
-    fresh = netlist.write("opamp", sized, ["test"])
+    fresh = netlist.write("opamp", sized, ["test"], kits.get("sky130"))
     assert fresh[fresh.index(".subckt"):] == body
 
 
@@ -316,3 +316,44 @@ def test_lower_edge_at_tt_against_hand_calculation(tmp_path):
     hand = 2 * ut * np.sqrt(inversions["MN10"] + 0.25) + 3 * ut
     assert limit_low == "MN10"
     assert hand <= low < hand + size.SWEEP_STEP + 0.002
+
+
+# ----------------------------------------------------------------------
+# Margins at VCM and the n1 bound
+# ----------------------------------------------------------------------
+
+def margins_at(values):
+    names = list(size.SATURATED)
+    return {corner: {name: value.get(name, 0.2) for name in names} for corner, value in values.items()}
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_least_margin_names_its_device_and_corner_in_either_order(order):
+    values = {order[0]: {"MN4": -0.010}, order[1]: {"MN2": -0.030}}
+    expected = order[1]
+    with pytest.raises(size.DesignError, match=f"{expected}: MN2 leaves saturation at VCM by 30 mV"):
+        size.check_margins(margins_at(values))
+
+
+def test_margin_just_under_zero_fails():
+    size.check_margins(margins_at({"ff_hot": {"MN4": 0.001}}))
+    with pytest.raises(size.DesignError, match="ff_hot: MN4 leaves saturation"):
+        size.check_margins(margins_at({"ff_hot": {"MN4": -0.001}}))
+
+
+def test_n1_margin_from_the_tables_against_an_operating_point(tmp_path):
+    # SG13G2, tt: the margin of MP4 under n1 is VSG of the driver less x of the load
+    # and the saturation voltage of MP4. A factor of 2 in UT moves it by about 150 mV.
+    from paperpad import spice
+    kit = kits.get("sg13g2")
+    design = size.load(kits.ROOT / "designs" / "opamp_sg13g2.toml")
+    table = tables.load(kit)
+    _, report = size.size_devices(kit, design["intents"], table, design["form"])
+    predicted = size.n1_margin(table, kit, report, design["form"])
+    deck = size.gain_deck(kit, design["cell"], kits.ROOT / "cells" / "opamp_sg13g2.spice", kit.corner("tt"),
+                          design["vcm"], design["iref"])
+    deck = deck.replace("ac lin 1 0.1 0.1", "op\nlet vsd4 = v(xdut.yb) - v(xdut.n1)\nprint vsd4")
+    found = spice.values(spice.run(kit, deck, tmp_path, "n1"))
+    inversion = {row[0]: row[8] for row in report}["MP4"]
+    simulated = found["vsd4"] - size.vdsat(inversion, kits.thermal_voltage(27))
+    assert predicted == pytest.approx(simulated, abs=0.03)

@@ -54,9 +54,9 @@ class Group:
 # ----------------------------------------------------------------------
 
 def number(text, where):
-    """A plain number of um, as paperpad size writes it."""
+    """A number of um, as paperpad size writes it: plain, or with the SPICE suffix u."""
     try:
-        value = float(text)
+        value = float(text[:-1] if text.lower().endswith("u") else text)
     except ValueError:
         raise LayoutError(f"{where}: {text!r} is not a number of um") from None
     if not math.isfinite(value):
@@ -124,24 +124,44 @@ def read_netlist(path, kit, cell=CELL):
         missing = [key for key in ("w", "l") if key not in sizes]
         if missing:
             raise LayoutError(f"{where}: {name} has no {', '.join(missing)}")
-        fingers = sizes.get("nf", 1)
+        key = "ng" if "ng" in sizes else "nf"
+        fingers = sizes.get(key, 1)
         if fingers != int(fingers) or fingers < 1:
-            raise LayoutError(f"{where}: {name} has nf={fingers}, which is no whole number of fingers")
+            raise LayoutError(f"{where}: {name} has {key}={fingers:g}, which is no whole number of fingers")
         if sizes["w"] <= 0 or sizes["l"] <= 0:
             raise LayoutError(f"{where}: {name} has a width or length that is not positive")
         units.append(Device(name[1:], models[model], drain, gate, source, bulk, model,
                             sizes["w"], sizes["l"], int(fingers)))
     if not units:
         raise LayoutError(f"{path}: {cell} holds no transistors")
-    return stacks(join_fingers(units, path), path)
+    topology, _ = form([unit.name for unit in units])
+    return stacks(join_fingers(units, path, topology), path, topology)
 
 
-def join_fingers(units, path):
+def owner(name):
+    """The device a finger (MN1_3) or a stack unit (MP5B) belongs to."""
+    head, _, count = name.rpartition("_")
+    if head and count.isdigit():
+        return head
+    if len(name) > 1 and name[-1].isupper():
+        return name[:-1]
+    return name
+
+
+def form(names):
+    """(topology, groups) of the op-amp form that names the most of these devices."""
+    def known(entry):
+        topology = entry[0]
+        return sum(name in topology or owner(name) in topology for name in names)
+    return max(netlist.FORMS.values(), key=known)
+
+
+def join_fingers(units, path, topology):
     """Join the finger instances XMN1_1, XMN1_2, ... of one device."""
     devices, joined = [], {}
     for unit in units:
         stem, _, count = unit.name.rpartition("_")
-        if unit.name not in netlist.TOPOLOGY and stem in netlist.TOPOLOGY and count.isdigit():
+        if unit.name not in topology and stem in topology and count.isdigit():
             joined.setdefault(stem, []).append(unit)
         else:
             devices.append(unit)
@@ -157,13 +177,13 @@ def join_fingers(units, path):
     return devices
 
 
-def stacks(units, path):
+def stacks(units, path, topology):
     """Join the units XMP5A, XMP5B, ... of a series stack into one device."""
     devices = []
     chains = {}
     for unit in units:
         stem, letter = unit.name[:-1], unit.name[-1]
-        if unit.name not in netlist.TOPOLOGY and stem in netlist.TOPOLOGY and letter.isupper():
+        if unit.name not in topology and stem in topology and letter.isupper():
             chains.setdefault(stem, []).append(unit)
         else:
             devices.append(unit)
@@ -189,22 +209,37 @@ def stacks(units, path):
 # ----------------------------------------------------------------------
 
 def groups(devices):
-    """Matched groups from the topology table, NMOS first, then PMOS."""
+    """Matched groups from the topology table, NMOS first, then PMOS.
+
+    A device whose bulk is not its group's (a follower in its own n-well)
+    gets a group of its own, so that each ring and well ties one net.
+    """
     by_name = {device.name: device for device in devices}
     found = []
-    for name, members in netlist.GROUPS.items():
+    for name, members in form(list(by_name))[1].items():
         present = [by_name.pop(member) for member in members if member in by_name]
         if not present:
             continue
         polarities = {device.polarity for device in present}
         if len(polarities) > 1:
             raise LayoutError(f"group {name} mixes NMOS and PMOS")
-        found.append(Group(name, polarities.pop(), present))
+        found += by_bulk(Group(name, polarities.pop(), present))
     for polarity, label in (("n", "other nmos"), ("p", "other pmos")):
         rest = [device for device in by_name.values() if device.polarity == polarity]
         if rest:
-            found.append(Group(label, polarity, rest))
+            found += by_bulk(Group(label, polarity, rest))
     return sorted(found, key=lambda group: group.polarity)
+
+
+def by_bulk(group):
+    """The group, split by bulk net where its devices differ; the commonest bulk keeps the name."""
+    bulks = [device.bulk for device in group.devices]
+    if len(set(bulks)) == 1:
+        return [group]
+    order = sorted(set(bulks), key=lambda net: (-bulks.count(net), bulks.index(net)))
+    return [Group(group.name if index == 0 else f"{group.name}, bulk {net}", group.polarity,
+                  [device for device in group.devices if device.bulk == net])
+            for index, net in enumerate(order)]
 
 
 def split(device, most):

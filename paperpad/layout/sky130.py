@@ -2,12 +2,9 @@
 # sky130.py     SKY130 transistors, taps and rings in gdstk
 # ----------------------------------------------------------------------
 
-import math
-from dataclasses import dataclass, field
-
-import gdstk
-
+from . import shapes as base
 from .place import LayoutError
+from .shapes import cuts, nm, snap, snap_up
 
 # ----------------------------------------------------------------------
 # Layers and rules
@@ -58,6 +55,7 @@ RULES = {
     "met1_over_mcon":     0.03,    # m1.4
     "met1_past_mcon":     0.06,    # m1.5
     "via":                0.15,    # via.1a
+    "met2_area":          0.0676,  # met2.6
     "via_space":          0.17,    # via.2
     "met1_over_via":      0.055,   # via.4a
     "met1_past_via":      0.085,   # via.5a
@@ -87,78 +85,40 @@ DRAWN = {
 }
 
 
-def nm(value):
-    """um to integer nm on the 5 nm grid; a value off the grid is refused."""
-    count = round(value * 1000)
-    if abs(count - value * 1000) > 1e-6 or count % 5:
-        raise LayoutError(f"{value} um is not on the {RULES['grid']} um grid")
-    return count
+# Floorplan in um
+FLOORPLAN = {
+    "row_length":         50.0,    # target row length; a wider finger widens the row
+    "section_gap":        0.40,    # bus end to the next section's gate pad
+    "ring_margin":        0.60,    # ring to the nearest section
+    "strip_above":        0.70,    # diffusion top to the tap strip over it
+    "strip_below":        0.30,    # tap strip to the diffusion over it
+    "wire_gap":           0.30,    # met1 bus or ring strap to the nearest track
+    "track_pitch":        0.46,
+    "stub_pitch":         0.45,
+    "trunk_gap":          0.70,    # ring to the first trunk
+    "trunk_pitch":        0.70,
+    "group_gap":          2.00,    # ring to ring, over the n-well spacing
+}
 
-
-RULE_NM = {key: nm(value) for key, value in RULES.items()}
+RULE_NM = {key: nm(value) for key, value in RULES.items() if key != "met2_area"}
 DRAWN_NM = {key: nm(value) for key, value in DRAWN.items()}
+FLOORPLAN_NM = {key: nm(value) for key, value in FLOORPLAN.items()}
 
-
-def snap(value):
-    return int(value) - int(value) % 5
-
-
-def snap_up(value):
-    return 5 * math.ceil(value / 5)
+LABEL = LAYERS["met2_pin"]
+STRIPS = True
 
 
 # ----------------------------------------------------------------------
 # Shapes
 # ----------------------------------------------------------------------
 
-@dataclass
-class Shapes:
-    """Rectangles in nm by layer name, with a few named points and boxes."""
-    rects: dict = field(default_factory=dict)
-    marks: dict = field(default_factory=dict)
-
-    def add(self, layer, x0, y0, x1, y1):
-        if layer not in LAYERS:
-            raise KeyError(layer)
-        self.rects.setdefault(layer, []).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def extend(self, other, dx=0, dy=0):
-        for layer, rects in other.rects.items():
-            for x0, y0, x1, y1 in rects:
-                self.add(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
-
-    def moved(self, dx, dy):
-        copy = Shapes()
-        copy.extend(self, dx, dy)
-        for key, value in self.marks.items():
-            copy.marks[key] = tuple(v + (dx if index % 2 == 0 else dy) for index, v in enumerate(value))
-        return copy
-
-    def box(self, *layers):
-        rects = [rect for layer in (layers or self.rects) for rect in self.rects.get(layer, [])]
-        return (min(r[0] for r in rects), min(r[1] for r in rects),
-                max(r[2] for r in rects), max(r[3] for r in rects))
-
-    def polygons(self, layer):
-        return [gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), *LAYERS[layer])
-                for x0, y0, x1, y1 in self.rects.get(layer, [])]
-
-    def cell(self, name):
-        cell = gdstk.Cell(name)
-        for layer in self.rects:
-            cell.add(*self.polygons(layer))
-        return cell
+class Shapes(base.Shapes):
+    LAYERS = LAYERS
 
 
-def cuts(low, high, size, space, inset):
-    """Origins of a centred row of square cuts between low and high."""
-    room = high - low - 2 * inset
-    if room < size:
-        return []
-    count = (room - size) // (size + space) + 1
-    span = count * size + (count - 1) * space
-    start = low + snap((high - low - span) / 2)
-    return [start + index * (size + space) for index in range(count)]
+def device_library(sizes, build):
+    """Every SKY130 device is drawn here, so there is no library to place from."""
+    return {}
 
 
 def via(shapes, x, y):
@@ -342,12 +302,13 @@ def tap(kind, x0, y0, x1, y1, metal=True, contacts=None):
     return shapes
 
 
-def ring(kind, x0, y0, x1, y1, open_side="right"):
+def ring(kind, x0, y0, x1, y1, open_side="right", rows=None):
     """A closed tap ring with outer corners (x0, y0) and (x1, y1).
 
     Tap and li close all round; met1 is left off one side, so that met1
     tracks can leave the ring over it.  Mark "tie" is the met1 of the
-    bottom side.
+    bottom side.  The li of the open side carries its contacts, so the
+    row spans (rows) are not needed here.
     """
     bar = DRAWN_NM["tap_width"]
     if x1 - x0 < 2 * bar + RULE_NM["diff_space"] or y1 - y0 < 2 * bar + RULE_NM["diff_space"]:

@@ -8,22 +8,11 @@ from pathlib import Path
 import gdstk
 
 from .. import kits, netlist
-from . import place, sky130
+from . import place, sg13g2, sky130
 from .place import LayoutError
-from .sky130 import DRAWN_NM, RULE_NM, Shapes, nm, snap, via
+from .shapes import snap_up
 
-# um
-ROW_LENGTH     = 50.0   # target row length; a wider finger widens the row
-SECTION_GAP    = 0.40   # bus end to the next section's gate pad
-RING_MARGIN    = 0.60   # ring to the nearest section
-STRIP_ABOVE    = 0.70   # diffusion top to the tap strip over it
-STRIP_BELOW    = 0.30   # tap strip to the diffusion over it
-WIRE_GAP       = 0.30   # met1 bus or ring strap to the nearest track
-TRACK_PITCH    = 0.46
-STUB_PITCH     = 0.45
-TRUNK_GAP      = 0.70   # ring to the first trunk
-TRUNK_PITCH    = 0.70
-GROUP_GAP      = 2.00   # ring to ring, over the n-well spacing
+TECHS = {"sky130": sky130, "sg13g2": sg13g2}
 
 
 @dataclass
@@ -56,18 +45,19 @@ class Channel:
 
 def run(kit_name, build, netlist_path=None):
     kit = kits.get(kit_name)
-    if kit.name != "sky130":
-        raise LayoutError(f"{kit.name}: the layout generator is not built yet; only sky130 can be drawn")
+    tech = TECHS[kit.name]
     path = Path(netlist_path) if netlist_path else kits.ROOT / "cells" / f"opamp_{kit.name}.spice"
     devices = place.read_netlist(path, kit)
-    shapes, labels = draw(devices)
+    shapes, labels = draw(devices, tech)
+    cells = tech.device_library(unit_sizes(devices), Path(build))
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = shapes.cell(place.CELL)
+    cell = shapes.cell(place.CELL, cells)
     for text, (x, y) in labels.items():
-        cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=sky130.LAYERS["met2_pin"][0],
-                             texttype=sky130.LAYERS["met2_pin"][1]))
+        cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=tech.LABEL[0], texttype=tech.LABEL[1]))
     library.add(cell)
+    for name in sorted({placed for placed, _, _ in shapes.places}):
+        library.add(cells[name])
     target = Path(build) / "layout" / kit.name / f"{place.CELL}.gds"
     target.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(target)
@@ -76,29 +66,43 @@ def run(kit_name, build, netlist_path=None):
     return target
 
 
+def metal2(shapes, tech, x0, y0, x1, y1):
+    """A vertical met2 piece, lengthened about its centre to the kit's minimum area."""
+    least = tech.RULES["met2_area"] * 1e6 / (x1 - x0)
+    if y1 - y0 < least:
+        grow = snap_up((least - (y1 - y0)) / 2)
+        y0, y1 = y0 - grow, y1 + grow
+    shapes.add("met2", x0, y0, x1, y1)
+
+
+def unit_sizes(devices):
+    """Distinct (polarity, finger, length) of the fingers and stack units, in um."""
+    return sorted({(device.polarity, device.finger, device.length) for device in devices})
+
+
 # ----------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------
 
-def measure(section):
+def measure(section, tech):
     device = section.device
     try:
-        return sky130.outline(device.finger, device.length, section.fingers, device.series)
+        return tech.outline(device.finger, device.length, section.fingers, device.series)
     except LayoutError as error:
         raise LayoutError(f"{device.name}: {error}") from None
 
 
-def draw_section(section, x, y):
+def draw_section(section, x, y, tech):
     """The section's shapes with its box's left edge at x and its diffusion at y."""
     device = section.device
-    shapes = sky130.mosfet(device.polarity, device.finger, device.length, section.fingers, device.series)
-    left = x + DRAWN_NM["gate_pad_offset"] + DRAWN_NM["pad"] // 2
+    shapes = tech.mosfet(device.polarity, device.finger, device.length, section.fingers, device.series)
+    left = x + tech.DRAWN_NM["gate_pad_offset"] + tech.DRAWN_NM["pad"] // 2
     return shapes.moved(left, y)
 
 
-def bus_stub(net, bus):
+def bus_stub(net, bus, tech):
     """A stub that may land anywhere along a bus, a via's enclosure in from its ends."""
-    edge = RULE_NM["via"] // 2 + RULE_NM["met1_past_via"]
+    edge = tech.RULE_NM["via"] // 2 + tech.RULE_NM["met1_past_via"]
     return Stub(net, bus[0] + edge, bus[2] - edge, (bus[1] + bus[3]) // 2)
 
 
@@ -109,38 +113,43 @@ def bulk_net(group):
     return nets.pop()
 
 
-def draw(devices):
-    groups = [place.plan(group, measure, nm(ROW_LENGTH), nm(SECTION_GAP)) for group in place.groups(devices)]
-    widest = max(x + measure(section) for group in groups for row in group.rows for section, x in row[-1:])
-    bar = DRAWN_NM["tap_width"]
-    margin = nm(RING_MARGIN)
+def draw(devices, tech):
+    floor = tech.FLOORPLAN_NM
+    groups = [place.plan(group, lambda section: measure(section, tech), floor["row_length"], floor["section_gap"])
+              for group in place.groups(devices)]
+    widest = max(x + measure(section, tech) for group in groups for row in group.rows for section, x in row[-1:])
+    bar = tech.DRAWN_NM["tap_width"]
+    margin = floor["ring_margin"]
     rows_left = bar + margin
     ring_right = rows_left + widest + margin + bar
 
-    shapes = Shapes()
+    shapes = tech.Shapes()
     channels = []
     ties = []
     y = 0
     for group in groups:
-        y = draw_group(group, y, rows_left, ring_right, shapes, channels, ties)
-        y += nm(GROUP_GAP)
+        y = draw_group(group, y, rows_left, ring_right, shapes, channels, ties, tech)
+        y += floor["group_gap"]
 
-    labels = route(shapes, channels, ties, ring_right)
+    labels = route(shapes, channels, ties, ring_right, tech)
     return shapes, labels
 
 
-def draw_group(group, bottom, rows_left, ring_right, shapes, channels, ties):
+def draw_group(group, bottom, rows_left, ring_right, shapes, channels, ties, tech):
     """Rows, channels, tap strips and ring of one group; returns the ring's top."""
     rows = group.rows
     own = [Channel(group.name) for _ in range(len(rows) + 1)]
 
-    bar = DRAWN_NM["tap_width"]
-    gap = nm(WIRE_GAP)
-    pitch = nm(TRACK_PITCH)
-    wire = DRAWN_NM["wire"]
-    start = bottom + bar // 2 + DRAWN_NM["ring_met1"] // 2 + gap
+    floor = tech.FLOORPLAN_NM
+    drawn = tech.DRAWN_NM
+    bar = drawn["tap_width"]
+    gap = floor["wire_gap"]
+    pitch = floor["track_pitch"]
+    wire = drawn["wire"]
+    start = bottom + bar // 2 + drawn["ring_met1"] // 2 + gap
     diff_tops = []
     diff_bottoms = []
+    spans = []
     for index, row in enumerate(rows):
         nets = set()
         for section, _ in row:
@@ -150,36 +159,37 @@ def draw_group(group, bottom, rows_left, ring_right, shapes, channels, ties):
                 nets |= {section.device.drain, section.device.gate}
         own[index].start = start
         channel_top = start + (max(1, len(nets)) - 1) * pitch + wire
-        diff_y = channel_top + gap + DRAWN_NM["bus_gap"] + DRAWN_NM["bus"]
-        height = max(sky130.nm(section.device.finger) for section, _ in row)
+        diff_y = channel_top + gap + drawn["bus_gap"] + drawn["bus"]
+        height = max(tech.nm(section.device.finger) for section, _ in row)
         for section, x in row:
-            drawn = draw_section(section, rows_left + x, diff_y)
-            shapes.extend(drawn)
+            placed = draw_section(section, rows_left + x, diff_y, tech)
+            shapes.extend(placed)
             device = section.device
-            source, drain, gate = drawn.marks["source"], drawn.marks["drain"], drawn.marks["gate"]
-            own[index].stubs.append(bus_stub(device.source, source))
-            own[index + 1].stubs.append(bus_stub(device.drain, drain))
+            source, drain, gate = placed.marks["source"], placed.marks["drain"], placed.marks["gate"]
+            own[index].stubs.append(bus_stub(device.source, source, tech))
+            own[index + 1].stubs.append(bus_stub(device.drain, drain, tech))
             own[index + 1].stubs.append(Stub(device.gate, gate[0], gate[0], gate[1], via=False))
         diff_bottoms.append(diff_y)
         diff_tops.append(diff_y + height)
-        start = diff_y + height + DRAWN_NM["bus_gap"] + DRAWN_NM["bus"] + gap
+        spans.append((channel_top + gap, diff_y + height + drawn["bus_gap"] + drawn["bus"]))
+        start = diff_y + height + drawn["bus_gap"] + drawn["bus"] + gap
     own[-1].start = start
     top_channel = start + (own[-1].count() - 1) * pitch + wire
-    ring_bottom_inner = top_channel + gap - (bar // 2 - DRAWN_NM["ring_met1"] // 2)
+    ring_bottom_inner = top_channel + gap - (bar // 2 - drawn["ring_met1"] // 2)
     top = ring_bottom_inner + bar
 
     # ring, strips and well
     kind = "p" if group.polarity == "n" else "n"
-    ring = sky130.ring(kind, 0, bottom, ring_right, top)
+    ring = tech.ring(kind, 0, bottom, ring_right, top, rows=spans)
     shapes.extend(ring)
-    for upper in range(1, len(rows)):
-        low = diff_tops[upper - 1] + nm(STRIP_ABOVE)
-        high = diff_bottoms[upper] - nm(STRIP_BELOW) - bar
+    for upper in range(1, len(rows) if tech.STRIPS else 0):
+        low = diff_tops[upper - 1] + floor["strip_above"]
+        high = diff_bottoms[upper] - floor["strip_below"] - bar
         if high < low:
             raise LayoutError(f"group {group.name}: no room for a tap strip between rows {upper - 1} and {upper}")
-        shapes.extend(sky130.strip(kind, 0, snap((low + high) / 2), ring_right))
+        shapes.extend(tech.strip(kind, 0, tech.snap((low + high) / 2), ring_right))
     if group.polarity == "p":
-        well = DRAWN_NM["well_past_ring"]
+        well = drawn["well_past_ring"]
         shapes.add("nwell", -well, bottom - well, ring_right + well, top + well)
     ties.append((bulk_net(group), ring.marks["tie"]))
     channels.extend(own)
@@ -190,9 +200,8 @@ def draw_group(group, bottom, rows_left, ring_right, shapes, channels, ties):
 # Routing
 # ----------------------------------------------------------------------
 
-def assign(channel):
-    """Stub positions along the buses, STUB_PITCH apart, the fixed gate stubs first."""
-    pitch = nm(STUB_PITCH)
+def assign(channel, pitch):
+    """Stub positions along the buses, pitch apart, the fixed gate stubs first."""
     taken = []
     for stub in channel.stubs:
         if stub.low == stub.high:
@@ -211,17 +220,19 @@ def assign(channel):
         taken.append(x)
 
 
-def route(shapes, channels, ties, ring_right):
-    wire = DRAWN_NM["wire"]
+def route(shapes, channels, ties, ring_right, tech):
+    floor = tech.FLOORPLAN_NM
+    via = tech.via
+    wire = tech.DRAWN_NM["wire"]
     half = wire // 2
-    end = RULE_NM["via"] // 2 + RULE_NM["met1_past_via"]
+    end = tech.RULE_NM["via"] // 2 + tech.RULE_NM["met1_past_via"]
 
     # tracks, one per net and channel
     spans = {}
     for channel in channels:
-        assign(channel)
+        assign(channel, floor["stub_pitch"])
         for index, net in enumerate(channel.nets()):
-            channel.tracks[net] = channel.start + index * nm(TRACK_PITCH) + half
+            channel.tracks[net] = channel.start + index * floor["track_pitch"] + half
             spans.setdefault(net, []).append(channel)
     tied = {net for net, _ in ties}
     for net in tied:
@@ -233,7 +244,7 @@ def route(shapes, channels, ties, ring_right):
     if missing:
         raise LayoutError(f"ports {', '.join(missing)} reach no device")
     for index, net in enumerate(order):
-        trunks[net] = ring_right + nm(TRUNK_GAP) + index * nm(TRUNK_PITCH)
+        trunks[net] = ring_right + floor["trunk_gap"] + index * floor["trunk_pitch"]
 
     # stubs, tracks and trunk joins
     joins = {net: [] for net in trunks}
@@ -249,7 +260,7 @@ def route(shapes, channels, ties, ring_right):
             if stub.via:
                 via(shapes, stub.x, stub.y)
             via(shapes, stub.x, y)
-            shapes.add("met2", stub.x - half, min(y, stub.y) - end, stub.x + half, max(y, stub.y) + end)
+            metal2(shapes, tech, stub.x - half, min(y, stub.y) - end, stub.x + half, max(y, stub.y) + end)
     for net, tie in ties:
         x0, y0, x1, y1 = tie
         y = (y0 + y1) // 2
@@ -258,14 +269,14 @@ def route(shapes, channels, ties, ring_right):
 
     # trunks and port labels
     labels = {}
-    trunk_half = DRAWN_NM["trunk"] // 2
+    trunk_half = tech.DRAWN_NM["trunk"] // 2
     for net, x in trunks.items():
         low, high = min(joins[net]), max(joins[net])
         for y in joins[net]:
             via(shapes, x, y)
-        shapes.add("met2", x - trunk_half, low - end, x + trunk_half, high + end)
+        metal2(shapes, tech, x - trunk_half, low - end, x + trunk_half, high + end)
         if net in netlist.PORTS:
-            middle = snap((low + high) / 2)
+            middle = tech.snap((low + high) / 2)
             shapes.add("met2_pin", x - trunk_half, low - end, x + trunk_half, high + end)
             labels[net] = (x, middle)
     return labels

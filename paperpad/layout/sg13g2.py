@@ -1,0 +1,401 @@
+# ----------------------------------------------------------------------
+# sg13g2.py     SG13G2 transistors from PCells, taps and rings
+# ----------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+from .. import kits
+from . import shapes as base
+from .place import LayoutError
+from .shapes import cuts, nm, snap
+
+# ----------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------
+
+LAYERS = {
+    "activ":     (1, 0),
+    "poly":      (5, 0),
+    "cont":      (6, 0),
+    "met1":      (8, 0),
+    "met2":      (10, 0),
+    "met2_pin":  (10, 2),
+    "met2_text": (10, 25),
+    "psd":       (14, 0),
+    "via":       (19, 0),
+    "nwell":     (31, 0),
+}
+
+# Kit rules in um, with the rule names of the SG13G2 layout rules (rev. 0.4).
+RULES = {
+    "grid":               0.005,
+    "gate_width":         0.30,    # Cnt.a with Cnt.c each side: the PCell's contact row
+    "gate_length":        0.13,    # Gat.a1, Gat.a2
+    "activ_space":        0.21,    # Act.b
+    "poly_space":         0.18,    # Gat.b
+    "poly_past_activ":    0.18,    # Gat.c
+    "poly_activ_space":   0.07,    # Gat.d
+    "cont":               0.16,    # Cnt.a
+    "cont_space":         0.18,    # Cnt.b
+    "cont_in_activ":      0.07,    # Cnt.c
+    "cont_in_poly":       0.07,    # Cnt.d
+    "poly_cont_activ":    0.14,    # Cnt.e
+    "cont_gate_space":    0.11,    # Cnt.f
+    "met1_space":         0.18,    # M1.b
+    "met1_wide_space":    0.22,    # M1.e
+    "met1_past_cont":     0.05,    # M1.c1
+    "via":                0.19,    # V1.a
+    "via_space":          0.22,    # V1.b
+    "met1_past_via":      0.05,    # V1.c1, Mn.c1
+    "met2_space":         0.21,    # Mn.b
+    "met2_area":          0.144,   # M2.d
+    "psd_over_ptap":      0.03,    # pSD.c1
+    "psd_nfet_space":     0.30,    # pSD.j
+    "nwell_over_pactiv":  0.31,    # NW.c
+    "nwell_over_ntap":    0.24,    # NW.e
+    "nwell_nactiv_space": 0.31,    # NW.d
+    "latchup":            20.0,    # LU.a, LU.b
+    "tie_reach":          6.0,     # LU.d, LU.d1
+}
+
+# Own drawing choices in um, each at or above the rules it meets.
+DRAWN = {
+    "unit_gap":           0.21,    # activ between the unit PCells of a section, Act.b
+    "gate_bar_gap":       0.18,    # diffusion to the poly bar, where the PCell's gates end
+    "gate_bar":           0.30,    # poly bar height, Cnt.d round a contact
+    "gate_pad_offset":    0.40,    # gate pad centre, left of the diffusion
+    "pad":                0.30,    # met1 pad under a via
+    "bus":                0.30,    # source and drain bus
+    "bus_gap":            0.30,    # diffusion to bus
+    "tap_width":          0.30,    # tap bar, Cont with Cnt.c on both sides
+    "tap_cont_pitch":     0.68,
+    "ring_met1":          0.26,
+    "well_past_ring":     0.31,    # n-well of a PMOS group, NW.e
+    "wire":               0.26,    # met1 track and met2 stub
+    "trunk":              0.30,    # met2 trunk
+}
+
+# Floorplan in um
+FLOORPLAN = {
+    "row_length":         36.0,    # keeps every device within LU.a and LU.b of a ring side
+    "section_gap":        0.40,    # bus end to the next section's gate pad
+    "ring_margin":        0.60,    # ring to the nearest section
+    "wire_gap":           0.30,    # met1 bus or ring strap to the nearest track
+    "track_pitch":        0.46,
+    "stub_pitch":         0.50,
+    "trunk_gap":          0.70,    # ring to the first trunk
+    "trunk_pitch":        0.70,
+    "group_gap":          2.50,    # ring to ring, NW.b1 between n-wells on two nets
+}
+
+RULE_NM = {key: nm(value) for key, value in RULES.items() if key != "met2_area"}
+DRAWN_NM = {key: nm(value) for key, value in DRAWN.items()}
+FLOORPLAN_NM = {key: nm(value) for key, value in FLOORPLAN.items()}
+
+LABEL = LAYERS["met2_text"]
+
+# Tap strips across a ring would need met1 through the routing channels,
+# so the rows are kept short enough for the ring alone to meet LU.a and LU.b.
+STRIPS = False
+
+LIBRARY = "sg13g2_devices.gds"
+SCRIPT = Path(__file__).with_name("sg13g2_devices.py")
+PCELL_TIMEOUT = 600
+
+
+class Shapes(base.Shapes):
+    LAYERS = LAYERS
+
+
+def via(shapes, x, y):
+    """A via1 centred on (x, y); the metal around it is drawn by the caller."""
+    half = RULE_NM["via"] // 2
+    shapes.add("via", x - half, y - half, x + half, y + half)
+
+
+# ----------------------------------------------------------------------
+# Unit PCells
+# ----------------------------------------------------------------------
+
+def unit_name(polarity, finger, length):
+    return f"{polarity}mos_w{nm(finger)}_l{nm(length)}"
+
+
+def contact_region():
+    """Activ from a PCell's outer edge to its gate: Cnt.c, Cnt.a and Cnt.f."""
+    return RULE_NM["cont_in_activ"] + RULE_NM["cont"] + RULE_NM["cont_gate_space"]
+
+
+def unit_length(gate):
+    """Activ length in nm of a one-gate PCell."""
+    return gate + 2 * contact_region()
+
+
+def kit_folder():
+    try:
+        root = kits.pdk_path()
+    except kits.KitError as error:
+        raise LayoutError(f"the SG13G2 device library needs the kit: {error}") from None
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not (folder / "python" / "sg13g2_pycell_lib").is_dir():
+        raise LayoutError(f"{folder}: the kit's KLayout folder with the SG13_dev PCells is missing")
+    return folder
+
+
+def device_library(sizes, build):
+    """Unit PCells of every (polarity, finger, length), written by KLayout and read back.
+
+    Returns {cell name: gdstk cell}.
+    """
+    folder = kit_folder()
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise LayoutError("klayout is not on PATH; the SG13G2 devices are drawn by the kit's PCells in KLayout")
+    target = Path(build) / "layout" / LIBRARY
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.unlink(missing_ok=True)
+
+    units = ",".join(f"{unit_name(*size)}:{size[0]}:{size[1]:g}:{size[2]:g}" for size in sizes)
+    command = [klayout, "-zz", "-n", "sg13g2", "-r", str(SCRIPT),
+               "-rd", f"target={target.resolve()}", "-rd", f"units={units}"]
+    environment = dict(os.environ, KLAYOUT_PATH=str(folder))
+    try:
+        done = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=PCELL_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"KLayout did not write {target} within {PCELL_TIMEOUT} s") from None
+    if done.returncode or not target.exists():
+        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-5:])
+        raise LayoutError(f"KLayout could not write the device library {target} (exit {done.returncode}):\n{tail}")
+    return read_library(target, sizes)
+
+
+def read_library(path, sizes):
+    """The unit cells of a device library, each checked against the geometry drawn round it."""
+    path = Path(path)
+    if not path.exists():
+        raise LayoutError(f"{path}: the device library is missing")
+    cells = {cell.name: cell for cell in gdstk.read_gds(path).cells}
+    found = {}
+    for polarity, finger, length in sizes:
+        name = unit_name(polarity, finger, length)
+        if name not in cells:
+            raise LayoutError(f"{path}: the device library has no cell {name}")
+        check_unit(cells[name], polarity, finger, length)
+        found[name] = cells[name]
+    return found
+
+
+def check_unit(cell, polarity, finger, length):
+    """Refuse a PCell whose diffusion, gate or contacts are not where they are routed to."""
+    def box(layer):
+        points = [point for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]) for point in polygon.points]
+        if not points:
+            return None
+        xs, ys = [round(x * 1000) for x, _ in points], [round(y * 1000) for _, y in points]
+        return (min(xs), min(ys), max(xs), max(ys))
+
+    width, gate = nm(finger), nm(length)
+    left = contact_region()
+    expected = {
+        "activ": (0, 0, unit_length(gate), width),
+        "poly": (left, -RULE_NM["poly_past_activ"], left + gate, width + RULE_NM["poly_past_activ"]),
+    }
+    for layer, wanted in expected.items():
+        if box(LAYERS[layer]) != wanted:
+            raise LayoutError(f"{cell.name}: the PCell's {layer} spans {box(LAYERS[layer])} nm, not {wanted}")
+    if polarity == "p" and box(LAYERS["nwell"]) is None:
+        raise LayoutError(f"{cell.name}: the PCell drew no n-well")
+    contacts = cell.get_polygons(layer=LAYERS["cont"][0], datatype=LAYERS["cont"][1])
+    if len(contacts) < 2:
+        raise LayoutError(f"{cell.name}: the PCell drew {len(contacts)} contacts; source and drain need one each")
+
+
+# ----------------------------------------------------------------------
+# Transistors
+# ----------------------------------------------------------------------
+
+def check_size(finger, length, fingers):
+    if fingers < 1:
+        raise LayoutError(f"a transistor needs at least one finger, not {fingers}")
+    if finger < RULES["gate_width"] - 1e-9:
+        raise LayoutError(f"finger width {finger} um is under the {RULES['gate_width']} um that "
+                          f"the PCell needs for its contacts")
+    if length < RULES["gate_length"] - 1e-9:
+        raise LayoutError(f"gate length {length} um is under the {RULES['gate_length']} um minimum (Gat.a1)")
+    return nm(finger), nm(length)
+
+
+def pitch(gate):
+    return unit_length(gate) + DRAWN_NM["unit_gap"]
+
+
+def diffusion_length(length, fingers, series=1):
+    """Drawn length in nm from the first unit's diffusion to the last one's."""
+    count = max(fingers, series)
+    return count * unit_length(length) + (count - 1) * DRAWN_NM["unit_gap"]
+
+
+def outline(finger, length, fingers, series=1):
+    """Width in nm of a device from its gate pad to the end of its diffusion."""
+    _, gate = check_size(finger, length, fingers)
+    return DRAWN_NM["gate_pad_offset"] + DRAWN_NM["pad"] // 2 + diffusion_length(gate, fingers, series)
+
+
+def mosfet(polarity, finger, length, fingers, series=1):
+    """A row of one-gate PCells with shared buses, or a series stack of them.
+
+    The first diffusion starts at the origin. A poly bar over the diffusion
+    straps the gates to one pad on the left. A stack is joined unit to unit
+    in met1, and only its two ends reach the buses.
+    """
+    if polarity not in ("n", "p"):
+        raise LayoutError(f"polarity must be n or p, not {polarity!r}")
+    width, gate = check_size(finger, length, fingers)
+    if series > 1 and fingers != 1:
+        raise LayoutError("a series stack is drawn from one-finger units")
+    shapes = Shapes()
+    count = max(fingers, series)
+    step = pitch(gate)
+    total = diffusion_length(gate, fingers, series)
+    name = unit_name(polarity, finger, length)
+    for index in range(count):
+        shapes.place(name, index * step, 0)
+
+    # gate bar and pad
+    bar_low = width + DRAWN_NM["gate_bar_gap"]
+    bar_high = bar_low + DRAWN_NM["gate_bar"]
+    gates = [index * step + contact_region() for index in range(count)]
+    for left in gates:
+        shapes.add("poly", left, width, left + gate, bar_high)
+    half_pad = DRAWN_NM["pad"] // 2
+    pad_x = -DRAWN_NM["gate_pad_offset"]
+    pad_y = (bar_low + bar_high) // 2
+    shapes.add("poly", pad_x - half_pad, bar_low, gates[-1] + gate, bar_high)
+    half = RULE_NM["cont"] // 2
+    shapes.add("cont", pad_x - half, pad_y - half, pad_x + half, pad_y + half)
+    shapes.add("met1", pad_x - half_pad, pad_y - half_pad, pad_x + half_pad, pad_y + half_pad)
+    via(shapes, pad_x, pad_y)
+    shapes.marks["gate"] = (pad_x, pad_y)
+
+    # source and drain columns
+    source_bus = (0, -DRAWN_NM["bus_gap"] - DRAWN_NM["bus"], total, -DRAWN_NM["bus_gap"])
+    drain_bus = (0, width + DRAWN_NM["bus_gap"], total, width + DRAWN_NM["bus_gap"] + DRAWN_NM["bus"])
+    low, high = RULE_NM["cont_in_activ"], RULE_NM["cont_in_activ"] + RULE_NM["cont"]
+    for index in range(count):
+        x = index * step
+        source = (x + low, x + high)
+        drain = (x + unit_length(gate) - high, x + unit_length(gate) - low)
+        if series == 1 or index == 0:
+            shapes.add("met1", source[0], source_bus[1], source[1], width)
+        if series == 1 or index == count - 1:
+            shapes.add("met1", drain[0], 0, drain[1], drain_bus[3])
+        if series > 1 and index < count - 1:
+            shapes.add("met1", drain[0], 0, x + step + high, width)
+    shapes.add("met1", *source_bus)
+    shapes.add("met1", *drain_bus)
+    shapes.marks["source"] = source_bus
+    shapes.marks["drain"] = drain_bus
+    shapes.marks["diff"] = (0, 0, total, width)
+    return shapes
+
+
+# ----------------------------------------------------------------------
+# Taps and rings
+# ----------------------------------------------------------------------
+
+def tap(kind, x0, y0, x1, y1, contacts=None, strap=True):
+    """A tap bar: kind p ties the substrate, n an n-well.
+
+    contacts lists the spans along the bar that are contacted (default the
+    whole bar). With strap, met1 runs the bar's whole length; without it,
+    met1 covers only each span's contacts.
+    """
+    if kind not in ("n", "p"):
+        raise LayoutError(f"tap kind must be n or p, not {kind!r}")
+    shapes = Shapes()
+    shapes.add("activ", x0, y0, x1, y1)
+    if kind == "p":
+        grow = RULE_NM["psd_over_ptap"]
+        shapes.add("psd", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    else:
+        well = RULE_NM["nwell_over_ntap"]
+        shapes.add("nwell", x0 - well, y0 - well, x1 + well, y1 + well)
+
+    across = RULE_NM["cont"]
+    space = DRAWN_NM["tap_cont_pitch"] - across
+    horizontal = (x1 - x0) >= (y1 - y0)
+    if contacts is None:
+        contacts = [(x0, x1) if horizontal else (y0, y1)]
+    middle = snap(((y0 + y1) if horizontal else (x0 + x1)) / 2 - across / 2)
+    side = (DRAWN_NM["ring_met1"] - across) // 2
+    end = RULE_NM["met1_past_cont"]
+
+    def metal(low, high):
+        if horizontal:
+            shapes.add("met1", low, middle - side, high, middle + across + side)
+        else:
+            shapes.add("met1", middle - side, low, middle + across + side, high)
+
+    for low, high in contacts:
+        places = cuts(low, high, across, space, RULE_NM["cont_in_activ"])
+        if not places:
+            raise LayoutError("a tap bar is too short for a contact")
+        for place in places:
+            if horizontal:
+                shapes.add("cont", place, middle, place + across, middle + across)
+            else:
+                shapes.add("cont", middle, place, middle + across, place + across)
+        if not strap:
+            metal(places[0] - end, places[-1] + across + end)
+    if strap:
+        metal(*((x0, x1) if horizontal else (y0, y1)))
+    return shapes
+
+
+def ring(kind, x0, y0, x1, y1, open_side="right", rows=None):
+    """A closed tap ring with outer corners (x0, y0) and (x1, y1).
+
+    Activ closes all round and met1 runs along three sides. Tracks leave
+    over the open side, so its contacts and their met1 stay within the
+    row spans (rows, y ranges that no track crosses). Mark "tie" is the
+    met1 of the bottom side.
+    """
+    bar = DRAWN_NM["tap_width"]
+    if x1 - x0 < 2 * bar + RULE_NM["activ_space"] or y1 - y0 < 2 * bar + RULE_NM["activ_space"]:
+        raise LayoutError("a tap ring needs room inside it")
+    inner = (y0 + bar + RULE_NM["cont_space"], y1 - bar - RULE_NM["cont_space"])
+    spans = [(max(low, inner[0]), min(high, inner[1])) for low, high in rows or []]
+    spans = [(low, high) for low, high in spans if high > low]
+    sides = {
+        "bottom": (x0, y0, x1, y0 + bar),
+        "top":    (x0, y1 - bar, x1, y1),
+        "left":   (x0, y0, x0 + bar, y1),
+        "right":  (x1 - bar, y0, x1, y1),
+    }
+    shapes = Shapes()
+    for side, box in sides.items():
+        if side == open_side:
+            reach_gaps(side, [inner[0], *[edge for span in spans for edge in span], inner[1]])
+            shapes.extend(tap(kind, *box, contacts=spans, strap=False))
+        elif side in ("left", "right"):
+            shapes.extend(tap(kind, *box, contacts=[inner]))
+        else:
+            shapes.extend(tap(kind, *box))
+    middle = y0 + bar // 2
+    shapes.marks["tie"] = (x0, middle - DRAWN_NM["ring_met1"] // 2, x1, middle + DRAWN_NM["ring_met1"] // 2)
+    shapes.marks["inside"] = (x0 + bar, y0 + bar, x1 - bar, y1 - bar)
+    return shapes
+
+
+def reach_gaps(side, edges):
+    """Refuse an open side whose tap runs more than LU.d1 allows past its contacts."""
+    reach = 2 * RULE_NM["tie_reach"]
+    for low, high in zip(edges[::2], edges[1::2]):
+        if high - low > reach:
+            raise LayoutError(f"the {side} side of a tap ring has {(high - low) / 1000:.2f} um without a contact, "
+                              f"over twice the {RULES['tie_reach']:g} um of LU.d and LU.d1")

@@ -1,6 +1,6 @@
 # paperpad
 
-paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out, extracted and signed-off block on SKY130 (1.8 V). SG13G2 (1.2 V) follows. The input pair is PMOS, so the paper's circuit appears with its polarity turned over.
+paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out and extracted block on SKY130 (1.8 V) and SG13G2 (1.2 V). On SKY130 the input pair is PMOS, so the paper's circuit appears with its polarity turned over, and the block signs off. On SG13G2 the input pair is NMOS, as in the paper, with a PMOS composite load and driver, and the block does not yet meet the gain row (signoff/pending).
 
 ## 1. Set-up
 
@@ -23,7 +23,9 @@ The tools below must be installed on the machine and are not installed by the Ma
 
 ## 2. Sign-off
 
-`signoff` is the project's sign-off tool and is required. `make` runs `signoff run signoff/opamp_sky130.toml`, which judges DRC, LVS, extraction, the benches on the extracted netlist at the seven corners of the specification, the 40-sample offset and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which also holds every part of the plan not built yet. The specification itself is the locked file signoff/opamp_sky130.limits.toml, copied unchanged with `rsync -rl --exclude pending ../shared/lock/ .`.
+`signoff` is the project's sign-off tool and is required. `make` runs `signoff run signoff/opamp_sky130.toml` and `signoff run signoff/opamp_sg13g2.toml`, which judge DRC, LVS, extraction, the benches on the extracted netlist at the seven corners of the specification, the 40-sample offset and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which also holds every part of the plan not built yet. The specification itself is the locked files signoff/opamp_sky130.limits.toml and signoff/opamp_sg13g2.limits.toml, copied unchanged with `rsync -rl --exclude pending ../shared/lock/ .`.
+
+LVS on both kits is the sign-off command's own check, Magic extraction matched by netgen. The SG13G2 use case names the kit's KLayout LVS deck, but the specification says that calling the command delivers the LVS check, and the project writes no runner of its own for a check that the command makes, so the kit's KLayout LVS deck is not run. This is a departure from the use case's wording. DRC on both kits runs the kit's KLayout deck through the command.
 
 ## 3. Flow
 
@@ -35,8 +37,9 @@ Each step reads only what the step before it wrote.
 | `paperpad plot --kit KIT` | kits/KIT/ic_table.csv | doc/plots/KIT_DEVICE_CORNER.png |
 | `paperpad paper --kit sky130 sg13g2 --doc` | the paper's text in tests/fixtures/, the IC tables | doc/paper_recompute.rst |
 | `paperpad size --kit sky130` | designs/opamp_sky130.toml, the IC tables | cells/opamp_sky130.spice, benches/kit_sky130.sp |
-| `paperpad layout --kit sky130` | cells/opamp_sky130.spice | build/layout/sky130/opamp.gds |
-| `signoff run signoff/opamp_sky130.toml` | all of the above, benches/ | build/signoff/opamp_sky130/ |
+| `paperpad size --kit sg13g2` | designs/opamp_sg13g2.toml, the IC tables | cells/opamp_sg13g2.spice, benches/kit_sg13g2.sp |
+| `paperpad layout --kit KIT` | cells/opamp_KIT.spice (on SG13G2 also the kit's PCells, through `klayout -zz`) | build/layout/KIT/opamp.gds |
+| `signoff run signoff/opamp_KIT.toml` | all of the above, benches/ | build/signoff/opamp_KIT/ |
 
 `paperpad size` also sweeps the input common mode in unity feedback at every corner and stops, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated.
 
