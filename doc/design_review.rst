@@ -97,14 +97,44 @@ Two cases from a second reading of the plan were tried with short simulations, a
      - The composite load of stage 1 runs out of headroom at hot corners on SG13G2
      - A lone sg13_lv_nmos composite load (W/L 1/16 under 6.2/1, 10 nA, operating point per corner) put n1 at 169 mV at tt and 88 mV at ff 85 C. The upper device then keeps 2.9 UT of VDS at tt and 0.28 UT at ff 85 C, so it leaves saturation. On SKY130 the same check on the op-amp keeps at least 81 mV above the saturation voltage (MN2 at sf_hot).
      - high
-     - The window of ``paperpad size`` holds both upper load devices (MN2, MN4) saturated at all seven corners, which bounds n1 from below. SG13G2 must raise the VGS of load and driver together.
-     - SKY130: the saturation table of ``paperpad size``. SG13G2: not covered yet, held in the pending row of the SG13G2 op-amp.
+     - The window of ``paperpad size`` holds both upper load devices saturated at all seven corners, which bounds n1 from below. On SG13G2 the load is a PMOS composite and the driver's VSG lifts n1 away from vdd (DR-14).
+     - SKY130 and SG13G2: the saturation table of ``paperpad size``, which prints n1 - x at seven corners (SG13G2 at least 238 mV, ff_hot), and ``test_least_margin_names_its_device_and_corner_in_either_order``. SG13G2 sign-off rows at ff_hot.
    * - DR-12
      - The 1 kOhm servo loads the follower and takes about 15 dB off the gain
      - The ac bench with the 1 kOhm wired from out to inn read 90.4 dB and 57.9 kHz on the SKY130 schematic of commit d503d01 at tt, against 105.9 dB and 289.9 kHz with the servo buffered (one ngspice run of each).
      - high
      - The servo resistor is fed from a unity-gain VCVS that senses out, so the servo draws no current from the amplifier.
      - ``test_servo_does_not_load_the_output`` (a toy op-amp with 5 kOhm of output resistance reads 60.0 dB), and the ac and loop crossings agree within 10% on the schematic.
+   * - DR-13
+     - The mn2_weak_inversion fault as planned is not caught
+     - MP2 and MP4 cut to one 0.42 um finger reach IC of about 0.03 and the SKY130 gain stays between 100.5 and 108.6 dB. The same cut on the load's MN2 and MN4 gives 77.1 to 81.4 dB.
+     - high
+     - The planned fault stays and is a listed miss where it is not caught, and mn2_load_min_width cuts the load's upper devices.
+     - Not covered yet. Neither sizing fault is built (pending rows of the faults).
+   * - DR-14
+     - The n1 remedy of DR-11 drives the load into strong inversion and A1 collapses
+     - A probe with the load's lower device near IC 20 kept A1 of 40.0 dB at ff_hot and a gain of 68.6 dB.
+     - high
+     - Lower devices of every composite at IC 1 or less, n1 lifted by the driver, the complementary form weighed against the SKY130 form.
+     - ``paperpad size`` prints n1 - x, A1 and A2 at seven corners. ``test_n1_margin_from_the_tables_against_an_operating_point``. The SKY130 form on SG13G2 (tests/cases, recorded in the SG13G2 first-cut report) kept A1 of 17.7 to 30.6 dB and was dropped. The complementary form meets the window, but its A1 falls to 22.8 dB at ff_hot and the gain row is not met (pending). The check-design gate on A1 is not built.
+   * - DR-15
+     - mn2_load_min_width cannot fail on SG13G2 under the DR-11 remedy
+     - Upper load devices already at the 0.3 um minimum leave the cut nothing to change.
+     - medium
+     - The load stays in weak inversion at a large ratio, and each sizing fault is run on the schematic when its patch is written.
+     - Not covered yet. The SG13G2 upper load device is one 1 um finger, so a cut to 0.3 um is 3.3-fold, and the fault is not built.
+   * - DR-16
+     - A longer lower device or a larger ratio does not move n1
+     - Lengthening the probe's lower load device left n1 at 0.291 V at ff_hot and took the n1-side upper device from +20 mV to -4 mV of margin.
+     - medium
+     - The driver's gate voltage is the lever, and the sizing prints n1 - x at every corner.
+     - ``test_n1_margin_from_the_tables_against_an_operating_point`` (tables against an ngspice operating point at tt within 30 mV) and the SG13G2 sizing table.
+   * - DR-17
+     - The ac and loop UGBs disagree by more than 10% on a correct SG13G2 probe
+     - With the ac bench driving inp alone, half of the drive is common mode, and the two UGBs were 11.9% apart at tt.
+     - medium
+     - The ac bench drives half the signal on inp and the opposite half at inn behind the servo capacitor.
+     - ``test_open_loop_and_loop_crossings_agree_on_the_schematic`` on both kits (SG13G2 at tt: ac 360.0 kHz, loop 357.4 kHz).
 
 3. Not reached
 ==============

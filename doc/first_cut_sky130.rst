@@ -60,28 +60,28 @@ VCM of 0.30 V lies at least 150 mV inside every edge. The least saturation margi
 4. Loop bench on the schematic
 ==============================
 
-The loop bench was run on the schematic at all seven corners before the layout was signed off, with ``signoff sim signoff/opamp_sky130.toml loop --schematic`` and the ac bench likewise, at commit 85db665. The table gives the figures of those runs.
+The loop bench was run on the schematic at all seven corners before the layout was signed off, with ``signoff sim signoff/opamp_sky130.toml loop --schematic`` at commit 85db665, and the ac bench likewise at commit e9f5905, where it drives half the signal on inp and the opposite half at inn. The table gives the figures of those runs.
 
 =======  ============  =========  =========  ==========  ===========
 Corner   UGB kHz       PM deg     GM dB      Gain dB     ac UGB kHz
 =======  ============  =========  =========  ==========  ===========
-tt       276.3         60.0       9.3        104.9       282.2
-ss_cold  324.9         52.5       7.5        104.4       333.3
-ss_hot   269.3         59.2       9.4        104.0       278.0
-ff_hot   245.5         62.3       10.4       103.4       252.1
-ff_cold  305.0         56.5       8.1        105.5       313.3
-sf_hot   255.7         60.0       9.9        104.4       263.4
-fs_cold  324.9         55.3       7.6        104.7       335.3
+tt       276.3         60.0       9.3        104.9       278.4
+ss_cold  324.9         52.5       7.5        104.4       327.0
+ss_hot   269.3         59.2       9.4        104.0       272.5
+ff_hot   245.5         62.3       10.4       103.4       248.3
+ff_cold  305.0         56.5       8.1        105.5       308.7
+sf_hot   255.7         60.0       9.9        104.4       258.2
+fs_cold  324.9         55.3       7.6        104.7       329.6
 =======  ============  =========  =========  ==========  ===========
 
-No corner lies under 50 degrees. The UGB of the loop and ac benches agree within 4% at every corner. Against the sizes of the single-point I0 (commit d503d01), the wider input pair and load lowered the phase margin by 3.2 to 4.2 degrees at every corner, to 52.5 degrees at ss_cold.
+No corner lies under 50 degrees. The UGB of the loop and ac benches agree within 2% at every corner. With the whole drive on inp, half of it was common mode and the two UGBs were up to 3.2% apart. Against the sizes of the single-point I0 (commit d503d01), the wider input pair and load lowered the phase margin by 3.2 to 4.2 degrees at every corner, to 52.5 degrees at ss_cold.
 
 5. Sign-off
 ===========
 
 ``signoff run signoff/opamp_sky130.toml`` at commit 85db665 ended SIGNOFF PASS. DRC (KLayout deck and Magic), LVS (347 devices, 6 ports) and extraction passed, and both planted faults were caught (output_open by LVS, poly_spacing by DRC on poly.2). The layout is 61.82 um by 92.00 um (5687 um2), with 827 fF of extracted wiring capacitance. Lef, rebuilt and goals had nothing to judge.
 
-The table gives every binding figure on the extracted netlist at each corner, from ``signoff sim`` of the loop, ac and op benches on that run's extraction.
+The table gives every binding figure on the extracted netlist at each corner, from ``signoff sim`` of the loop, ac and op benches on that run's extraction. The gain column is unchanged by the differential drive of commit e9f5905, whose extracted ac UGB at tt is 198.9 kHz against 226.3 kHz with the drive on inp alone.
 
 =======  =========  =======  ======  ======
 Corner   Gain dB    UGB kHz  PM deg  IDD uA
