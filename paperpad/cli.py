@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ ERRORS = (kits.KitError, size.DesignError, characterise.CharacteriseError, spice
 
 def do_characterise(arguments):
     kit = kits.get(arguments.kit)
-    workers = arguments.workers or os.cpu_count()
+    workers = arguments.workers or spice.cores()
     table, summary, seconds = characterise.characterise(kit, arguments.build, workers)
     characterise.write_tables(kit, table, summary, f"paperpad characterise --kit {kit.name}")
     unit = summary[(summary["l_um"] == 1) & (summary["w_um"] == 2) & (summary["vsb"] == 0)
@@ -74,7 +73,7 @@ def parser():
             step.add_argument("--kit", required=True, help="sky130 or sg13g2")
         step.add_argument("--build", type=Path, default=kits.ROOT / "build", help="folder for run folders and outputs")
         if name == "characterise":
-            step.add_argument("--workers", type=int, help="ngspice runs side by side (default: every core)")
+            step.add_argument("--workers", type=int, help="ngspice runs side by side (default: every core this process may use)")
         if name == "plot":
             step.add_argument("--out", type=Path, help="folder for the PNG files (default: doc/plots)")
         if name == "size":

@@ -78,7 +78,12 @@ def _job(arguments):
     return run(kits.get(kit_name), deck, folder, name)
 
 
+def cores():
+    """Cores this process may run on, which taskset or a cgroup can hold under the machine's count."""
+    return len(os.sched_getaffinity(0))
+
+
 def run_many(kit, jobs, workers=None):
     """Run (deck, folder, name) jobs side by side, one ngspice a worker."""
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=workers or cores()) as pool:
         return list(pool.map(_job, [(kit.name, deck, folder, name) for deck, folder, name in jobs]))
