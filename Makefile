@@ -9,7 +9,7 @@ PAPERPAD := $(BIN)/paperpad
 KITS     := sky130 sg13g2
 TABLES   := sky130 sg13g2
 
-.PHONY: all venv characterise plots paper netlist layout views signoff test clean
+.PHONY: all venv characterise plots paper netlist check-design layout views signoff test clean
 
 all: views signoff
 
@@ -43,6 +43,10 @@ paper: | $(PAPERPAD)
 
 netlist: | $(PAPERPAD)
 	for kit in $(KITS); do $(PAPERPAD) size --kit $$kit || exit 1; done
+
+# The design gate, apart from the build so that a planted fault reaches sign-off
+check-design: | $(PAPERPAD)
+	for kit in $(KITS); do $(PAPERPAD) check-design --kit $$kit || exit 1; done
 
 layout: | $(PAPERPAD)
 	for kit in $(KITS); do $(PAPERPAD) layout --kit $$kit || exit 1; done

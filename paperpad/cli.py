@@ -6,11 +6,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, kits, paper, size, spice, tables
+from . import characterise, check, kits, paper, size, spice, tables
 from .layout.place import LayoutError
 
 ERRORS = (kits.KitError, size.DesignError, characterise.CharacteriseError, spice.SpiceError, tables.TableError,
-          paper.PaperError, LayoutError)
+          paper.PaperError, check.CheckError, LayoutError)
 
 
 def do_characterise(arguments):
@@ -44,7 +44,11 @@ def do_plot(arguments):
 
 
 def do_size(arguments):
-    size.run(arguments.kit, arguments.build, check_window=not arguments.no_window, design_path=arguments.design)
+    size.run(arguments.kit, arguments.build, design_path=arguments.design)
+
+
+def do_check_design(arguments):
+    check.run(arguments.kit, arguments.build, design_path=arguments.design)
 
 
 def do_layout(arguments):
@@ -57,6 +61,7 @@ STEPS = {
     "plot": do_plot,
     "paper": do_paper,
     "size": do_size,
+    "check-design": do_check_design,
     "layout": do_layout,
 }
 
@@ -77,8 +82,9 @@ def parser():
         if name == "plot":
             step.add_argument("--out", type=Path, help="folder for the PNG files (default: doc/plots)")
         if name == "size":
-            step.add_argument("--no-window", action="store_true", help="write the netlist without the common-mode window")
             step.add_argument("--design", type=Path, help="a trial design file; its netlist goes under --build")
+        if name == "check-design":
+            step.add_argument("--design", type=Path, help="a trial design file, sized under --build and printed, not judged")
     return top
 
 

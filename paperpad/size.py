@@ -400,8 +400,8 @@ def bench_parameters(kit, design, command):
     ])
 
 
-def run(kit_name, build, check_window=True, design_path=None):
-    """Size the kit's design, write its netlist and bench parameters, and check the window.
+def run(kit_name, build, design_path=None):
+    """Size the kit's design and write its netlist and bench parameters; `paperpad check-design` judges them.
 
     A trial design given by path writes its netlist under the build folder instead."""
     kit = kits.get(kit_name)
@@ -430,15 +430,3 @@ def run(kit_name, build, check_window=True, design_path=None):
     cell_path.write_text(netlist.write(design["cell"], sized, header, kit, design["form"]))
     print(format_report(report))
     print(f"wrote {cell_path}")
-    if not check_window:
-        return None
-    windows, at_vcm = common_mode_windows(kit, design, cell_path, report, build)
-    print(format_windows(windows))
-    gains = stage_gains(kit, design, cell_path, build)
-    print(f"at VCM {design['vcm']:.3f} V: n1 - x and the saturation margins in mV (VDS less the EKV saturation "
-          f"voltage), and the stage gains at 0.1 Hz")
-    print(format_margins(at_vcm, gains, design["form"]))
-    check_margins(at_vcm, design["form"])
-    check_vcm(design["vcm"], windows)
-    print(f"VCM {design['vcm']:.3f} V lies {EDGE_MARGIN * 1000:.0f} mV or more inside the window at every corner")
-    return windows

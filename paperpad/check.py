@@ -1,0 +1,216 @@
+# ----------------------------------------------------------------------
+# check.py     Design gate before layout
+# ----------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+from . import kits, netlist, size, spice, tables
+
+A1_LEAST_DB = 50.0
+PM_LEAST_DEG = 55.0
+UGB_LEAST_KHZ = 120.0
+REGION_FACTOR = 3.0
+CURRENT = {"sky130": "id", "sg13g2": "ids"}
+PENDING = kits.ROOT / "signoff" / "pending"
+
+
+class CheckError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Region table
+# ----------------------------------------------------------------------
+
+def first_unit(sized):
+    """Instance name of a device's first finger or stack unit, as netlist.instances writes it."""
+    if sized.series > 1:
+        return f"X{sized.name}A"
+    if sized.parallel == 1:
+        return f"X{sized.name}"
+    return f"X{sized.name}_1"
+
+
+def region_deck(kit, design, netlist_path, corner, devices):
+    """Operating point in unity feedback at VCM, with the drain current of each device's first unit."""
+    lines = [f"* device currents of {design['cell']} at {corner.name}", *kit.model_lines(corner.process),
+             f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}",
+             f"vdd vdd 0 {corner.vdd}", f"iref ibias 0 {design['iref']}", f"vp inp 0 {design['vcm']}",
+             f"xdut inp out out ibias vdd 0 {design['cell']}", ".control", "op"]
+    for name, sized in devices.items():
+        probe = kit.operating_point(f"xdut.{first_unit(sized)}", sized.polarity, CURRENT[kit.name])
+        lines.append(f"let id_{name.lower()} = abs({probe})")
+    lines += [f"print {' '.join(f'id_{name.lower()}' for name in devices)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulated_inversion(sized, unit_current, i0):
+    """IC of a whole device from its first unit's current, against the tt I0 of its sizing."""
+    current = unit_current * (sized.parallel if sized.series == 1 else 1)
+    return current / (i0 * sized.finger * sized.parallel / (sized.length * sized.series))
+
+
+def regions(kit, design, netlist_path, devices, report, build):
+    """{corner: {device: (IC asked, IC simulated)}} at every corner."""
+    jobs = [(region_deck(kit, design, netlist_path, corner, devices), Path(build) / "check" / kit.name / corner.name,
+             "regions") for corner in kit.corners()]
+    rows = {row[0]: row for row in report}
+    found = {}
+    for corner, text in zip(kit.corners(), spice.run_many(kit, jobs)):
+        values = spice.values(text)
+        names = [f"id_{name.lower()}" for name in devices]
+        currents = dict(zip(devices, spice.need(values, names, f"device currents at {corner.name}")))
+        found[corner.name] = {name: (rows[name][7], simulated_inversion(devices[name], currents[name], rows[name][11]))
+                              for name in devices}
+    return found
+
+
+# ----------------------------------------------------------------------
+# Loop bench
+# ----------------------------------------------------------------------
+
+BENCHES = {"loop": ["ugb_khz", "pm_deg"], "ac": ["gain_db"], "op": ["idd_ua"]}
+
+
+def bench_deck(kit, design, netlist_path, corner, bench):
+    body = [line for line in (kits.ROOT / "benches" / f"{bench}.sp").read_text().split("\n")[1:]
+            if line.strip().lower() != ".end"]
+    return "\n".join([f"* {bench} bench of {design['cell']} at {corner.name}", *kit.model_lines(corner.process),
+                      f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}",
+                      f".param vdd={corner.vdd} vcm={design['vcm']} iref={design['iref']}", *body, ".end", ""])
+
+
+def benches(kit, design, netlist_path, build):
+    """{corner: {figure: value}} of the loop, ac and op benches on the schematic."""
+    jobs, keys = [], []
+    for corner in kit.corners():
+        for bench in BENCHES:
+            jobs.append((bench_deck(kit, design, netlist_path, corner, bench),
+                         Path(build) / "check" / kit.name / corner.name, bench))
+            keys.append((corner.name, bench))
+    found = {corner.name: {} for corner in kit.corners()}
+    for (corner, bench), text in zip(keys, spice.run_many(kit, jobs)):
+        values = spice.values(text)
+        found[corner].update(zip(BENCHES[bench], spice.need(values, BENCHES[bench], f"{bench} bench at {corner}")))
+    return found
+
+
+# ----------------------------------------------------------------------
+# Judgement
+# ----------------------------------------------------------------------
+
+def findings(vcm, windows, at_vcm, gains, loop, region, form):
+    """(corner, item, text) of every figure that misses the gate."""
+    found = []
+    for corner, (low, high, limit_low, limit_high) in windows.items():
+        try:
+            size.check_vcm(vcm, {corner: (low, high, limit_low, limit_high)})
+        except size.DesignError as error:
+            found.append((corner, "window", str(error)))
+    for corner, margins in at_vcm.items():
+        for name in size.FORM_CHECKS[form][0]:
+            if margins[name] < 0:
+                found.append((corner, name, f"{corner}: {name} leaves saturation at VCM by {-margins[name] * 1000:.0f} mV"))
+    for corner, stages in gains.items():
+        if not stages["a1"] >= A1_LEAST_DB:
+            found.append((corner, "a1", f"{corner}: A1 {stages['a1']:.1f} dB is under {A1_LEAST_DB:g} dB"))
+    for corner, figures in loop.items():
+        ugb, margin = figures["ugb_khz"], figures["pm_deg"]
+        if not margin >= PM_LEAST_DEG:
+            found.append((corner, "pm", f"{corner}: phase margin {margin:.1f} deg is under {PM_LEAST_DEG:g} deg"))
+        if not ugb >= UGB_LEAST_KHZ:
+            found.append((corner, "ugb", f"{corner}: UGB {ugb:.1f} kHz is under {UGB_LEAST_KHZ:g} kHz"))
+    for corner, devices in region.items():
+        for name, (asked, simulated) in devices.items():
+            if not (simulated > 0 and abs(math.log(simulated / asked)) <= math.log(REGION_FACTOR)):
+                found.append((corner, name, f"{corner}: {name} runs at IC {simulated:.3g} against {asked:.3g} asked"))
+    return found
+
+
+def listed_items(kit, path=PENDING):
+    """ITEM of every pending row keyed paperpad:check-design:KIT:ITEM."""
+    path = Path(path)
+    if not path.exists():
+        raise CheckError(f"{path} is missing")
+    pattern = re.compile(rf"^paperpad:check-design:{re.escape(kit.name)}:(\S+)(.*)$", re.M)
+    found = set()
+    for item, reason in pattern.findall(path.read_text()):
+        if not reason.strip():
+            raise CheckError(f"{path}: the row of paperpad:check-design:{kit.name}:{item} gives no reason")
+        found.add(item)
+    return found
+
+
+def judge(found, listed):
+    """(failures, listed items still missed, listed items that now pass)."""
+    items = {item for _, item, _ in found}
+    failures = [entry for entry in found if entry[1] not in listed]
+    held = [entry for entry in found if entry[1] in listed]
+    passing = sorted(item for item in listed if item not in items)
+    return failures, held, passing
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def format_regions(region):
+    names = list(next(iter(region.values())))
+    lines = [f"{'device':7s}{'asked':>9s}" + "".join(f"{corner:>9s}" for corner in region)]
+    for name in names:
+        asked = next(iter(region.values()))[name][0]
+        lines.append(f"{name:7s}{asked:9.3g}" + "".join(f"{region[corner][name][1]:9.3g}" for corner in region))
+    return "\n".join(lines)
+
+
+def format_benches(loop):
+    lines = [f"{'corner':9s}{'UGB kHz':>9s}{'PM deg':>8s}{'gain dB':>9s}{'IDD uA':>8s}"]
+    lines += [f"{corner:9s}{found['ugb_khz']:9.1f}{found['pm_deg']:8.1f}{found['gain_db']:9.1f}{found['idd_ua']:8.2f}"
+              for corner, found in loop.items()]
+    return "\n".join(lines)
+
+
+def run(kit_name, build, pending=PENDING, design_path=None):
+    """Judge the kit's netlist; a trial design given by path is sized under the build folder and only printed."""
+    kit = kits.get(kit_name)
+    trial = design_path is not None
+    if trial:
+        size.run(kit.name, build, design_path=design_path)
+        netlist_path = Path(build) / "size" / kit.name / "trial" / f"opamp_{kit.name}.spice"
+    else:
+        design_path = kits.ROOT / "designs" / f"opamp_{kit.name}.toml"
+        netlist_path = kits.ROOT / "cells" / f"opamp_{kit.name}.spice"
+    design = size.load(design_path)
+    if not netlist_path.exists():
+        raise CheckError(f"{netlist_path} is missing; run `paperpad size --kit {kit.name}`")
+    table = tables.load(kit)
+    devices, report = size.size_devices(kit, design["intents"], table, design["form"])
+    owned = {name: devices[name] for name, entry in netlist.topology(design["form"]).items()}
+
+    windows, at_vcm = size.common_mode_windows(kit, design, netlist_path, report, build)
+    gains = size.stage_gains(kit, design, netlist_path, build)
+    region = regions(kit, design, netlist_path, owned, report, build)
+    loop = benches(kit, design, netlist_path, build)
+
+    print(size.format_windows(windows))
+    print(f"at VCM {design['vcm']:.3f} V: n1 - x and the saturation margins in mV, and the stage gains at 0.1 Hz")
+    print(size.format_margins(at_vcm, gains, design["form"]))
+    print("IC asked at tt and IC simulated at each corner, against the tt I0 of the sizing")
+    print(format_regions(region))
+    print("loop, ac and op benches on the schematic")
+    print(format_benches(loop))
+    if trial:
+        return
+
+    failures, held, passing = judge(findings(design["vcm"], windows, at_vcm, gains, loop, region, design["form"]),
+                                    listed_items(kit, pending))
+    for _, item, text in held:
+        print(f"listed in signoff/pending as paperpad:check-design:{kit.name}:{item}: {text}")
+    problems = [text for _, _, text in failures]
+    problems += [f"paperpad:check-design:{kit.name}:{item} is listed in signoff/pending but now passes; remove the row"
+                 for item in passing]
+    if problems:
+        raise CheckError("\n".join(problems))
+    print(f"check-design {kit.name}: every figure holds or is listed")

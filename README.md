@@ -38,10 +38,11 @@ Each step reads only what the step before it wrote.
 | `paperpad paper --kit sky130 sg13g2 --doc` | the paper's text in tests/fixtures/, the IC tables | doc/paper_recompute.rst |
 | `paperpad size --kit sky130` | designs/opamp_sky130.toml, the IC tables | cells/opamp_sky130.spice, benches/kit_sky130.sp |
 | `paperpad size --kit sg13g2` | designs/opamp_sg13g2.toml, the IC tables | cells/opamp_sg13g2.spice, benches/kit_sg13g2.sp |
+| `paperpad check-design --kit KIT` | the design, cells/opamp_KIT.spice, benches/ | a report on the terminal; fails naming the device or figure and the corner |
 | `paperpad layout --kit KIT` | cells/opamp_KIT.spice (on SG13G2 also the kit's PCells, through `klayout -zz`) | build/layout/KIT/opamp.gds |
 | `signoff run signoff/opamp_KIT.toml` | all of the above, benches/ | build/signoff/opamp_KIT/ |
 
-`paperpad size` also sweeps the input common mode in unity feedback at every corner and stops, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated.
+`paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or 120 kHz. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
 
 `paperpad characterise` sweeps the core devices of a kit (KIT is sky130 or sg13g2) at tt, ss_cold and ff_hot over L, finger width, VDS and VSB, with one ngspice run a folder and as many runs side by side as there are cores. `make characterise` runs it for both kits and then `make plots`. The full sweep is not part of `make` or CI. The tables are committed, and `make test` re-simulates only the bias points of the prediction test, which must agree with the tables within 15% in ID and gm. The kit characterisation report gives the method and the figures.
 
