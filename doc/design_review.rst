@@ -110,7 +110,7 @@ Two cases from a second reading of the plan were tried with short simulations, a
      - MP2 and MP4 cut to one 0.42 um finger reach IC of about 0.03 and the SKY130 gain stays between 100.5 and 108.6 dB. The same cut on the load's MN2 and MN4 gives 77.1 to 81.4 dB.
      - high
      - The planned fault stays and is a listed miss where it is not caught, and mn2_load_min_width cuts the load's upper devices.
-     - Not covered yet. Neither sizing fault is built (pending rows of the faults).
+     - Both [[fault]] entries on each kit, with patches that pick the devices by role. On SKY130, mn2_weak_inversion kept 97.6 to 107.5 dB on the extracted netlist and is listed as not caught, and mn2_load_min_width is caught by the gain row (78.1 to 80.7 dB). The schematic runs of each fault are in the first-cut reports.
    * - DR-14
      - The n1 remedy of DR-11 drives the load into strong inversion and A1 collapses
      - A probe with the load's lower device near IC 20 kept A1 of 40.0 dB at ff_hot and a gain of 68.6 dB.
@@ -122,7 +122,7 @@ Two cases from a second reading of the plan were tried with short simulations, a
      - Upper load devices already at the 0.3 um minimum leave the cut nothing to change.
      - medium
      - The load stays in weak inversion at a large ratio, and each sizing fault is run on the schematic when its patch is written.
-     - Not covered yet. The SG13G2 upper load device is one 1 um finger, so a cut to 0.3 um is 3.3-fold, and the fault is not built.
+     - The schematic run of every sizing fault at seven corners, recorded in the first-cut reports with ``paperpad check-design --design``. On SG13G2 the upper load device is one 1 um finger, so the cut to 0.3 um is 3.3-fold and moved the gain by 0.3 dB at most, and the gain row fails without any fault, so neither mn2 fault can turn it from pass to fail; both are listed.
    * - DR-16
      - A longer lower device or a larger ratio does not move n1
      - Lengthening the probe's lower load device left n1 at 0.291 V at ff_hot and took the n1-side upper device from +20 mV to -4 mV of margin.

@@ -48,7 +48,7 @@ The dominant pole is set at n1 by the gate of the driver, and the gate current o
 3. Common-mode window
 =====================
 
-``paperpad size`` sweeps VCM in unity feedback in 10 mV steps at every corner, as on SKY130. The table gives the window of each corner and, at VCM, n1 - x, the least saturation margin and the stage gains at 0.1 Hz, from ``paperpad size --kit sg13g2`` at commit e9f5905.
+``paperpad check-design`` sweeps VCM in unity feedback in 10 mV steps at every corner, as on SKY130. The table gives the window of each corner and, at VCM, n1 - x, the least saturation margin and the stage gains at 0.1 Hz, from ``paperpad size --kit sg13g2`` at commit e9f5905, which held these checks before they moved to ``paperpad check-design``.
 
 =======  =======  =======  =========  ================  ======  ======
 Corner   Low V    High V   n1 - x mV  Least margin mV   A1 dB   A2 dB
@@ -104,7 +104,23 @@ fs_cold  73.83      199.1    53.4    13.94
 
 Over 40 fixed-seed mismatch samples at tt the offset was -6.80 mV to 6.68 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 4.90 mV (stretch row). The extraction lowers the UGB by about 55% against the schematic, through 3.7 pF of wiring capacitance, and the phase margin by 6 to 7 degrees.
 
-6. Open items
+6. Sizing faults
+================
+
+Each sizing fault was run on the schematic at the seven corners when its patch was written, with ``paperpad check-design --kit sg13g2 --design`` on the patched design at commit 39f9f38. The patches pick the devices by role, so on this form mn2_weak_inversion cuts the NMOS input pair's upper devices MN2 and MN4, and mn2_load_min_width the PMOS load's MP2 and MP4. The table gives the range over the corners of the figure that the fault must fail.
+
+======================  ======================================  ====================
+Fault                   Cut                                     Schematic
+======================  ======================================  ====================
+none                    the design                              gain 53.3 to 71.7 dB
+mn2_weak_inversion      MN2, MN4 to one 0.3 um finger           gain 50.8 to 64.0 dB
+mn2_load_min_width      MP2, MP4 to one 0.3 um finger           gain 53.3 to 71.4 dB
+tail_mirror_doubled     MP6 at half its fingers                 IDD 25.8 to 28.5 uA
+======================  ======================================  ====================
+
+The gain row fails without any fault, so neither mn2 fault can turn it from pass to fail, and both stand in signoff/pending. The upper load device is one 1 um finger, so its cut to 0.3 um is only 3.3-fold.
+
+7. Open items
 =============
 
 The gain row is not met at any corner, and its best figure stands in signoff/pending. The noise, cmrr and psrr stretch rows are not measured, because their benches are not built, and the area stretch row is missed. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check, and the latch-up distance is held only by the 36 um row length. The extraction is capacitance only, and antenna rules are not run.

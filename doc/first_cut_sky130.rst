@@ -21,7 +21,7 @@ MP2     0.50   2.00    37       1       74.0   8.5     0.0002    0.000201  input
 MN1     16.00  2.00    6        1       12.0   8.5     0.016     0.0157    load composite, lower
 MN2     1.00   2.00    47       1       94.0   8.5     0.00016   0.00016   load composite, upper
 MN7     2.00   2.00    5        1       10.0   4000    1         1.07      stage-2 driver, lower
-MN8     0.15   2.00    66       1       132.0  4000    0.00714   0.00716   stage-2 driver, upper
+MN8     0.15   2.00    85       1       170.0  4000    0.00556   0.00556   stage-2 driver, upper
 MN9     0.50   2.00    10       1       20.0   8000    0.27      0.272     source follower
 MN10    1.00   2.00    16       1       32.0   8000    0.39      0.393     follower sink
 MN11    1.00   2.00    1        1       2.0    500     0.39      0.393     follower sink diode
@@ -30,7 +30,7 @@ MN11    1.00   2.00    1        1       2.0    500     0.39      0.393     follo
 2. Departures from the plan
 ===========================
 
-The lower devices of the input pair and of the load are biased near IC 0.02 rather than 0.3. At IC 0.3 the load's gate area is small, so the pole and zero of its mirror lie near the UGB, where the pair costs the most phase. With six fingers of 2 um by 16 um they lie well under the UGB, and the larger gates also lower the offset. The composite ratios are 100 for the pair and the load and 140 for the driver.
+The lower devices of the input pair and of the load are biased near IC 0.02 rather than 0.3. At IC 0.3 the load's gate area is small, so the pole and zero of its mirror lie near the UGB, where the pair costs the most phase. With six fingers of 2 um by 16 um they lie well under the UGB, and the larger gates also lower the offset. The composite ratios are 100 for the pair and the load and 180 for the driver. The driver's ratio was 140 until the design gate (``paperpad check-design``) asked for 55 degrees of phase margin on the schematic, and the wider upper device adds gate capacitance on n1, which lowers the UGB and lifts the margin at ss_cold from 52.5 to 58.3 degrees.
 
 The PMOS current sources share L 0.5 um and a 1 um finger with the diode MP6, so the tail, which is a sixth of a finger's current, is a series stack of six one-finger units. The tail carries about 17 nA, 8.5 nA a side.
 
@@ -41,7 +41,7 @@ MN1 and MN7, the lower devices of the NMOS composites, sit at VDS of about 0.1 V
 3. Common-mode window
 =====================
 
-``paperpad size`` sweeps VCM in unity feedback in 10 mV steps at every corner and keeps the widest run in which the output follows within 5 mV and every current source and upper composite device keeps its VDS above the EKV saturation voltage. The table gives the window of each corner at commit 85db665.
+``paperpad check-design`` sweeps VCM in unity feedback in 10 mV steps at every corner and keeps the widest run in which the output follows within 5 mV and every current source and upper composite device keeps its VDS above the EKV saturation voltage. The table gives the window of each corner at commit 39f9f38.
 
 =======  =======  =======  =======================================
 Corner   Low V    High V   Edges set by
@@ -57,47 +57,63 @@ fs_cold  0.100    0.930    MN10 below, MP5 above
 
 VCM of 0.30 V lies at least 150 mV inside every edge. The least saturation margin at VCM is 74 mV, on MN2 at sf_hot, which is the headroom of the load composite under n1.
 
-4. Loop bench on the schematic
-==============================
+4. Benches on the schematic
+===========================
 
-The loop bench was run on the schematic at all seven corners before the layout was signed off, with ``signoff sim signoff/opamp_sky130.toml loop --schematic`` at commit 85db665, and the ac bench likewise at commit e9f5905, where it drives half the signal on inp and the opposite half at inn. The table gives the figures of those runs.
+``paperpad check-design --kit sky130`` at commit 39f9f38 runs the loop, ac and op benches on the schematic at all seven corners before the layout. The table gives the figures of that run.
 
-=======  ============  =========  =========  ==========  ===========
-Corner   UGB kHz       PM deg     GM dB      Gain dB     ac UGB kHz
-=======  ============  =========  =========  ==========  ===========
-tt       276.3         60.0       9.3        104.9       278.4
-ss_cold  324.9         52.5       7.5        104.4       327.0
-ss_hot   269.3         59.2       9.4        104.0       272.5
-ff_hot   245.5         62.3       10.4       103.4       248.3
-ff_cold  305.0         56.5       8.1        105.5       308.7
-sf_hot   255.7         60.0       9.9        104.4       258.2
-fs_cold  324.9         55.3       7.6        104.7       329.6
-=======  ============  =========  =========  ==========  ===========
+=======  ============  =========  ==========  ======
+Corner   UGB kHz       PM deg     Gain dB     IDD uA
+=======  ============  =========  ==========  ======
+tt       214.4         63.8       105.3       13.37
+ss_cold  251.1         58.3       105.0       12.76
+ss_hot   209.7         63.6       104.5       13.32
+ff_hot   191.2         65.6       103.6       13.53
+ff_cold  234.9         61.1       105.7       13.42
+sf_hot   199.2         63.9       104.6       13.41
+fs_cold  249.9         60.6       105.3       13.27
+=======  ============  =========  ==========  ======
 
-No corner lies under 50 degrees. The UGB of the loop and ac benches agree within 2% at every corner. With the whole drive on inp, half of it was common mode and the two UGBs were up to 3.2% apart. Against the sizes of the single-point I0 (commit d503d01), the wider input pair and load lowered the phase margin by 3.2 to 4.2 degrees at every corner, to 52.5 degrees at ss_cold.
+No corner lies under 55 degrees or 120 kHz. The ac bench drives half the signal on inp and the opposite half at inn, and its UGB agrees with the loop bench within 1% at tt (``test_open_loop_and_loop_crossings_agree_on_the_schematic``). With the whole drive on inp, half of it was common mode and the two UGBs were up to 3.2% apart.
 
 5. Sign-off
 ===========
 
-``signoff run signoff/opamp_sky130.toml`` at commit 85db665 ended SIGNOFF PASS. DRC (KLayout deck and Magic), LVS (347 devices, 6 ports) and extraction passed, and both planted faults were caught (output_open by LVS, poly_spacing by DRC on poly.2). The layout is 61.82 um by 92.00 um (5687 um2), with 827 fF of extracted wiring capacitance. Lef, rebuilt and goals had nothing to judge.
+``signoff run signoff/opamp_sky130.toml`` on the sizes of commit 39f9f38 ended SIGNOFF PASS. DRC (KLayout deck and Magic), LVS (366 devices, 6 ports) and extraction passed, and both layout faults were caught (output_open by LVS, poly_spacing by DRC on poly.2). The layout is 62.13 um by 92.00 um (5716 um2), with 841 fF of extracted wiring capacitance. Lef, rebuilt and goals had nothing to judge.
 
-The table gives every binding figure on the extracted netlist at each corner, from ``signoff sim`` of the loop, ac and op benches on that run's extraction. The gain column is unchanged by the differential drive of commit e9f5905, whose extracted ac UGB at tt is 198.9 kHz against 226.3 kHz with the drive on inp alone.
+The table gives every binding figure on the extracted netlist at each corner, from ``signoff sim`` of the loop, ac and op benches on that run's extraction.
 
 =======  =========  =======  ======  ======
 Corner   Gain dB    UGB kHz  PM deg  IDD uA
 =======  =========  =======  ======  ======
-tt       104.91     184.1    59.4    13.37
-ss_cold  104.41     209.8    54.1    12.77
-ss_hot   103.98     178.1    59.2    13.32
-ff_hot   103.42     167.0    61.3    13.53
-ff_cold  105.49     201.9    56.7    13.42
-sf_hot   104.40     171.6    59.4    13.41
-fs_cold  104.65     211.4    56.4    13.27
+tt       105.28     151.6    61.5    13.37
+ss_cold  104.98     173.5    57.1    12.77
+ss_hot   104.47     146.9    61.8    13.32
+ff_hot   103.60     137.3    63.3    13.53
+ff_cold  105.72     166.1    59.0    13.42
+sf_hot   104.61     141.3    61.8    13.41
+fs_cold  105.27     174.1    59.0    13.27
 =======  =========  =======  ======  ======
 
-Over 40 fixed-seed mismatch samples at tt the offset was -2.91 mV to 3.82 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 2.74 mV (stretch row). The extraction lowers the UGB by about a third against the schematic, through the wiring capacitance on n1, and leaves the phase margin within 2 degrees.
+Over 40 fixed-seed mismatch samples at tt the offset was -3.21 mV to 2.97 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 3.16 mV (stretch row). The extraction lowers the UGB by about 30% against the schematic, through the wiring capacitance on n1, and the phase margin by 1 to 3 degrees.
 
-6. Open items
+6. Sizing faults
+================
+
+Each sizing fault was run on the schematic at the seven corners when its patch was written, with ``paperpad check-design --kit sky130 --design`` on the patched design at commit 39f9f38. The table gives the range over the corners of the figure that the fault must fail, and what ``signoff run`` then found on the extracted netlist.
+
+======================  ======================================  ====================  ==========================
+Fault                   Cut                                     Schematic             Sign-off
+======================  ======================================  ====================  ==========================
+mn2_weak_inversion      MP2, MP4 to one 0.42 um finger          gain 97.6 to 107.5    not caught (97.6 to
+                                                                dB                    107.5 dB), listed
+mn2_load_min_width      MN2, MN4 to one 0.42 um finger          gain 78.1 to 80.7 dB  caught by gain at 5 corners
+tail_mirror_doubled     MP6 at half its fingers                 IDD 24.4 to 25.8 uA   caught by idd at 7 corners
+======================  ======================================  ====================  ==========================
+
+Doubling MP5 alone adds 17 nA to 13.37 uA at tt, so it cannot fail the 20 uA row. It is kept as a test case and listed as a known miss.
+
+7. Open items
 =============
 
 The noise, cmrr and psrr stretch rows are not measured, because their benches are not built. The extraction is capacitance only (parasitics "c"), and antenna rules are not run. Every part of the plan not built yet is a row in signoff/pending.

@@ -10,7 +10,8 @@ import pytest
 from paperpad import kits, spice
 
 BENCHES = kits.ROOT / "benches"
-TOY = kits.ROOT / "tests" / "cases" / "toy_opamp.sp"
+CASES = kits.ROOT / "tests" / "cases"
+TOY = CASES / "toy_opamp.sp"
 
 
 def body(bench):
@@ -25,6 +26,10 @@ def run_bench(tmp_path, bench, cell_lines, header=(), parameters="vdd=1.8 vcm=0.
 
 def toy(rout):
     return [f".param rout={rout}", f".include {TOY}"]
+
+
+def case(name, **parameters):
+    return [*(f".param {key}={value}" for key, value in parameters.items()), f".include {CASES / name}"]
 
 
 def two_pole(rout):
@@ -73,6 +78,80 @@ def test_open_loop_and_loop_crossings_agree_on_the_toy(tmp_path):
     ac = run_bench(tmp_path, "ac.sp", toy(200e3))
     loop = run_bench(tmp_path, "loop.sp", toy(200e3))
     assert ac["ugb_khz"] == pytest.approx(loop["ugb_khz"], rel=0.01)
+
+
+# ----------------------------------------------------------------------
+# Rejection benches
+# ----------------------------------------------------------------------
+
+def test_cmrr_reads_the_common_mode_gain_of_the_toy(tmp_path):
+    # Adm = 1e-6 S x 1 GOhm = 1000 and Acm = 0.1 share the 100 Hz pole, so at 1 Hz
+    # they read 60.0 dB and -20.0 dB, and CMRR = 20 log(1000 / 0.1) = 80.0 dB.
+    found = run_bench(tmp_path, "cmrr.sp", case("toy_common_mode.sp", acm=0.1))
+    assert found["adm_db"] == pytest.approx(60.0, abs=0.01)
+    assert found["acm_db"] == pytest.approx(-20.0, abs=0.01)
+    assert found["cmrr_db"] == pytest.approx(80.0, abs=0.05)
+
+
+def test_psrr_reads_the_supply_coupling_of_the_toy(tmp_path):
+    # In unity feedback out = k A (vin - out) + c vdd, with k = 1M / 1.001M and c = 1k / 1.001M,
+    # so PSRR = k |A| / c = 1000 |A|. At 100 Hz |A| = 1000 / sqrt(2), which gives 117.0 dB
+    # (100.0 dB at 1 kHz, 120.0 dB at 1 Hz).
+    found = run_bench(tmp_path, "psrr.sp", case("toy_supply.sp"))
+    assert found["psrr_100_db"] == pytest.approx(20 * math.log10(1e6 / math.sqrt(2)), abs=0.05)
+
+
+# ----------------------------------------------------------------------
+# Noise bench
+# ----------------------------------------------------------------------
+
+def test_noise_refers_the_toy_resistor_to_the_input(tmp_path):
+    # 4kTR of 100 kOhm at 300.15 K is 40.71 nV/rtHz at the second stage. The first stage has a gain
+    # of 1 / (1 + jf / 1 kHz), so the input reads 40.71 at 10 Hz and 40.71 x sqrt(2) = 57.58 at 1 kHz.
+    # The output noise is about half of that, because the toy closes the loop with a gain near 1.
+    density = math.sqrt(4 * 1.380649e-23 * 300.15 * 100e3) * 1e9
+    found = run_bench(tmp_path, "noise.sp", case("toy_noise.sp"))
+    assert found["vn_10_nv"] == pytest.approx(density * math.sqrt(1 + 0.01 ** 2), rel=0.01)
+    assert found["vn_1k_nv"] == pytest.approx(density * math.sqrt(2), rel=0.01)
+
+
+# ----------------------------------------------------------------------
+# Step bench
+# ----------------------------------------------------------------------
+
+OTA = {"gm": 1e-3, "ktail": 1e-6, "selfstart": 1}
+
+
+def test_step_slews_and_starts_at_the_tail_current_of_the_toy(tmp_path):
+    # The tail gives 1 uA/V x 1.8 V = 1.8 uA, which slews 5 pF at 0.36 V/us. The output slews until
+    # the error is 1.8 uA / 1 mS = 1.8 mV and then settles with 5 pF / 1 mS = 5 ns into the 1 mV band:
+    # 98.2 mV / 0.36 V/us + 5 ns x ln(1.8) = 0.276 us. One pole gives no overshoot.
+    # On the power-up the tail grows as 1 uA/V x 0.18 V/us x t, so out = 0.18 uA/us x t^2 / (2 x 5 pF)
+    # = 0.018 V/us2 x t^2, which reaches 0.99 x 0.3 V at sqrt(0.297 / 0.018) = 4.06 us after the ramp starts.
+    found = run_bench(tmp_path, "step.sp", case("toy_ota.sp", **OTA))
+    assert found["slew_vus"] == pytest.approx(0.36, rel=0.01)
+    assert found["settle_us"] == pytest.approx(0.0982 / 0.36 + 0.005 * math.log(1.8), rel=0.02)
+    assert found["overshoot_pct"] == pytest.approx(0.0, abs=0.1)
+    assert found["startup_us"] == pytest.approx(math.sqrt(0.297 / 0.018), rel=0.01)
+
+
+def test_step_overshoot_of_the_two_pole_toy(tmp_path):
+    # A0 = 1000, poles at 100 Hz and 159.2 kHz (200 kOhm into 5 pF) close the loop with
+    # zeta = (f1 + f2) / (2 sqrt((1 + A0) f1 f2)) = 0.631, and exp(-pi zeta / sqrt(1 - zeta^2)) = 7.77%.
+    rout = 200e3
+    first, second = 100.0, 1 / (2 * math.pi * rout * 5e-12)
+    zeta = (first + second) / (2 * math.sqrt(1001 * first * second))
+    found = run_bench(tmp_path, "step.sp", toy(rout))
+    assert found["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), abs=0.2)
+
+
+@pytest.mark.parametrize("fault", [{"selfstart": 0}, {"gm": -1e-3}], ids=["dead_start", "swapped_inputs"])
+def test_output_resting_at_a_rail_leaves_the_step_figures_missing(tmp_path, fault):
+    # Both toys rest at vss with no current, from the operating point and after the power-up.
+    found = run_bench(tmp_path, "step.sp", case("toy_ota.sp", **(OTA | fault)))
+    assert found["end_miss"] == pytest.approx(1.0, abs=0.01)
+    for name in ("slew_vus", "settle_us", "overshoot_pct", "startup_us"):
+        assert name not in found
 
 
 # ----------------------------------------------------------------------
