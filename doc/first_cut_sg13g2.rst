@@ -86,7 +86,7 @@ No corner lies under 50 degrees or 100 kHz. The UGB of the loop and ac benches a
 5. Sign-off
 ===========
 
-``signoff run signoff/opamp_sg13g2.toml`` at commit e9f5905 ended SIGNOFF OPEN, with the gain row listed in signoff/pending. DRC (the kit's KLayout deck), LVS (1005 devices, 6 ports) and extraction passed, and both planted faults were caught (sg13g2_output_open by LVS, sg13g2_poly_spacing by DRC). The layout is 49.36 um by 492.22 um (24296 um2), over the 20000 um2 stretch row, because every row is held to 36 um so that each device lies within the kit's latch-up distance of its ring. It carries 3686 fF of extracted wiring capacitance.
+``signoff run signoff/opamp_sg13g2.toml`` at commit e9f5905 ended SIGNOFF OPEN, with the gain row listed in signoff/pending. DRC (the kit's KLayout deck), LVS (1005 devices, 6 ports) and extraction passed, and both layout faults were caught (sg13g2_output_open by LVS, sg13g2_poly_spacing by DRC). The sizing faults came later and are in section 7. The layout is 49.36 um by 492.22 um (24296 um2), over the 20000 um2 stretch row, because every row is held to 36 um so that each device lies within the kit's latch-up distance of its ring. It carries 3686 fF of extracted wiring capacitance.
 
 The table gives every binding figure on the extracted netlist at each corner, from ``signoff sim`` of the loop, ac and op benches on that run's extraction.
 
@@ -104,7 +104,27 @@ fs_cold  73.83      199.1    53.4    13.94
 
 Over 40 fixed-seed mismatch samples at tt the offset was -6.80 mV to 6.68 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 4.90 mV (stretch row). The extraction lowers the UGB by about 55% against the schematic, through 3.7 pF of wiring capacitance, and the phase margin by 6 to 7 degrees.
 
-6. Sizing faults
+6. Further benches
+==================
+
+The table gives the cmrr, psrr, noise and step benches on the extracted netlist at each corner, from ``signoff sim signoff/opamp_sg13g2.toml BENCH`` on the extraction of the sign-off run for the design of commit 0c36140. The step figures are the worse of the rising and falling 100 mV steps, and startup_us counts from the start of the 10 us supply ramp.
+
+=======  ========  ========  =========  =========  ======  ======  ==========  ==========
+Corner   CMRR dB   PSRR dB   vn 1 kHz   vn 10 Hz   Slew    Settle  Overshoot   Start-up
+                             nV/rtHz    nV/rtHz    V/us    us      %           us
+=======  ========  ========  =========  =========  ======  ======  ==========  ==========
+tt       74.5      63.0      701        5945       0.045   6.8     13.0        14.3
+ss_cold  71.6      64.2      627        5459       0.045   6.2     12.0        12.9
+ss_hot   75.6      63.4      838        7118       0.041   7.7     12.7        14.9
+ff_hot   68.6      55.7      717        5950       0.049   6.7     13.7        13.6
+ff_cold  74.1      61.2      525        4389       0.050   5.7     13.1        13.8
+sf_hot   69.2      57.9      776        6430       0.042   7.5     12.9        14.5
+fs_cold  79.7      67.5      592        5152       0.049   5.8     12.9        13.4
+=======  ========  ========  =========  =========  ======  ======  ==========  ==========
+
+The noise row is missed at every corner, the cmrr row at ff_hot and sf_hot and the psrr row at ff_hot and sf_hot, where the open-loop gain is lowest, and all three stand in signoff/pending.
+
+7. Sizing faults
 ================
 
 Each sizing fault was run on the schematic at the seven corners when its patch was written, with ``paperpad check-design --kit sg13g2 --design`` on the patched design at commit 39f9f38. The patches pick the devices by role, so on this form mn2_weak_inversion cuts the NMOS input pair's upper devices MN2 and MN4, and mn2_load_min_width the PMOS load's MP2 and MP4. The table gives the range over the corners of the figure that the fault must fail.
@@ -118,9 +138,9 @@ mn2_load_min_width      MP2, MP4 to one 0.3 um finger           gain 53.3 to 71.
 tail_mirror_doubled     MP6 at half its fingers                 IDD 25.8 to 28.5 uA
 ======================  ======================================  ====================
 
-The gain row fails without any fault, so neither mn2 fault can turn it from pass to fail, and both stand in signoff/pending. The upper load device is one 1 um finger, so its cut to 0.3 um is only 3.3-fold.
+In ``signoff run`` on the design of commit 0c36140, tail_mirror_doubled was caught by the idd row (25.8 to 28.5 uA on the extracted netlist). The gain row fails without any fault, so neither mn2 fault can turn it from pass to fail, and both stand in signoff/pending. The upper load device is one 1 um finger, so its cut to 0.3 um is only 3.3-fold.
 
-7. Open items
+8. Open items
 =============
 
-The gain row is not met at any corner, and its best figure stands in signoff/pending. The noise, cmrr and psrr stretch rows are not measured, because their benches are not built, and the area stretch row is missed. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check, and the latch-up distance is held only by the 36 um row length. The extraction is capacitance only, and antenna rules are not run.
+The gain row is not met at any corner, and its best figure stands in signoff/pending. The noise, cmrr, psrr and area stretch rows are missed and stand in signoff/pending. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check, and the latch-up distance is held only by the 36 um row length. The extraction is capacitance only, and antenna rules are not run.

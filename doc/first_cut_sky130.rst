@@ -79,7 +79,7 @@ No corner lies under 55 degrees or 120 kHz. The ac bench drives half the signal 
 5. Sign-off
 ===========
 
-``signoff run signoff/opamp_sky130.toml`` on the sizes of commit 39f9f38 ended SIGNOFF PASS. DRC (KLayout deck and Magic), LVS (366 devices, 6 ports) and extraction passed, and both layout faults were caught (output_open by LVS, poly_spacing by DRC on poly.2). The layout is 62.13 um by 92.00 um (5716 um2), with 841 fF of extracted wiring capacitance. Lef, rebuilt and goals had nothing to judge.
+``signoff run signoff/opamp_sky130.toml`` on the sizes of commit 39f9f38 ended SIGNOFF PASS. DRC (KLayout deck and Magic), LVS (366 devices, 6 ports) and extraction passed, and both layout faults were caught (output_open by LVS, poly_spacing by DRC on poly.2). The sizing faults came later and are in section 7. The layout is 62.13 um by 92.00 um (5716 um2), with 841 fF of extracted wiring capacitance. Lef, rebuilt and goals had nothing to judge.
 
 The table gives every binding figure on the extracted netlist at each corner, from ``signoff sim`` of the loop, ac and op benches on that run's extraction.
 
@@ -97,7 +97,27 @@ fs_cold  105.27     174.1    59.0    13.27
 
 Over 40 fixed-seed mismatch samples at tt the offset was -3.21 mV to 2.97 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 3.16 mV (stretch row). The extraction lowers the UGB by about 30% against the schematic, through the wiring capacitance on n1, and the phase margin by 1 to 3 degrees.
 
-6. Sizing faults
+6. Further benches
+==================
+
+The table gives the cmrr, psrr, noise and step benches on the extracted netlist at each corner, from ``signoff sim signoff/opamp_sky130.toml BENCH`` on the extraction of the sign-off run for the design of commit 0c36140. The step figures are the worse of the rising and falling 100 mV steps, and startup_us counts from the start of the 10 us supply ramp.
+
+=======  ========  ========  =========  =========  ======  ======  ==========  ==========
+Corner   CMRR dB   PSRR dB   vn 1 kHz   vn 10 Hz   Slew    Settle  Overshoot   Start-up
+                             nV/rtHz    nV/rtHz    V/us    us      %           us
+=======  ========  ========  =========  =========  ======  ======  ==========  ==========
+tt       109.0     96.2      639        1859       0.082   9.6     18.5        53.5
+ss_cold  102.4     95.4      536        1745       0.096   8.1     29.3        70.7
+ss_hot   109.5     94.7      693        1835       0.087   10.4    19.2        49.3
+ff_hot   144.8     95.7      691        1798       0.069   11.1    15.5        45.7
+ff_cold  103.7     98.3      529        1696       0.084   8.7     25.8        63.5
+sf_hot   129.1     94.6      694        1816       0.081   10.5    18.3        43.7
+fs_cold  104.5     98.2      523        1706       0.092   8.6     27.1        68.5
+=======  ========  ========  =========  =========  ======  ======  ==========  ==========
+
+The noise row (200 nV/rtHz at 1 kHz) is missed at every corner and stands in signoff/pending. At 8.5 nA a side the white floor of the pair and load alone is about 380 nV/rtHz. The common-mode gain changes sign across the corners, so the CMRR reads highest where it passes through zero (ff_hot, sf_hot). The output overshoots the 100 mV step by 16% to 29% although the small-signal phase margin is 57 degrees or more. The step is larger than the linear range of the weak-inversion input pair (about 2 n UT, or 70 mV), so the response is a large-signal one, and its overshoot has not been analysed further. On power-up the schematic's output follows the supply to about 0.86 V, falls to about 0 V, and settles at VCM once the load's gate node d1 has charged through the nA-level input-stage current, which takes 44 to 71 us on the extracted netlist.
+
+7. Sizing faults
 ================
 
 Each sizing fault was run on the schematic at the seven corners when its patch was written, with ``paperpad check-design --kit sky130 --design`` on the patched design at commit 39f9f38. The table gives the range over the corners of the figure that the fault must fail, and what ``signoff run`` then found on the extracted netlist.
@@ -113,7 +133,7 @@ tail_mirror_doubled     MP6 at half its fingers                 IDD 24.4 to 25.8
 
 Doubling MP5 alone adds 17 nA to 13.37 uA at tt, so it cannot fail the 20 uA row. It is kept as a test case and listed as a known miss.
 
-7. Open items
+8. Open items
 =============
 
-The noise, cmrr and psrr stretch rows are not measured, because their benches are not built. The extraction is capacitance only (parasitics "c"), and antenna rules are not run. Every part of the plan not built yet is a row in signoff/pending.
+The extraction is capacitance only (parasitics "c"), and antenna rules are not run. Every part of the plan not built yet is a row in signoff/pending.

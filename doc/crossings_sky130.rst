@@ -1,0 +1,31 @@
+==================================
+SKY130 op-amp, crossings
+==================================
+
+1. Runs
+=======
+
+The seven corners of the specification fix each process corner to one supply and one temperature. The crossings run takes the loop and ac benches on the extracted netlist to both supply extremes and both temperature extremes at every process corner, and runs the offset bench over 300 samples. The runs below were made on the extraction of ``signoff run signoff/opamp_sky130.toml`` for the design of commit 0c36140, outside CI, with these commands.
+
+    signoff sim signoff/opamp_sky130.toml loop --at vdd=1.62,1.98
+    signoff sim signoff/opamp_sky130.toml loop --at temp=-40,85
+    signoff sim signoff/opamp_sky130.toml ac --at vdd=1.62,1.98
+    signoff sim signoff/opamp_sky130.toml ac --at temp=-40,85
+    signoff sim signoff/opamp_sky130.toml offset --samples 300
+
+2. Worst figures
+================
+
+The table gives the worst figure of each row over the 14 crossings of each run, with where it fell.
+
+========  ============================  =========================================  ============
+Row       Worst figure                  Where                                      Limit
+========  ============================  =========================================  ============
+gain      103.60 dB                     ff_hot at 1.62 V and at 85 C               80 dB or more
+ugb       137.3 kHz                     ff_hot at 1.62 V and at 85 C               100 kHz or more
+pm        57.11 deg                     ss_cold at 1.62 V, sf_hot at -40 C         50 deg or more
+offset    -3.98 to 4.27 mV (3 sigma)    tt, 300 samples                            -10 to 10 mV
+offset    4.57 mV (largest of 300)      tt, sample 82                              10 mV (stretch)
+========  ============================  =========================================  ============
+
+No crossing fails a row. The worst gain and UGB fall at the fast and hot corner at the low supply, as at the seven corners, and the 300-sample offset spread is about a third wider than the 40-sample one of sign-off (-3.21 to 2.97 mV) and stays inside 10 mV.
