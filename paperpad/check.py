@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from . import kits, netlist, size, spice, tables
+from . import kits, size, spice, tables
 
 A1_LEAST_DB = 50.0
 PM_LEAST_DEG = 55.0
@@ -187,11 +187,10 @@ def run(kit_name, build, pending=PENDING, design_path=None):
         raise CheckError(f"{netlist_path} is missing; run `paperpad size --kit {kit.name}`")
     table = tables.load(kit)
     devices, report = size.size_devices(kit, design["intents"], table, design["form"])
-    owned = {name: devices[name] for name, entry in netlist.topology(design["form"]).items()}
 
     windows, at_vcm = size.common_mode_windows(kit, design, netlist_path, report, build)
     gains = size.stage_gains(kit, design, netlist_path, build)
-    region = regions(kit, design, netlist_path, owned, report, build)
+    region = regions(kit, design, netlist_path, devices, report, build)
     loop = benches(kit, design, netlist_path, build)
 
     print(size.format_windows(windows))
