@@ -1,6 +1,6 @@
 # paperpad
 
-paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out and extracted block on SKY130 (1.8 V) and SG13G2 (1.2 V). On SKY130 the input pair is PMOS, so the paper's circuit appears with its polarity turned over, and the block signs off. On SG13G2 the input pair is NMOS, as in the paper, with a PMOS composite load and driver, and the block does not yet meet the gain row (signoff/pending).
+paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out and extracted block on SKY130 (1.8 V) and SG13G2 (1.2 V). On SKY130 the input pair is PMOS, so the paper's circuit appears with its polarity turned over, and the block meets every row of the specification, while sign-off stays OPEN on one planted fault that the design cannot fail (signoff/pending). On SG13G2 the input pair is NMOS, as in the paper, with a PMOS composite load and driver, and the block does not yet meet the gain row (signoff/pending).
 
 ## 1. Set-up
 
