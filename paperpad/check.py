@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from . import kits, size, spice, tables
+from . import kits, netlist, size, spice, tables
 
 A1_LEAST_DB = 50.0
 PM_LEAST_DEG = 55.0
@@ -24,13 +24,9 @@ class CheckError(Exception):
 # Region table
 # ----------------------------------------------------------------------
 
-def first_unit(sized):
-    """Instance name of a device's first finger or stack unit, as netlist.instances writes it."""
-    if sized.series > 1:
-        return f"X{sized.name}A"
-    if sized.parallel == 1:
-        return f"X{sized.name}"
-    return f"X{sized.name}_1"
+def first_unit(sized, kit, form):
+    """Instance name of a device's first finger or stack unit, as the netlist writes it."""
+    return netlist.instances(sized, kit, form)[0].split()[0]
 
 
 def region_deck(kit, design, netlist_path, corner, devices):
@@ -40,7 +36,7 @@ def region_deck(kit, design, netlist_path, corner, devices):
              f"vdd vdd 0 {corner.vdd}", f"iref ibias 0 {design['iref']}", f"vp inp 0 {design['vcm']}",
              f"xdut inp out out ibias vdd 0 {design['cell']}", ".control", "op"]
     for name, sized in devices.items():
-        probe = kit.operating_point(f"xdut.{first_unit(sized)}", sized.polarity, CURRENT[kit.name])
+        probe = kit.operating_point(f"xdut.{first_unit(sized, kit, design['form'])}", sized.polarity, CURRENT[kit.name])
         lines.append(f"let id_{name.lower()} = abs({probe})")
     lines += [f"print {' '.join(f'id_{name.lower()}' for name in devices)}", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -4,8 +4,6 @@
 
 from dataclasses import dataclass
 
-from . import kits
-
 PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
 
 # name: polarity, drain, gate, source, bulk, the device whose size it takes

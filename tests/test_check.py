@@ -83,7 +83,9 @@ def test_simulated_inversion_by_hand():
     # A stack of 6 one-finger units carries its current through each: 17 nA / (0.7 uA x 1 / 3).
     stack = netlist.Sized("MP5", "p", "pfet", 0.5, 1.0, 1, 6)
     assert check.simulated_inversion(stack, 17e-9, 0.7e-6) == pytest.approx(17e-9 / (0.7e-6 / 3.0))
-    assert check.first_unit(stack) == "XMP5A" and check.first_unit(parallel) == "XMN1_1"
+    sky130 = kits.get("sky130")
+    assert check.first_unit(stack, sky130, "pmos-input") == "XMP5A"
+    assert check.first_unit(parallel, sky130, "pmos-input") == "XMN1_1"
 
 
 def test_missing_netlist_fails(tmp_path, monkeypatch):
