@@ -10,7 +10,6 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 from scipy.optimize import least_squares
-from spicelib import RawRead
 
 from . import ic, kits, spice
 
@@ -96,15 +95,14 @@ def read_sweep(kit, polarity, folder, count):
     path = Path(folder) / "sweep.raw"
     if not path.exists():
         raise CharacteriseError(f"{path}: the sweep wrote no waveform")
-    raw = RawRead(str(path))
-    names = {name.lower(): name for name in raw.get_trace_names()}
+    waves = spice.read_raw(path)
 
     def trace(name):
-        if name.lower() not in names:
+        if name.lower() not in waves:
             raise CharacteriseError(f"{path}: the waveform holds no {name}")
-        return np.asarray(raw.get_trace(names[name.lower()]).get_wave(), dtype=float).real
+        return waves[name.lower()]
 
-    gate = (1 if polarity == "n" else -1) * trace(raw.get_trace_names()[0])
+    gate = (1 if polarity == "n" else -1) * next(iter(waves.values()))
     if len(gate) < 10:
         raise CharacteriseError(f"{path}: the sweep holds {len(gate)} points")
     curves = []
@@ -235,16 +233,15 @@ def read_mismatch(folder, gates):
     path = Path(folder) / "mismatch.raw"
     if not path.exists():
         raise CharacteriseError(f"{path}: the mismatch run wrote no result")
-    raw = RawRead(str(path))
-    names = {name.lower(): name for name in raw.get_trace_names()}
+    waves = spice.read_raw(path)
     found = {}
     for group, width in enumerate(gates, start=1):
         currents = []
         for sample in range(1, MISMATCH_SAMPLES + 1):
             name = f"i(vs{group}_{sample})"
-            if name not in names:
+            if name not in waves:
                 raise CharacteriseError(f"{path}: the result holds no {name}")
-            currents.append(abs(float(np.asarray(raw.get_trace(names[name]).get_wave()).real[0])))
+            currents.append(abs(float(waves[name][0])))
         found[width] = np.asarray(currents)
         if not np.all(np.isfinite(found[width])) or np.any(found[width] <= 0):
             raise CharacteriseError(f"{path}: a mismatch sample of W {width} um carries no current")
@@ -261,59 +258,60 @@ def pelgrom(currents, gm_id, width, length):
 # Full characterisation
 # ----------------------------------------------------------------------
 
+def characterise_deck(arguments):
+    """Sweep, extraction and mismatch run of one device, corner and length, in one worker.
+
+    Returns the summary rows and the table rows, so that the main process only gathers."""
+    kit_name, corner_name, polarity, length, root = arguments
+    kit = kits.get(kit_name)
+    corner = kit.corner(corner_name)
+    ut = kits.thermal_voltage(corner.temp)
+    grid = conditions(kit, corner)
+    name = f"{polarity}_{corner.name}_{length:g}"
+
+    folder = Path(root) / "sweep" / name
+    spice.run(kit, sweep_deck(kit, polarity, length, corner), folder, "sweep")
+    gate, curves = read_sweep(kit, polarity, folder, len(grid))
+    rows, frames, gates = [], [], {}
+    for (width, vds, vsb), curve in zip(grid, curves):
+        where = f"{kit.model(polarity)} at {corner.name}, L {length} um, W {width} um, VDS {vds} V, VSB {vsb} V"
+        try:
+            summary, table = extract(gate, curve, width, length, ut)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+        key = dict(device=kit.model(polarity), corner=corner.name, l_um=length, w_um=width, vds=vds, vsb=vsb)
+        rows.append({**key, "temp": corner.temp, "vdd": corner.vdd, **summary})
+        frame = pd.DataFrame(table)
+        for column, value in reversed(list(key.items())):
+            frame.insert(0, column, value)
+        frame.insert(6, "n", summary["n"])
+        frame.insert(7, "i0_a", summary["i0_a"])
+        frames.append(frame)
+        if vsb == 0 and vds == round(corner.vdd / 2, 4):
+            gates[width] = (float(np.interp(0.0, np.log(table["ic"]), table["vgs"])),
+                            float(np.interp(0.0, np.log(table["ic"]), table["gm_id"])))
+
+    folder = Path(root) / "mismatch" / name
+    at = {width: gates[width][0] for width in [kit.min_width] + UNIT_FINGERS}
+    spice.run(kit, mismatch_deck(kit, polarity, length, corner, at), folder, "mismatch")
+    coefficients = {width: pelgrom(currents, gates[width][1], width, length)
+                    for width, currents in read_mismatch(folder, at).items()}
+    for row in rows:
+        row["avt_mv_um"] = coefficients[row["w_um"]]
+    return rows, frames
+
+
 def characterise(kit, build, workers=None):
-    """Sweep every device, corner and length, then the mismatch runs; return (table, summary, seconds)."""
+    """Sweep every device, corner and length with its mismatch run; return (table, summary, seconds)."""
     started = time.monotonic()
     root = Path(build) / "characterise" / kit.name
-    jobs, keys = [], []
-    for corner in table_corners(kit):
-        for polarity in ("n", "p"):
-            for length in LENGTHS[kit.name]:
-                folder = root / "sweep" / f"{polarity}_{corner.name}_{length:g}"
-                jobs.append((sweep_deck(kit, polarity, length, corner), folder, "sweep"))
-                keys.append((corner, polarity, length, folder))
-    spice.run_many(kit, jobs, workers)
-
-    rows, tables, gates = [], [], {}
-    sweeps = keys
-    for corner, polarity, length, folder in sweeps:
-        ut = kits.thermal_voltage(corner.temp)
-        grid = conditions(kit, corner)
-        gate, curves = read_sweep(kit, polarity, folder, len(grid))
-        for (width, vds, vsb), curve in zip(grid, curves):
-            where = f"{kit.model(polarity)} at {corner.name}, L {length} um, W {width} um, VDS {vds} V, VSB {vsb} V"
-            try:
-                summary, table = extract(gate, curve, width, length, ut)
-            except CharacteriseError as error:
-                raise CharacteriseError(f"{where}: {error}") from None
-            key = dict(device=kit.model(polarity), corner=corner.name, l_um=length, w_um=width, vds=vds, vsb=vsb)
-            rows.append({**key, "temp": corner.temp, "vdd": corner.vdd, **summary})
-            frame = pd.DataFrame(table)
-            for name, value in reversed(list(key.items())):
-                frame.insert(0, name, value)
-            frame.insert(6, "n", summary["n"])
-            frame.insert(7, "i0_a", summary["i0_a"])
-            tables.append(frame)
-            if vsb == 0 and vds == round(corner.vdd / 2, 4):
-                gates[(corner.name, polarity, length, width)] = (
-                    float(np.interp(0.0, np.log(table["ic"]), table["vgs"])),
-                    float(np.interp(0.0, np.log(table["ic"]), table["gm_id"])))
-
-    jobs, keys = [], []
-    for corner, polarity, length, _ in sweeps:
-        at = {width: gates[(corner.name, polarity, length, width)][0] for width in [kit.min_width] + UNIT_FINGERS}
-        folder = root / "mismatch" / f"{polarity}_{corner.name}_{length:g}"
-        jobs.append((mismatch_deck(kit, polarity, length, corner, at), folder, "mismatch"))
-        keys.append((corner, polarity, length, folder, at))
-    spice.run_many(kit, jobs, workers)
-    coefficients = {}
-    for corner, polarity, length, folder, at in keys:
-        for width, currents in read_mismatch(folder, at).items():
-            gm_id = gates[(corner.name, polarity, length, width)][1]
-            coefficients[(corner.name, kit.model(polarity), length, width)] = pelgrom(currents, gm_id, width, length)
-
+    jobs = [(kit.name, corner.name, polarity, length, root)
+            for corner in table_corners(kit) for polarity in ("n", "p") for length in LENGTHS[kit.name]]
+    rows, tables = [], []
+    for found, frames in spice.side_by_side(characterise_deck, jobs, workers):
+        rows += found
+        tables += frames
     summary = pd.DataFrame(rows)
-    summary["avt_mv_um"] = [coefficients[(row.corner, row.device, row.l_um, row.w_um)] for row in summary.itertuples()]
     return pd.concat(tables, ignore_index=True), summary[SUMMARY_COLUMNS], time.monotonic() - started
 
 

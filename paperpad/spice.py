@@ -9,6 +9,8 @@ import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from . import kits
 
 INIT = {
@@ -73,6 +75,43 @@ def need(found, names, where):
     return [found[name] for name in names]
 
 
+def read_raw(path):
+    """Every vector of an ngspice binary waveform file of one real plot, by lower-case name.
+
+    The file is read once and its data block taken whole, because pulling hundreds of
+    traces one by one through spicelib cost most of a characterisation run."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"{path}: the waveform file is missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path}: no binary data block")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    for index, line in enumerate(header):
+        if line.startswith("Variables:"):
+            names = [entry.split()[1].lower() for entry in header[index + 1:] if len(entry.split()) >= 3]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path}: the header gives no variable and point counts") from None
+    if fields.get("Flags") != "real":
+        raise SpiceError(f"{path}: flags {fields.get('Flags')!r}, only a real plot is read")
+    if len(names) != count:
+        raise SpiceError(f"{path}: the header lists {len(names)} variables against {count}")
+    block = data[marker + len(b"Binary:\n"):]
+    if len(block) != 8 * count * points:
+        raise SpiceError(f"{path}: {len(block)} bytes of data against {8 * count * points} for "
+                         f"{count} variables at {points} points")
+    values = np.frombuffer(block, dtype="<f8").reshape(points, count)
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
 def _job(arguments):
     kit_name, deck, folder, name = arguments
     return run(kits.get(kit_name), deck, folder, name)
@@ -85,5 +124,10 @@ def cores():
 
 def run_many(kit, jobs, workers=None):
     """Run (deck, folder, name) jobs side by side, one ngspice a worker."""
+    return side_by_side(_job, [(kit.name, deck, folder, name) for deck, folder, name in jobs], workers)
+
+
+def side_by_side(function, arguments, workers=None):
+    """function over each argument in a process pool, results in the order given."""
     with ProcessPoolExecutor(max_workers=workers or cores()) as pool:
-        return list(pool.map(_job, [(kit.name, deck, folder, name) for deck, folder, name in jobs]))
+        return list(pool.map(function, arguments))

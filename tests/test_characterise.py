@@ -92,6 +92,54 @@ def test_grid_follows_the_corner_supply():
     assert (kit.min_width, 0.54, 0.54) not in grid
 
 
+# ----------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------
+
+def raw_file(path, flags="real", points=3, cut=0):
+    names = ["v(v-sweep)", "i(vd1)"]
+    header = ["Title: * test", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    values = np.array([[0.1 * row, -1e-9 * (row + 1)] for row in range(points)], dtype="<f8")
+    data = ("\n".join(header) + "\nBinary:\n").encode() + values.tobytes()
+    path.write_bytes(data[:len(data) - cut])
+    return values
+
+
+def test_raw_reader_gives_each_vector(tmp_path):
+    values = raw_file(tmp_path / "a.raw")
+    found = spice.read_raw(tmp_path / "a.raw")
+    assert list(found) == ["v(v-sweep)", "i(vd1)"]
+    assert np.array_equal(found["i(vd1)"], values[:, 1])
+
+
+def test_raw_reader_agrees_with_spicelib_on_a_sweep(tmp_path):
+    from spicelib import RawRead
+    kit = kits.get("sky130")
+    corner = kit.corner("tt")
+    spice.run(kit, characterise.sweep_deck(kit, "n", 1.0, corner), tmp_path, "sweep")
+    found = spice.read_raw(tmp_path / "sweep.raw")
+    raw = RawRead(str(tmp_path / "sweep.raw"))
+    assert len(found) == len(raw.get_trace_names())
+    for name in raw.get_trace_names():
+        assert np.array_equal(found[name.lower()], np.asarray(raw.get_trace(name).get_wave()).real)
+
+
+@pytest.mark.parametrize("flags, cut, text", [("real", 8, "40 bytes of data against 48"),
+                                              ("complex", 0, "only a real plot"),
+                                              ("real", 60, "no binary data block")])
+def test_garbled_raw_file_fails(tmp_path, flags, cut, text):
+    raw_file(tmp_path / "a.raw", flags=flags, cut=cut)
+    with pytest.raises(spice.SpiceError, match=text):
+        spice.read_raw(tmp_path / "a.raw")
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="waveform file is missing"):
+        spice.read_raw(tmp_path / "none.raw")
+
+
 def test_pelgrom_coefficient_by_hand():
     # ln ID of two samples 0.02 apart: std 0.01414; over gm/ID 20 that is 0.707 mV,
     # times sqrt(2 um x 1 um) is 1.0 mV um.
