@@ -9,7 +9,7 @@ PAPERPAD := $(BIN)/paperpad
 KITS     := sky130 sg13g2
 TABLES   := sky130 sg13g2
 
-.PHONY: all venv characterise plots paper netlist check-design layout views signoff test clean
+.PHONY: all venv characterise characterise-scaling plots paper netlist check-design layout views signoff test clean
 
 all: views signoff
 
@@ -34,6 +34,19 @@ venv: $(PAPERPAD)
 characterise: | $(PAPERPAD)
 	for kit in $(TABLES); do $(PAPERPAD) characterise --kit $$kit || exit 1; done
 	$(MAKE) plots
+
+# The SG13G2 sweep with one worker and with every core, timed in one run; both must
+# write the committed tables to the last digit.
+characterise-scaling: | $(PAPERPAD)
+	rm -rf build/scaling && mkdir -p build/scaling
+	$(PAPERPAD) characterise --kit sg13g2 --workers 1 --build build/scaling/one --out build/scaling/one/tables \
+		| tee build/scaling/one.txt
+	$(PAPERPAD) characterise --kit sg13g2 --build build/scaling/all --out build/scaling/all/tables \
+		| tee build/scaling/all.txt
+	diff -r build/scaling/one/tables build/scaling/all/tables
+	diff -r build/scaling/all/tables kits/sg13g2
+	tail -qn1 build/scaling/one.txt build/scaling/all.txt \
+		| awk '{ seconds[NR] = $$(NF - 4) } END { printf "one worker over every core: %.2f\n", seconds[1] / seconds[2] }'
 
 plots: | $(PAPERPAD)
 	for kit in $(TABLES); do $(PAPERPAD) plot --kit $$kit || exit 1; done

@@ -46,7 +46,7 @@ The plan was reviewed once before any design work. Its findings are kept below w
      - Current per square 51% off at 0.42 um, 59% off at VDS 0.3 V, a mirror on SG13G2 at 19.7 uA against 8 uA.
      - medium
      - Tables over L, finger width, VDS and VSB, unit fingers, mirrors of equal length and finger width.
-     - ``paperpad characterise`` tables over L, finger width, VDS and VSB at tt, ss_cold and ff_hot for both kits, read by ``paperpad size`` at each device's own VDS and VSB. Tests ``test_tables_predict_id_and_gm_within_15_percent`` (three points a kit, weak to strong inversion, on each swept axis), ``test_points_between_the_swept_values_within_15_percent`` and ``test_sg13g2_mirror_ratio_predicted_and_simulated``. The kit characterisation report gives the figures.
+     - ``paperpad characterise`` tables over L, finger width, VDS and VSB at tt, ss_cold and ff_hot for both kits, with VSB on one fixed grid at every finger width, read by ``paperpad size`` at each device's own VDS and VSB. Tests ``test_tables_predict_id_and_gm_within_15_percent`` (three points a device set, weak to strong inversion, on each swept axis), ``test_points_between_the_swept_values_within_15_percent`` (both kits), ``test_every_grid_vsb_is_read_at_every_finger_width_and_corner`` and ``test_sg13g2_mirror_ratio_predicted_and_simulated``. The kit characterisation report gives the figures.
    * - DR-6
      - A composite biased from a single diode keeps no region
      - A composite under a single diode's gate carried 0.35 uA against 4 uA.
@@ -136,7 +136,53 @@ Two cases from a second reading of the plan were tried with short simulations, a
      - The ac bench drives half the signal on inp and the opposite half at inn behind the servo capacitor.
      - ``test_open_loop_and_loop_crossings_agree_on_the_schematic`` on both kits (SG13G2 at tt: ac 360.0 kHz, loop 357.4 kHz).
 
-3. Not reached
+3. Review of the thick-oxide change
+===================================
+
+The SG13G2 first cut missed the gain row, and the plan moved the devices on n1 to sg13_hv. One reviewer swapped models on the first-cut netlist without resizing and found the cases below, which belong to those unresized probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 30 7 18 23
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-18
+     - The common-mode window closes at 1.08 V with a thick-oxide driver
+     - The hv PMOS driver at 4 uA needed a VSG of 0.786 V at ss_cold, and the window shrank to about 20 mV.
+     - high
+     - The driver's VSG at ss_cold is a sizing target of about 0.70 V, and both forms are recomputed from the hv tables at seven corners.
+     - IC tables of sg13_hv_nmos and sg13_hv_pmos at tt, ss_cold and ff_hot, ``test_tables_predict_id_and_gm_within_15_percent[sg13g2_hv]``. The resized design and its window are not covered yet.
+   * - DR-19
+     - The UGB row fails at ss_hot once the driver is drawn at a legal length
+     - A driver at L 0.4 um carried 337 um2 of gate on n1, and the UGB fell to 96 kHz at ss_hot with the first cut's wiring.
+     - high
+     - The upper driver's ratio is set by its role, a schematic UGB gate of 225 kHz on SG13G2, the tables and sizing refuse hv lengths under the model's, n1 and n2 kept short.
+     - ``test_thick_oxide_length_under_the_model_minimum_fails`` for the tables. The sizing, the 225 kHz gate and the layout are not covered yet.
+   * - DR-20
+     - An hv current source under a thin-oxide diode starves its branch
+     - MN7 hv under the thin-oxide diode MN11 carried 89 pA instead of 4.5 uA.
+     - medium
+     - A diode and every device mirrored from it share model, length and finger width.
+     - Not covered yet for mixed oxides. ``test_every_current_source_matches_its_diode_in_length_and_finger`` covers length and finger width.
+   * - DR-21
+     - The offset budget still uses the thin-oxide coefficients
+     - sg13_hv_nmos and sg13_hv_pmos match at about 7.0 and 4.5 mV um, against 3.9 and 2.2 mV um thin-oxide.
+     - medium
+     - The hv devices are resized from their own coefficients.
+     - The summary of the SG13G2 tables holds the hv Pelgrom coefficients (6.82 and 4.43 mV um at L 1 um, tt), ``test_thin_and_thick_oxide_are_read_side_by_side``. The resized design and its offset row are not covered yet.
+   * - DR-22
+     - A design-gate entry for mn2_weak_inversion that waits for a device name is never caught
+     - The lower input device sits in triode by design, and after the cut its VDS is 2 to 5 mV.
+     - medium
+     - check-design compares each composite's lower-device VDS with UT ln(1 + ratio).
+     - Not covered yet.
+
+4. Not reached
 ==============
 
 Leakage against weak-inversion currents at 85 C, the loop bench with extracted parasitics at ff_cold and fs_cold, the inputs of the paper-table parser and the run times of DRC and LVS were not reached by the review. The loop bench now runs at all seven corners on the extracted netlist in sign-off, which covers the second of these.

@@ -13,11 +13,20 @@ from scipy.optimize import least_squares
 
 from . import ic, kits, spice
 
+THIN_LENGTHS = [0.18, 0.25, 0.5, 1, 2, 4, 8, 16]
 LENGTHS = {
-    "sky130": [0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8, 16],
-    "sg13g2": [0.13, 0.18, 0.25, 0.5, 1, 2, 4, 8, 16],
+    "sky130_fd_pr__nfet_01v8": [0.15] + THIN_LENGTHS,
+    "sky130_fd_pr__pfet_01v8": [0.15] + THIN_LENGTHS,
+    "sg13_lv_nmos": [0.13] + THIN_LENGTHS,
+    "sg13_lv_pmos": [0.13] + THIN_LENGTHS,
+    "sg13_hv_nmos": [0.45, 0.5, 1, 2, 4, 8],
+    "sg13_hv_pmos": [0.4, 0.5, 1, 2, 4, 8],
 }
 UNIT_FINGERS = [1.0, 2.0]
+BODY_BIAS = {
+    "sky130": [0.2, 0.45, 0.9],
+    "sg13g2": [0.15, 0.3, 0.6],
+}
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LOW_VDS = 0.2
 GATE_STEP = 0.005
@@ -42,14 +51,17 @@ class CharacteriseError(Exception):
 # ----------------------------------------------------------------------
 
 def conditions(kit, corner):
-    """(finger width, VDS, VSB) of every swept instance at a corner, magnitudes in um and V."""
+    """(finger width, VDS, VSB) of every swept instance at a corner, magnitudes in um and V.
+
+    VSB is swept on one fixed grid at every corner, so a device read at the VSB of its
+    tt operating point is found at ss_cold and ff_hot too."""
     half = round(corner.vdd / 2, 4)
     found = []
     for width in [kit.min_width] + UNIT_FINGERS:
         for vds in (LOW_VDS, half, corner.vdd):
             found.append((width, vds, 0.0))
-    for width in UNIT_FINGERS:
-        found.append((width, half, half))
+        for vsb in BODY_BIAS[kit.name]:
+            found.append((width, half, vsb))
     return found
 
 
@@ -61,11 +73,11 @@ def table_corners(kit):
 # Sweeps
 # ----------------------------------------------------------------------
 
-def sweep_deck(kit, polarity, length, corner):
-    sign = 1 if polarity == "n" else -1
+def sweep_deck(kit, model, length, corner):
+    sign = 1 if kit.polarity(model) == "n" else -1
     lines = [
-        f"* {kit.model(polarity)} sweeps at {corner.name}, L {length} um",
-        *kit.model_lines(corner.process),
+        f"* {kit.model(model)} sweeps at {corner.name}, L {length} um",
+        *kit.model_lines(corner.process, models=(model,)),
         f".option temp={corner.temp}",
         "vg g 0 0",
     ]
@@ -74,10 +86,10 @@ def sweep_deck(kit, polarity, length, corner):
         lines += [
             f"vd{index} d{index} 0 {sign * vds:g}",
             f"vb{index} b{index} 0 {-sign * vsb:g}",
-            kit.instance(f"x{index}", f"d{index}", "g", "0", f"b{index}", polarity, width, length),
+            kit.instance(f"x{index}", f"d{index}", "g", "0", f"b{index}", model, width, length),
         ]
         saved.append(f"i(vd{index})")
-        saved += [kit.operating_point(f"x{index}", polarity, name) for name in ("gm", "gds", "cgg")]
+        saved += [kit.operating_point(f"x{index}", model, name) for name in ("gm", "gds", "cgg")]
     lines += [
         ".control",
         "save " + " ".join(saved),
@@ -90,7 +102,7 @@ def sweep_deck(kit, polarity, length, corner):
     return "\n".join(lines)
 
 
-def read_sweep(kit, polarity, folder, count):
+def read_sweep(kit, model, folder, count):
     """Gate voltage and, per instance, |ID|, gm, gds and |Cgg| from a sweep's waveform file."""
     path = Path(folder) / "sweep.raw"
     if not path.exists():
@@ -102,12 +114,12 @@ def read_sweep(kit, polarity, folder, count):
             raise CharacteriseError(f"{path}: the waveform holds no {name}")
         return waves[name.lower()]
 
-    gate = (1 if polarity == "n" else -1) * next(iter(waves.values()))
+    gate = (1 if kit.polarity(model) == "n" else -1) * next(iter(waves.values()))
     if len(gate) < 10:
         raise CharacteriseError(f"{path}: the sweep holds {len(gate)} points")
     curves = []
     for index in range(1, count + 1):
-        op = [kit.operating_point(f"x{index}", polarity, name) for name in ("gm", "gds", "cgg")]
+        op = [kit.operating_point(f"x{index}", model, name) for name in ("gm", "gds", "cgg")]
         curves.append({
             "id": np.abs(trace(f"i(vd{index})")),
             "gm": np.abs(trace(op[0])),
@@ -208,13 +220,13 @@ def extract(gate, curve, width, length, ut):
 # Mismatch
 # ----------------------------------------------------------------------
 
-def mismatch_deck(kit, polarity, length, corner, gates):
+def mismatch_deck(kit, model, length, corner, gates):
     """One operating point of many mismatched copies of each finger width at its gate voltage."""
-    sign = 1 if polarity == "n" else -1
+    sign = 1 if kit.polarity(model) == "n" else -1
     vds = round(corner.vdd / 2, 4)
     lines = [
-        f"* {kit.model(polarity)} mismatch at {corner.name}, L {length} um",
-        *kit.model_lines(corner.process, mismatch=True),
+        f"* {kit.model(model)} mismatch at {corner.name}, L {length} um",
+        *kit.model_lines(corner.process, mismatch=True, models=(model,)),
         f".option temp={corner.temp} seed={MISMATCH_SEED}",
         f"vd d 0 {sign * vds:g}",
     ]
@@ -223,7 +235,7 @@ def mismatch_deck(kit, polarity, length, corner, gates):
         for sample in range(1, MISMATCH_SAMPLES + 1):
             name = f"{group}_{sample}"
             lines += [f"vs{name} d s{name} 0",
-                      kit.instance(f"x{name}", f"s{name}", f"g{group}", "0", "0", polarity, width, length)]
+                      kit.instance(f"x{name}", f"s{name}", f"g{group}", "0", "0", model, width, length)]
     saved = [f"i(vs{group}_{sample})" for group in range(1, len(gates) + 1) for sample in range(1, MISMATCH_SAMPLES + 1)]
     lines += [".control", "save " + " ".join(saved), "op", "write mismatch.raw", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -262,24 +274,24 @@ def characterise_deck(arguments):
     """Sweep, extraction and mismatch run of one device, corner and length, in one worker.
 
     Returns the summary rows and the table rows, so that the main process only gathers."""
-    kit_name, corner_name, polarity, length, root = arguments
+    kit_name, corner_name, model, length, root = arguments
     kit = kits.get(kit_name)
     corner = kit.corner(corner_name)
     ut = kits.thermal_voltage(corner.temp)
     grid = conditions(kit, corner)
-    name = f"{polarity}_{corner.name}_{length:g}"
+    name = f"{model}_{corner.name}_{length:g}"
 
     folder = Path(root) / "sweep" / name
-    spice.run(kit, sweep_deck(kit, polarity, length, corner), folder, "sweep")
-    gate, curves = read_sweep(kit, polarity, folder, len(grid))
+    spice.run(kit, sweep_deck(kit, model, length, corner), folder, "sweep")
+    gate, curves = read_sweep(kit, model, folder, len(grid))
     rows, frames, gates = [], [], {}
     for (width, vds, vsb), curve in zip(grid, curves):
-        where = f"{kit.model(polarity)} at {corner.name}, L {length} um, W {width} um, VDS {vds} V, VSB {vsb} V"
+        where = f"{model} at {corner.name}, L {length} um, W {width} um, VDS {vds} V, VSB {vsb} V"
         try:
             summary, table = extract(gate, curve, width, length, ut)
         except CharacteriseError as error:
             raise CharacteriseError(f"{where}: {error}") from None
-        key = dict(device=kit.model(polarity), corner=corner.name, l_um=length, w_um=width, vds=vds, vsb=vsb)
+        key = dict(device=model, corner=corner.name, l_um=length, w_um=width, vds=vds, vsb=vsb)
         rows.append({**key, "temp": corner.temp, "vdd": corner.vdd, **summary})
         frame = pd.DataFrame(table)
         for column, value in reversed(list(key.items())):
@@ -293,7 +305,7 @@ def characterise_deck(arguments):
 
     folder = Path(root) / "mismatch" / name
     at = {width: gates[width][0] for width in [kit.min_width] + UNIT_FINGERS}
-    spice.run(kit, mismatch_deck(kit, polarity, length, corner, at), folder, "mismatch")
+    spice.run(kit, mismatch_deck(kit, model, length, corner, at), folder, "mismatch")
     coefficients = {width: pelgrom(currents, gates[width][1], width, length)
                     for width, currents in read_mismatch(folder, at).items()}
     for row in rows:
@@ -305,8 +317,8 @@ def characterise(kit, build, workers=None):
     """Sweep every device, corner and length with its mismatch run; return (table, summary, seconds)."""
     started = time.monotonic()
     root = Path(build) / "characterise" / kit.name
-    jobs = [(kit.name, corner.name, polarity, length, root)
-            for corner in table_corners(kit) for polarity in ("n", "p") for length in LENGTHS[kit.name]]
+    jobs = [(kit.name, corner.name, device.model, length, root)
+            for corner in table_corners(kit) for device in kit.devices for length in LENGTHS[device.model]]
     rows, tables = [], []
     for found, frames in spice.side_by_side(characterise_deck, jobs, workers):
         rows += found
@@ -319,12 +331,16 @@ def characterise(kit, build, workers=None):
 # Files
 # ----------------------------------------------------------------------
 
-def table_path(kit):
-    return kits.ROOT / "kits" / kit.name / "ic_table.csv"
+def table_path(kit, model, folder=None):
+    return Path(folder or kits.ROOT / "kits" / kit.name) / f"ic_{model}.csv"
 
 
-def summary_path(kit):
-    return kits.ROOT / "kits" / kit.name / "summary.csv"
+def table_paths(kit, folder=None):
+    return [table_path(kit, device.model, folder) for device in kit.devices]
+
+
+def summary_path(kit, folder=None):
+    return Path(folder or kits.ROOT / "kits" / kit.name) / "summary.csv"
 
 
 def write_csv(frame, path, title, command, notes, digits=4):
@@ -338,13 +354,16 @@ def write_csv(frame, path, title, command, notes, digits=4):
     path.write_text("\n".join(header) + "\n" + buffer.getvalue())
 
 
-def write_tables(kit, table, summary, command):
-    write_csv(table, table_path(kit), f"IC tables of the {kit.name} core devices", command, [
-        "One block of rows a device, corner, length, finger width, VDS and VSB (um, V, magnitudes).",
-        "IC = ID / (I0 W/L), resampled at 10 points a decade, so ID / (W/L) is ic * i0_a. vgs in V,",
-        "gm_id and gds_id in 1/V, cgg_ff_um2 = Cgg / (W L). n and i0_a repeat the summary row.",
-    ])
-    write_csv(summary, summary_path(kit), f"Slope factor, I0, VT and mismatch of the {kit.name} core devices",
+def write_tables(kit, table, summary, command, folder=None):
+    """One IC table a device and one summary a kit, in kits/KIT or the folder given."""
+    for device in kit.devices:
+        write_csv(table[table["device"] == device.model], table_path(kit, device.model, folder),
+                  f"IC table of {device.model}", command, [
+                      "One block of rows a corner, length, finger width, VDS and VSB (um, V, magnitudes).",
+                      "IC = ID / (I0 W/L), resampled at 10 points a decade, so ID / (W/L) is ic * i0_a. vgs in V,",
+                      "gm_id and gds_id in 1/V, cgg_ff_um2 = Cgg / (W L). n and i0_a repeat the summary row.",
+                  ])
+    write_csv(summary, summary_path(kit, folder), f"Slope factor, I0, VT and mismatch of the {kit.name} devices",
               command, [
                   "n and I0 fitted together to the EKV gm/ID against IC over IC 0.01 to 10; n_peak is 1 / (UT max gm/ID).",
                   "vt is VGS at IC = ln(2)^2. avt_mv_um is the gate-referred mismatch of one device at IC 1 times",

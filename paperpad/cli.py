@@ -17,11 +17,12 @@ def do_characterise(arguments):
     kit = kits.get(arguments.kit)
     workers = arguments.workers or spice.cores()
     table, summary, seconds = characterise.characterise(kit, arguments.build, workers)
-    characterise.write_tables(kit, table, summary, f"paperpad characterise --kit {kit.name}")
+    characterise.write_tables(kit, table, summary, f"paperpad characterise --kit {kit.name}", arguments.out)
     unit = summary[(summary["l_um"] == 1) & (summary["w_um"] == 2) & (summary["vsb"] == 0)
                    & (summary["vds"] == summary["vdd"].div(2).round(4))]
     print(unit[["device", "corner", "n", "n_peak", "i0_a", "vt", "avt_mv_um"]].to_string(index=False))
-    print(f"{len(summary)} sweeps and {len(table)} table rows in {seconds:.0f} s with {workers} workers")
+    print(f"{len(summary)} sweeps and {len(table)} table rows in {seconds:.1f} s with {workers} "
+          f"worker{'' if workers == 1 else 's'}")
 
 
 def do_paper(arguments):
@@ -79,6 +80,7 @@ def parser():
         step.add_argument("--build", type=Path, default=kits.ROOT / "build", help="folder for run folders and outputs")
         if name == "characterise":
             step.add_argument("--workers", type=int, help="ngspice runs side by side (default: every core this process may use)")
+            step.add_argument("--out", type=Path, help="folder for the tables (default: kits/KIT)")
         if name == "plot":
             step.add_argument("--out", type=Path, help="folder for the PNG files (default: doc/plots)")
         if name == "size":

@@ -24,6 +24,14 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Device:
+    model: str
+    polarity: str
+    min_length: float
+    library: str
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     signoff_kit: str
@@ -32,9 +40,23 @@ class Kit:
     min_width: float
     min_length: float
     grid: float
+    devices: tuple
 
     def model(self, polarity):
-        return {"n": self.nmos, "p": self.pmos}[polarity]
+        """The core thin-oxide model of a polarity; a model name passes through."""
+        if polarity in ("n", "p"):
+            return {"n": self.nmos, "p": self.pmos}[polarity]
+        return self.device(polarity).model
+
+    def device(self, model):
+        for device in self.devices:
+            if device.model == model:
+                return device
+        raise KitError(f"{self.name}: no device model {model!r} "
+                       f"(known: {', '.join(device.model for device in self.devices)})")
+
+    def polarity(self, model):
+        return model if model in ("n", "p") else self.device(model).polarity
 
     def limits_file(self):
         return ROOT / "signoff" / f"opamp_{self.name}.limits.toml"
@@ -56,14 +78,15 @@ class Kit:
                 return corner
         raise KitError(f"{self.name}: no corner named {name}")
 
-    def model_lines(self, process, mismatch=False):
-        """Lines that load the kit's transistor models at a process corner."""
+    def model_lines(self, process, mismatch=False, models=("n", "p")):
+        """Lines that load the libraries of the given models (the core pair by default) at a process corner."""
         pdk_root = pdk_path()
         if self.name == "sky130":
             section = process + ("_mm" if mismatch else "")
             return [f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {section}"]
         section = f"mos_{process}" + ("_mismatch" if mismatch else "")
-        return [f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib {section}"]
+        libraries = dict.fromkeys(self.device(self.model(model)).library for model in models)
+        return [f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/{library} {section}" for library in libraries]
 
     def size_text(self, width, length):
         """Instance parameters of one finger, W and L in um."""
@@ -71,22 +94,28 @@ class Kit:
             return f"w={number(width)} l={number(length)}"
         return f"w={number(width)}u l={number(length)}u ng=1"
 
-    def instance(self, name, drain, gate, source, bulk, polarity, width, length):
-        """One transistor of one finger, W and L in um."""
-        return f"{name} {drain} {gate} {source} {bulk} {self.model(polarity)} {self.size_text(width, length)}"
+    def instance(self, name, drain, gate, source, bulk, model, width, length):
+        """One transistor of one finger, W and L in um; model is a model name, or n or p for the core pair."""
+        return f"{name} {drain} {gate} {source} {bulk} {self.model(model)} {self.size_text(width, length)}"
 
-    def operating_point(self, name, polarity, parameter):
+    def operating_point(self, name, model, parameter):
         """ngspice vector of an operating-point parameter of a transistor instance."""
-        model = self.model(polarity)
         letter = "m" if self.name == "sky130" else "n"
-        return f"@{letter}.{name.lower()}.{letter}{model}[{parameter}]"
+        return f"@{letter}.{name.lower()}.{letter}{self.model(model)}[{parameter}]"
 
 
+# The thick-oxide sg13_hv devices take L from 0.45 um (NMOS) and 0.4 um (PMOS).
 KITS = {
     "sky130": Kit("sky130", "sky130", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
-                  min_width=0.42, min_length=0.15, grid=0.005),
+                  min_width=0.42, min_length=0.15, grid=0.005, devices=(
+                      Device("sky130_fd_pr__nfet_01v8", "n", 0.15, "sky130.lib.spice"),
+                      Device("sky130_fd_pr__pfet_01v8", "p", 0.15, "sky130.lib.spice"))),
     "sg13g2": Kit("sg13g2", "ihp-sg13g2", "sg13_lv_nmos", "sg13_lv_pmos",
-                  min_width=0.3, min_length=0.13, grid=0.01),
+                  min_width=0.3, min_length=0.13, grid=0.01, devices=(
+                      Device("sg13_lv_nmos", "n", 0.13, "cornerMOSlv.lib"),
+                      Device("sg13_lv_pmos", "p", 0.13, "cornerMOSlv.lib"),
+                      Device("sg13_hv_nmos", "n", 0.45, "cornerMOShv.lib"),
+                      Device("sg13_hv_pmos", "p", 0.4, "cornerMOShv.lib"))),
 }
 
 

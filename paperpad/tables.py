@@ -49,9 +49,14 @@ def read(path, columns, command):
     return frame
 
 
-def load(kit, table_path=None, summary_path=None):
+def load(kit, table_paths=None, summary_path=None):
+    """The tables of a kit: its device files, or the table file or files given."""
     command = f"paperpad characterise --kit {kit.name}"
-    table = read(table_path or characterise.table_path(kit), characterise.TABLE_COLUMNS, command)
+    if table_paths is None:
+        table_paths = characterise.table_paths(kit)
+    elif isinstance(table_paths, (str, Path)):
+        table_paths = [table_paths]
+    table = pd.concat([read(path, characterise.TABLE_COLUMNS, command) for path in table_paths], ignore_index=True)
     summary = read(summary_path or characterise.summary_path(kit), characterise.SUMMARY_COLUMNS, command)
     return Tables(kit, table, summary)
 
@@ -71,10 +76,10 @@ class Condition:
 
 
 class Tables:
-    """IC tables of one kit. Finger widths must be swept values. L is interpolated in
-    log L between the neighbouring swept lengths, VDS linearly between the swept values
-    and VSB from 0 to the swept value; anything outside the swept range fails with the
-    axis and value named."""
+    """IC tables of one kit, read by device model name. Finger widths must be swept values.
+    L is interpolated in log L between the neighbouring swept lengths, VDS linearly between
+    the swept values and VSB between its swept values along the body-effect law; anything
+    outside the swept range fails with the axis and value named."""
 
     def __init__(self, kit, table, summary):
         self.kit = kit
@@ -118,6 +123,9 @@ class Tables:
         if condition.corner not in set(rows["corner"]):
             raise TableError(f"corner {condition.corner} is not tabled ({', '.join(sorted(set(rows['corner'])))})")
         rows = rows[rows["corner"] == condition.corner]
+        shortest = self.kit.device(condition.device).min_length
+        if condition.length < shortest * (1 - 1e-6):
+            raise TableError(f"L {condition.length:g} um is under the {shortest:g} um minimum of {condition.device}")
         found = []
         for length, weight in self._lengths(rows, condition.length):
             at_length = rows[np.isclose(rows["l_um"], length, rtol=1e-6)]
@@ -126,20 +134,26 @@ class Tables:
         return found
 
     def _bias(self, condition, rows, length):
-        """Weights over VDS (linear between swept values) and VSB (additive, from 0 to the swept value)."""
+        """Weights over VDS (linear between swept values) and VSB (the shift from VSB 0 at
+        half the supply, between the two neighbouring swept values along the body-effect law)."""
         flat = rows[rows["vsb"] == 0]
         swept = sorted(set(flat["vds"]))
-        if not swept or condition.vds < swept[0] - 1e-9 or condition.vds > swept[-1] + 1e-9:
+        if not swept:
+            raise TableError(f"the table holds no VSB 0 rows of {condition.device} at {condition.corner}, "
+                             f"L {length:g} um, W {condition.finger:g} um")
+        if condition.vds < swept[0] - 1e-9 or condition.vds > swept[-1] + 1e-9:
             raise TableError(f"VDS {condition.vds:g} V lies outside the swept {swept[0]:g} to {swept[-1]:g} V "
                              f"at {condition.corner}")
         key = [condition.device, condition.corner, length, float(rows["w_um"].iloc[0])]
         upper = min(index for index, vds in enumerate(swept) if vds >= condition.vds - 1e-9)
         lower = max(upper - 1, 0)
+        found = {}
         if swept[upper] - swept[lower] < 1e-9 or abs(swept[upper] - condition.vds) < 1e-9:
-            found = [(tuple(key + [swept[upper], 0.0]), 1.0)]
+            found[tuple(key + [swept[upper], 0.0])] = 1.0
         else:
             share = (condition.vds - swept[lower]) / (swept[upper] - swept[lower])
-            found = [(tuple(key + [swept[lower], 0.0]), 1 - share), (tuple(key + [swept[upper], 0.0]), share)]
+            found[tuple(key + [swept[lower], 0.0])] = 1 - share
+            found[tuple(key + [swept[upper], 0.0])] = share
         if condition.vsb < -1e-9:
             raise TableError(f"VSB {condition.vsb:g} V lies outside the swept 0 V and up at {condition.corner}")
         if condition.vsb > 1e-9:
@@ -147,12 +161,18 @@ class Tables:
             if biased.empty:
                 raise TableError(f"VSB {condition.vsb:g} V: the finger width {condition.finger:g} um "
                                  f"is swept at VSB 0 only")
-            top, at = float(biased["vsb"].iloc[0]), float(biased["vds"].iloc[0])
-            if condition.vsb > top + 1e-9:
-                raise TableError(f"VSB {condition.vsb:g} V lies outside the swept 0 to {top:g} V at {condition.corner}")
-            share = body_share(condition.vsb, top)
-            found += [(tuple(key + [at, top]), share), (tuple(key + [at, 0.0]), -share)]
-        return found
+            at = float(biased["vds"].iloc[0])
+            grid = [0.0] + sorted(set(float(value) for value in biased["vsb"]))
+            if condition.vsb > grid[-1] + 1e-9:
+                raise TableError(f"VSB {condition.vsb:g} V lies outside the swept 0 to {grid[-1]:g} V "
+                                 f"at {condition.corner}")
+            high = min(index for index, vsb in enumerate(grid) if vsb >= condition.vsb - 1e-9)
+            low = max(high - 1, 0)
+            share = 1.0 if high == low else body_share(condition.vsb, grid[low], grid[high])
+            for vsb, weight in ((grid[high], share), (grid[low], 1 - share), (0.0, -1.0)):
+                place = tuple(key + [at, vsb])
+                found[place] = found.get(place, 0.0) + weight
+        return list(found.items())
 
     def _blend(self, condition, evaluate):
         totals = {}
@@ -236,11 +256,12 @@ class Tables:
 SURFACE_POTENTIAL = 0.8
 
 
-def body_share(vsb, top):
-    """Share of the swept VSB's shift at a lower VSB, on the sqrt(2 phiF + VSB) law of the
-    body effect with 2 phiF of 0.8 V; a straight line would give too little shift at small VSB."""
-    root = math.sqrt(SURFACE_POTENTIAL)
-    return (math.sqrt(SURFACE_POTENTIAL + vsb) - root) / (math.sqrt(SURFACE_POTENTIAL + top) - root)
+def body_share(vsb, lower, upper):
+    """Share of the shift from a lower to an upper swept VSB at a VSB between them, on the
+    sqrt(2 phiF + VSB) law of the body effect with 2 phiF of 0.8 V; a straight line would
+    give too little shift near VSB 0."""
+    base = math.sqrt(SURFACE_POTENTIAL + lower)
+    return (math.sqrt(SURFACE_POTENTIAL + vsb) - base) / (math.sqrt(SURFACE_POTENTIAL + upper) - base)
 
 
 def describe(key):
@@ -258,11 +279,11 @@ LEVELS = {"low": lambda vdd: characterise.LOW_VDS, "half": lambda vdd: round(vdd
 
 @dataclass(frozen=True)
 class Point:
-    """A bias point of the prediction check: swept L, finger width, VDS and VSB, any VGS.
+    """A bias point of the prediction check: a device model, L, finger width, VDS and VSB, any VGS.
 
     vds and vsb are volts, or low, half or supply to follow the corner's supply."""
     label: str
-    polarity: str
+    device: str
     length: float
     finger: float
     fingers: int
@@ -297,7 +318,7 @@ def read_points(path):
     points = []
     for entry in entries:
         try:
-            points.append(Point(str(entry["label"]), entry["polarity"], float(entry["l"]), float(entry["finger"]),
+            points.append(Point(str(entry["label"]), str(entry["device"]), float(entry["l"]), float(entry["finger"]),
                                 int(entry["fingers"]), entry["vds"], entry["vsb"], float(entry["vgs"])))
         except (KeyError, TypeError, ValueError) as error:
             raise TableError(f"{path}: point {entry.get('label', '?')}: {error!r}") from None
@@ -305,19 +326,21 @@ def read_points(path):
 
 
 def point_deck(kit, corner, points):
-    lines = [f"* prediction points at {corner.name}", *kit.model_lines(corner.process), f".option temp={corner.temp}"]
+    models = tuple(dict.fromkeys(point.device for point in points))
+    lines = [f"* prediction points at {corner.name}", *kit.model_lines(corner.process, models=models),
+             f".option temp={corner.temp}"]
     saved = []
     for index, point in enumerate(points, start=1):
-        sign = 1 if point.polarity == "n" else -1
+        sign = 1 if kit.polarity(point.device) == "n" else -1
         vds, vsb = point.bias(corner)
         lines += [f"vg{index} g{index} 0 {sign * point.vgs:g}",
                   f"vd{index} d{index} 0 {sign * vds:g}",
                   f"vb{index} b{index} 0 {-sign * vsb:g}"]
         for finger in range(1, point.fingers + 1):
             name = f"x{index}_{finger}"
-            lines.append(kit.instance(name, f"d{index}", f"g{index}", "0", f"b{index}", point.polarity,
+            lines.append(kit.instance(name, f"d{index}", f"g{index}", "0", f"b{index}", point.device,
                                       point.finger, point.length))
-            saved.append(f"gm{index}_{finger}={kit.operating_point(name, point.polarity, 'gm')}")
+            saved.append(f"gm{index}_{finger}={kit.operating_point(name, point.device, 'gm')}")
     lines += [".control", "op"]
     lines += [f"let id{index}=i(vd{index})" for index in range(1, len(points) + 1)]
     lines += [f"print id{index}" for index in range(1, len(points) + 1)]
@@ -349,7 +372,7 @@ def compare(tables, points, simulated, corners):
     for point in points:
         for corner in corners:
             vds, vsb = point.bias(kit.corner(corner))
-            condition = Condition(kit.model(point.polarity), corner, point.length, point.finger, vds, vsb)
+            condition = Condition(kit.model(point.device), corner, point.length, point.finger, vds, vsb)
             current, gm = simulated[(point.label, corner)]
             try:
                 predicted = tables.at_vgs(condition, point.finger * point.fingers, point.vgs)

@@ -84,12 +84,26 @@ def test_empty_sweep_fails(tmp_path):
         characterise.read_sweep(kit, "n", tmp_path, len(characterise.conditions(kit, corner)))
 
 
-def test_grid_follows_the_corner_supply():
+def test_vds_follows_the_corner_supply_and_vsb_is_one_grid_at_every_width():
     kit = kits.get("sg13g2")
-    grid = characterise.conditions(kit, kit.corner("ss_cold"))
-    assert len(grid) == 11
-    assert (kit.min_width, 1.08, 0.0) in grid and (2.0, 0.54, 0.54) in grid
-    assert (kit.min_width, 0.54, 0.54) not in grid
+    for corner in characterise.CORNERS:
+        supply = kit.corner(corner).vdd
+        grid = characterise.conditions(kit, kit.corner(corner))
+        assert len(grid) == 18
+        for width in (kit.min_width, 1.0, 2.0):
+            assert {vds for found, vds, vsb in grid if found == width and vsb == 0} == {0.2, supply / 2, supply}
+            assert [vsb for found, vds, vsb in grid if found == width and vsb > 0] == [0.15, 0.3, 0.6]
+            assert {vds for found, vds, vsb in grid if found == width and vsb > 0} == {supply / 2}
+
+
+def test_thick_oxide_lengths_start_at_the_model_minimum():
+    kit = kits.get("sg13g2")
+    for model, shortest in (("sg13_hv_nmos", 0.45), ("sg13_hv_pmos", 0.4)):
+        assert characterise.LENGTHS[model][0] == kit.device(model).min_length == shortest
+        assert characterise.LENGTHS[model][-1] == 8
+    deck = characterise.sweep_deck(kit, "sg13_hv_pmos", 0.4, kit.corner("ss_cold"))
+    assert "cornerMOShv.lib mos_ss" in deck and "cornerMOSlv.lib" not in deck
+    assert "@n.x1.nsg13_hv_pmos[gm]" in deck and "vb4 b4 0 0.15" in deck
 
 
 # ----------------------------------------------------------------------
@@ -218,3 +232,41 @@ def test_pelgrom_coefficient_against_diode_offsets(tmp_path):
     avt = np.std(gates, ddof=1) * np.sqrt(2.0) * 1000
     print(f"\nAVT {row['avt_mv_um']:.3f} mV um from the tables, {avt:.3f} from diode offsets")
     assert row["avt_mv_um"] == pytest.approx(avt, rel=0.2)
+
+
+# ----------------------------------------------------------------------
+# Intrinsic gain of the SG13G2 devices
+# ----------------------------------------------------------------------
+
+SG13G2_DEVICES = ["sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos"]
+
+
+def intrinsic_gain(loaded, model, length):
+    """gm/gds at IC 0.1, tt, a 2 um finger, VDS 0.6 V and VSB 0."""
+    found = loaded.at_ic(tables.Condition(model, "tt", length, 2.0, 0.6, 0.0), 0.1)
+    return found["gm_id"] / found["gds_id"], found["vgs"]
+
+
+def test_weak_inversion_gain_of_the_sg13g2_devices(tmp_path, capsys):
+    kit = kits.get("sg13g2")
+    loaded = tables.load(kit)
+    gains = {(model, length): intrinsic_gain(loaded, model, length)[0]
+             for model in SG13G2_DEVICES for length in (1.0, 4.0)}
+    with capsys.disabled():
+        print("\nsg13g2 gm/gds at IC 0.1, tt, W 2 um, VDS 0.6 V")
+        for model in SG13G2_DEVICES:
+            print(f"{model:14s}{gains[(model, 1.0)]:8.0f} at L 1 um{gains[(model, 4.0)]:8.0f} at L 4 um")
+    for length in (1.0, 4.0):
+        assert gains[("sg13_hv_nmos", length)] > 3 * gains[("sg13_lv_nmos", length)]
+    for model in SG13G2_DEVICES:
+        assert gains[(model, 4.0)] > gains[(model, 1.0)]
+
+    # A second simulation at one point: the operating point of sg13_hv_nmos at L 4 um.
+    gain, vgs = intrinsic_gain(loaded, "sg13_hv_nmos", 4.0)
+    deck = "\n".join([
+        "* intrinsic gain of sg13_hv_nmos", *kit.model_lines("tt", models=("sg13_hv_nmos",)),
+        "vd d 0 0.6", f"vg g 0 {vgs:.5f}", kit.instance("x1", "d", "g", "0", "0", "sg13_hv_nmos", 2.0, 4.0),
+        ".control", "op", f"let gain = {kit.operating_point('x1', 'sg13_hv_nmos', 'gm')}"
+        f" / {kit.operating_point('x1', 'sg13_hv_nmos', 'gds')}", "print gain", ".endc", ".end", ""])
+    found = spice.values(spice.run(kit, deck, tmp_path, "gain"))
+    assert gain == pytest.approx(spice.need(found, ["gain"], "gain")[0], rel=0.1)

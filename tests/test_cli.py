@@ -16,7 +16,7 @@ def test_unknown_kit_fails_with_its_name(step, capsys):
 def test_plot_writes_a_png_for_each_device_and_corner(tmp_path, capsys):
     assert cli.main(["plot", "--kit", "sg13g2", "--out", str(tmp_path)]) == 0
     written = sorted(path.name for path in tmp_path.glob("*.png"))
-    assert len(written) == 6 and "sg13g2_sg13_lv_pmos_ff_hot.png" in written
+    assert len(written) == 12 and "sg13g2_sg13_lv_pmos_ff_hot.png" in written and "sg13g2_sg13_hv_nmos_tt.png" in written
     assert (tmp_path / written[0]).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 

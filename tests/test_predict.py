@@ -11,15 +11,20 @@ import pytest
 
 from paperpad import characterise, kits, spice, tables
 
-KITS = ["sky130", "sg13g2"]
+# point set: kit, the devices it holds
+SETS = {
+    "sky130": ("sky130", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}),
+    "sg13g2": ("sg13g2", {"sg13_lv_nmos", "sg13_lv_pmos"}),
+    "sg13g2_hv": ("sg13g2", {"sg13_hv_nmos", "sg13_hv_pmos"}),
+}
 
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    """ngspice ID and gm of each kit's prediction points at tt, ss_cold and ff_hot."""
+    """ngspice ID and gm of each set's prediction points at tt, ss_cold and ff_hot."""
     found = {}
-    for name in KITS:
-        kit = kits.get(name)
+    for name, (kit_name, _) in SETS.items():
+        kit = kits.get(kit_name)
         points = tables.read_points(kits.ROOT / "tests" / "cases" / f"prediction_points_{name}.toml")
         build = tmp_path_factory.mktemp(f"predict_{name}")
         found[name] = (points, tables.simulate_points(kit, points, build, characterise.CORNERS))
@@ -30,15 +35,18 @@ def simulated(tmp_path_factory):
 # Acceptance
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", KITS)
+@pytest.mark.parametrize("name", SETS)
 def test_tables_predict_id_and_gm_within_15_percent(name, simulated, capsys):
-    kit = kits.get(name)
+    kit_name, devices = SETS[name]
+    kit = kits.get(kit_name)
     points, values = simulated[name]
     labels = {point.label for point in points}
     assert labels == {"weak", "moderate", "strong"}
-    assert len({point.polarity for point in points}) == 2
+    assert {point.device for point in points} == devices
     assert len({point.length for point in points}) == 3 and len({point.finger for point in points}) == 3
     assert len({point.vds for point in points}) == 3
+    if name == "sg13g2_hv":
+        assert len({point.vsb for point in points}) == 3
     rows = tables.compare(tables.load(kit), points, values, characterise.CORNERS)
     with capsys.disabled():
         print(f"\n{name} prediction errors, the worst first")
@@ -49,9 +57,9 @@ def test_tables_predict_id_and_gm_within_15_percent(name, simulated, capsys):
     assert tables.failures(rows) == []
 
 
-@pytest.mark.parametrize("name", KITS)
+@pytest.mark.parametrize("name", SETS)
 def test_check_fails_on_exchanged_corners(name, simulated, cases):
-    kit = kits.get(name)
+    kit = kits.get(SETS[name][0])
     points, values = simulated[name]
     loaded = tables.load(kit, cases / f"{name}_corners_swapped_table.csv", cases / f"{name}_corners_swapped_summary.csv")
     rows = tables.compare(loaded, points, values, characterise.CORNERS)
@@ -62,19 +70,21 @@ def test_check_fails_on_exchanged_corners(name, simulated, cases):
     assert all(row[2] in ("id", "gm") for row in failed)
 
 
-@pytest.mark.parametrize("name", KITS)
+@pytest.mark.parametrize("name", SETS)
 def test_check_fails_on_exchanged_n_and_ic(name, cases):
     # IC then holds n, the same in every row, and the block no longer reads as a curve.
     with pytest.raises(tables.TableError, match="ic does not rise through the block of"):
-        tables.load(kits.get(name), cases / f"{name}_n_ic_swapped_table.csv", cases / f"{name}_n_ic_swapped_summary.csv")
+        tables.load(kits.get(SETS[name][0]), cases / f"{name}_n_ic_swapped_table.csv",
+                    cases / f"{name}_n_ic_swapped_summary.csv")
 
 
-def test_points_between_the_swept_values_within_15_percent(tmp_path, capsys):
-    kit = kits.get("sky130")
-    points = tables.read_points(kits.ROOT / "tests" / "cases" / "offgrid_points_sky130.toml")
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_points_between_the_swept_values_within_15_percent(name, tmp_path, capsys):
+    kit = kits.get(name)
+    points = tables.read_points(kits.ROOT / "tests" / "cases" / f"offgrid_points_{name}.toml")
     rows = tables.prediction_errors(tables.load(kit), points, tmp_path)
     with capsys.disabled():
-        print("\nsky130 points between the swept values, the worst first")
+        print(f"\n{name} points between the swept values, the worst first")
         print(tables.format_errors(rows))
     assert tables.failures(rows) == []
 
@@ -104,6 +114,30 @@ def test_i0_against_the_model_card(tmp_path):
     ratio = loaded.i0(condition) / hand
     print(f"\nI0 table {loaded.i0(condition):.4g} A, card {hand:.4g} A, ratio {ratio:.3f}")
     assert 0.8 < ratio < 2.0
+
+
+def test_thick_oxide_i0_against_the_model_card(tmp_path):
+    # The same product for sg13_hv_nmos at W 2 um, L 1 um, with u0, toxo and epsroxo of its
+    # PSP card. The card's Coulomb-scattering term (cso) lowers the mobility in weak
+    # inversion under u0, and the fit lands near half the card; the bounds are that
+    # ratio times and over the root of 2, which fail on a table twice or half its I0.
+    kit = kits.get("sg13g2")
+    model = "sg13_hv_nmos"
+    deck = "\n".join([
+        "* model card of sg13_hv_nmos at W 2 um, L 1 um", *kit.model_lines("tt", models=(model,)),
+        "vd d 0 0.6", "vg g 0 0.6",
+        kit.instance("x1", "d", "g", "0", "0", model, 2.0, 1.0),
+        ".control", "op", f"showmod n.x1.n{model} : uo toxo epsroxo", ".endc", ".end", ""])
+    text = spice.run(kit, deck, tmp_path, "card")
+    card = {name: float(value) for name, value in re.findall(r"^\s*(uo|toxo|epsroxo)\s+(\S+)\s*$", text, re.M)}
+    assert set(card) == {"uo", "toxo", "epsroxo"}
+    loaded = tables.load(kit)
+    condition = tables.Condition(model, "tt", 1.0, 2.0, 0.6, 0.0)
+    cox = card["epsroxo"] * 8.854e-12 / card["toxo"]
+    hand = 2 * loaded.n(condition) * card["uo"] * cox * kits.thermal_voltage(27) ** 2
+    ratio = loaded.i0(condition) / hand
+    print(f"\nI0 table {loaded.i0(condition):.4g} A, card {hand:.4g} A, ratio {ratio:.3f}")
+    assert 0.36 < ratio < 0.72
 
 
 # ----------------------------------------------------------------------

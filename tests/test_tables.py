@@ -36,15 +36,38 @@ def test_both_kits_load_with_every_corner_and_device():
         kit = kits.get(name)
         loaded = tables.load(kit)
         assert set(loaded.summary["corner"]) == set(characterise.CORNERS)
-        assert set(loaded.summary["device"]) == {kit.nmos, kit.pmos}
-        assert sorted(set(loaded.summary["l_um"])) == characterise.LENGTHS[name]
+        assert set(loaded.summary["device"]) == {device.model for device in kit.devices}
+        for device in kit.devices:
+            rows = loaded.table[loaded.table["device"] == device.model]
+            assert sorted(set(rows["l_um"])) == characterise.LENGTHS[device.model]
+    assert {device.model for device in kits.get("sg13g2").devices} == {
+        "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
-def test_committed_tables_are_under_three_megabytes_a_kit():
+def test_committed_tables_are_one_generated_file_a_device_under_three_megabytes():
     for name in ("sky130", "sg13g2"):
         kit = kits.get(name)
-        size = characterise.table_path(kit).stat().st_size + characterise.summary_path(kit).stat().st_size
-        assert size < 3e6
+        for path in characterise.table_paths(kit) + [characterise.summary_path(kit)]:
+            assert path.stat().st_size < 3e6
+            assert "generated" in path.read_text().splitlines()[0]
+        for path in characterise.table_paths(kit):
+            devices = set(tables.read(path, ["device"], "").loc[:, "device"])
+            assert devices == {path.stem.removeprefix("ic_")}
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_every_grid_vsb_is_read_at_every_finger_width_and_corner(name):
+    kit = kits.get(name)
+    loaded = tables.load(kit)
+    for device in kit.devices:
+        for corner in characterise.CORNERS:
+            half = round(kit.corner(corner).vdd / 2, 4)
+            for finger in [kit.min_width] + characterise.UNIT_FINGERS:
+                for vsb in characterise.BODY_BIAS[name]:
+                    there = tables.Condition(device.model, corner, 1.0, finger, half, vsb)
+                    swept = block(loaded, (device.model, corner, 1.0, finger, half, vsb))
+                    found = loaded.at_ic(there, 1.0)["vgs"]
+                    assert found == pytest.approx(float(np.interp(0.0, np.log(swept["ic"]), swept["vgs"])), abs=1e-9)
 
 
 def test_missing_table_fails_and_names_the_command(tmp_path):
@@ -106,7 +129,7 @@ def test_length_between_swept_values_is_blended_in_log_length(sky130):
     assert {key[2]: weight for key, weight in sky130.weights(condition(length=4.5))}[4.0] > 0.5
 
 
-@pytest.mark.parametrize("length, text", [(0.14, "L 0.14 um lies outside the swept 0.15 to 16 um"),
+@pytest.mark.parametrize("length, text", [(0.14, "L 0.14 um is under the 0.15 um minimum of sky130_fd_pr__nfet_01v8"),
                                           (16.5, "L 16.5 um lies outside the swept 0.15 to 16 um")])
 def test_length_just_outside_the_sweep_fails(sky130, length, text):
     with pytest.raises(tables.TableError, match=text):
@@ -136,19 +159,34 @@ def test_vds_just_outside_the_sweep_fails(sky130, vds, text):
 
 def test_body_share_follows_the_square_root_law():
     # (sqrt(0.8 + 0.1) - sqrt(0.8)) / (sqrt(0.8 + 0.9) - sqrt(0.8)) = 0.05425 / 0.40941
-    assert tables.body_share(0.1, 0.9) == pytest.approx(0.1325, abs=2e-4)
-    assert tables.body_share(0.0, 0.9) == 0.0
-    assert tables.body_share(0.9, 0.9) == pytest.approx(1.0)
+    assert tables.body_share(0.1, 0.0, 0.9) == pytest.approx(0.1325, abs=2e-4)
+    # (sqrt(1.1) - sqrt(1.0)) / (sqrt(1.25) - sqrt(1.0)) = 0.04881 / 0.11803
+    assert tables.body_share(0.3, 0.2, 0.45) == pytest.approx(0.4135, abs=2e-4)
+    assert tables.body_share(0.0, 0.0, 0.9) == 0.0
+    assert tables.body_share(0.9, 0.45, 0.9) == pytest.approx(1.0)
 
 
-def test_vsb_adds_the_body_effect_by_its_share(sky130):
+def test_vsb_between_grid_values_blends_its_two_neighbours(sky130):
     flat = sky130.at_ic(condition(), 1.0)["vgs"]
+    low = sky130.at_ic(condition(vsb=0.2), 1.0)["vgs"]
+    high = sky130.at_ic(condition(vsb=0.45), 1.0)["vgs"]
     full = sky130.at_ic(condition(vsb=0.9), 1.0)["vgs"]
-    half = sky130.at_ic(condition(vsb=0.45), 1.0)["vgs"]
+    between = sky130.at_ic(condition(vsb=0.3), 1.0)["vgs"]
+    assert flat < low < between < high < full
     assert full > flat + 0.05
-    assert half == pytest.approx(flat + tables.body_share(0.45, 0.9) * (full - flat), abs=1e-9)
-    swept = block(sky130, (NFET, "tt", 1.0, 2.0, 0.9, 0.9))
-    assert full == pytest.approx(float(np.interp(0.0, np.log(swept["ic"]), swept["vgs"])), abs=1e-9)
+    assert between == pytest.approx(low + tables.body_share(0.3, 0.2, 0.45) * (high - low), abs=1e-9)
+    weights = {key: weight for key, weight in sky130.weights(condition(vsb=0.3)) if abs(weight) > 1e-12}
+    assert set(weights) == {(NFET, "tt", 1.0, 2.0, 0.9, 0.2), (NFET, "tt", 1.0, 2.0, 0.9, 0.45)}
+
+
+def test_vsb_shift_is_added_at_another_vds(sky130):
+    # Body bias is swept at half the supply; at VDS 0.2 V the shift from there is added.
+    weights = dict(sky130.weights(condition(vds=0.2, vsb=0.1)))
+    share = tables.body_share(0.1, 0.0, 0.2)
+    assert weights[(NFET, "tt", 1.0, 2.0, 0.2, 0.0)] == pytest.approx(1.0)
+    assert weights[(NFET, "tt", 1.0, 2.0, 0.9, 0.2)] == pytest.approx(share)
+    assert weights[(NFET, "tt", 1.0, 2.0, 0.9, 0.0)] == pytest.approx(-share)
+    assert sum(weights.values()) == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("vsb, text", [(0.91, "VSB 0.91 V lies outside the swept 0 to 0.9 V"),
@@ -158,9 +196,39 @@ def test_vsb_just_outside_the_sweep_fails(sky130, vsb, text):
         sky130.at_ic(condition(vsb=vsb), 1.0)
 
 
-def test_minimum_width_has_no_body_bias_rows(sky130):
+def test_minimum_width_is_read_under_body_bias_at_every_corner(sky130):
+    for corner in characterise.CORNERS:
+        flat = sky130.at_ic(condition(finger=0.42, corner=corner, vds=0.81 if corner != "tt" else 0.9), 1.0)
+        biased = sky130.at_ic(condition(finger=0.42, corner=corner, vds=0.81 if corner != "tt" else 0.9, vsb=0.3), 1.0)
+        assert biased["vgs"] > flat["vgs"] + 0.02
+
+
+def test_finger_width_without_body_bias_rows_fails(sky130):
+    flat = sky130.table[sky130.table["vsb"] == 0]
+    loaded = tables.Tables(SKY130, flat, sky130.summary[sky130.summary["vsb"] == 0])
     with pytest.raises(tables.TableError, match="0.42 um is swept at VSB 0 only"):
-        sky130.at_ic(condition(finger=0.42, vsb=0.3), 1.0)
+        loaded.at_ic(condition(finger=0.42, vsb=0.3), 1.0)
+
+
+def test_thick_oxide_length_under_the_model_minimum_fails():
+    loaded = tables.load(kits.get("sg13g2"))
+    for model, shortest in (("sg13_hv_nmos", 0.45), ("sg13_hv_pmos", 0.4)):
+        assert loaded.at_ic(tables.Condition(model, "tt", shortest, 2.0, 0.6, 0.0), 1.0)["vgs"] > 0
+        with pytest.raises(tables.TableError, match=f"L {shortest - 0.01:g} um is under the {shortest:g} um minimum of {model}"):
+            loaded.at_ic(tables.Condition(model, "tt", shortest - 0.01, 2.0, 0.6, 0.0), 1.0)
+    with pytest.raises(tables.TableError, match="L 8.5 um lies outside the swept 0.45 to 8 um"):
+        loaded.at_ic(tables.Condition("sg13_hv_nmos", "tt", 8.5, 2.0, 0.6, 0.0), 1.0)
+
+
+def test_thin_and_thick_oxide_are_read_side_by_side():
+    # At equal L and IC the thick oxide needs the larger VGS and matches worse.
+    loaded = tables.load(kits.get("sg13g2"))
+    for thin, thick in (("sg13_lv_nmos", "sg13_hv_nmos"), ("sg13_lv_pmos", "sg13_hv_pmos")):
+        low = loaded.at_ic(tables.Condition(thin, "tt", 1.0, 2.0, 0.6, 0.15), 1.0)["vgs"]
+        high = loaded.at_ic(tables.Condition(thick, "tt", 1.0, 2.0, 0.6, 0.15), 1.0)["vgs"]
+        assert high > low + 0.2
+        rows = loaded.summary[(loaded.summary["l_um"] == 1) & (loaded.summary["corner"] == "tt")]
+        assert rows[rows["device"] == thick]["avt_mv_um"].min() > rows[rows["device"] == thin]["avt_mv_um"].max()
 
 
 def test_unknown_device_and_corner_fail(sky130):
@@ -240,7 +308,7 @@ def test_point_file_errors(tmp_path, cases):
     with pytest.raises(tables.TableError, match="holds no"):
         tables.read_points(empty)
     broken = tmp_path / "broken.toml"
-    broken.write_text((cases / "prediction_points_sky130.toml").read_text().replace("vgs     = 0.614\n", "", 1))
+    broken.write_text((cases / "prediction_points_sky130.toml").read_text().replace("vgs      = 0.614\n", "", 1))
     with pytest.raises(tables.TableError, match="point weak: KeyError"):
         tables.read_points(broken)
 

@@ -19,14 +19,17 @@ HEADER = [
 ]
 
 
-def used_rows(kit, frame):
-    """Rows of the blocks that the kit's prediction points read, at any corner."""
+SETS = {"sky130": "sky130", "sg13g2": "sg13g2", "sg13g2_hv": "sg13g2"}
+
+
+def used_rows(kit, frame, name):
+    """Rows of the blocks that a set of prediction points reads, at any corner."""
     loaded = tables.load(kit)
     keys = set()
-    for point in tables.read_points(CASES / f"prediction_points_{kit.name}.toml"):
+    for point in tables.read_points(CASES / f"prediction_points_{name}.toml"):
         for corner in characterise.CORNERS:
             vds, vsb = point.bias(kit.corner(corner))
-            condition = tables.Condition(kit.model(point.polarity), corner, point.length, point.finger, vds, vsb)
+            condition = tables.Condition(kit.model(point.device), corner, point.length, point.finger, vds, vsb)
             keys.update(key for key, _ in loaded.weights(condition))
     index = frame.set_index(tables.KEYS).index
     return frame[index.isin(list(keys))]
@@ -38,10 +41,10 @@ def write(frame, path, what, kit):
 
 
 def main():
-    for name in ("sky130", "sg13g2"):
-        kit = kits.get(name)
+    for name, kit_name in SETS.items():
+        kit = kits.get(kit_name)
         loaded = tables.load(kit)
-        table, summary = used_rows(kit, loaded.table), used_rows(kit, loaded.summary)
+        table, summary = used_rows(kit, loaded.table, name), used_rows(kit, loaded.summary, name)
         exchange = {"ss_cold": "ff_hot", "ff_hot": "ss_cold"}
         for frame, part in ((table, "table"), (summary, "summary")):
             swapped = frame.assign(corner=frame["corner"].replace(exchange))

@@ -9,31 +9,31 @@
 # vds and vsb are low (0.2 V), half or supply of the corner's own supply, or V.
 
 [[point]]
-label   = "weak"
-polarity = "p"
-l       = 8
-finger  = 2.0
-fingers = 3
-vds     = "half"
-vsb     = "half"
-vgs     = 0.355
+label    = "weak"
+device   = "sg13_lv_pmos"
+l        = 8
+finger   = 2.0
+fingers  = 3
+vds      = "half"
+vsb      = 0.6
+vgs      = 0.355
 
 [[point]]
-label   = "moderate"
-polarity = "n"
-l       = 0.5
-finger  = 1.0
-fingers = 4
-vds     = "supply"
-vsb     = 0
-vgs     = 0.272
+label    = "moderate"
+device   = "sg13_lv_nmos"
+l        = 0.5
+finger   = 1.0
+fingers  = 4
+vds      = "supply"
+vsb      = 0
+vgs      = 0.272
 
 [[point]]
-label   = "strong"
-polarity = "n"
-l       = 4
-finger  = 0.3
-fingers = 2
-vds     = "low"
-vsb     = 0
-vgs     = 0.413
+label    = "strong"
+device   = "sg13_lv_nmos"
+l        = 4
+finger   = 0.3
+fingers  = 2
+vds      = "low"
+vsb      = 0
+vgs      = 0.413

@@ -8,31 +8,31 @@
 # vds and vsb are low (0.2 V), half or supply of the corner's own supply, or V.
 
 [[point]]
-label   = "weak"
-polarity = "n"
-l       = 16
-finger  = 1.0
-fingers = 4
-vds     = "half"
-vsb     = "half"
-vgs     = 0.614
+label    = "weak"
+device   = "sky130_fd_pr__nfet_01v8"
+l        = 16
+finger   = 1.0
+fingers  = 4
+vds      = "half"
+vsb      = 0.9
+vgs      = 0.614
 
 [[point]]
-label   = "moderate"
-polarity = "p"
-l       = 2
-finger  = 2.0
-fingers = 3
-vds     = "low"
-vsb     = 0
-vgs     = 1.048
+label    = "moderate"
+device   = "sky130_fd_pr__pfet_01v8"
+l        = 2
+finger   = 2.0
+fingers  = 3
+vds      = "low"
+vsb      = 0
+vgs      = 1.048
 
 [[point]]
-label   = "strong"
-polarity = "p"
-l       = 0.5
-finger  = 0.42
-fingers = 2
-vds     = "supply"
-vsb     = 0
-vgs     = 1.383
+label    = "strong"
+device   = "sky130_fd_pr__pfet_01v8"
+l        = 0.5
+finger   = 0.42
+fingers  = 2
+vds      = "supply"
+vsb      = 0
+vgs      = 1.383

@@ -33,8 +33,8 @@ Each step reads only what the step before it wrote.
 
 | Command | Reads | Writes |
 |---|---|---|
-| `paperpad characterise --kit KIT` | the kit's models and the corners of signoff/opamp_KIT.limits.toml | kits/KIT/ic_table.csv, kits/KIT/summary.csv |
-| `paperpad plot --kit KIT` | kits/KIT/ic_table.csv | doc/plots/KIT_DEVICE_CORNER.png |
+| `paperpad characterise --kit KIT` | the kit's models and the corners of signoff/opamp_KIT.limits.toml | kits/KIT/ic_MODEL.csv (one a device), kits/KIT/summary.csv |
+| `paperpad plot --kit KIT` | kits/KIT/ic_MODEL.csv | doc/plots/KIT_DEVICE_CORNER.png |
 | `paperpad paper --kit sky130 sg13g2 --doc` | the paper's text in tests/fixtures/, the IC tables | doc/paper_recompute.rst |
 | `paperpad size --kit sky130` | designs/opamp_sky130.toml, the IC tables | cells/opamp_sky130.spice, benches/kit_sky130.sp |
 | `paperpad size --kit sg13g2` | designs/opamp_sg13g2.toml, the IC tables | cells/opamp_sg13g2.spice, benches/kit_sg13g2.sp |
@@ -44,7 +44,7 @@ Each step reads only what the step before it wrote.
 
 `paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or 120 kHz. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
 
-`paperpad characterise` sweeps the core devices of a kit (KIT is sky130 or sg13g2) at tt, ss_cold and ff_hot over L, finger width, VDS and VSB, with one ngspice run a folder and as many runs side by side as there are cores. `make characterise` runs it for both kits and then `make plots`. The full sweep is not part of `make` or CI. The tables are committed, and `make test` re-simulates only the bias points of the prediction test, which must agree with the tables within 15% in ID and gm. The kit characterisation report gives the method and the figures.
+`paperpad characterise` sweeps the devices of a kit (KIT is sky130 or sg13g2) at tt, ss_cold and ff_hot over L, finger width, VDS and VSB, with one ngspice run a folder and as many runs side by side as there are cores. On SKY130 these are nfet_01v8 and pfet_01v8, and on SG13G2 the thin-oxide sg13_lv_nmos and sg13_lv_pmos and the thick-oxide sg13_hv_nmos and sg13_hv_pmos. The lookups take a device by its model name, so a design can mix thin and thick oxide. `make characterise` runs it for both kits and then `make plots`, and `make characterise-scaling` times the SG13G2 sweep with one worker and with every core and compares the tables of both runs with the committed ones. The full sweep is not part of `make` or CI. The tables are committed, and `make test` re-simulates only the bias points of the prediction test, which must agree with the tables within 15% in ID and gm. The kit characterisation report gives the method and the figures.
 
 `paperpad paper` recomputes the inversion coefficients of the paper's Table I with each kit's tt I0 and prints them beside the paper's claims, as a comparison with no pass mark. It reads the paper's text from tests/fixtures/, copied unchanged with `cp ../shared/references/composite-cascode-opamp-97db-21uw.txt tests/fixtures/`.
 
