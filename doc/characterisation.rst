@@ -142,7 +142,7 @@ VT              drain current at VGS = VT against ln(2)^2 I0 W/L     within 0.1%
                 (nfet and lv_nmos, W 2 um, L 1 um)
 AVT             spread of VGS of 200 diodes forced at IC 1 (SKY130   4.03 and 3.85 mV um
                 nfet, W 2 um, L 1 um)
-gm/gds          operating point of sg13_hv_nmos at L 4 um, IC 0.1   within 10%
+gm/gds          operating point of sg13_hv_nmos at L 4 um, IC 0.1    within 10%
 ==============  ===================================================  ===========================
 
 The SKY130 table's I0 lies above the card's because u0 is the low-field mobility of BSIM4 and the fit takes n and I0 together. On sg13_hv_nmos it lies under the card's, because the PSP card's Coulomb-scattering term (cso) lowers the mobility in weak inversion under uo. Both bounds fail on a table twice or half its I0.
