@@ -36,7 +36,7 @@ def region_deck(kit, design, netlist_path, corner, devices):
              f"vdd vdd 0 {corner.vdd}", f"iref ibias 0 {design['iref']}", f"vp inp 0 {design['vcm']}",
              f"xdut inp out out ibias vdd 0 {design['cell']}", ".control", "op"]
     for name, sized in devices.items():
-        probe = kit.operating_point(f"xdut.{first_unit(sized, kit, design['form'])}", sized.polarity, CURRENT[kit.name])
+        probe = kit.operating_point(f"xdut.{first_unit(sized, kit, design['form'])}", sized.model, CURRENT[kit.name])
         lines.append(f"let id_{name.lower()} = abs({probe})")
     lines += [f"print {' '.join(f'id_{name.lower()}' for name in devices)}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -84,7 +84,7 @@ def benches(kit, design, netlist_path, build):
     for corner in kit.corners():
         for bench in BENCHES:
             jobs.append((bench_deck(kit, design, netlist_path, corner, bench),
-                         Path(build) / "check" / kit.name / corner.name, bench))
+                         Path(build) / "check" / kit.name / corner.name / bench, bench))
             keys.append((corner.name, bench))
     found = {corner.name: {} for corner in kit.corners()}
     for (corner, bench), text in zip(keys, spice.run_many(kit, jobs)):

@@ -78,13 +78,15 @@ class Kit:
                 return corner
         raise KitError(f"{self.name}: no corner named {name}")
 
-    def model_lines(self, process, mismatch=False, models=("n", "p")):
-        """Lines that load the libraries of the given models (the core pair by default) at a process corner."""
+    def model_lines(self, process, mismatch=False, models=None):
+        """Lines that load the libraries of the given models (every device of the kit by default) at a process corner."""
         pdk_root = pdk_path()
         if self.name == "sky130":
             section = process + ("_mm" if mismatch else "")
             return [f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {section}"]
         section = f"mos_{process}" + ("_mismatch" if mismatch else "")
+        if models is None:
+            models = [device.model for device in self.devices]
         libraries = dict.fromkeys(self.device(self.model(model)).library for model in models)
         return [f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/{library} {section}" for library in libraries]
 

@@ -13,7 +13,7 @@ from spicelib import RawRead
 from . import characterise, ic, kits, netlist, spice, tables
 
 TOP_KEYS = {"kit", "cell", "form", "vcm", "iref_ua", "device"}
-DEVICE_KEYS = {"role", "l", "finger", "ic", "id_na", "lower", "ratio", "vds", "vsb"}
+DEVICE_KEYS = {"role", "device", "l", "finger", "ic", "id_na", "lower", "ratio", "vds", "vsb"}
 SIZING_CORNER = "tt"
 EDGE_MARGIN = 0.05
 FOLLOW_LIMIT = 0.005
@@ -34,6 +34,7 @@ class Intent:
     current: float
     vds: float
     vsb: float
+    model: str
 
 
 # ----------------------------------------------------------------------
@@ -59,6 +60,20 @@ def positive(table, key, where):
     return float(value)
 
 
+def device_model(kit, entry, polarity, where):
+    """The model named by the device key, of the topology's polarity; the kit's core model by default."""
+    model = entry.get("device", kit.model(polarity))
+    try:
+        found = kit.device(model) if isinstance(model, str) else None
+    except kits.KitError as error:
+        raise DesignError(f"{where}: {error}") from None
+    if found is None:
+        raise DesignError(f"{where}: device must be a model name, not {model!r}")
+    if found.polarity != polarity:
+        raise DesignError(f"{where}: {model} is no {'NMOS' if polarity == 'n' else 'PMOS'}, as the topology needs")
+    return model
+
+
 def load(path):
     path = Path(path)
     if not path.exists():
@@ -79,7 +94,8 @@ def load(path):
         raise DesignError(f"{path}: form {form!r} is none of {', '.join(netlist.FORMS)}")
     devices = table.get("device", {})
     intents = {}
-    own = [name for name, entry in netlist.topology(form).items() if entry[5] is None]
+    topology = netlist.topology(form)
+    own = [name for name, entry in topology.items() if entry[5] is None]
     for name in own:
         if name not in devices:
             raise DesignError(f"{path}: device {name} is missing")
@@ -95,7 +111,8 @@ def load(path):
             continue
         intents[name] = Intent(name, entry.get("role", ""), positive(entry, "l", where), positive(entry, "finger", where),
                                positive(entry, "ic", where), positive(entry, "id_na", where) * 1e-9,
-                               bias(entry, "vds", where), bias(entry, "vsb", where))
+                               bias(entry, "vds", where), bias(entry, "vsb", where),
+                               device_model(kit, entry, topology[name][0], where))
     for name in own:
         entry, where = devices[name], f"{path}: device {name}"
         if "lower" not in entry:
@@ -105,7 +122,8 @@ def load(path):
             raise DesignError(f"{where}: its lower device {entry['lower']!r} has no IC of its own")
         ratio = positive(entry, "ratio", where)
         intents[name] = Intent(name, entry.get("role", ""), positive(entry, "l", where), positive(entry, "finger", where),
-                               lower.ic / ratio, lower.current, bias(entry, "vds", where), bias(entry, "vsb", where))
+                               lower.ic / ratio, lower.current, bias(entry, "vds", where), bias(entry, "vsb", where),
+                               device_model(kit, entry, topology[name][0], where))
     return {
         "kit": kit,
         "cell": cell,
@@ -126,11 +144,11 @@ def size_devices(kit, intents, table, form="pmos-input"):
     for name, entry in netlist.topology(form).items():
         polarity, twin = entry[0], entry[5]
         intent = intents[twin or name]
-        if intent.finger < kit.min_width or intent.length < kit.min_length:
-            raise DesignError(f"{name}: finger {intent.finger} um or L {intent.length} um is under the kit's minimum")
+        model = intent.model
+        if intent.finger < kit.min_width or intent.length < kit.device(model).min_length:
+            raise DesignError(f"{name}: finger {intent.finger} um or L {intent.length} um is under the minimum of {model}")
         if abs(intent.finger / kit.grid - round(intent.finger / kit.grid)) > 1e-6:
             raise DesignError(f"{name}: finger {intent.finger} um is off the kit's {kit.grid} um grid")
-        model = kit.model(polarity)
         condition = tables.Condition(model, SIZING_CORNER, intent.length, intent.finger, intent.vds, intent.vsb)
         try:
             n, i0 = table.n(condition), table.i0(condition)
@@ -141,16 +159,19 @@ def size_devices(kit, intents, table, form="pmos-input"):
         drawn = ic.inversion(intent.current, device.width, intent.length * series, i0)
         sized[name] = device
         report.append((name, intent.role, intent.length, intent.finger, parallel, series, device.width,
-                       intent.ic, drawn, intent.current, n, i0))
+                       intent.ic, drawn, intent.current, n, i0, model))
     return sized, report
 
 
-def format_report(report):
+def format_report(report, kit=None):
+    """The sizing table; a model column is added where a device is not the kit's core model."""
+    core = {kit.nmos, kit.pmos} if kit else set()
+    models = kit is not None and any(row[12] not in core for row in report)
     lines = [f"{'device':7s}{'L um':>7s}{'finger':>8s}{'fingers':>9s}{'series':>8s}{'W um':>8s}"
-             f"{'ID nA':>9s}{'IC asked':>10s}{'IC drawn':>10s}  role"]
-    for name, role, length, finger, parallel, series, width, asked, drawn, current, _, _ in report:
+             f"{'ID nA':>9s}{'IC asked':>10s}{'IC drawn':>10s}" + (f"  {'model':14s}" if models else "") + "  role"]
+    for name, role, length, finger, parallel, series, width, asked, drawn, current, _, _, model in report:
         lines.append(f"{name:7s}{length:7.2f}{finger:8.2f}{parallel:9d}{series:8d}{width:8.1f}"
-                     f"{current * 1e9:9.1f}{asked:10.3g}{drawn:10.3g}  {role}")
+                     f"{current * 1e9:9.1f}{asked:10.3g}{drawn:10.3g}" + (f"  {model:14s}" if models else "") + f"  {role}")
     return "\n".join(lines)
 
 
@@ -350,8 +371,7 @@ def n1_margin(table, kit, report, form, corner="tt"):
     rows = {row[0]: row for row in report}
     driver, driver_upper, lower, upper = N1_DEVICES[form]
     _, _, length, finger, *_ = rows[driver]
-    polarity = "n" if driver.startswith("MN") else "p"
-    condition = tables.Condition(kit.model(polarity), corner, length, finger, characterise.LOW_VDS, 0.0)
+    condition = tables.Condition(rows[driver][12], corner, length, finger, characterise.LOW_VDS, 0.0)
     gate = table.at_ic(condition, rows[driver][8] + rows[driver_upper][8])["vgs"]
     ut = kits.thermal_voltage(kit.corner(corner).temp)
     return gate - ic.composite_vds(rows[lower][8], rows[upper][8], ut) - vdsat(rows[upper][8], ut)
@@ -418,7 +438,7 @@ def run(kit_name, build, design_path=None):
         f"opamp_{kit.name}.spice     Composite cascode op-amp, {kit.name}",
         f"Generated by `{command}` (paperpad/size.py) from {source}; do not edit.",
         "",
-        *format_report(report).split("\n"),
+        *format_report(report, kit).split("\n"),
     ]
     if trial:
         folder = Path(build) / "size" / kit.name / "trial"
@@ -428,5 +448,5 @@ def run(kit_name, build, design_path=None):
         cell_path = kits.ROOT / "cells" / f"opamp_{kit.name}.spice"
         (kits.ROOT / "benches" / f"kit_{kit.name}.sp").write_text(bench_parameters(kit, design, command))
     cell_path.write_text(netlist.write(design["cell"], sized, header, kit, design["form"]))
-    print(format_report(report))
+    print(format_report(report, kit))
     print(f"wrote {cell_path}")

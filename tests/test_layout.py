@@ -140,7 +140,7 @@ MP1 = "XMP1 xa inn tail vdd sky130_fd_pr__pfet_01v8 "
     (HEAD + MP1 + "l=5\n.ends\n", "has no w"),
     (HEAD + "XMP1_1 xa inn tail vdd sky130_fd_pr__pfet_01v8 w=2 l=5\n"
      "XMP1_2 xa inn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=5\n.ends\n", "MP1_2 differs from MP1_1"),
-    (HEAD + "XMP1 xa inn tail vdd pmos_typo w=6 l=5 nf=3\n.ends\n", "not a core transistor"),
+    (HEAD + "XMP1 xa inn tail vdd pmos_typo w=6 l=5 nf=3\n.ends\n", "is not a transistor of"),
     (".subckt opamp inp inn out vdd vss\n.ends\n", "expected inp inn out ibias vdd vss"),
 ])
 def test_garbled_netlist_fails_clearly(tmp_path, text, message):

@@ -100,7 +100,7 @@ def test_finger_just_under_the_kit_minimum_fails(tmp_path):
     table = tables.load(kit)
     path = edited(tmp_path, "finger  = 1.0", "finger  = 0.415")
     design = size.load(path)
-    with pytest.raises(size.DesignError, match="under the kit's minimum"):
+    with pytest.raises(size.DesignError, match="under the minimum of sky130_fd_pr__pfet_01v8"):
         size.size_devices(kit, design["intents"], table)
     path = edited(tmp_path, "finger  = 1.0", "finger  = 0.42")
     size.size_devices(kit, size.load(path)["intents"], table)

@@ -104,17 +104,17 @@ def read_netlist(path, kit, cell=CELL):
     if ports != netlist.PORTS:
         raise LayoutError(f"{path}: {cell} has ports {' '.join(ports)}, expected {' '.join(netlist.PORTS)}")
 
-    models = {kit.nmos: "n", kit.pmos: "p"}
+    models = {device.model: device.polarity for device in kit.devices}
     units = []
     for count, words in body:
         where = f"{path.name}:{count}"
         if not words[0].upper().startswith("X"):
-            raise LayoutError(f"{where}: only X instances of {kit.nmos} and {kit.pmos} can be drawn, not {words[0]}")
+            raise LayoutError(f"{where}: only X instances of the transistors of {kit.name} can be drawn, not {words[0]}")
         if len(words) < 6 or any("=" in word for word in words[1:6]):
             raise LayoutError(f"{where}: an instance needs drain, gate, source, bulk and a model")
         name, drain, gate, source, bulk, model = words[:6]
         if model not in models:
-            raise LayoutError(f"{where}: model {model} is not a core transistor of {kit.name}")
+            raise LayoutError(f"{where}: model {model} is not a transistor of {kit.name}")
         sizes = {}
         for word in words[6:]:
             key, _, value = word.partition("=")
