@@ -236,7 +236,7 @@ def test_sg13g2_opamp_gds_has_every_finger_and_port(sg13g2_build):
 
 
 def test_sg13g2_stack_reaches_the_buses_only_at_its_ends():
-    shapes = sg13g2.mosfet("n", 2.0, 2.0, 1, series=4)
+    shapes = sg13g2.mosfet("sg13_lv_nmos", 2.0, 2.0, 1, series=4)
     assert len(shapes.places) == 4
     source, drain = shapes.marks["source"], shapes.marks["drain"]
     down = [rect for rect in shapes.rects["met1"] if rect[1] <= source[3] and rect[3] > source[3]]
@@ -244,16 +244,21 @@ def test_sg13g2_stack_reaches_the_buses_only_at_its_ends():
     assert len(down) == 1 and len(up) == 1
 
 
-def test_sg13g2_gates_keep_the_poly_space():
-    shapes = sg13g2.mosfet("p", 1.0, 0.13, 5)
+@pytest.mark.parametrize("model, length, rule", [
+    ("sg13_lv_pmos", 0.13, "poly_space"),
+    ("sg13_hv_nmos", 0.45, "hv_gate_space"),
+    ("sg13_hv_pmos", 0.40, "hv_gate_space"),
+])
+def test_sg13g2_gates_keep_the_poly_space(model, length, rule):
+    shapes = sg13g2.mosfet(model, 1.0, length, 5)
     xs = sorted(x for _, x, _ in shapes.places)
-    spaces = [right - left - nm(0.13) for left, right in zip(xs, xs[1:])]
-    assert min(spaces) >= nm(sg13g2.RULES["poly_space"])
+    spaces = [right - left - nm(length) for left, right in zip(xs, xs[1:])]
+    assert min(spaces) >= nm(sg13g2.RULES[rule])
 
 
 def test_sg13g2_finger_under_the_contact_row_is_refused():
     with pytest.raises(LayoutError, match="under the 0.3 um"):
-        sg13g2.mosfet("n", 0.25, 0.5, 1)
+        sg13g2.mosfet("sg13_lv_nmos", 0.25, 0.5, 1)
 
 
 def test_sg13g2_missing_netlist_fails_clearly(tmp_path):
@@ -263,25 +268,25 @@ def test_sg13g2_missing_netlist_fails_clearly(tmp_path):
 
 def test_sg13g2_missing_device_library_fails_clearly(tmp_path):
     with pytest.raises(LayoutError, match="device library is missing"):
-        sg13g2.read_library(tmp_path / sg13g2.LIBRARY, [("n", 2.0, 0.5)])
+        sg13g2.read_library(tmp_path / sg13g2.LIBRARY, [("sg13_lv_nmos", 2.0, 0.5)])
 
 
 def test_sg13g2_library_without_a_size_fails_clearly(tmp_path):
     library = gdstk.Library()
-    library.add(gdstk.Cell(sg13g2.unit_name("p", 1.0, 0.5)))
+    library.add(gdstk.Cell(sg13g2.unit_name("sg13_lv_pmos", 1.0, 0.5)))
     library.write_gds(tmp_path / sg13g2.LIBRARY)
     with pytest.raises(LayoutError, match="has no cell nmos_w2000_l500"):
-        sg13g2.read_library(tmp_path / sg13g2.LIBRARY, [("n", 2.0, 0.5)])
+        sg13g2.read_library(tmp_path / sg13g2.LIBRARY, [("sg13_lv_nmos", 2.0, 0.5)])
 
 
 def test_sg13g2_pcell_of_the_wrong_size_is_refused(tmp_path):
-    cell = gdstk.Cell(sg13g2.unit_name("n", 2.0, 0.5))
+    cell = gdstk.Cell(sg13g2.unit_name("sg13_lv_nmos", 2.0, 0.5))
     cell.add(gdstk.rectangle((0, 0), (1.18, 1.0), *sg13g2.LAYERS["activ"]))
     library = gdstk.Library()
     library.add(cell)
     library.write_gds(tmp_path / sg13g2.LIBRARY)
     with pytest.raises(LayoutError, match="activ spans"):
-        sg13g2.read_library(tmp_path / sg13g2.LIBRARY, [("n", 2.0, 0.5)])
+        sg13g2.read_library(tmp_path / sg13g2.LIBRARY, [("sg13_lv_nmos", 2.0, 0.5)])
 
 
 def test_sg13g2_without_the_kit_fails_clearly(tmp_path, monkeypatch):
@@ -294,3 +299,112 @@ def test_sg13g2_without_klayout_fails_clearly(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LayoutError, match="klayout is not on PATH"):
         top.run("sg13g2", tmp_path)
+
+
+# ----------------------------------------------------------------------
+# SG13G2 thick oxide
+# ----------------------------------------------------------------------
+
+def sg13g2_device(name, model, drain="xa", gate="inn", source="tail", bulk="vss"):
+    polarity = sg13g2.MODELS[model].polarity
+    return place.Device(name, polarity, drain, gate, source, bulk, model, 4.0, 1.0, 2)
+
+
+MIXED = HEAD + """\
+XMP6 ibias ibias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XMP10 out ibias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XMP11 nb ibias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XMN11 nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMN5 tail nb vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMN7 n2 nb vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMN1 xa inn tail vss sg13_hv_nmos w=2u l=1u ng=1
+XMN2 d1 inn xa vss sg13_hv_nmos w=2u l=0.5u ng=1
+XMN3 xb inp tail vss sg13_hv_nmos w=2u l=1u ng=1
+XMN4 n1 inp xb vss sg13_hv_nmos w=2u l=0.5u ng=1
+XMP1 ya d1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+XMP2 d1 d1 ya vdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMP3 yb d1 vdd vdd sg13_hv_pmos w=2u l=1u ng=1
+XMP4 n1 d1 yb vdd sg13_hv_pmos w=2u l=0.4u ng=1
+XMP7 z n1 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMP8 n2 n1 z vdd sg13_hv_pmos w=1u l=0.4u ng=1
+XMP9 vss n2 out out sg13_lv_pmos w=2u l=0.5u ng=1
+.ends
+"""
+
+
+@pytest.fixture
+def mixed(tmp_path):
+    path = tmp_path / "opamp_sg13g2.spice"
+    path.write_text(MIXED)
+    return path
+
+
+def test_sg13g2_hv_unit_is_named_and_drawn_by_its_model(tmp_path, mixed):
+    thin, thick = sg13g2.unit_name("sg13_lv_nmos", 2.0, 1.0), sg13g2.unit_name("sg13_hv_nmos", 2.0, 1.0)
+    assert thin == "nmos_w2000_l1000" and thick == "nmoshv_w2000_l1000"
+
+    top.run("sg13g2", tmp_path, netlist_path=mixed)
+    models = {sg13g2.unit_name(*size): size[0] for size in top.unit_sizes(place.read_netlist(mixed, kits.get("sg13g2")))}
+    cells = gdstk.read_gds(tmp_path / "layout" / sg13g2.LIBRARY).cells
+    assert {cell.name for cell in cells} == set(models)
+    for cell in cells:
+        marked = bool(cell.get_polygons(layer=sg13g2.LAYERS["thickox"][0], datatype=sg13g2.LAYERS["thickox"][1]))
+        assert marked == sg13g2.MODELS[models[cell.name]].thick, cell.name
+
+
+@pytest.mark.parametrize("model, length, rule", [("sg13_hv_nmos", 0.40, "Gat.a3"), ("sg13_hv_pmos", 0.35, "Gat.a4")])
+def test_sg13g2_hv_gate_under_its_minimum_is_refused(model, length, rule):
+    sg13g2.mosfet(model, 1.0, length + 0.05, 1)
+    with pytest.raises(LayoutError, match=rule):
+        sg13g2.mosfet(model, 1.0, length, 1)
+
+
+def test_sg13g2_group_that_mixes_oxides_is_split_by_model():
+    devices = [sg13g2_device("MN1", "sg13_hv_nmos"), sg13g2_device("MN2", "sg13_hv_nmos", "d1", source="xa"),
+               sg13g2_device("MN3", "sg13_lv_nmos", "xb", "inp"), sg13g2_device("MN5", "sg13_lv_nmos", "tail", "nb", "vss")]
+    found = {group.name: [device.name for device in group.devices] for group in place.groups(devices)}
+    assert found == {"input pair": ["MN1", "MN2"], "input pair, model sg13_lv_nmos": ["MN3"], "nmos bias": ["MN5"]}
+
+
+def test_sg13g2_marker_over_mixed_oxides_is_refused():
+    thick = sg13g2.mosfet("sg13_hv_nmos", 1.0, 1.0, 2).moved(2000, 2000)
+    thin = sg13g2.mosfet("sg13_lv_nmos", 1.0, 1.0, 2).moved(6000, 2000)
+    with pytest.raises(LayoutError, match="thick- and thin-oxide"):
+        sg13g2.oxide("input pair", (0, 0, 20000, 8000), [thick, thin])
+
+
+def test_sg13g2_thick_device_too_near_its_ring_is_refused():
+    thick = sg13g2.mosfet("sg13_hv_pmos", 1.0, 1.0, 2).moved(700, 2000)
+    with pytest.raises(LayoutError, match="TGO.b"):
+        sg13g2.oxide("composite load", (0, 0, 20000, 8000), [thick])
+
+
+def test_sg13g2_marker_covers_each_hv_device_and_no_thin_one(mixed):
+    devices = place.read_netlist(mixed, kits.get("sg13g2"))
+    shapes, _ = top.draw(devices, sg13g2)
+    markers = shapes.rects["thickox"]
+    thick_groups = [group for group in place.groups(devices) if sg13g2.MODELS[group.devices[0].model].thick]
+    assert len(thick_groups) == 3 and len(markers) == len(thick_groups)
+
+    sizes = {sg13g2.unit_name(*size): size for size in top.unit_sizes(devices)}
+    reach = nm(sg13g2.RULES["oxide_activ_space"])
+    for name, x, y in shapes.places:
+        model, finger, length = sizes[name]
+        activ = (x, y, x + sg13g2.unit_length(model, nm(length)), y + nm(finger))
+        margin = sg13g2.oxide_margin(model)
+        if margin:
+            pcell = (activ[0] - margin[0], activ[1] - margin[1], activ[2] + margin[0], activ[3] + margin[1])
+            covering = [m for m in markers if m[0] <= pcell[0] and m[1] <= pcell[1] and m[2] >= pcell[2] and m[3] >= pcell[3]]
+            assert len(covering) == 1, name
+        else:
+            assert all(m[2] + reach <= activ[0] or activ[2] + reach <= m[0] or
+                       m[3] + reach <= activ[1] or activ[3] + reach <= m[1] for m in markers), name
+
+
+def test_group_order_keeps_the_named_nets_together():
+    groups = [place.Group(name, "n", []) for name in "abcd"]
+    spans = {"a": {"n1": (0, 0)}, "b": {}, "c": {}, "d": {"n1": (0, 0)}}
+    extent = lambda group: (10, spans[group.name])
+    assert [group.name for group in place.order(groups, (), extent, 1)] == list("abcd")
+    ordered = "".join(group.name for group in place.order(groups, ("n1",), extent, 1))
+    assert "ad" in ordered or "da" in ordered

@@ -2,6 +2,7 @@
 # place.py     Netlist reading, groups and row placement
 # ----------------------------------------------------------------------
 
+import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -212,7 +213,9 @@ def groups(devices):
     """Matched groups from the topology table, NMOS first, then PMOS.
 
     A device whose bulk is not its group's (a follower in its own n-well)
-    gets a group of its own, so that each ring and well ties one net.
+    gets a group of its own, so that each ring and well ties one net, and
+    so does a device whose model is not its group's, so that a thick-oxide
+    marker can cover a whole group and nothing else.
     """
     by_name = {device.name: device for device in devices}
     found = []
@@ -223,23 +226,31 @@ def groups(devices):
         polarities = {device.polarity for device in present}
         if len(polarities) > 1:
             raise LayoutError(f"group {name} mixes NMOS and PMOS")
-        found += by_bulk(Group(name, polarities.pop(), present))
+        found += [part for piece in by_model(Group(name, polarities.pop(), present)) for part in by_bulk(piece)]
     for polarity, label in (("n", "other nmos"), ("p", "other pmos")):
         rest = [device for device in by_name.values() if device.polarity == polarity]
         if rest:
-            found += by_bulk(Group(label, polarity, rest))
+            found += [part for piece in by_model(Group(label, polarity, rest)) for part in by_bulk(piece)]
     return sorted(found, key=lambda group: group.polarity)
 
 
-def by_bulk(group):
-    """The group, split by bulk net where its devices differ; the commonest bulk keeps the name."""
-    bulks = [device.bulk for device in group.devices]
-    if len(set(bulks)) == 1:
+def split_by(group, field):
+    """The group, split where its devices differ in field; the commonest value keeps the name."""
+    values = [getattr(device, field) for device in group.devices]
+    if len(set(values)) == 1:
         return [group]
-    order = sorted(set(bulks), key=lambda net: (-bulks.count(net), bulks.index(net)))
-    return [Group(group.name if index == 0 else f"{group.name}, bulk {net}", group.polarity,
-                  [device for device in group.devices if device.bulk == net])
-            for index, net in enumerate(order)]
+    order = sorted(set(values), key=lambda value: (-values.count(value), values.index(value)))
+    return [Group(group.name if index == 0 else f"{group.name}, {field} {value}", group.polarity,
+                  [device for device in group.devices if getattr(device, field) == value])
+            for index, value in enumerate(order)]
+
+
+def by_bulk(group):
+    return split_by(group, "bulk")
+
+
+def by_model(group):
+    return split_by(group, "model")
 
 
 def split(device, most):
@@ -276,3 +287,39 @@ def plan(group, measure, row_length, gap):
         sections += split(device, most)
     group.rows = pack(sections, measure, row_length, gap)
     return group
+
+
+# ----------------------------------------------------------------------
+# Group order
+# ----------------------------------------------------------------------
+
+# Every order is tried up to this many groups; past it the groups keep theirs.
+ORDER_LIMIT = 8
+
+
+def order(groups, nets, extent, gap):
+    """The groups stacked so that the given nets span the least height.
+
+    extent(group) gives the group's height and, for each net, the lowest and
+    highest of its channels above the group's bottom; gap lies between two
+    groups. Ties go to the shorter span of every net, then to the given order.
+    With no nets the order is kept.
+    """
+    if not nets or len(groups) > ORDER_LIMIT:
+        return list(groups)
+    measured = [extent(group) for group in groups]
+
+    def cost(sequence):
+        bottom, low, high = 0, {}, {}
+        for index in sequence:
+            height, spans = measured[index]
+            for net, (first, last) in spans.items():
+                low[net] = min(low.get(net, math.inf), bottom + first)
+                high[net] = max(high.get(net, -math.inf), bottom + last)
+            bottom += height + gap
+        short = sum(high[net] - low[net] for net in nets if net in low)
+        every = sum(high[net] - low[net] for net in low)
+        return short, every, sequence
+
+    best = min(itertools.permutations(range(len(groups))), key=cost)
+    return [groups[index] for index in best]

@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -29,6 +30,7 @@ LAYERS = {
     "psd":       (14, 0),
     "via":       (19, 0),
     "nwell":     (31, 0),
+    "thickox":   (44, 0),
 }
 
 # Kit rules in um, with the rule names of the SG13G2 layout rules (rev. 0.4).
@@ -36,8 +38,11 @@ RULES = {
     "grid":               0.005,
     "gate_width":         0.30,    # Cnt.a with Cnt.c each side: the PCell's contact row
     "gate_length":        0.13,    # Gat.a1, Gat.a2
+    "hv_nmos_length":     0.45,    # Gat.a3
+    "hv_pmos_length":     0.40,    # Gat.a4
     "activ_space":        0.21,    # Act.b
     "poly_space":         0.18,    # Gat.b
+    "hv_gate_space":      0.25,    # Gat.b1
     "poly_past_activ":    0.18,    # Gat.c
     "poly_activ_space":   0.07,    # Gat.d
     "cont":               0.16,    # Cnt.a
@@ -59,6 +64,10 @@ RULES = {
     "nwell_over_pactiv":  0.31,    # NW.c
     "nwell_over_ntap":    0.24,    # NW.e
     "nwell_nactiv_space": 0.31,    # NW.d
+    "hv_pactiv_in_nwell": 0.62,    # NW.c1
+    "oxide_over_activ":   0.27,    # TGO.a
+    "oxide_activ_space":  0.27,    # TGO.b
+    "oxide_over_gate":    0.34,    # TGO.c
     "latchup":            20.0,    # LU.a, LU.b
     "tie_reach":          6.0,     # LU.d, LU.d1
 }
@@ -84,7 +93,7 @@ DRAWN = {
 FLOORPLAN = {
     "row_length":         36.0,    # keeps every device within LU.a and LU.b of a ring side
     "section_gap":        0.40,    # bus end to the next section's gate pad
-    "ring_margin":        0.60,    # ring to the nearest section
+    "ring_margin":        0.90,    # ring to the nearest section, NW.c1 and TGO.b round a pmosHV
     "wire_gap":           0.30,    # met1 bus or ring strap to the nearest track
     "track_pitch":        0.46,
     "stub_pitch":         0.50,
@@ -102,6 +111,10 @@ LABEL = LAYERS["met2_text"]
 # Tap strips across a ring would need met1 through the routing channels,
 # so the rows are kept short enough for the ring alone to meet LU.a and LU.b.
 STRIPS = False
+
+# The high-impedance nodes: their groups are stacked next to each other and
+# their trunks run nearest the rings, which keeps their wiring capacitance down.
+SHORT_NETS = ("n1", "n2")
 
 LIBRARY = "sg13g2_devices.gds"
 SCRIPT = Path(__file__).with_name("sg13g2_devices.py")
@@ -122,18 +135,65 @@ def via(shapes, x, y):
 # Unit PCells
 # ----------------------------------------------------------------------
 
-def unit_name(polarity, finger, length):
-    return f"{polarity}mos_w{nm(finger)}_l{nm(length)}"
+@dataclass(frozen=True)
+class Model:
+    polarity: str
+    pcell: str
+    thick: bool
+    length: str        # RULES key of the minimum gate length
+    rule: str          # and its name
 
 
-def contact_region():
-    """Activ from a PCell's outer edge to its gate: Cnt.c, Cnt.a and Cnt.f."""
+MODELS = {
+    "sg13_lv_nmos": Model("n", "nmos",   False, "gate_length",    "Gat.a1"),
+    "sg13_lv_pmos": Model("p", "pmos",   False, "gate_length",    "Gat.a2"),
+    "sg13_hv_nmos": Model("n", "nmosHV", True,  "hv_nmos_length", "Gat.a3"),
+    "sg13_hv_pmos": Model("p", "pmosHV", True,  "hv_pmos_length", "Gat.a4"),
+}
+
+
+def model_of(name):
+    if name not in MODELS:
+        raise LayoutError(f"model must be one of {', '.join(MODELS)}, not {name!r}")
+    return MODELS[name]
+
+
+def variant(device):
+    """What mosfet and outline take for a device: its model, since the PCell goes by oxide."""
+    return device.model
+
+
+def unit_name(model, finger, length):
+    return f"{model_of(model).pcell.lower()}_w{nm(finger)}_l{nm(length)}"
+
+
+def contact_region(model):
+    """Activ from a PCell's outer edge to its gate: Cnt.c, Cnt.a and Cnt.f.
+
+    nmosHV and pmosHV take the same three rules as nmos and pmos, so the
+    thick-oxide units have the thin ones' contact region and poly end caps.
+    """
+    model_of(model)
     return RULE_NM["cont_in_activ"] + RULE_NM["cont"] + RULE_NM["cont_gate_space"]
 
 
-def unit_length(gate):
+def unit_length(model, gate):
     """Activ length in nm of a one-gate PCell."""
-    return gate + 2 * contact_region()
+    return gate + 2 * contact_region(model)
+
+
+def oxide_margin(model):
+    """(x, y) in nm by which a thick PCell's own ThickGateOx passes its activ; None for a thin one.
+
+    nmosHV draws TGO.a beside the activ and TGO.c past the poly end caps.
+    pmosHV draws its marker on its n-well, NW.c1 all round, which is wider.
+    """
+    kind = model_of(model)
+    if not kind.thick:
+        return None
+    if kind.polarity == "p":
+        return RULE_NM["hv_pactiv_in_nwell"], RULE_NM["hv_pactiv_in_nwell"]
+    return RULE_NM["oxide_over_activ"], RULE_NM["poly_past_activ"] + RULE_NM["oxide_over_gate"]
 
 
 def kit_folder():
@@ -148,7 +208,7 @@ def kit_folder():
 
 
 def device_library(sizes, build):
-    """Unit PCells of every (polarity, finger, length), written by KLayout and read back.
+    """Unit PCells of every (model, finger, length), written by KLayout and read back.
 
     Returns {cell name: gdstk cell}.
     """
@@ -160,7 +220,8 @@ def device_library(sizes, build):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.unlink(missing_ok=True)
 
-    units = ",".join(f"{unit_name(*size)}:{size[0]}:{size[1]:g}:{size[2]:g}" for size in sizes)
+    units = ",".join(f"{unit_name(model, finger, length)}:{model_of(model).pcell}:{finger:g}:{length:g}"
+                     for model, finger, length in sizes)
     command = [klayout, "-zz", "-n", "sg13g2", "-r", str(SCRIPT),
                "-rd", f"target={target.resolve()}", "-rd", f"units={units}"]
     environment = dict(os.environ, KLAYOUT_PATH=str(folder))
@@ -181,17 +242,17 @@ def read_library(path, sizes):
         raise LayoutError(f"{path}: the device library is missing")
     cells = {cell.name: cell for cell in gdstk.read_gds(path).cells}
     found = {}
-    for polarity, finger, length in sizes:
-        name = unit_name(polarity, finger, length)
+    for model, finger, length in sizes:
+        name = unit_name(model, finger, length)
         if name not in cells:
             raise LayoutError(f"{path}: the device library has no cell {name}")
-        check_unit(cells[name], polarity, finger, length)
+        check_unit(cells[name], model, finger, length)
         found[name] = cells[name]
     return found
 
 
-def check_unit(cell, polarity, finger, length):
-    """Refuse a PCell whose diffusion, gate or contacts are not where they are routed to."""
+def check_unit(cell, model, finger, length):
+    """Refuse a PCell whose diffusion, gate, contacts or oxide are not where they are routed to."""
     def box(layer):
         points = [point for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]) for point in polygon.points]
         if not points:
@@ -199,16 +260,22 @@ def check_unit(cell, polarity, finger, length):
         xs, ys = [round(x * 1000) for x, _ in points], [round(y * 1000) for _, y in points]
         return (min(xs), min(ys), max(xs), max(ys))
 
+    kind = model_of(model)
     width, gate = nm(finger), nm(length)
-    left = contact_region()
+    left = contact_region(model)
+    length_nm = unit_length(model, gate)
     expected = {
-        "activ": (0, 0, unit_length(gate), width),
+        "activ": (0, 0, length_nm, width),
         "poly": (left, -RULE_NM["poly_past_activ"], left + gate, width + RULE_NM["poly_past_activ"]),
+        "thickox": None,
     }
+    margin = oxide_margin(model)
+    if margin:
+        expected["thickox"] = (-margin[0], -margin[1], length_nm + margin[0], width + margin[1])
     for layer, wanted in expected.items():
         if box(LAYERS[layer]) != wanted:
             raise LayoutError(f"{cell.name}: the PCell's {layer} spans {box(LAYERS[layer])} nm, not {wanted}")
-    if polarity == "p" and box(LAYERS["nwell"]) is None:
+    if kind.polarity == "p" and box(LAYERS["nwell"]) is None:
         raise LayoutError(f"{cell.name}: the PCell drew no n-well")
     contacts = cell.get_polygons(layer=LAYERS["cont"][0], datatype=LAYERS["cont"][1])
     if len(contacts) < 2:
@@ -219,57 +286,60 @@ def check_unit(cell, polarity, finger, length):
 # Transistors
 # ----------------------------------------------------------------------
 
-def check_size(finger, length, fingers):
+def check_size(model, finger, length, fingers):
+    kind = model_of(model)
     if fingers < 1:
         raise LayoutError(f"a transistor needs at least one finger, not {fingers}")
     if finger < RULES["gate_width"] - 1e-9:
         raise LayoutError(f"finger width {finger} um is under the {RULES['gate_width']} um that "
                           f"the PCell needs for its contacts")
-    if length < RULES["gate_length"] - 1e-9:
-        raise LayoutError(f"gate length {length} um is under the {RULES['gate_length']} um minimum (Gat.a1)")
+    least = RULES[kind.length]
+    if length < least - 1e-9:
+        raise LayoutError(f"gate length {length} um is under the {least} um minimum of {model} ({kind.rule})")
     return nm(finger), nm(length)
 
 
-def pitch(gate):
-    return unit_length(gate) + DRAWN_NM["unit_gap"]
+def pitch(model, gate):
+    return unit_length(model, gate) + DRAWN_NM["unit_gap"]
 
 
-def diffusion_length(length, fingers, series=1):
+def diffusion_length(model, length, fingers, series=1):
     """Drawn length in nm from the first unit's diffusion to the last one's."""
     count = max(fingers, series)
-    return count * unit_length(length) + (count - 1) * DRAWN_NM["unit_gap"]
+    return count * unit_length(model, length) + (count - 1) * DRAWN_NM["unit_gap"]
 
 
-def outline(finger, length, fingers, series=1):
+def outline(model, finger, length, fingers, series=1):
     """Width in nm of a device from its gate pad to the end of its diffusion."""
-    _, gate = check_size(finger, length, fingers)
-    return DRAWN_NM["gate_pad_offset"] + DRAWN_NM["pad"] // 2 + diffusion_length(gate, fingers, series)
+    _, gate = check_size(model, finger, length, fingers)
+    return DRAWN_NM["gate_pad_offset"] + DRAWN_NM["pad"] // 2 + diffusion_length(model, gate, fingers, series)
 
 
-def mosfet(polarity, finger, length, fingers, series=1):
+def mosfet(model, finger, length, fingers, series=1):
     """A row of one-gate PCells with shared buses, or a series stack of them.
 
     The first diffusion starts at the origin. A poly bar over the diffusion
     straps the gates to one pad on the left. A stack is joined unit to unit
-    in met1, and only its two ends reach the buses.
+    in met1, and only its two ends reach the buses. Mark "oxide" is the box
+    that the PCells of a thick-oxide device cover with ThickGateOx.
     """
-    if polarity not in ("n", "p"):
-        raise LayoutError(f"polarity must be n or p, not {polarity!r}")
-    width, gate = check_size(finger, length, fingers)
+    width, gate = check_size(model, finger, length, fingers)
     if series > 1 and fingers != 1:
         raise LayoutError("a series stack is drawn from one-finger units")
     shapes = Shapes()
     count = max(fingers, series)
-    step = pitch(gate)
-    total = diffusion_length(gate, fingers, series)
-    name = unit_name(polarity, finger, length)
+    step = pitch(model, gate)
+    total = diffusion_length(model, gate, fingers, series)
+    unit = unit_length(model, gate)
+    region = contact_region(model)
+    name = unit_name(model, finger, length)
     for index in range(count):
         shapes.place(name, index * step, 0)
 
     # gate bar and pad
     bar_low = width + DRAWN_NM["gate_bar_gap"]
     bar_high = bar_low + DRAWN_NM["gate_bar"]
-    gates = [index * step + contact_region() for index in range(count)]
+    gates = [index * step + region for index in range(count)]
     for left in gates:
         shapes.add("poly", left, width, left + gate, bar_high)
     half_pad = DRAWN_NM["pad"] // 2
@@ -289,7 +359,7 @@ def mosfet(polarity, finger, length, fingers, series=1):
     for index in range(count):
         x = index * step
         source = (x + low, x + high)
-        drain = (x + unit_length(gate) - high, x + unit_length(gate) - low)
+        drain = (x + unit - high, x + unit - low)
         if series == 1 or index == 0:
             shapes.add("met1", source[0], source_bus[1], source[1], width)
         if series == 1 or index == count - 1:
@@ -301,6 +371,9 @@ def mosfet(polarity, finger, length, fingers, series=1):
     shapes.marks["source"] = source_bus
     shapes.marks["drain"] = drain_bus
     shapes.marks["diff"] = (0, 0, total, width)
+    margin = oxide_margin(model)
+    if margin:
+        shapes.marks["oxide"] = (-margin[0], -margin[1], total + margin[0], width + margin[1])
     return shapes
 
 
@@ -399,3 +472,32 @@ def reach_gaps(side, edges):
         if high - low > reach:
             raise LayoutError(f"the {side} side of a tap ring has {(high - low) / 1000:.2f} um without a contact, "
                               f"over twice the {RULES['tie_reach']:g} um of LU.d and LU.d1")
+
+
+# ----------------------------------------------------------------------
+# Thick-oxide marker
+# ----------------------------------------------------------------------
+
+def oxide(group, inside, sections):
+    """One ThickGateOx rectangle over a group of thick-oxide devices, within its ring.
+
+    inside is the ring's inner activ edge and sections the placed devices.
+    The marker stops TGO.b short of the ring, so the tap ring stays thin-oxide
+    activ under NW.e and NW.f, and it covers every PCell's own marker.
+    """
+    boxes = [section.marks.get("oxide") for section in sections]
+    shapes = Shapes()
+    if not any(boxes):
+        return shapes
+    if not all(boxes):
+        raise LayoutError(f"group {group} holds thick- and thin-oxide devices; the deck fails where the "
+                          f"ThickGateOx edge crosses a device, so each oxide needs its own ring")
+    clear = RULE_NM["oxide_activ_space"]
+    marker = (inside[0] + clear, inside[1] + clear, inside[2] - clear, inside[3] - clear)
+    for x0, y0, x1, y1 in boxes:
+        if x0 < marker[0] or y0 < marker[1] or x1 > marker[2] or y1 > marker[3]:
+            raise LayoutError(f"group {group}: a thick-oxide device reaches within "
+                              f"{RULES['oxide_activ_space']} um (TGO.b) of its ring")
+    shapes.add("thickox", *marker)
+    shapes.marks["oxide"] = marker
+    return shapes

@@ -2,20 +2,22 @@
 # sg13g2_devices.py     SG13_dev transistor PCells into a GDS library
 # ----------------------------------------------------------------------
 
-# KLayout runs this with -rd target=GDS -rd units=NAME:POLARITY:W:L,...
+# KLayout runs this with -rd target=GDS -rd units=NAME:PCELL:W:L,...
 # It cannot be imported: pya and the SG13_dev library exist only there,
 # once KLAYOUT_PATH names the kit's klayout folder.
 
 import pya
 
-PCELLS = {"n": "nmos", "p": "pmos"}
+PCELLS = ("nmos", "pmos", "nmosHV", "pmosHV")
 
 
-def unit_cell(layout, name, polarity, width, length):
+def unit_cell(layout, name, pcell, width, length):
     """One static copy of a one-gate PCell, named name."""
-    variant = layout.create_cell(PCELLS[polarity], "SG13_dev", {"w": f"{width}u", "l": f"{length}u", "ng": "1"})
+    if pcell not in PCELLS:
+        raise RuntimeError(f"{name}: {pcell} is none of the transistor PCells {', '.join(PCELLS)}")
+    variant = layout.create_cell(pcell, "SG13_dev", {"w": f"{width}u", "l": f"{length}u", "ng": "1"})
     if variant is None:
-        raise RuntimeError(f"SG13_dev has no PCell {PCELLS[polarity]}")
+        raise RuntimeError(f"SG13_dev has no PCell {pcell}")
     static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
     layout.delete_cell(variant.cell_index())
     static.name = name
@@ -30,8 +32,8 @@ def main(target, units):
     layout = pya.Layout()
     layout.dbu = 0.001
     items = [item.split(":") for item in units.split(",") if item]
-    for name, polarity, width, length in items:
-        unit_cell(layout, name, polarity, width, length)
+    for name, pcell, width, length in items:
+        unit_cell(layout, name, pcell, width, length)
     layout.write(target)
     print(f"{target}: {len(items)} unit cells")
 

@@ -106,6 +106,7 @@ FLOORPLAN_NM = {key: nm(value) for key, value in FLOORPLAN.items()}
 
 LABEL = LAYERS["met2_pin"]
 STRIPS = True
+SHORT_NETS = ()
 
 
 # ----------------------------------------------------------------------
@@ -156,8 +157,13 @@ def diffusion_length(length, fingers, series=1):
     return 2 * end_region() + fingers * length + (fingers - 1) * inner_region()
 
 
-def outline(finger, length, fingers, series=1):
-    """Width in nm of a device from its gate pad to the end of its diffusion."""
+def variant(device):
+    """What mosfet and outline take for a device: its polarity."""
+    return device.polarity
+
+
+def outline(polarity, finger, length, fingers, series=1):
+    """Width in nm of a device from its gate pad to the end of its diffusion; it is the same for n and p."""
     _, gate = check_size(finger, length, fingers)
     return DRAWN_NM["gate_pad_offset"] + DRAWN_NM["pad"] // 2 + diffusion_length(gate, fingers, series)
 
@@ -334,3 +340,8 @@ def strip(kind, x0, y0, x1):
     bar = DRAWN_NM["tap_width"]
     inner = (x0 + bar + RULE_NM["licon_space"], x1 - bar - RULE_NM["licon_space"])
     return tap(kind, x0, y0, x1, y0 + bar, metal=False, contacts=inner)
+
+
+def oxide(group, inside, sections):
+    """Every SKY130 device here is thin-oxide, so a group needs no marker."""
+    return Shapes()

@@ -76,8 +76,8 @@ def metal2(shapes, tech, x0, y0, x1, y1):
 
 
 def unit_sizes(devices):
-    """Distinct (polarity, finger, length) of the fingers and stack units, in um."""
-    return sorted({(device.polarity, device.finger, device.length) for device in devices})
+    """Distinct (model, finger, length) of the fingers and stack units, in um."""
+    return sorted({(device.model, device.finger, device.length) for device in devices})
 
 
 # ----------------------------------------------------------------------
@@ -87,7 +87,7 @@ def unit_sizes(devices):
 def measure(section, tech):
     device = section.device
     try:
-        return tech.outline(device.finger, device.length, section.fingers, device.series)
+        return tech.outline(tech.variant(device), device.finger, device.length, section.fingers, device.series)
     except LayoutError as error:
         raise LayoutError(f"{device.name}: {error}") from None
 
@@ -95,7 +95,7 @@ def measure(section, tech):
 def draw_section(section, x, y, tech):
     """The section's shapes with its box's left edge at x and its diffusion at y."""
     device = section.device
-    shapes = tech.mosfet(device.polarity, device.finger, device.length, section.fingers, device.series)
+    shapes = tech.mosfet(tech.variant(device), device.finger, device.length, section.fingers, device.series)
     left = x + tech.DRAWN_NM["gate_pad_offset"] + tech.DRAWN_NM["pad"] // 2
     return shapes.moved(left, y)
 
@@ -122,6 +122,8 @@ def draw(devices, tech):
     margin = floor["ring_margin"]
     rows_left = bar + margin
     ring_right = rows_left + widest + margin + bar
+    groups = place.order(groups, tech.SHORT_NETS, lambda group: extent(group, rows_left, ring_right, tech),
+                         floor["group_gap"])
 
     shapes = tech.Shapes()
     channels = []
@@ -135,10 +137,23 @@ def draw(devices, tech):
     return shapes, labels
 
 
+def extent(group, rows_left, ring_right, tech):
+    """Height of a group drawn alone, and the lowest and highest channel of each of its nets."""
+    channels = []
+    height = draw_group(group, 0, rows_left, ring_right, tech.Shapes(), channels, [], tech)
+    spans = {}
+    for channel in channels:
+        for net in channel.nets():
+            low, high = spans.get(net, (channel.start, channel.start))
+            spans[net] = (min(low, channel.start), max(high, channel.start))
+    return height, spans
+
+
 def draw_group(group, bottom, rows_left, ring_right, shapes, channels, ties, tech):
     """Rows, channels, tap strips and ring of one group; returns the ring's top."""
     rows = group.rows
     own = [Channel(group.name) for _ in range(len(rows) + 1)]
+    placed = []
 
     floor = tech.FLOORPLAN_NM
     drawn = tech.DRAWN_NM
@@ -162,10 +177,11 @@ def draw_group(group, bottom, rows_left, ring_right, shapes, channels, ties, tec
         diff_y = channel_top + gap + drawn["bus_gap"] + drawn["bus"]
         height = max(tech.nm(section.device.finger) for section, _ in row)
         for section, x in row:
-            placed = draw_section(section, rows_left + x, diff_y, tech)
-            shapes.extend(placed)
+            piece = draw_section(section, rows_left + x, diff_y, tech)
+            shapes.extend(piece)
+            placed.append(piece)
             device = section.device
-            source, drain, gate = placed.marks["source"], placed.marks["drain"], placed.marks["gate"]
+            source, drain, gate = piece.marks["source"], piece.marks["drain"], piece.marks["gate"]
             own[index].stubs.append(bus_stub(device.source, source, tech))
             own[index + 1].stubs.append(bus_stub(device.drain, drain, tech))
             own[index + 1].stubs.append(Stub(device.gate, gate[0], gate[0], gate[1], via=False))
@@ -182,6 +198,7 @@ def draw_group(group, bottom, rows_left, ring_right, shapes, channels, ties, tec
     kind = "p" if group.polarity == "n" else "n"
     ring = tech.ring(kind, 0, bottom, ring_right, top, rows=spans)
     shapes.extend(ring)
+    shapes.extend(tech.oxide(group.name, ring.marks["inside"], placed))
     for upper in range(1, len(rows) if tech.STRIPS else 0):
         low = diff_tops[upper - 1] + floor["strip_above"]
         high = diff_bottoms[upper] - floor["strip_below"] - bar
@@ -238,8 +255,10 @@ def route(shapes, channels, ties, ring_right, tech):
     for net in tied:
         spans.setdefault(net, [])
     trunks = {}
-    order = [net for net in netlist.PORTS if net in spans]
-    order += sorted(net for net in spans if net not in netlist.PORTS and (len(spans[net]) > 1 or net in tied))
+    wanted = {net for net in spans if net in netlist.PORTS or len(spans[net]) > 1 or net in tied}
+    order = [net for net in tech.SHORT_NETS if net in wanted]
+    order += [net for net in netlist.PORTS if net in spans and net not in order]
+    order += sorted(net for net in wanted if net not in order)
     missing = [net for net in netlist.PORTS if net not in spans]
     if missing:
         raise LayoutError(f"ports {', '.join(missing)} reach no device")
