@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
+MOST_SERIES = 26    # stack units are lettered A to Z
 
 # name: polarity, drain, gate, source, bulk, the device whose size it takes
 TOPOLOGY = {

@@ -8,7 +8,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 from . import characterise, ic, kits, netlist, spice, tables
 
@@ -155,6 +154,9 @@ def size_devices(kit, intents, table, form="pmos-input"):
         except tables.TableError as error:
             raise DesignError(f"{name}: {error}") from None
         parallel, series = ic.units(intent.current, intent.ic, i0, intent.length, intent.finger)
+        if series > netlist.MOST_SERIES:
+            raise DesignError(f"{name}: a stack of {series} units is over the {netlist.MOST_SERIES} that "
+                              f"the netlist can letter; raise its length or lower its IC")
         device = netlist.Sized(name, polarity, model, intent.length, intent.finger, parallel, series)
         drawn = ic.inversion(intent.current, device.width, intent.length * series, i0)
         sized[name] = device
@@ -228,7 +230,7 @@ def window_deck(kit, cell, netlist_path, corner, iref):
         "vp inp 0 0",
         f"xdut inp out out ibias vdd 0 {cell}",
         ".control",
-        f"dc vp 0 {corner.vdd} {SWEEP_STEP}",
+        f"dc vp {corner.vdd} 0 {-SWEEP_STEP}",
         "write window.raw v(inp) v(out) " + " ".join(f"v(xdut.{node})" for node in NODES),
         ".endc",
         ".end",
@@ -237,12 +239,16 @@ def window_deck(kit, cell, netlist_path, corner, iref):
 
 
 def read_window(folder, vdd):
-    raw = RawRead(str(Path(folder) / "window.raw"))
+    """Node voltages of the sweep, in rising VCM."""
+    raw = spice.read_raw(Path(folder) / "window.raw")
     voltages = {"vdd": vdd}
     for name in ["inp", "out"] + NODES:
         trace = f"v({name})" if name in ("inp", "out") else f"v(xdut.{name})"
-        voltages[name] = np.asarray(raw.get_trace(trace).get_wave(), dtype=float)
-    return voltages
+        if trace not in raw:
+            raise DesignError(f"{folder}/window.raw holds no {trace}")
+        voltages[name] = raw[trace]
+    order = np.argsort(voltages["inp"], kind="stable")
+    return {name: value if name == "vdd" else value[order] for name, value in voltages.items()}
 
 
 def margins(voltages, inversions, ut, form="pmos-input"):
@@ -343,8 +349,8 @@ def gain_deck(kit, cell, netlist_path, corner, vcm, iref):
     ])
 
 
-def stage_gains(kit, design, netlist_path, build):
-    jobs, corners = [], kit.corners()
+def stage_gains(kit, design, netlist_path, build, corners=None):
+    jobs, corners = [], corners or kit.corners()
     for corner in corners:
         folder = Path(build) / "size" / kit.name / corner.name
         jobs.append((gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"]), folder, "gains"))
