@@ -78,18 +78,19 @@ def bench_deck(kit, design, netlist_path, corner, bench):
                       f".param vdd={corner.vdd} vcm={design['vcm']} iref={design['iref']}", *body, ".end", ""])
 
 
-def benches(kit, design, netlist_path, build):
-    """{corner: {figure: value}} of the loop, ac and op benches on the schematic."""
+def benches(kit, design, netlist_path, build, corners=None, figures=BENCHES):
+    """{corner: {figure: value}} of the benches (loop, ac and op by default) on the schematic."""
     jobs, keys = [], []
-    for corner in kit.corners():
-        for bench in BENCHES:
+    corners = corners or kit.corners()
+    for corner in corners:
+        for bench in figures:
             jobs.append((bench_deck(kit, design, netlist_path, corner, bench),
                          Path(build) / "check" / kit.name / corner.name / bench, bench))
             keys.append((corner.name, bench))
-    found = {corner.name: {} for corner in kit.corners()}
+    found = {corner.name: {} for corner in corners}
     for (corner, bench), text in zip(keys, spice.run_many(kit, jobs)):
         values = spice.values(text)
-        found[corner].update(zip(BENCHES[bench], spice.need(values, BENCHES[bench], f"{bench} bench at {corner}")))
+        found[corner].update(zip(figures[bench], spice.need(values, figures[bench], f"{bench} bench at {corner}")))
     return found
 
 

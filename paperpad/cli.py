@@ -6,11 +6,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, check, kits, paper, size, spice, tables
+from . import characterise, check, kits, paper, size, spice, study, tables
 from .layout.place import LayoutError
 
 ERRORS = (kits.KitError, size.DesignError, characterise.CharacteriseError, spice.SpiceError, tables.TableError,
-          paper.PaperError, check.CheckError, LayoutError)
+          paper.PaperError, check.CheckError, study.StudyError, LayoutError)
 
 
 def do_characterise(arguments):
@@ -52,6 +52,12 @@ def do_check_design(arguments):
     check.run(arguments.kit, arguments.build, design_path=arguments.design)
 
 
+def do_study(arguments):
+    rows = study.run(arguments.kit, arguments.build, study.parse_currents(arguments.currents))
+    print("first-stage current a side against the figures of the schematic")
+    print(study.format_rows(rows))
+
+
 def do_layout(arguments):
     from .layout import top
     top.run(arguments.kit, arguments.build)
@@ -64,6 +70,7 @@ STEPS = {
     "size": do_size,
     "check-design": do_check_design,
     "layout": do_layout,
+    "study": do_study,
 }
 
 
@@ -87,6 +94,8 @@ def parser():
             step.add_argument("--design", type=Path, help="a trial design file; its netlist goes under --build")
         if name == "check-design":
             step.add_argument("--design", type=Path, help="a trial design file, sized under --build and printed, not judged")
+        if name == "study":
+            step.add_argument("--currents", default="8.5,25,50,100", help="first-stage currents a side in nA, comma-separated")
     return top
 
 

@@ -2,12 +2,13 @@
 # test_size.py     Design file, widths and netlist writer
 # ----------------------------------------------------------------------
 
+import dataclasses
 import re
 
 import numpy as np
 import pytest
 
-from paperpad import kits, netlist, size, tables
+from paperpad import ic, kits, netlist, size, tables
 
 DESIGN = kits.ROOT / "designs" / "opamp_sky130.toml"
 
@@ -104,6 +105,24 @@ def test_finger_just_under_the_kit_minimum_fails(tmp_path):
         size.size_devices(kit, design["intents"], table)
     path = edited(tmp_path, "finger  = 1.0", "finger  = 0.42")
     size.size_devices(kit, size.load(path)["intents"], table)
+
+
+def test_stack_just_over_26_units_fails(tmp_path):
+    kit = kits.get("sky130")
+    table = tables.load(kit)
+    design = size.load(DESIGN)
+    tail = design["intents"]["MP5"]
+    parallel, series = ic.units(tail.current, tail.ic, table.i0(tables.Condition(
+        kit.pmos, "tt", tail.length, tail.finger, tail.vds, tail.vsb)), tail.length, tail.finger)
+    assert parallel == 1
+    for units, fails in ((26, False), (27, True)):
+        intents = dict(design["intents"], MP5=dataclasses.replace(tail, current=tail.current * series / units))
+        if fails:
+            with pytest.raises(size.DesignError, match="MP5: a stack of 27 units"):
+                size.size_devices(kit, intents, table)
+        else:
+            sized, _ = size.size_devices(kit, intents, table)
+            assert sized["MP5"].series == 26
 
 
 def test_finger_off_grid_fails(tmp_path):
@@ -318,6 +337,16 @@ def test_lower_edge_at_tt_against_hand_calculation(tmp_path):
     assert hand <= low < hand + size.SWEEP_STEP + 0.002
 
 
+def test_window_sweep_without_a_node_fails(tmp_path):
+    from paperpad import spice
+    kit = kits.get("sky130")
+    deck = "\n".join(["* falling sweep", "vp inp 0 0", "rp inp out 1k", "rq out 0 1k", ".control",
+                      "dc vp 1 0 -0.25", "write window.raw v(inp) v(out)", ".endc", ".end", ""])
+    spice.run(kit, deck, tmp_path, "window")
+    with pytest.raises(size.DesignError, match="holds no v\\(xdut.tail\\)"):
+        size.read_window(tmp_path, 1.8)
+
+
 # ----------------------------------------------------------------------
 # Margins at VCM and the n1 bound
 # ----------------------------------------------------------------------
@@ -357,3 +386,71 @@ def test_n1_margin_from_the_tables_against_an_operating_point(tmp_path):
     inversion = {row[0]: row[8] for row in report}["MP4"]
     simulated = found["vsd4"] - size.vdsat(inversion, kits.thermal_voltage(27))
     assert predicted == pytest.approx(simulated, abs=0.03)
+
+
+# ----------------------------------------------------------------------
+# Device models
+# ----------------------------------------------------------------------
+
+SG13G2_DESIGN = kits.ROOT / "designs" / "opamp_sg13g2.toml"
+SG13G2_MIRRORS = {"MP6": ["MP10", "MP11"], "MN11": ["MN5", "MN7"]}
+
+
+def sg13g2_edited(tmp_path, old, new):
+    text = SG13G2_DESIGN.read_text()
+    assert old in text
+    path = tmp_path / "opamp_sg13g2.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_every_sg13g2_current_source_shares_model_length_and_finger_with_its_diode():
+    design = size.load(SG13G2_DESIGN)
+    kit = kits.get("sg13g2")
+    sized, _ = size.size_devices(kit, design["intents"], tables.load(kit), design["form"])
+    for diode, sources in SG13G2_MIRRORS.items():
+        for source in sources:
+            assert (sized[source].model, sized[source].length, sized[source].finger) == \
+                (sized[diode].model, sized[diode].length, sized[diode].finger)
+
+
+def test_device_of_the_wrong_polarity_fails(tmp_path):
+    path = sg13g2_edited(tmp_path, '[device.MP6]\n', '[device.MP6]\ndevice  = "sg13_hv_nmos"\n')
+    with pytest.raises(size.DesignError, match="MP6: sg13_hv_nmos is no PMOS"):
+        size.load(path)
+
+
+@pytest.mark.parametrize("model", ['"nokit_nmos"', "3"])
+def test_unknown_or_garbled_device_fails(tmp_path, model):
+    path = sg13g2_edited(tmp_path, '[device.MP6]\n', f'[device.MP6]\ndevice  = {model}\n')
+    with pytest.raises(size.DesignError, match="MP6"):
+        size.load(path)
+
+
+def test_device_key_defaults_to_the_core_model():
+    design = size.load(DESIGN)
+    kit = kits.get("sky130")
+    assert {intent.model for intent in design["intents"].values()} == {kit.nmos, kit.pmos}
+
+
+def test_thick_oxide_length_just_under_its_minimum_fails(tmp_path):
+    kit = kits.get("sg13g2")
+    table = tables.load(kit)
+    block = '[device.MP6]\ndevice  = "sg13_hv_pmos"\n'
+    path = sg13g2_edited(tmp_path, '[device.MP6]\n', block)
+    text = path.read_text()
+    start = text.index(block)
+    end = text.index("\n[device.", start + 1)
+    for length, fails in ((0.39, True), (0.4, False)):
+        entry = re.sub(r"^l\s*=.*$", f"l       = {length}", text[start:end], flags=re.M)
+        entry = re.sub(r"^finger\s*=.*$", "finger  = 1.0", entry, flags=re.M)
+        path.write_text(text[:start] + entry + text[end:])
+        design = size.load(path)
+        if fails:
+            with pytest.raises(size.DesignError, match="under the minimum of sg13_hv_pmos"):
+                size.size_devices(kit, design["intents"], table, design["form"])
+        else:
+            try:
+                size.size_devices(kit, design["intents"], table, design["form"])
+            except size.DesignError as error:
+                assert "minimum" not in str(error)
