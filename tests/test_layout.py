@@ -408,3 +408,25 @@ def test_group_order_keeps_the_named_nets_together():
     assert [group.name for group in place.order(groups, (), extent, 1)] == list("abcd")
     ordered = "".join(group.name for group in place.order(groups, ("n1",), extent, 1))
     assert "ad" in ordered or "da" in ordered
+
+
+def test_lanes_part_the_nets_the_kit_keeps_apart():
+    assert top.lanes({"n1", "n2", "z"}, {"n2"}, {"z"}, sky130) == ["n1", "n2", "z"]
+    assert top.lanes({"n1", "n2", "z"}, {"n2"}, {"z"}, sg13g2) == ["n2", "z", "n1"]
+    assert top.lanes({"n1", "n2"}, set(), set(), sg13g2) == ["n1", None, "n2"]
+
+
+def test_sg13g2_n1_and_n2_are_never_on_neighbouring_tracks(monkeypatch):
+    devices = place.read_netlist(kits.ROOT / "cells" / "opamp_sg13g2.spice", kits.get("sg13g2"))
+    seen = []
+    route = top.route
+    monkeypatch.setattr(top, "route", lambda shapes, channels, *rest: seen.extend(channels) or route(shapes, channels, *rest))
+    top.draw(devices, sg13g2)
+
+    shared = [channel for channel in seen if {"n1", "n2"} <= set(channel.tracks)]
+    assert shared
+    pitch = sg13g2.FLOORPLAN_NM["track_pitch"]
+    assert all(abs(channel.tracks["n1"] - channel.tracks["n2"]) > pitch for channel in shared)
+
+    driver = next(device for device in devices if device.name == "MP8")
+    assert top.bus_nets(driver, sg13g2) == ("n2", "z")

@@ -116,6 +116,11 @@ STRIPS = False
 # their trunks run nearest the rings, which keeps their wiring capacitance down.
 SHORT_NETS = ("n1", "n2")
 
+# n1 and n2 get no neighbouring tracks, buses or trunks, and MP8 takes its drain
+# on the bus away from its gate bar. Their coupling is multiplied by the stage-2
+# gain and sets the dominant pole.
+APART = (("n1", "n2"),)
+
 LIBRARY = "sg13g2_devices.gds"
 SCRIPT = Path(__file__).with_name("sg13g2_devices.py")
 PCELL_TIMEOUT = 600

@@ -107,6 +107,7 @@ FLOORPLAN_NM = {key: nm(value) for key, value in FLOORPLAN.items()}
 LABEL = LAYERS["met2_pin"]
 STRIPS = True
 SHORT_NETS = ()
+APART = ()
 
 
 # ----------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # top.py     Op-amp layout: placement, routing and GDS
 # ----------------------------------------------------------------------
 
+import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -31,12 +32,10 @@ class Channel:
     stubs: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
     start: int = 0
+    lanes: list = field(default_factory=list)
 
     def nets(self):
         return sorted({stub.net for stub in self.stubs})
-
-    def count(self):
-        return max(1, len(self.nets()))
 
 
 # ----------------------------------------------------------------------
@@ -106,6 +105,22 @@ def bus_stub(net, bus, tech):
     return Stub(net, bus[0] + edge, bus[2] - edge, (bus[1] + bus[3]) // 2)
 
 
+def apart(first, second, tech):
+    return any({first, second} == set(pair) for pair in tech.APART)
+
+
+def bus_nets(device, tech):
+    """Nets of the lower and upper bus of a device.
+
+    The gate bar runs beside the upper bus. A device whose gate and drain are
+    a pair that the kit keeps apart takes its drain on the lower bus instead,
+    which the symmetric unit allows, so that its bar faces the source.
+    """
+    if apart(device.gate, device.drain, tech):
+        return device.drain, device.source
+    return device.source, device.drain
+
+
 def bulk_net(group):
     nets = {device.bulk for device in group.devices}
     if len(nets) != 1:
@@ -165,15 +180,12 @@ def draw_group(group, bottom, rows_left, ring_right, shapes, channels, ties, tec
     diff_tops = []
     diff_bottoms = []
     spans = []
+    below, gates = set(), set()
     for index, row in enumerate(rows):
-        nets = set()
-        for section, _ in row:
-            nets.add(section.device.source)
-        if index:
-            for section, _ in rows[index - 1]:
-                nets |= {section.device.drain, section.device.gate}
+        above = {bus_nets(section.device, tech)[0] for section, _ in row}
         own[index].start = start
-        channel_top = start + (max(1, len(nets)) - 1) * pitch + wire
+        own[index].lanes = lanes(above | below | gates, below, above, tech)
+        channel_top = start + (max(1, len(own[index].lanes)) - 1) * pitch + wire
         diff_y = channel_top + gap + drawn["bus_gap"] + drawn["bus"]
         height = max(tech.nm(section.device.finger) for section, _ in row)
         for section, x in row:
@@ -181,16 +193,20 @@ def draw_group(group, bottom, rows_left, ring_right, shapes, channels, ties, tec
             shapes.extend(piece)
             placed.append(piece)
             device = section.device
+            lower, upper = bus_nets(device, tech)
             source, drain, gate = piece.marks["source"], piece.marks["drain"], piece.marks["gate"]
-            own[index].stubs.append(bus_stub(device.source, source, tech))
-            own[index + 1].stubs.append(bus_stub(device.drain, drain, tech))
+            own[index].stubs.append(bus_stub(lower, source, tech))
+            own[index + 1].stubs.append(bus_stub(upper, drain, tech))
             own[index + 1].stubs.append(Stub(device.gate, gate[0], gate[0], gate[1], via=False))
         diff_bottoms.append(diff_y)
         diff_tops.append(diff_y + height)
         spans.append((channel_top + gap, diff_y + height + drawn["bus_gap"] + drawn["bus"]))
         start = diff_y + height + drawn["bus_gap"] + drawn["bus"] + gap
+        below = {bus_nets(section.device, tech)[1] for section, _ in row}
+        gates = {section.device.gate for section, _ in row}
     own[-1].start = start
-    top_channel = start + (own[-1].count() - 1) * pitch + wire
+    own[-1].lanes = lanes(below | gates, below, set(), tech)
+    top_channel = start + (max(1, len(own[-1].lanes)) - 1) * pitch + wire
     ring_bottom_inner = top_channel + gap - (bar // 2 - drawn["ring_met1"] // 2)
     top = ring_bottom_inner + bar
 
@@ -216,6 +232,30 @@ def draw_group(group, bottom, rows_left, ring_right, shapes, channels, ties, tec
 # ----------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------
+
+def lanes(nets, below, above, tech):
+    """Tracks of a channel from the bottom up, None for an empty one.
+
+    below and above are the nets of the buses that face the channel. Nets go
+    in name order unless two that the kit keeps apart would then be neighbours,
+    track to track or track to bus. Then the first order that parts them is
+    taken, with as few empty tracks as will do.
+    """
+    order = sorted(nets)
+    if not any(set(pair) <= nets | below | above for pair in tech.APART):
+        return order
+
+    def parted(sequence):
+        sides = [below, *({net} if net else set() for net in sequence), above]
+        return not any(apart(first, second, tech)
+                       for lower, upper in zip(sides, sides[1:]) for first in lower for second in upper)
+
+    for empty in range(len(order) + 3):
+        for sequence in itertools.permutations(order + [None] * empty):
+            if parted(sequence):
+                return list(sequence)
+    raise LayoutError(f"no order of the tracks {', '.join(order)} keeps {', '.join(map('/'.join, tech.APART))} apart")
+
 
 def assign(channel, pitch):
     """Stub positions along the buses, pitch apart, the fixed gate stubs first."""
@@ -248,9 +288,10 @@ def route(shapes, channels, ties, ring_right, tech):
     spans = {}
     for channel in channels:
         assign(channel, floor["stub_pitch"])
-        for index, net in enumerate(channel.nets()):
-            channel.tracks[net] = channel.start + index * floor["track_pitch"] + half
-            spans.setdefault(net, []).append(channel)
+        for index, net in enumerate(channel.lanes):
+            if net:
+                channel.tracks[net] = channel.start + index * floor["track_pitch"] + half
+                spans.setdefault(net, []).append(channel)
     tied = {net for net, _ in ties}
     for net in tied:
         spans.setdefault(net, [])
@@ -262,8 +303,12 @@ def route(shapes, channels, ties, ring_right, tech):
     missing = [net for net in netlist.PORTS if net not in spans]
     if missing:
         raise LayoutError(f"ports {', '.join(missing)} reach no device")
+    slot = 0
     for index, net in enumerate(order):
-        trunks[net] = ring_right + floor["trunk_gap"] + index * floor["trunk_pitch"]
+        if index and apart(order[index - 1], net, tech):
+            slot += 1
+        trunks[net] = ring_right + floor["trunk_gap"] + slot * floor["trunk_pitch"]
+        slot += 1
 
     # stubs, tracks and trunk joins
     joins = {net: [] for net in trunks}
