@@ -162,9 +162,11 @@ def format_regions(region):
     return "\n".join(lines)
 
 
-def format_benches(loop):
-    lines = [f"{'corner':9s}{'UGB kHz':>9s}{'PM deg':>8s}{'gain dB':>9s}{'IDD uA':>8s}"]
+def format_benches(loop, gains):
+    """The bench figures of each corner, with the n2 pole over the loop's UGB."""
+    lines = [f"{'corner':9s}{'UGB kHz':>9s}{'PM deg':>8s}{'gain dB':>9s}{'IDD uA':>8s}{'p2/UGB':>8s}"]
     lines += [f"{corner:9s}{found['ugb_khz']:9.1f}{found['pm_deg']:8.1f}{found['gain_db']:9.1f}{found['idd_ua']:8.2f}"
+              f"{gains[corner]['n2_pole'] / 1000 / found['ugb_khz']:8.2f}"
               for corner, found in loop.items()]
     return "\n".join(lines)
 
@@ -196,7 +198,7 @@ def run(kit_name, build, pending=PENDING, design_path=None):
     print("IC asked at tt and IC simulated at each corner, against the tt I0 of the sizing")
     print(format_regions(region))
     print("loop, ac and op benches on the schematic")
-    print(format_benches(loop))
+    print(format_benches(loop, gains))
     if trial:
         return
 

@@ -322,7 +322,8 @@ def common_mode_windows(kit, design, netlist_path, report, build):
 # ----------------------------------------------------------------------
 
 def gain_deck(kit, cell, netlist_path, corner, vcm, iref):
-    """Open loop as in the ac bench; A1, A2 and A3 at 0.1 Hz from the linearised operating point."""
+    """Open loop as in the ac bench; A1, A2 and A3 at 0.1 Hz from the linearised operating point,
+    and the n2 pole."""
     return "\n".join([
         f"* stage gains of {cell} at {corner.name}",
         *kit.model_lines(corner.process),
@@ -343,6 +344,13 @@ def gain_deck(kit, cell, netlist_path, corner, vcm, iref):
         "let a2_db = db(v(xdut.n2) / v(xdut.n1))",
         "let a3_db = db(v(out) / v(xdut.n2))",
         "print a1_db a2_db a3_db",
+        # n2 pole: where A2 falls 3 dB with n1 driven, so the driver's gate-drain
+        # capacitance counts in full on n2
+        "ac dec 20 0.1 1g",
+        "let a2_sweep = db(v(xdut.n2) / v(xdut.n1))",
+        "meas ac a2_low find a2_sweep at=0.1",
+        "let a2_edge = a2_low - 3",
+        "meas ac n2_pole_hz when a2_sweep=$&a2_edge fall=1",
         ".endc",
         ".end",
         "",
@@ -357,8 +365,9 @@ def stage_gains(kit, design, netlist_path, build, corners=None):
     found = {}
     for corner, text in zip(corners, spice.run_many(kit, jobs)):
         values = spice.values(text)
-        found[corner.name] = dict(zip(("a1", "a2", "a3"),
-                                      spice.need(values, ["a1_db", "a2_db", "a3_db"], f"gains at {corner.name}")))
+        found[corner.name] = dict(zip(("a1", "a2", "a3", "n2_pole"),
+                                      spice.need(values, ["a1_db", "a2_db", "a3_db", "n2_pole_hz"],
+                                                 f"gains at {corner.name}")))
     return found
 
 
@@ -396,10 +405,11 @@ def check_margins(at_vcm, form="pmos-input"):
 
 def format_margins(at_vcm, gains, form="pmos-input"):
     names = list(FORM_CHECKS[form][0])
-    lines = [f"{'corner':9s}{'n1-x':>7s}" + "".join(f"{name:>7s}" for name in names) + f"{'A1 dB':>8s}{'A2 dB':>8s}"]
+    lines = [f"{'corner':9s}{'n1-x':>7s}" + "".join(f"{name:>7s}" for name in names)
+             + f"{'A1 dB':>8s}{'A2 dB':>8s}{'p2 kHz':>9s}"]
     for corner, found in at_vcm.items():
         lines.append(f"{corner:9s}{found['n1_x'] * 1000:7.0f}" + "".join(f"{found[name] * 1000:7.0f}" for name in names)
-                     + f"{gains[corner]['a1']:8.1f}{gains[corner]['a2']:8.1f}")
+                     + f"{gains[corner]['a1']:8.1f}{gains[corner]['a2']:8.1f}{gains[corner]['n2_pole'] / 1000:9.0f}")
     return "\n".join(lines)
 
 

@@ -388,6 +388,29 @@ def test_n1_margin_from_the_tables_against_an_operating_point(tmp_path):
     assert predicted == pytest.approx(simulated, abs=0.03)
 
 
+def test_n2_pole_of_a_known_stage(tmp_path):
+    # R2 = 100 kOhm and C2 = 1.59 pF put the pole at 1 MHz; a factor of 2 pi or a swapped
+    # stage would land a decade or more away.
+    from paperpad import spice
+    kit = kits.get("sky130")
+    deck = size.gain_deck(kit, "opamp", kits.ROOT / "tests" / "cases" / "toy_stages.sp", kit.corner("tt"), 0.9, 1e-6)
+    found = spice.values(spice.run(kit, deck, tmp_path, "gains"))
+    assert found["a2_db"] == pytest.approx(40.0, abs=0.01)
+    assert found["n2_pole_hz"] == pytest.approx(1e6, rel=0.02)
+
+
+def test_n2_pole_missing_fails(tmp_path):
+    # A2 that stays flat to the end of the sweep gives no pole, which must not pass as one.
+    from paperpad import spice
+    kit = kits.get("sky130")
+    design = {"cell": "opamp", "vcm": 0.9, "iref": 1e-6}
+    netlist_path = tmp_path / "flat.sp"
+    netlist_path.write_text((kits.ROOT / "tests" / "cases" / "toy_stages.sp").read_text()
+                            .replace("c2     n2   vss  1.5915494e-12", "c2     n2   vss  1e-21"))
+    with pytest.raises(spice.SpiceError, match="n2_pole_hz"):
+        size.stage_gains(kit, design, netlist_path, tmp_path, [kit.corner("tt")])
+
+
 # ----------------------------------------------------------------------
 # Device models
 # ----------------------------------------------------------------------
