@@ -193,7 +193,8 @@ def run(kit_name, build, pending=PENDING, design_path=None):
     loop = benches(kit, design, netlist_path, build)
 
     print(size.format_windows(windows))
-    print(f"at VCM {design['vcm']:.3f} V: n1 - x and the saturation margins in mV, and the stage gains at 0.1 Hz")
+    print(f"at VCM {design['vcm']:.3f} V: the driver's gate-source voltage, n1 - x and the saturation margins in mV, "
+          f"the stage gains at 0.1 Hz and the n2 pole")
     print(size.format_margins(at_vcm, gains, design["form"]))
     print("IC asked at tt and IC simulated at each corner, against the tt I0 of the sizing")
     print(format_regions(region))

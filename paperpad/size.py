@@ -213,6 +213,12 @@ FORM_CHECKS = {
 }
 NODES = ["tail", "xa", "xb", "d1", "ya", "yb", "n1", "z", "n2", "nb"]
 
+# form: the gate-source voltage of the stage-2 driver, whose gate is n1
+DRIVE = {
+    "pmos-input": lambda v: v["n1"],
+    "nmos-input": lambda v: v["vdd"] - v["n1"],
+}
+
 
 def vdsat(inversion, ut):
     """EKV saturation voltage, 4 UT in weak inversion."""
@@ -314,6 +320,8 @@ def common_mode_windows(kit, design, netlist_path, report, build):
         at_vcm[corner.name] = {name: float(np.interp(design["vcm"], voltages["inp"], values)) for name, values in found.items()}
         n1_x = FORM_CHECKS[design["form"]][1](voltages)
         at_vcm[corner.name]["n1_x"] = float(np.interp(design["vcm"], voltages["inp"], n1_x))
+        drive = DRIVE[design["form"]](voltages) * np.ones_like(voltages["inp"])
+        at_vcm[corner.name]["drive"] = float(np.interp(design["vcm"], voltages["inp"], drive))
     return windows, at_vcm
 
 
@@ -405,10 +413,11 @@ def check_margins(at_vcm, form="pmos-input"):
 
 def format_margins(at_vcm, gains, form="pmos-input"):
     names = list(FORM_CHECKS[form][0])
-    lines = [f"{'corner':9s}{'n1-x':>7s}" + "".join(f"{name:>7s}" for name in names)
+    lines = [f"{'corner':9s}{'drive':>7s}{'n1-x':>7s}" + "".join(f"{name:>7s}" for name in names)
              + f"{'A1 dB':>8s}{'A2 dB':>8s}{'p2 kHz':>9s}"]
     for corner, found in at_vcm.items():
-        lines.append(f"{corner:9s}{found['n1_x'] * 1000:7.0f}" + "".join(f"{found[name] * 1000:7.0f}" for name in names)
+        lines.append(f"{corner:9s}{found['drive'] * 1000:7.0f}{found['n1_x'] * 1000:7.0f}"
+                     + "".join(f"{found[name] * 1000:7.0f}" for name in names)
                      + f"{gains[corner]['a1']:8.1f}{gains[corner]['a2']:8.1f}{gains[corner]['n2_pole'] / 1000:9.0f}")
     return "\n".join(lines)
 

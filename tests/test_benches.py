@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from paperpad import kits, spice
+from paperpad import kits, size, spice
 
 BENCHES = kits.ROOT / "benches"
 CASES = kits.ROOT / "tests" / "cases"
@@ -163,10 +163,13 @@ def schematic_header(name="sky130"):
     return [*kit.model_lines("tt"), ".temp 27", f".include {kits.ROOT / 'cells' / f'opamp_{name}.spice'}"]
 
 
-SCHEMATIC = {
-    "sky130": "vdd=1.8 vcm=0.3 iref=1e-6",
-    "sg13g2": "vdd=1.2 vcm=0.535 iref=1e-6",
-}
+def bench_values(name):
+    """Bench parameters at tt from the kit's design file."""
+    design = size.load(kits.ROOT / "designs" / f"opamp_{name}.toml")
+    return f"vdd={kits.get(name).corner('tt').vdd:g} vcm={design['vcm']:g} iref={design['iref']:g}"
+
+
+SCHEMATIC = {name: bench_values(name) for name in ("sky130", "sg13g2")}
 
 
 @pytest.mark.parametrize("name", sorted(SCHEMATIC))

@@ -416,17 +416,18 @@ def test_lanes_part_the_nets_the_kit_keeps_apart():
     assert top.lanes({"n1", "n2"}, set(), set(), sg13g2) == ["n1", None, "n2"]
 
 
-def test_sg13g2_n1_and_n2_are_never_on_neighbouring_tracks(monkeypatch):
+def test_sg13g2_nets_kept_apart_are_never_on_neighbouring_tracks(monkeypatch):
     devices = place.read_netlist(kits.ROOT / "cells" / "opamp_sg13g2.spice", kits.get("sg13g2"))
     seen = []
     route = top.route
     monkeypatch.setattr(top, "route", lambda shapes, channels, *rest: seen.extend(channels) or route(shapes, channels, *rest))
     top.draw(devices, sg13g2)
 
-    shared = [channel for channel in seen if {"n1", "n2"} <= set(channel.tracks)]
-    assert shared
     pitch = sg13g2.FLOORPLAN_NM["track_pitch"]
-    assert all(abs(channel.tracks["n1"] - channel.tracks["n2"]) > pitch for channel in shared)
+    for first, second in (("n1", "n2"), ("ibias", "out")):
+        shared = [channel for channel in seen if {first, second} <= set(channel.tracks)]
+        assert shared
+        assert all(abs(channel.tracks[first] - channel.tracks[second]) > pitch for channel in shared)
 
     driver = next(device for device in devices if device.name == "MP8")
     assert top.bus_nets(driver, sg13g2) == ("n2", "z")

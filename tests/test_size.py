@@ -388,6 +388,23 @@ def test_n1_margin_from_the_tables_against_an_operating_point(tmp_path):
     assert predicted == pytest.approx(simulated, abs=0.03)
 
 
+def test_driver_gate_voltage_from_the_sweep_against_an_operating_point(tmp_path):
+    # SG13G2, tt: VSG of the PMOS driver is VDD - n1, about 0.56 V, where n1 itself is
+    # about 0.64 V, so reading n1 in place of VSG misses by some 80 mV.
+    from paperpad import spice
+    kit = kits.get("sg13g2")
+    design = size.load(kits.ROOT / "designs" / "opamp_sg13g2.toml")
+    corner = kit.corner("tt")
+    netlist_path = kits.ROOT / "cells" / "opamp_sg13g2.spice"
+    spice.run(kit, size.window_deck(kit, design["cell"], netlist_path, corner, design["iref"]), tmp_path / "sweep", "window")
+    voltages = size.read_window(tmp_path / "sweep", corner.vdd)
+    swept = float(np.interp(design["vcm"], voltages["inp"], size.DRIVE[design["form"]](voltages) * np.ones_like(voltages["inp"])))
+    deck = size.gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"])
+    deck = deck.replace("ac lin 1 0.1 0.1", "op\nlet vsg7 = v(vdd) - v(xdut.n1)\nprint vsg7\nquit")
+    found = spice.values(spice.run(kit, deck, tmp_path / "op", "drive"))
+    assert swept == pytest.approx(found["vsg7"], abs=0.01)
+
+
 def test_n2_pole_of_a_known_stage(tmp_path):
     # R2 = 100 kOhm and C2 = 1.59 pF put the pole at 1 MHz; a factor of 2 pi or a swapped
     # stage would land a decade or more away.

@@ -118,8 +118,10 @@ SHORT_NETS = ("n1", "n2")
 
 # n1 and n2 get no neighbouring tracks, buses or trunks, and MP8 takes its drain
 # on the bus away from its gate bar. Their coupling is multiplied by the stage-2
-# gain and sets the dominant pole.
-APART = (("n1", "n2"),)
+# gain and sets the dominant pole. ibias and out are kept apart as well, because
+# 130 fF between them fed the output step back into the bias line and the loop
+# rang without end after a 100 mV step on the extracted netlist.
+APART = (("n1", "n2"), ("ibias", "out"))
 
 LIBRARY = "sg13g2_devices.gds"
 SCRIPT = Path(__file__).with_name("sg13g2_devices.py")
