@@ -156,25 +156,25 @@ The SG13G2 first cut missed the gain row, and the plan moved the devices on n1 t
      - The hv PMOS driver at 4 uA needed a VSG of 0.786 V at ss_cold, and the window shrank to about 20 mV.
      - high
      - The driver's VSG at ss_cold is a sizing target of about 0.70 V, and both forms are recomputed from the hv tables at seven corners.
-     - IC tables of sg13_hv_nmos and sg13_hv_pmos at tt, ss_cold and ff_hot, ``test_tables_predict_id_and_gm_within_15_percent[sg13g2_hv]``. The resized design and its window are not covered yet.
+     - IC tables of sg13_hv_nmos and sg13_hv_pmos at tt, ss_cold and ff_hot, ``test_tables_predict_id_and_gm_within_15_percent[sg13g2_hv]``. The resized design holds the driver's VSG at 0.685 V at ss_cold and a window of 0.71 to 0.90 V, with VCM 70 mV inside, in ``make check-design``, and ``test_driver_gate_voltage_from_the_sweep_against_an_operating_point`` checks the VSG readout. The SKY130 form on thick-oxide devices has no window (SG13G2 op-amp, section 2).
    * - DR-19
      - The UGB row fails at ss_hot once the driver is drawn at a legal length
      - A driver at L 0.4 um carried 337 um2 of gate on n1, and the UGB fell to 96 kHz at ss_hot with the first cut's wiring.
      - high
      - The upper driver's ratio is set by its role, a schematic UGB gate of 225 kHz on SG13G2, the tables and sizing refuse hv lengths under the model's, n1 and n2 kept short.
-     - ``test_thick_oxide_length_under_the_model_minimum_fails`` for the tables. The sizing, the 225 kHz gate and the layout are not covered yet.
+     - ``test_thick_oxide_length_under_the_model_minimum_fails`` for the tables and ``test_thick_oxide_length_just_under_its_minimum_fails`` for the sizing. The extracted UGB is 162 to 239 kHz in sign-off, with n1 and n2 kept apart in the layout. The 225 kHz schematic gate is not covered yet, and this design's schematic UGB (128.6 to 192.3 kHz) lies under it (SG13G2 op-amp, section 6).
    * - DR-20
      - An hv current source under a thin-oxide diode starves its branch
      - MN7 hv under the thin-oxide diode MN11 carried 89 pA instead of 4.5 uA.
      - medium
      - A diode and every device mirrored from it share model, length and finger width.
-     - Not covered yet for mixed oxides. ``test_every_current_source_matches_its_diode_in_length_and_finger`` covers length and finger width.
+     - ``test_every_sg13g2_current_source_shares_model_length_and_finger_with_its_diode``, and the region table of ``make check-design`` (every device within a factor of 3 of its IC at seven corners). ``test_every_current_source_matches_its_diode_in_length_and_finger`` covers SKY130.
    * - DR-21
      - The offset budget still uses the thin-oxide coefficients
      - sg13_hv_nmos and sg13_hv_pmos match at about 7.0 and 4.5 mV um, against 3.9 and 2.2 mV um thin-oxide.
      - medium
      - The hv devices are resized from their own coefficients.
-     - The summary of the SG13G2 tables holds the hv Pelgrom coefficients (6.82 and 4.43 mV um at L 1 um, tt), ``test_thin_and_thick_oxide_are_read_side_by_side``. The resized design and its offset row are not covered yet.
+     - The summary of the SG13G2 tables holds the hv Pelgrom coefficients (6.82 and 4.43 mV um at L 1 um, tt), ``test_thin_and_thick_oxide_are_read_side_by_side``. The sign-off offset row gives -5.53 to 4.69 mV over 40 samples on the resized design. The 300-sample run is not made yet.
    * - DR-22
      - A design-gate entry for mn2_weak_inversion that waits for a device name is never caught
      - The lower input device sits in triode by design, and after the cut its VDS is 2 to 5 mV.

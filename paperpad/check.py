@@ -4,6 +4,7 @@
 
 import math
 import re
+import tomllib
 from pathlib import Path
 
 from . import kits, netlist, size, spice, tables
@@ -70,10 +71,25 @@ def regions(kit, design, netlist_path, devices, report, build):
 BENCHES = {"loop": ["ugb_khz", "pm_deg"], "ac": ["gain_db"], "op": ["idd_ua"]}
 
 
+def signoff_options(kit):
+    """The simulator options of the kit's sign-off configuration, so that its benches run here as there."""
+    path = kits.ROOT / "signoff" / f"opamp_{kit.name}.toml"
+    if not path.exists():
+        raise CheckError(f"{path} is missing")
+    try:
+        options = tomllib.loads(path.read_text()).get("spice", {}).get("options", "")
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"{path}: {error}") from None
+    if not isinstance(options, str):
+        raise CheckError(f"{path}: spice.options must be a string, not {options!r}")
+    return [f".option {options}"] if options.strip() else []
+
+
 def bench_deck(kit, design, netlist_path, corner, bench):
     body = [line for line in (kits.ROOT / "benches" / f"{bench}.sp").read_text().split("\n")[1:]
             if line.strip().lower() != ".end"]
     return "\n".join([f"* {bench} bench of {design['cell']} at {corner.name}", *kit.model_lines(corner.process),
+                      *signoff_options(kit),
                       f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}",
                       f".param vdd={corner.vdd} vcm={design['vcm']} iref={design['iref']}", *body, ".end", ""])
 

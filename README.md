@@ -1,6 +1,6 @@
 # paperpad
 
-paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out and extracted block on SKY130 (1.8 V) and SG13G2 (1.2 V). On SKY130 the input pair is PMOS, so the paper's circuit appears with its polarity turned over, and the block meets every row of the specification, while sign-off stays OPEN on one planted fault that the design cannot fail (signoff/pending). On SG13G2 the input pair is NMOS, as in the paper, with a PMOS composite load and driver, and the block does not yet meet the gain row (signoff/pending).
+paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out and extracted block on SKY130 (1.8 V) and SG13G2 (1.2 V). On SKY130 the input pair is PMOS, so the paper's circuit appears with its polarity turned over, and the block meets every row of the specification, while sign-off stays OPEN on one planted fault that the design cannot fail (signoff/pending). On SG13G2 the input pair is NMOS, as in the paper, with a PMOS composite load and driver, and the devices on the first-stage output are thick-oxide. It meets every row of the specification, while sign-off stays OPEN on two planted sizing faults that the design cannot fail (signoff/pending).
 
 ## 1. Set-up
 
@@ -40,6 +40,7 @@ Each step reads only what the step before it wrote.
 | `paperpad size --kit sg13g2` | designs/opamp_sg13g2.toml, the IC tables | cells/opamp_sg13g2.spice, benches/kit_sg13g2.sp |
 | `paperpad check-design --kit KIT` | the design, cells/opamp_KIT.spice, benches/ | a report on the terminal; fails naming the device or figure and the corner |
 | `paperpad layout --kit KIT` | cells/opamp_KIT.spice (on SG13G2 also the kit's PCells, through `klayout -zz`) | build/layout/KIT/opamp.gds |
+| `paperpad study --kit KIT` | the design, the IC tables, benches/ | the first-stage current against A1, A2, UGB, phase margin, supply current and noise at tt and ff_hot, on the terminal |
 | `signoff run signoff/opamp_KIT.toml` | all of the above, benches/ | build/signoff/opamp_KIT/ |
 
 `paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or 120 kHz. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
