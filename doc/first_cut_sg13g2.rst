@@ -142,7 +142,7 @@ Three findings on the way to this layout are kept here. The first routing ran n1
 8. Sizing faults
 ================
 
-Each sizing fault was run on the schematic at the seven corners with ``paperpad check-design --kit sg13g2 --design`` on the patched design at commit aba46d2, and through ``signoff run`` on the extracted netlist at the same commit. The patches pick the devices by role, so on this form mn2_weak_inversion cuts the NMOS input pair's upper devices MN2 and MN4, and mn2_load_min_width the PMOS load's MP2 and MP4. The table gives the range over the corners of the figure that the fault must fail.
+Each sizing fault was run on the schematic at the seven corners with ``paperpad check-design --kit sg13g2 --design`` on the patched design at commit 0f65c52, and through ``signoff run`` on the extracted netlist at commit aba46d2, with the same design. The patches pick the devices by role, so on this form mn2_weak_inversion cuts the NMOS input pair's upper devices MN2 and MN4, and mn2_load_min_width the PMOS load's MP2 and MP4. The table gives the range over the corners of the figure that the fault must fail.
 
 ======================  ==============================  ====================  ====================  ======
 Fault                   Cut                             Schematic             Extracted             Caught
@@ -158,7 +158,7 @@ Gains are in dB and supply currents in uA. The cut of the input composite takes 
 9. Open items
 =============
 
-The noise stretch row is missed at every corner (370 to 561 nV/rtHz) and stands in signoff/pending, with the two sizing faults of section 8. The step bench is not a row of the specification, and on this layout the 100 mV steps overshoot by 21% to 27% at tt as measured in section 7's search, against 21.7% on the schematic. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run.
+The noise stretch row is missed at every corner (370 to 561 nV/rtHz) and stands in signoff/pending, with the two sizing faults of section 8. The step bench is not a row of the specification. On the extracted netlist the 100 mV steps overshoot by 26.0% to 27.9% and settle to 1% in 5.7 to 7.6 us, and the output reaches VCM 38 to 95 us after the start of the supply ramp (``signoff sim signoff/opamp_sg13g2.toml step --corner CORNER`` at commit aba46d2, and at commit 0f65c52 for fs_cold, with the same design and layout). An overshoot of this size at a small-signal margin of 54 degrees is put down to the first stage slewing on 17 nA of tail current, by reasoning; no run separates it. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run.
 
 10. Earlier sizings
 ===================

@@ -13,10 +13,10 @@ from paperpad import ic, kits, netlist, size, tables
 DESIGN = kits.ROOT / "designs" / "opamp_sky130.toml"
 
 
-def edited(tmp_path, old, new):
-    text = DESIGN.read_text()
+def edited(tmp_path, old, new, design=DESIGN):
+    text = design.read_text()
     assert old in text
-    path = tmp_path / "opamp_sky130.toml"
+    path = tmp_path / design.name
     path.write_text(text.replace(old, new, 1))
     return path
 
@@ -437,11 +437,7 @@ SG13G2_MIRRORS = {"MP6": ["MP10", "MP11"], "MN11": ["MN5", "MN7"]}
 
 
 def sg13g2_edited(tmp_path, old, new):
-    text = SG13G2_DESIGN.read_text()
-    assert old in text
-    path = tmp_path / "opamp_sg13g2.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return edited(tmp_path, old, new, SG13G2_DESIGN)
 
 
 def test_every_sg13g2_current_source_shares_model_length_and_finger_with_its_diode():
