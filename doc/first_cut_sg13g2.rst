@@ -27,7 +27,7 @@ sg13_hv_pmos    896         4225
 
 Both forms were sized again with the thick-oxide tables at the same ICs, lengths and ratios. The SKY130 form (tests/cases/opamp_sg13g2_pmos_input_hv.toml, ``paperpad check-design --kit sg13g2 --design`` at commit 4afb3f0) has a thick-oxide PMOS input whose VSG leaves no window at the low supply. Its lower edge reaches 0.27 V at sf_hot, set by the upper load device MP4, and its upper edge falls to 0.27 V at ss_cold, set by the tail MP5. The complement form holds a window from 0.71 V to 0.90 V over the seven corners (section 4), so it is kept.
 
-The device that sets R2 is chosen for the n2 pole. The first cut's thin-oxide MN7 at L 8 um needs 466 um of width at 4 uA, and its drain capacitance holds the n2 pole low once the thick-oxide driver's output resistance no longer sets R2. An sg13_hv_nmos at L 1 um and IC 0.7 gives an R2 for A2 of 39 to 41 dB from 32 um, and the n2 pole stays at 7.9 to 8.6 times the UGB on the schematic (section 6). MN11 and MN5 share its model, length and finger, so the tail is a stack of 15 unit fingers.
+The device that sets R2 is chosen for the n2 pole. The first cut's thin-oxide MN7 at L 8 um needs 466 um of width at 4 uA, and its drain capacitance would hold the n2 pole low once the thick-oxide driver's output resistance no longer sets R2. An sg13_hv_nmos at L 1 um and IC 0.7 gives an R2 for A2 of 39 to 41 dB from 32 um, and the n2 pole stays at 7.9 to 8.6 times the UGB on the schematic (section 6). MN11 and MN5 share its model, length and finger, so the tail is a stack of 15 unit fingers.
 
 The driver's VSG at ss_cold is held to 0.70 V or less, because it sets n1 and with it the upper edge of the window. The lower driver device runs at IC 0.15 for a VSG of 0.685 V at ss_cold. The upper driver device does not set R2, so its ratio is set by its other role: its gate-drain capacitance between n1 and n2 is the loop's Miller capacitance. At a ratio of 3 (228 um) the extracted phase margin was 46.5 to 49.7 degrees in ``signoff run`` at commit 0cb879f, and a ratio of 4.5 (685 um) brings it to 53.8 to 56.4 degrees (section 7).
 
@@ -118,7 +118,7 @@ The UGB on the schematic is 128.6 to 192.3 kHz, over the 120 kHz of the design g
 7. Sign-off
 ===========
 
-``signoff run signoff/opamp_sg13g2.toml`` at commit aba46d2 ended SIGNOFF OPEN, with only the two sizing faults of section 8 listed. DRC (the kit's KLayout deck) and LVS (Magic and netgen, with sg13_hv_nmos and sg13_hv_pmos) passed, and both layout faults were caught. Each thick-oxide group sits under one ThickGateOx marker inside its tap ring. The layout is 50.63 um by 282.94 um (14325 um2, under the 20000 um2 stretch row) and carries 2329 fF of extracted wiring capacitance.
+``signoff run signoff/opamp_sg13g2.toml`` at commit aba46d2 ended SIGNOFF OPEN, with only the two sizing faults of section 8 listed. DRC (the kit's KLayout deck) and LVS (Magic and netgen, with sg13_hv_nmos and sg13_hv_pmos) passed, and both layout faults were caught. Each thick-oxide group sits under one ThickGateOx marker that stops 0.27 um (TGO.b) inside its tap ring, so the ring's taps stay thin-oxide active under the thin-oxide well rules, and the pmosHV PCell's own marker and its 0.62 um n-well enclosure (NW.c1) set the ring margin to 0.90 um. The kit's deck, which holds the TGO rules, reported no violation. The layout is 50.63 um by 282.94 um (14325 um2, under the 20000 um2 stretch row) and carries 2329 fF of extracted wiring capacitance.
 
 The table gives the figures on the extracted netlist at each corner from that run.
 
