@@ -320,7 +320,7 @@ def common_mode_windows(kit, design, netlist_path, report, build):
         at_vcm[corner.name] = {name: float(np.interp(design["vcm"], voltages["inp"], values)) for name, values in found.items()}
         n1_x = FORM_CHECKS[design["form"]][1](voltages)
         at_vcm[corner.name]["n1_x"] = float(np.interp(design["vcm"], voltages["inp"], n1_x))
-        drive = DRIVE[design["form"]](voltages) * np.ones_like(voltages["inp"])
+        drive = DRIVE[design["form"]](voltages)
         at_vcm[corner.name]["drive"] = float(np.interp(design["vcm"], voltages["inp"], drive))
     return windows, at_vcm
 

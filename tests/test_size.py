@@ -398,7 +398,7 @@ def test_driver_gate_voltage_from_the_sweep_against_an_operating_point(tmp_path)
     netlist_path = kits.ROOT / "cells" / "opamp_sg13g2.spice"
     spice.run(kit, size.window_deck(kit, design["cell"], netlist_path, corner, design["iref"]), tmp_path / "sweep", "window")
     voltages = size.read_window(tmp_path / "sweep", corner.vdd)
-    swept = float(np.interp(design["vcm"], voltages["inp"], size.DRIVE[design["form"]](voltages) * np.ones_like(voltages["inp"])))
+    swept = float(np.interp(design["vcm"], voltages["inp"], size.DRIVE[design["form"]](voltages)))
     deck = size.gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"])
     deck = deck.replace("ac lin 1 0.1 0.1", "op\nlet vsg7 = v(vdd) - v(xdut.n1)\nprint vsg7\nquit")
     found = spice.values(spice.run(kit, deck, tmp_path / "op", "drive"))
