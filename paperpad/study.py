@@ -50,11 +50,10 @@ def parse_currents(text):
 
 
 def corners_of(kit, names=CORNERS):
-    known = {corner.name: corner for corner in kit.corners()}
-    missing = [name for name in names if name not in known]
-    if missing:
-        raise StudyError(f"{kit.name} has no corner {', '.join(missing)}")
-    return [known[name] for name in names]
+    try:
+        return [kit.corner(name) for name in names]
+    except kits.KitError as error:
+        raise StudyError(str(error)) from None
 
 
 def run(kit_name, build, currents_na):
