@@ -9,7 +9,7 @@ PAPERPAD := $(BIN)/paperpad
 KITS     := sky130 sg13g2
 TABLES   := sky130 sg13g2
 
-.PHONY: all venv characterise characterise-scaling plots paper netlist check-design layout views signoff test clean
+.PHONY: all venv characterise characterise-scaling plots paper netlist check-design layout layout-race views signoff test clean
 
 all: views signoff
 
@@ -63,6 +63,26 @@ check-design: | $(PAPERPAD)
 
 layout: | $(PAPERPAD)
 	for kit in $(KITS); do $(PAPERPAD) layout --kit $$kit || exit 1; done
+
+# Eight SG13G2 layouts at once, three rounds, each in its own build folder. Every run
+# must write its device library, which two KLayout runs sharing /tmp could lose.
+RACE_RUNS   := 1 2 3 4 5 6 7 8
+RACE_ROUNDS := 1 2 3
+
+layout-race: | $(PAPERPAD)
+	rm -rf build/race && mkdir -p build/race
+	for round in $(RACE_ROUNDS); do \
+		for run in $(RACE_RUNS); do \
+			( $(PAPERPAD) layout --kit sg13g2 --build build/race/$$round/$$run > build/race/$$round-$$run.txt 2>&1; \
+			  echo $$? > build/race/$$round-$$run.rc ) & \
+		done; \
+		wait; \
+	done
+	runs=$$(( $(words $(RACE_ROUNDS)) * $(words $(RACE_RUNS)) )); \
+	passed=$$(grep -lx 0 build/race/*.rc | wc -l); \
+	written=$$(ls build/race/*/*/layout/sg13g2_devices.gds 2>/dev/null | wc -l); \
+	echo "runs passed: $$passed of $$runs, device libraries written: $$written of $$runs"; \
+	test $$passed -eq $$runs && test $$written -eq $$runs
 
 views: netlist paper
 	$(MAKE) layout

@@ -2,6 +2,10 @@
 # test_cli.py     Command-line errors
 # ----------------------------------------------------------------------
 
+import shlex
+import subprocess
+import tomllib
+
 import pytest
 
 from paperpad import cli, kits
@@ -29,3 +33,19 @@ def test_size_of_a_kit_without_a_design_fails(capsys, monkeypatch, tmp_path):
 def test_missing_kit_argument_exits():
     with pytest.raises(SystemExit):
         cli.main(["size"])
+
+
+# ----------------------------------------------------------------------
+# Fault builds
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit, other", [("sky130", "sg13g2"), ("sg13g2", "sky130")])
+def test_fault_builds_remake_their_own_kit_only(root, kit, other):
+    configuration = tomllib.loads((root / "signoff" / f"opamp_{kit}.toml").read_text())
+    builds = [fault["build"] for fault in configuration["fault"]]
+    assert len(builds) == 5
+    for build in builds:
+        words = shlex.split(build)
+        assert words[0] == "make" and f"KITS={kit}" in words
+        dry = subprocess.run([*words, "-n"], cwd=root, capture_output=True, text=True, check=True).stdout
+        assert f"for kit in {kit};" in dry and other not in dry

@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------
 
 import re
+from pathlib import Path
 
 import gdstk
 import pytest
 
 from paperpad import cli, kits
-from paperpad.layout import place, sg13g2, sky130, top
+from paperpad.layout import batch, place, sg13g2, sky130, top
 from paperpad.layout.place import LayoutError
 from paperpad.layout.sky130 import RULES, nm
 
@@ -293,6 +294,30 @@ def test_sg13g2_without_the_kit_fails_clearly(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(LayoutError, match="KLayout folder with the SG13_dev PCells is missing"):
         top.run("sg13g2", tmp_path)
+
+
+TEMPORARY_PROBE = """
+import os, tempfile
+folder = tempfile.gettempdir()
+with open(out, "w") as handle:
+    handle.write(f"{folder}\\n{os.path.isdir(folder)}\\n{os.environ.get('TMPDIR', '')}\\n")
+"""
+
+
+def test_every_klayout_run_gets_a_temporary_folder_of_its_own(tmp_path):
+    script = tmp_path / "probe.py"
+    script.write_text(TEMPORARY_PROBE)
+    seen = []
+    for run in ("first", "second"):
+        out = tmp_path / f"{run}.txt"
+        done = batch.run_klayout(["-zz", "-r", str(script), "-rd", f"out={out}"], scratch=tmp_path / "scratch")
+        assert done.returncode == 0, done.stderr
+        folder, existed, named = out.read_text().splitlines()
+        assert existed == "True" and folder == named
+        seen.append(Path(folder))
+
+    assert seen[0] != seen[1]
+    assert all(folder.parent == tmp_path / "scratch" and not folder.exists() for folder in seen)
 
 
 def test_sg13g2_without_klayout_fails_clearly(tmp_path, monkeypatch):

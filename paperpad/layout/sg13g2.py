@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------
 
 import os
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,6 +10,7 @@ import gdstk
 
 from .. import kits
 from . import shapes as base
+from .batch import run_klayout
 from .place import LayoutError
 from .shapes import cuts, nm, snap
 
@@ -220,22 +219,19 @@ def device_library(sizes, build):
     Returns {cell name: gdstk cell}.
     """
     folder = kit_folder()
-    klayout = shutil.which("klayout")
-    if klayout is None:
-        raise LayoutError("klayout is not on PATH; the SG13G2 devices are drawn by the kit's PCells in KLayout")
     target = Path(build) / "layout" / LIBRARY
     target.parent.mkdir(parents=True, exist_ok=True)
     target.unlink(missing_ok=True)
 
     units = ",".join(f"{unit_name(model, finger, length)}:{model_of(model).pcell}:{finger:g}:{length:g}"
                      for model, finger, length in sizes)
-    command = [klayout, "-zz", "-n", "sg13g2", "-r", str(SCRIPT),
-               "-rd", f"target={target.resolve()}", "-rd", f"units={units}"]
+    arguments = ["-zz", "-n", "sg13g2", "-r", str(SCRIPT),
+                 "-rd", f"target={target.resolve()}", "-rd", f"units={units}"]
     environment = dict(os.environ, KLAYOUT_PATH=str(folder))
     try:
-        done = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=PCELL_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"KLayout did not write {target} within {PCELL_TIMEOUT} s") from None
+        done = run_klayout(arguments, environment, timeout=PCELL_TIMEOUT, scratch=target.parent)
+    except LayoutError as error:
+        raise LayoutError(f"the SG13G2 devices are drawn by the kit's PCells in KLayout: {error}") from None
     if done.returncode or not target.exists():
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-5:])
         raise LayoutError(f"KLayout could not write the device library {target} (exit {done.returncode}):\n{tail}")

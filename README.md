@@ -23,7 +23,7 @@ The tools below must be installed on the machine and are not installed by the Ma
 
 ## 2. Sign-off
 
-`signoff` is the project's sign-off tool and is required. `make` runs `signoff run signoff/opamp_sky130.toml` and `signoff run signoff/opamp_sg13g2.toml`, which judge DRC, LVS, extraction, the benches on the extracted netlist at the seven corners of the specification, the 40-sample offset and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which also holds every part of the plan not built yet. The specification itself is the locked files signoff/opamp_sky130.limits.toml and signoff/opamp_sg13g2.limits.toml, copied unchanged with `rsync -rl --exclude pending ../shared/lock/ .`.
+`signoff` is the project's sign-off tool and is required. `make` runs `signoff run signoff/opamp_sky130.toml` and `signoff run signoff/opamp_sg13g2.toml`, which judge DRC, LVS, extraction, the benches on the extracted netlist at the seven corners of the specification, the 40-sample offset and the planted faults. Each fault's build remakes the views of its own kit only (`make netlist layout KITS=sky130`, for example), so no fault of one kit runs the other kit's tools. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which also holds every part of the plan not built yet. The specification itself is the locked files signoff/opamp_sky130.limits.toml and signoff/opamp_sg13g2.limits.toml, copied unchanged with `rsync -rl --exclude pending ../shared/lock/ .`.
 
 LVS on both kits is the sign-off command's own check, Magic extraction matched by netgen. The SG13G2 use case names the kit's KLayout LVS deck, but the specification says that calling the command delivers the LVS check, and the project writes no runner of its own for a check that the command makes, so the kit's KLayout LVS deck is not run. This is a departure from the use case's wording. DRC on both kits runs the kit's KLayout deck through the command.
 
@@ -48,6 +48,8 @@ Each step reads only what the step before it wrote.
 `paperpad characterise` sweeps the devices of a kit (KIT is sky130 or sg13g2) at tt, ss_cold and ff_hot over L, finger width, VDS and VSB, with one ngspice run a folder and as many runs side by side as there are cores. On SKY130 these are nfet_01v8 and pfet_01v8, and on SG13G2 the thin-oxide sg13_lv_nmos and sg13_lv_pmos and the thick-oxide sg13_hv_nmos and sg13_hv_pmos. The lookups take a device by its model name, so a design can mix thin and thick oxide. `make characterise` runs it for both kits and then `make plots`, and `make characterise-scaling` times the SG13G2 sweep with one worker and with every core and compares the tables of both runs with the committed ones. The full sweep is not part of `make` or CI. The tables are committed, and `make test` re-simulates only the bias points of the prediction test, which must agree with the tables within 15% in ID and gm. The kit characterisation report gives the method and the figures.
 
 `paperpad paper` recomputes the inversion coefficients of the paper's Table I with each kit's tt I0 and prints them beside the paper's claims, as a comparison with no pass mark. It reads the paper's text from tests/fixtures/, copied unchanged with `cp ../shared/references/composite-cascode-opamp-97db-21uw.txt tests/fixtures/`.
+
+On SG13G2, `paperpad layout` draws the transistors with the kit's PCells in `klayout -zz`. The kit's PCell library writes some of its modules to files of fixed names in the temporary folder while it loads, so each KLayout run of the project gets a temporary folder of its own (TMPDIR), made before KLayout starts and removed after it. `make layout-race` starts eight SG13G2 layouts at once, three times, each in its own build folder, and fails unless all 24 write their device library. It is not part of CI.
 
 The generated files (IC tables, plots, paper recompute, netlist, bench parameters) are committed with their generators. CI rebuilds the netlist, bench parameters and paper recompute and fails when they differ. GDS, extraction and run folders stay under build/ and are never committed.
 
