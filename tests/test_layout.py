@@ -320,6 +320,14 @@ def test_every_klayout_run_gets_a_temporary_folder_of_its_own(tmp_path):
     assert all(folder.parent == tmp_path / "scratch" and not folder.exists() for folder in seen)
 
 
+def test_klayout_run_past_its_time_fails(tmp_path):
+    script = tmp_path / "wait.py"
+    script.write_text("import time\ntime.sleep(30)\n")
+    with pytest.raises(LayoutError, match="did not end within 1 s"):
+        batch.run_klayout(["-zz", "-r", str(script)], timeout=1, scratch=tmp_path)
+    assert list(tmp_path.glob("klayout-*")) == []
+
+
 def test_sg13g2_without_klayout_fails_clearly(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LayoutError, match="klayout is not on PATH"):

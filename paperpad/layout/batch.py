@@ -32,4 +32,4 @@ def run_klayout(arguments, environment=None, timeout=None, scratch=None):
             return subprocess.run([program, *arguments], env=settings, capture_output=True, text=True,
                                   timeout=timeout)
         except subprocess.TimeoutExpired:
-            raise LayoutError(f"klayout {' '.join(arguments)} did not end within {timeout} s") from None
+            raise LayoutError(f"KLayout did not end within {timeout} s") from None
