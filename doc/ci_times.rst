@@ -24,3 +24,8 @@ The thick-oxide SG13G2 netlist has 1296 transistor instances against the first c
 ===============
 
 At commit 0c36140, with the thin-oxide SG13G2 first cut, the same two-core run took 20 min 10 s: 0 min 25 s to install, 2 min 33 s of tests, 0 min 07 s of views, 7 min 27 s of the design gate and 9 min 38 s of sign-off. At commit e9f5905, before the design gate and the sizing faults, the same two-core run took 13 min 36 s: 0 min 26 s to install, 2 min 46 s of tests, 4 min 37 s of views and 5 min 47 s of sign-off. At commit 547cb27, with the SKY130 configuration alone, it took 6 min 33 s.
+
+3. KLayout runs at once
+=======================
+
+The kit's PCell library writes some of its modules to files of fixed names in the temporary folder while it loads, so KLayout runs that share /tmp can lose the library (DR-24). ``make layout-race`` starts eight ``paperpad layout --kit sg13g2`` runs at once, each in its own build folder, three rounds in a row, and counts the runs that ended without error and the device libraries written. At commit 8011a7f it was run three times on a clean clone on an 8-core machine while a .ci/run of the same commit ran beside it, and each of the three wrote 24 device libraries of 24. The .ci/run beside them passed with an empty HOME in 13 min 25 s on all eight cores, and the build log of every fault shows the size and layout steps of its own kit only.

@@ -182,7 +182,29 @@ The SG13G2 first cut missed the gain row, and the plan moved the devices on n1 t
      - check-design compares each composite's lower-device VDS with UT ln(1 + ratio).
      - Not covered yet.
 
-4. Not reached
+4. Review of the first-stage current change
+============================================
+
+Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the first-stage current change found five more by hand calculation. The table holds DR-24, whose fix is built. DR-23 and DR-25 to DR-29 are added with the bench, row and study that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 30 7 18 23
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-24
+     - Two KLayout runs at once lose the kit's PCell library
+     - A SKY130 fault build ran the SG13G2 layout while the other sign-off ran its own, and the library's preprocessed module, a file of fixed name in /tmp, was deleted under it. Eight runs at once lost the library in 2 of 24 loads with a shared temporary folder.
+     - high
+     - Every KLayout run gets a temporary folder of its own, and a fault build remakes its own kit only.
+     - ``test_every_klayout_run_gets_a_temporary_folder_of_its_own`` and ``test_fault_builds_remake_their_own_kit_only``. ``make layout-race`` (eight SG13G2 layouts at once, three rounds) wrote 24 device libraries of 24 at commit 8011a7f, three times in a row (CI times, section 3).
+
+5. Not reached
 ==============
 
 Leakage against weak-inversion currents at 85 C, the loop bench with extracted parasitics at ff_cold and fs_cold, the inputs of the paper-table parser and the run times of DRC and LVS were not reached by the review. The loop bench now runs at all seven corners on the extracted netlist in sign-off, which covers the second of these.
