@@ -155,6 +155,86 @@ def test_output_resting_at_a_rail_leaves_the_step_figures_missing(tmp_path, faul
 
 
 # ----------------------------------------------------------------------
+# Small-step bench
+# ----------------------------------------------------------------------
+
+def rout_for_damping(zeta):
+    """ROUT of the toy whose unity-feedback loop closes with damping zeta.
+
+    With A0 = 1000 and poles f1 = 100 Hz and f2 = 1 / (2 pi ROUT 5 pF), the loop closes as a
+    second-order system with zeta = (f1 + f2) / (2 sqrt((1 + A0) f1 f2)), solved here for f2."""
+    first, gain = 100.0, 1001.0
+    # zeta^2 4 gain f1 f2 = (f1 + f2)^2, a quadratic in f2; the larger root is the toy's.
+    b = 2 * first - 4 * zeta ** 2 * gain * first
+    second = (-b + math.sqrt(b * b - 4 * first * first)) / 2
+    return 1 / (2 * math.pi * second * 5e-12)
+
+
+def overshoot_pct(zeta):
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+
+
+@pytest.mark.parametrize("zeta", [0.45, 0.6])
+def test_small_step_overshoot_of_the_two_pole_toy_on_both_edges(tmp_path, zeta):
+    # zeta 0.45 overshoots by 20.5% and zeta 0.6 by 9.5%, on either side of the 18% row. The
+    # bench reads against the nominal 10 mV, and the toy's closed loop gives 1000 / 1001 of it,
+    # which reads 0.1 point low.
+    found = run_bench(tmp_path, "smallstep.sp", toy(rout_for_damping(zeta)))
+    expected = overshoot_pct(zeta)
+    assert found["overshoot_up_pct"] == pytest.approx(expected, abs=1.0)
+    assert found["overshoot_down_pct"] == pytest.approx(expected, abs=1.0)
+    assert found["overshoot_small_pct"] == pytest.approx(expected, abs=1.0)
+
+
+def test_small_step_settles_as_one_pole_by_hand(tmp_path):
+    # With ROUT of 1 Ohm the toy has one pole, and the loop closes with tau = 1 / (2 pi 1001 x 100 Hz)
+    # = 1.590 us at 1000 / 1001 of the step. The output misses the nominal level by
+    # 10 mV (1 - 0.999 (1 - exp(-t / tau))), which falls to 1% at t = tau ln(0.999 / 0.009) = 7.49 us.
+    # It never passes the nominal level, so each edge reads -0.1% and the row's figure is 0.
+    tau = 1 / (2 * math.pi * 1001 * 100.0)
+    found = run_bench(tmp_path, "smallstep.sp", toy(1))
+    assert found["settle_small_us"] == pytest.approx(tau * math.log(0.999 / 0.009) * 1e6, rel=0.02)
+    assert found["overshoot_up_pct"] == pytest.approx(-0.1, abs=0.02)
+    assert found["overshoot_down_pct"] == pytest.approx(-0.1, abs=0.02)
+    assert found["overshoot_small_pct"] == 0
+
+
+@pytest.mark.parametrize("rup, rdown", [(200e3, 600e3), (600e3, 200e3)])
+def test_small_step_takes_the_worse_edge_in_both_orders(tmp_path, rup, rdown):
+    found = run_bench(tmp_path, "smallstep.sp", case("toy_asymmetric.sp", rup=rup, rdown=rdown))
+    swapped = run_bench(tmp_path / "swapped", "smallstep.sp", case("toy_asymmetric.sp", rup=rdown, rdown=rup))
+    up, down = found["overshoot_up_pct"], found["overshoot_down_pct"]
+    assert abs(up - down) > 2
+    assert swapped["overshoot_up_pct"] == pytest.approx(down, abs=0.1)
+    assert swapped["overshoot_down_pct"] == pytest.approx(up, abs=0.1)
+    assert found["overshoot_small_pct"] == max(up, down)
+    assert found["settle_up_us"] != pytest.approx(found["settle_down_us"], rel=0.05)
+    assert found["settle_small_us"] == max(found["settle_up_us"], found["settle_down_us"])
+
+
+def test_small_step_that_rings_past_its_window_prints_no_settling(tmp_path):
+    # At zeta 0.3 the loop closes at 59.9 kHz and its ring decays with a time constant of
+    # 1 / (0.3 x 2 pi x 59.9 kHz) = 8.9 us, so 29 us after the edge the ring still reaches 3.8% of
+    # the step, and the last 3 us of each window lie outside the 1% band.
+    found = run_bench(tmp_path, "smallstep.sp", toy(rout_for_damping(0.3)))
+    assert found["overshoot_up_pct"] == pytest.approx(overshoot_pct(0.3), abs=1.0)
+    for name in ("settle_up_us", "settle_down_us", "settle_small_us", "overshoot_small_pct"):
+        assert name not in found
+
+
+def test_small_step_of_an_output_at_a_rail_prints_no_row_figure(tmp_path):
+    found = run_bench(tmp_path, "smallstep.sp", case("toy_ota.sp", **(OTA | {"selfstart": 0})))
+    assert found["before_up_v"] == pytest.approx(0.0, abs=1e-3)
+    for name in ("settle_small_us", "overshoot_small_pct"):
+        assert name not in found
+
+
+def test_small_step_without_a_cell_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench(tmp_path, "smallstep.sp", [])
+
+
+# ----------------------------------------------------------------------
 # Op-amp schematic at tt
 # ----------------------------------------------------------------------
 

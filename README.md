@@ -23,7 +23,7 @@ The tools below must be installed on the machine and are not installed by the Ma
 
 ## 2. Sign-off
 
-`signoff` is the project's sign-off tool and is required. `make` runs `signoff run signoff/opamp_sky130.toml` and `signoff run signoff/opamp_sg13g2.toml`, which judge DRC, LVS, extraction, the benches on the extracted netlist at the seven corners of the specification, the 40-sample offset and the planted faults. Each fault's build remakes the views of its own kit only (`make netlist layout KITS=sky130`, for example), so no fault of one kit runs the other kit's tools. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which also holds every part of the plan not built yet. The specification itself is the locked files signoff/opamp_sky130.limits.toml and signoff/opamp_sg13g2.limits.toml, copied unchanged with `rsync -rl --exclude pending ../shared/lock/ .`.
+`signoff` is the project's sign-off tool and is required. `make` runs `signoff run signoff/opamp_sky130.toml` and `signoff run signoff/opamp_sg13g2.toml`, which judge DRC, LVS, extraction, the benches on the extracted netlist at the seven corners of the specification, the 40-sample offset and the planted faults. Each configuration adds one row of the project's own, overshoot_small: a 10 mV step up and down in unity feedback (benches/smallstep.sp) may overshoot by 18% at most at every corner, because the loop bench breaks the loop at one point and cannot see a path around the first stage. The 100 mV step and power-up bench (benches/step.sp) has no row, so sign-off does not run it; `signoff sim signoff/opamp_KIT.toml step` runs it for the reports, outside CI. Each fault's build remakes the views of its own kit only (`make netlist layout KITS=sky130`, for example), so no fault of one kit runs the other kit's tools. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which also holds every part of the plan not built yet. The specification itself is the locked files signoff/opamp_sky130.limits.toml and signoff/opamp_sg13g2.limits.toml, copied unchanged with `rsync -rl --exclude pending ../shared/lock/ .`.
 
 LVS on both kits is the sign-off command's own check, Magic extraction matched by netgen. The SG13G2 use case names the kit's KLayout LVS deck, but the specification says that calling the command delivers the LVS check, and the project writes no runner of its own for a check that the command makes, so the kit's KLayout LVS deck is not run. This is a departure from the use case's wording. DRC on both kits runs the kit's KLayout deck through the command.
 
