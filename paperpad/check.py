@@ -49,13 +49,21 @@ def simulated_inversion(sized, unit_current, i0):
     return current / (i0 * sized.finger * sized.parallel / (sized.length * sized.series))
 
 
+def region_jobs(kit, design, netlist_path, devices, build, corners=None):
+    return [(region_deck(kit, design, netlist_path, corner, devices), Path(build) / "check" / kit.name / corner.name,
+             "regions") for corner in corners or kit.corners()]
+
+
 def regions(kit, design, netlist_path, devices, report, build):
     """{corner: {device: (IC asked, IC simulated)}} at every corner."""
-    jobs = [(region_deck(kit, design, netlist_path, corner, devices), Path(build) / "check" / kit.name / corner.name,
-             "regions") for corner in kit.corners()]
+    jobs = region_jobs(kit, design, netlist_path, devices, build)
+    return read_regions(kit.corners(), spice.run_many(kit, jobs), devices, report)
+
+
+def read_regions(corners, texts, devices, report):
     rows = {row[0]: row for row in report}
     found = {}
-    for corner, text in zip(kit.corners(), spice.run_many(kit, jobs)):
+    for corner, text in zip(corners, texts):
         values = spice.values(text)
         names = [f"id_{name.lower()}" for name in devices]
         currents = dict(zip(devices, spice.need(values, names, f"device currents at {corner.name}")))
@@ -68,7 +76,11 @@ def regions(kit, design, netlist_path, devices, report, build):
 # Loop bench
 # ----------------------------------------------------------------------
 
-BENCHES = {"loop": ["ugb_khz", "pm_deg"], "ac": ["gain_db"], "op": ["idd_ua"]}
+BENCHES = {"loop": ["ugb_khz", "pm_deg"], "ac": ["gain_db"], "op": ["idd_ua"],
+           "smallstep": ["overshoot_small_pct", "settle_small_us"]}
+# A small step that does not settle in its window prints neither figure. check-design and the
+# study print it as unsettled, and the sign-off row then has no figure and fails.
+UNSETTLED = {"overshoot_small_pct", "settle_small_us"}
 
 
 def signoff_options(kit):
@@ -85,36 +97,54 @@ def signoff_options(kit):
     return [f".option {options}"] if options.strip() else []
 
 
-def bench_deck(kit, design, netlist_path, corner, bench):
+def bench_deck(kit, design, netlist_path, corner, bench, extra=()):
+    """The bench as sign-off runs it on the schematic; extra control lines go before its .endc."""
     body = [line for line in (kits.ROOT / "benches" / f"{bench}.sp").read_text().split("\n")[1:]
             if line.strip().lower() != ".end"]
+    if extra:
+        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
+        if len(ends) != 1:
+            raise CheckError(f"benches/{bench}.sp has {len(ends)} .endc lines, not one")
+        body[ends[0]:ends[0]] = list(extra)
     return "\n".join([f"* {bench} bench of {design['cell']} at {corner.name}", *kit.model_lines(corner.process),
                       *signoff_options(kit),
                       f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}",
                       f".param vdd={corner.vdd} vcm={design['vcm']} iref={design['iref']}", *body, ".end", ""])
 
 
-def benches(kit, design, netlist_path, build, corners=None, figures=BENCHES):
-    """{corner: {figure: value}} of the benches (loop, ac and op by default) on the schematic."""
+def bench_jobs(kit, design, netlist_path, build, corners=None, figures=BENCHES, extra=None):
+    """(deck, folder, name) of each bench at each corner, and the (corner, bench) of each job."""
     jobs, keys = [], []
-    corners = corners or kit.corners()
-    for corner in corners:
+    for corner in corners or kit.corners():
         for bench in figures:
-            jobs.append((bench_deck(kit, design, netlist_path, corner, bench),
+            jobs.append((bench_deck(kit, design, netlist_path, corner, bench, (extra or {}).get(bench, ())),
                          Path(build) / "check" / kit.name / corner.name / bench, bench))
             keys.append((corner.name, bench))
-    found = {corner.name: {} for corner in corners}
-    for (corner, bench), text in zip(keys, spice.run_many(kit, jobs)):
+    return jobs, keys
+
+
+def read_benches(keys, texts, figures=BENCHES):
+    """{corner: {figure: value}}; an unsettled small step reads nan, any other missing figure fails."""
+    found = {}
+    for (corner, bench), text in zip(keys, texts):
         values = spice.values(text)
-        found[corner].update(zip(figures[bench], spice.need(values, figures[bench], f"{bench} bench at {corner}")))
+        needed = [name for name in figures[bench] if name not in UNSETTLED]
+        found.setdefault(corner, {}).update(zip(needed, spice.need(values, needed, f"{bench} bench at {corner}")))
+        found[corner].update({name: values.get(name, math.nan) for name in figures[bench] if name in UNSETTLED})
     return found
+
+
+def benches(kit, design, netlist_path, build, corners=None, figures=BENCHES):
+    """{corner: {figure: value}} of the benches (loop, ac, op and smallstep by default) on the schematic."""
+    jobs, keys = bench_jobs(kit, design, netlist_path, build, corners, figures)
+    return read_benches(keys, spice.run_many(kit, jobs), figures)
 
 
 # ----------------------------------------------------------------------
 # Judgement
 # ----------------------------------------------------------------------
 
-def findings(vcm, windows, at_vcm, gains, loop, region, form):
+def findings(vcm, windows, at_vcm, gains, loop, region, form, ugb_least=UGB_LEAST_KHZ):
     """(corner, item, text) of every figure that misses the gate."""
     found = []
     for corner, (low, high, limit_low, limit_high) in windows.items():
@@ -133,8 +163,8 @@ def findings(vcm, windows, at_vcm, gains, loop, region, form):
         ugb, margin = figures["ugb_khz"], figures["pm_deg"]
         if not margin >= PM_LEAST_DEG:
             found.append((corner, "pm", f"{corner}: phase margin {margin:.1f} deg is under {PM_LEAST_DEG:g} deg"))
-        if not ugb >= UGB_LEAST_KHZ:
-            found.append((corner, "ugb", f"{corner}: UGB {ugb:.1f} kHz is under {UGB_LEAST_KHZ:g} kHz"))
+        if not ugb >= ugb_least:
+            found.append((corner, "ugb", f"{corner}: UGB {ugb:.1f} kHz is under {ugb_least:g} kHz"))
     for corner, devices in region.items():
         for name, (asked, simulated) in devices.items():
             if not (simulated > 0 and abs(math.log(simulated / asked)) <= math.log(REGION_FACTOR)):
@@ -178,11 +208,18 @@ def format_regions(region):
     return "\n".join(lines)
 
 
+def percent(value, width=8):
+    """A small-step figure, or 'unsettled' where the step did not settle in its window."""
+    return f"{'unsettled':>{width}s}" if math.isnan(value) else f"{value:{width}.1f}"
+
+
 def format_benches(loop, gains):
-    """The bench figures of each corner, with the n2 pole over the loop's UGB."""
-    lines = [f"{'corner':9s}{'UGB kHz':>9s}{'PM deg':>8s}{'gain dB':>9s}{'IDD uA':>8s}{'p2/UGB':>8s}"]
+    """The bench figures of each corner, with the n2 pole over the loop's UGB and the small step."""
+    lines = [f"{'corner':9s}{'UGB kHz':>9s}{'PM deg':>8s}{'gain dB':>9s}{'IDD uA':>8s}{'p2/UGB':>8s}"
+             f"{'step %':>10s}{'settle us':>10s}"]
     lines += [f"{corner:9s}{found['ugb_khz']:9.1f}{found['pm_deg']:8.1f}{found['gain_db']:9.1f}{found['idd_ua']:8.2f}"
               f"{gains[corner]['n2_pole'] / 1000 / found['ugb_khz']:8.2f}"
+              f"{percent(found['overshoot_small_pct'], 10)}{percent(found['settle_small_us'], 10)}"
               for corner, found in loop.items()]
     return "\n".join(lines)
 
@@ -214,7 +251,8 @@ def run(kit_name, build, pending=PENDING, design_path=None):
     print(size.format_margins(at_vcm, gains, design["form"]))
     print("IC asked at tt and IC simulated at each corner, against the tt I0 of the sizing")
     print(format_regions(region))
-    print("loop, ac and op benches on the schematic")
+    print("loop, ac, op and smallstep benches on the schematic; the small step's overshoot (worse edge, 10 mV) "
+          "gates nothing here")
     print(format_benches(loop, gains))
     if trial:
         return

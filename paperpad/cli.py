@@ -53,9 +53,11 @@ def do_check_design(arguments):
 
 
 def do_study(arguments):
-    rows = study.run(arguments.kit, arguments.build, study.parse_currents(arguments.currents))
-    print("first-stage current a side against the figures of the schematic")
-    print(study.format_rows(rows))
+    results = study.run(arguments.kit, arguments.build, study.parse_currents(arguments.currents))
+    print(f"first-stage current a side and load, with the driver's upper device sized to "
+          f"{study.UGB_GATE_KHZ[arguments.kit]:g} kHz, against the figures of the schematic at every corner")
+    print(study.format_results(results))
+    print(study.format_pick(results, arguments.kit))
 
 
 def do_layout(arguments):

@@ -305,15 +305,23 @@ def check_vcm(vcm, windows):
                               f"(window {low:.3f} to {high:.3f} V, upper edge set by {limit_high})")
 
 
+def window_jobs(kit, design, netlist_path, build, corners=None):
+    """(deck, folder, name) of the common-mode sweep at each corner."""
+    return [(window_deck(kit, design["cell"], netlist_path, corner, design["iref"]),
+             Path(build) / "size" / kit.name / corner.name, "window") for corner in corners or kit.corners()]
+
+
 def common_mode_windows(kit, design, netlist_path, report, build):
-    inversions = {row[0]: row[8] for row in report}
-    jobs, corners = [], kit.corners()
-    for corner in corners:
-        folder = Path(build) / "size" / kit.name / corner.name
-        jobs.append((window_deck(kit, design["cell"], netlist_path, corner, design["iref"]), folder, "window"))
+    jobs = window_jobs(kit, design, netlist_path, build)
     spice.run_many(kit, jobs)
+    return read_windows(kit, design, report, jobs)
+
+
+def read_windows(kit, design, report, jobs, corners=None):
+    """The window and the figures at VCM of each corner, from the sweeps that the jobs wrote."""
+    inversions = {row[0]: row[8] for row in report}
     windows, at_vcm = {}, {}
-    for corner, (_, folder, _) in zip(corners, jobs):
+    for corner, (_, folder, _) in zip(corners or kit.corners(), jobs):
         voltages = read_window(folder, corner.vdd)
         found = margins(voltages, inversions, kits.thermal_voltage(corner.temp), design["form"])
         windows[corner.name] = window(voltages["inp"], found)
@@ -365,13 +373,20 @@ def gain_deck(kit, cell, netlist_path, corner, vcm, iref):
     ])
 
 
+def gain_jobs(kit, design, netlist_path, build, corners=None):
+    return [(gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"]),
+             Path(build) / "size" / kit.name / corner.name, "gains") for corner in corners or kit.corners()]
+
+
 def stage_gains(kit, design, netlist_path, build, corners=None):
-    jobs, corners = [], corners or kit.corners()
-    for corner in corners:
-        folder = Path(build) / "size" / kit.name / corner.name
-        jobs.append((gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"]), folder, "gains"))
+    corners = corners or kit.corners()
+    return read_gains(corners, spice.run_many(kit, gain_jobs(kit, design, netlist_path, build, corners)))
+
+
+def read_gains(corners, texts):
+    """{corner: A1, A2 and A3 in dB and the n2 pole in Hz} from the logs of the gain decks."""
     found = {}
-    for corner, text in zip(corners, spice.run_many(kit, jobs)):
+    for corner, text in zip(corners, texts):
         values = spice.values(text)
         found[corner.name] = dict(zip(("a1", "a2", "a3", "n2_pole"),
                                       spice.need(values, ["a1_db", "a2_db", "a3_db", "n2_pole_hz"],

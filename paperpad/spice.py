@@ -79,7 +79,13 @@ def read_raw(path):
     """Every vector of an ngspice binary waveform file of one real plot, by lower-case name.
 
     The file is read once and its data block taken whole, because pulling hundreds of
-    traces one by one through spicelib cost most of a characterisation run."""
+    traces one by one through spicelib cost most of a characterisation run. Where a name
+    comes twice, the last vector is kept; read_columns keeps both."""
+    return dict(read_columns(path))
+
+
+def read_columns(path):
+    """(lower-case name, values) of every vector of a binary waveform file of one real plot, in file order."""
     path = Path(path)
     if not path.exists():
         raise SpiceError(f"{path}: the waveform file is missing")
@@ -109,7 +115,7 @@ def read_raw(path):
         raise SpiceError(f"{path}: {len(block)} bytes of data against {8 * count * points} for "
                          f"{count} variables at {points} points")
     values = np.frombuffer(block, dtype="<f8").reshape(points, count)
-    return {name: values[:, index].copy() for index, name in enumerate(names)}
+    return [(name, values[:, index].copy()) for index, name in enumerate(names)]
 
 
 def _job(arguments):

@@ -2,9 +2,12 @@
 # test_study.py     First-stage current study
 # ----------------------------------------------------------------------
 
+import math
+
+import numpy as np
 import pytest
 
-from paperpad import kits, size, study
+from paperpad import kits, netlist, size, spice, study
 
 DESIGN = kits.ROOT / "designs" / "opamp_sg13g2.toml"
 
@@ -52,3 +55,307 @@ def test_currents_are_read_in_order():
 def test_missing_corner_fails():
     with pytest.raises(study.StudyError, match="nokit_hot"):
         study.corners_of(kits.get("sg13g2"), ("tt", "nokit_hot"))
+
+
+# ----------------------------------------------------------------------
+# Points: load axis and driver ratio
+# ----------------------------------------------------------------------
+
+def test_raised_load_takes_ten_times_the_ic_at_twice_the_length_or_the_longest():
+    design = size.load(DESIGN)
+    *_, lower, upper = study.FIRST_STAGE[design["form"]][0]
+    intents = design["intents"]
+    found = study.raised_load(intents, design["form"], 16.0)
+    assert found[lower].ic == pytest.approx(10 * intents[lower].ic)
+    assert found[lower].length == 2 * intents[lower].length
+    assert found[upper].ic == pytest.approx(10 * intents[upper].ic)
+    assert found[upper].length == intents[upper].length
+    assert study.raised_load(intents, design["form"], 5.0)[lower].length == 5.0
+    for name in intents:
+        if name not in (lower, upper):
+            assert found[name] == intents[name]
+
+
+def test_driver_ratio_sets_the_upper_device_only():
+    design = size.load(DESIGN)
+    lower, upper = study.DRIVER[design["form"]]
+    found = study.with_driver_ratio(design["intents"], design["form"], 12.0)
+    assert found[upper].ic == pytest.approx(design["intents"][lower].ic / 12.0)
+    assert study.driver_ratio(found, design["form"]) == pytest.approx(12.0)
+    assert study.driver_ratio(design["intents"], design["form"]) == pytest.approx(4.5)
+    for ratio in (0, -2.0, float("inf"), "12"):
+        with pytest.raises(study.StudyError):
+            study.with_driver_ratio(design["intents"], design["form"], ratio)
+
+
+def test_next_ratio_scales_through_the_origin_from_one_point():
+    # UGB near gm1 / C_M with C_M in proportion to the ratio: 4.5 at 150 kHz aims 4.5 x 150 / 231.75.
+    assert study.next_ratio([(4.5, 150.0)], 231.75) == pytest.approx(4.5 * 150.0 / 231.75)
+
+
+def test_next_ratio_solves_a_linear_inverse_ugb_from_two_points():
+    # 1 / UGB = 0.0004 ratio + 0.002 gives 250 kHz at ratio 5 and 147.1 kHz at ratio 12;
+    # 200 kHz needs (0.005 - 0.002) / 0.0004 = 7.5.
+    def ugb(ratio):
+        return 1 / (0.0004 * ratio + 0.002)
+    assert study.next_ratio([(5.0, ugb(5.0)), (12.0, ugb(12.0))], 200.0) == pytest.approx(7.5)
+    assert study.next_ratio([(12.0, ugb(12.0)), (5.0, ugb(5.0))], 200.0) == pytest.approx(7.5)
+
+
+def test_next_ratio_stays_inside_its_range():
+    assert study.next_ratio([(2.0, 100.0)], 1000.0) == study.RATIO_RANGE[0]
+    assert study.next_ratio([(3000.0, 1000.0)], 10.0) == study.RATIO_RANGE[1]
+
+
+@pytest.mark.parametrize("tried", [[], [(0.0, 100.0)], [(4.5, float("nan"))], [(4.5, -1.0)]])
+def test_next_ratio_of_garbled_points_fails(tried):
+    with pytest.raises(study.StudyError):
+        study.next_ratio(tried, 225.0)
+
+
+# ----------------------------------------------------------------------
+# Noise shares
+# ----------------------------------------------------------------------
+
+MODELS = ["sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_pmos"]
+
+
+def test_noise_vector_names_give_the_device_and_source():
+    assert study.device_of("onoise_n.xdut.xmn1_1.nsg13_hv_nmos", MODELS) == ("MN1", "")
+    assert study.device_of("onoise_n.xdut.xmn11_2.nsg13_hv_nmos_flicker", MODELS) == ("MN11", "flicker")
+    assert study.device_of("onoise_n.xdut.xmn5c.nsg13_hv_nmos_idid", MODELS) == ("MN5", "idid")
+    sky130 = ["sky130_fd_pr__pfet_01v8"]
+    assert study.device_of("onoise.m.xdut.xmp2.msky130_fd_pr__pfet_01v8.1overf", sky130) == ("MP2", "1overf")
+    assert study.device_of("onoise.m.xdut.xmp2_3.msky130_fd_pr__pfet_01v8", sky130) == ("MP2", "")
+    for name in ("onoise_spectrum", "inoise_spectrum", "onoise_r.xdut.r1", "onoise_n.xdut.xmn1_1.nnokit_nmos"):
+        assert study.device_of(name, MODELS) is None
+
+
+def noise_columns(pair=(3.0, 1.0), load=(2.0, 0.5), rest=1.0):
+    """Output-noise densities of a made-up plot, at three frequencies, the third one read.
+
+    Each device gives (total, flicker) in uV/rtHz; the flicker part comes twice, once as 0,
+    as the SG13G2 models print it."""
+    parts = {"MN1": pair, "MN3": pair, "MP1": load, "MP3": load, "MP6": (rest, 0.0)}
+    models = {"MN": "nsg13_hv_nmos", "MP": "nsg13_hv_pmos"}
+    columns = []
+    output = 0.0
+    for device, (total, flicker) in parts.items():
+        base = f"onoise_n.xdut.x{device.lower()}_1.{models[device[:2]]}"
+        columns += [(base, np.array([0.0, 0.0, total * 1e-6])),
+                    (base + "_flicker", np.array([0.0, 0.0, flicker * 1e-6])),
+                    (base + "_flicker", np.zeros(3)),
+                    (base + "_idid", np.array([0.0, 0.0, math.sqrt(total ** 2 - flicker ** 2) * 1e-6]))]
+        output += total ** 2
+    columns += [("onoise_spectrum", np.array([0.0, 0.0, math.sqrt(output) * 1e-6])),
+                ("inoise_spectrum", np.array([0.0, 0.0, 2 * math.sqrt(output) * 1e-6]))]
+    return columns, output
+
+
+def test_noise_shares_by_hand():
+    # The pair gives 2 x 9 = 18 of 18 + 8 + 1 = 27 (uV)^2/Hz, with a flicker part of 2 x 1; the load
+    # gives 2 x 4 = 8, with a flicker part of 2 x 0.25. The input noise is twice the output noise.
+    columns, output = noise_columns()
+    found = study.noise_shares(columns, MODELS, ["MN1", "MN3"], ["MP1", "MP3"], 2)
+    assert output == pytest.approx(27.0)
+    assert found["vn_nv"] == pytest.approx(2 * math.sqrt(27.0) * 1e3)
+    assert found["pair_pct"] == pytest.approx(100 * 18 / 27.0)
+    assert found["pair_flicker_pct"] == pytest.approx(100 * 2 / 18)
+    assert found["load_pct"] == pytest.approx(100 * 8 / 27.0)
+    assert found["load_flicker_pct"] == pytest.approx(100 * 0.5 / 8)
+
+
+def test_noise_shares_follow_the_devices_in_both_orders():
+    first = study.noise_shares(noise_columns((3.0, 1.0), (2.0, 0.5))[0], MODELS, ["MN1", "MN3"], ["MP1", "MP3"], 2)
+    second = study.noise_shares(noise_columns((2.0, 0.5), (3.0, 1.0))[0], MODELS, ["MN1", "MN3"], ["MP1", "MP3"], 2)
+    assert first["pair_pct"] == pytest.approx(second["load_pct"])
+    assert first["load_pct"] == pytest.approx(second["pair_pct"])
+    assert first["pair_pct"] > first["load_pct"]
+
+
+def test_noise_plot_without_a_device_or_a_total_fails():
+    columns, _ = noise_columns()
+    with pytest.raises(study.StudyError, match="MN2"):
+        study.noise_shares(columns, MODELS, ["MN1", "MN2"], ["MP1"], 2)
+    with pytest.raises(study.StudyError, match="onoise_spectrum"):
+        study.noise_shares([column for column in columns if column[0] != "onoise_spectrum"], MODELS,
+                           ["MN1"], ["MP1"], 2)
+
+
+def test_noise_parts_that_do_not_add_up_fail():
+    # Leaving out MP6 takes 1 of 27 (uV)^2/Hz, 3.7%, from the devices' sum.
+    columns, _ = noise_columns()
+    kept = [column for column in columns if ".xmp6_1." not in column[0]]
+    with pytest.raises(study.StudyError, match="add to"):
+        study.noise_shares(kept, MODELS, ["MN1", "MN3"], ["MP1", "MP3"], 2)
+
+
+def test_white_floor_by_hand():
+    # 2 x 2 q ID / gm^2 at 8.5 nA and gm = 8.5 nA / (1.3 x 25.85 mV) = 252.9 nS:
+    # sqrt(4 x 1.602e-19 x 8.5e-9) / 252.9e-9 = 292.0 nV/rtHz.
+    gm = 8.5e-9 / (1.3 * 0.02585)
+    assert study.white_floor_nv(8.5e-9, gm) == pytest.approx(292.0, rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# Node poles
+# ----------------------------------------------------------------------
+
+def device(gm, gds=0.0, gmb=0.0, **capacitances):
+    found = {"gm": gm, "gds": gds, "gmb": gmb, "id": 1e-9, "cgg": 0.0, "cdd": 0.0, "css": 0.0, "cjd": 0.0, "cjs": 0.0}
+    found.update(capacitances)
+    return found
+
+
+def test_composite_limits_by_hand():
+    upper = device(2e-7, 1e-9, 5e-8)
+    # A lower device with no gds passes its own gm; a shorted one (gds very large) leaves the upper device.
+    assert study.composite_transconductance(device(3e-7), upper) == pytest.approx(3e-7)
+    assert study.composite_transconductance(device(3e-7, 1e3), upper) == pytest.approx(2e-7, rel=1e-6)
+    assert study.composite_diode(device(3e-7), upper) == pytest.approx(3e-7)
+    assert study.composite_diode(device(3e-7, 1e3), upper) == pytest.approx(2e-7 + 1e-9, rel=1e-6)
+    # Into the source: (gm + gmb + gds) of each device in series through the lower device's gds.
+    lower = device(3e-7, 1e-6, 1e-7)
+    low, high = 3e-7 + 1e-7 + 1e-6, 2e-7 + 5e-8 + 1e-9
+    assert study.composite_source(lower, upper) == pytest.approx(low * high / (high + 1e-6))
+
+
+def test_node_poles_by_hand():
+    # pmos-input: the load is MN1 and MN2, the input MP1 and MP2, the tail MP5.
+    parts = {
+        "MN1": device(1e-7, cgg=1e-12),
+        "MN2": device(1e-6, cgg=0.5e-12, cdd=0.1e-12, cjd=0.1e-12),
+        "MP1": device(2e-7, css=0.2e-12, cjs=0.05e-12),
+        "MP2": device(1e-6, cdd=0.1e-12, cjd=0.2e-12),
+        "MP5": device(1e-6, gds=1e-9, cdd=0.1e-12, cjd=0.15e-12),
+    }
+    mirror, tail = study.node_poles(parts, "pmos-input")
+    # d1: 1e-7 S over 2 x 1 + 2 x 0.5 + 0.2 + 0.3 = 3.5 pF; tail: 2 x (2e-7 + 0) + 1e-9 S over
+    # 2 x 0.25 + 0.25 = 0.75 pF.
+    assert mirror == pytest.approx(1e-7 / (2 * math.pi * 3.5e-12))
+    assert tail == pytest.approx(4.01e-7 / (2 * math.pi * 0.75e-12))
+
+
+def test_node_figures_without_a_parameter_fail():
+    sized = {"MN1": netlist.Sized("MN1", "n", "sg13_hv_nmos", 4.0, 2.0, 4, 1)}
+    text = "\n".join(f"mn1_{key} = 1e-9" for key in study.KEYS if key != "cjd")
+    with pytest.raises(spice.SpiceError, match="mn1_cjd"):
+        study.read_node(text, sized)
+
+
+def test_node_figures_add_fingers_and_divide_a_stack():
+    sized = {"MN1": netlist.Sized("MN1", "n", "sg13_hv_nmos", 4.0, 2.0, 4, 1),
+             "MN5": netlist.Sized("MN5", "n", "sg13_hv_nmos", 1.0, 2.0, 1, 15)}
+    text = "\n".join(f"{name}_{key} = 2e-9" for name in ("mn1", "mn5") for key in study.KEYS)
+    found = study.read_node(text, sized)
+    assert found["MN1"]["gm"] == pytest.approx(8e-9)
+    assert found["MN1"]["cgg"] == pytest.approx(8e-9)
+    assert found["MN5"]["gds"] == pytest.approx(2e-9 / 15)
+    assert found["MN5"]["cdd"] == pytest.approx(2e-9)
+
+
+# ----------------------------------------------------------------------
+# Pick
+# ----------------------------------------------------------------------
+
+def result(noise=(150.0, 180.0), margin=(65.0, 61.0), failures=()):
+    rows = {corner: {"vn_nv": vn, "pm_deg": pm} for corner, vn, pm in zip(("tt", "ss_hot"), noise, margin)}
+    return {"rows": rows, "failures": list(failures)}
+
+
+def test_worst_takes_the_greatest_or_least_in_both_orders():
+    assert study.worst(result((150.0, 180.0))["rows"], "vn_nv") == ("ss_hot", 180.0)
+    assert study.worst(result((180.0, 150.0))["rows"], "vn_nv") == ("tt", 180.0)
+    assert study.worst(result(margin=(61.0, 65.0))["rows"], "pm_deg", greatest=False) == ("tt", 61.0)
+    assert study.worst(result(margin=(65.0, 61.0))["rows"], "pm_deg", greatest=False) == ("ss_hot", 61.0)
+    rows = result()["rows"]
+    rows["ss_hot"]["vn_nv"] = float("nan")
+    assert study.worst(rows, "vn_nv")[0] == "ss_hot"
+
+
+def test_pick_takes_the_lowest_worst_noise_in_both_orders():
+    low, high = study.Point(50, "design"), study.Point(25, "design")
+    assert study.pick({low: result((150.0, 170.0)), high: result((150.0, 190.0))}) == low
+    assert study.pick({high: result((150.0, 190.0)), low: result((150.0, 170.0))}) == low
+
+
+@pytest.mark.parametrize("values", [{"noise": (150.0, 200.01)}, {"margin": (65.0, 59.99)},
+                                    {"failures": [("tt", "ugb", "tt: UGB 224.9 kHz is under 225 kHz")]}])
+def test_pick_refuses_a_point_just_past_a_limit(values):
+    assert study.pick({study.Point(50, "design"): result(**values)}) is None
+
+
+def test_pick_takes_a_point_at_each_limit():
+    point = study.Point(50, "design")
+    assert study.pick({point: result((150.0, 200.0), (65.0, 60.0))}) == point
+
+
+# ----------------------------------------------------------------------
+# The study's figures against a hand calculation and a second simulation
+# ----------------------------------------------------------------------
+
+def signed_off(kit_name, tmp_path):
+    """The kit's design at tt: its first-stage parts at the operating point and its noise plot."""
+    from paperpad import tables
+    kit = kits.get(kit_name)
+    design = size.load(kits.ROOT / "designs" / f"opamp_{kit.name}.toml")
+    devices, _ = size.size_devices(kit, design["intents"], tables.load(kit), design["form"])
+    path = kits.ROOT / "cells" / f"opamp_{kit.name}.spice"
+    corner = kit.corner("tt")
+    sides, tail = study.FIRST_STAGE[design["form"]]
+    node_devices = {name: devices[name] for name in (*sides, tail)}
+    texts = spice.run_many(kit, [(study.noise_deck(kit, design, path, corner), tmp_path / "noise", "noise"),
+                                 (study.node_deck(kit, design, path, corner, node_devices), tmp_path / "nodes", "nodes")])
+    twins = {name: entry[5] or name for name, entry in netlist.topology(design["form"]).items()}
+    pair = [name for name in devices if twins[name] in sides[:2]]
+    load = [name for name in devices if twins[name] in sides[2:]]
+    models = [device.model for device in kit.devices]
+    shares = study.noise_shares(spice.read_columns(tmp_path / "noise" / "noise.raw"), models, pair, load, 2)
+    return kit, design, path, corner, study.read_node(texts[1], node_devices), shares
+
+
+@pytest.mark.parametrize("kit_name", [
+    "sg13g2",
+    pytest.param("sky130", marks=pytest.mark.xfail(
+        strict=True, reason="known miss paperpad:miss:sky130_pair_noise_floor in signoff/pending")),
+])
+def test_pair_noise_share_against_the_weak_inversion_floor(tmp_path, kit_name):
+    # The white part of the pair's share, referred to the input, against 2 x 2 q ID / gm^2 with ID
+    # and the composite's gm from the operating point. A factor of 2 in either falls outside.
+    # The SKY130 pfet_01v8 model gives a channel noise of about 0.4 x 2 q ID in weak inversion,
+    # so on SKY130 the pair reads about 0.37 of this floor.
+    _, design, _, _, parts, shares = signed_off(kit_name, tmp_path)
+    lower, upper = study.FIRST_STAGE[design["form"]][0][:2]
+    white = (shares["vn_nv"] ** 2 * shares["pair_pct"] / 100 * (1 - shares["pair_flicker_pct"] / 100))
+    floor = study.white_floor_nv(parts[lower]["id"], study.composite_transconductance(parts[lower], parts[upper]))
+    print(f"\n{kit_name}: pair white part {math.sqrt(white):.1f} nV/rtHz against {floor:.1f} by hand")
+    assert white / floor ** 2 == pytest.approx(1.0, abs=0.3)
+
+
+def test_mirror_pole_against_an_ac_run(tmp_path):
+    # A 1 A AC current into d1 with the loop open (inn held by the ac bench's servo) reads the node's
+    # impedance, whose 3 dB fall is the pole that gm over C predicts.
+    kit, design, path, corner, parts, _ = signed_off("sky130", tmp_path)
+    mirror, _ = study.node_poles(parts, design["form"])
+    deck = "\n".join([
+        "* impedance of d1", *kit.model_lines(corner.process), f".option temp={corner.temp}", f".include {path}",
+        f"vdd vdd 0 {corner.vdd}", f"iref ibias 0 {design['iref']}", f"vp inp 0 dc {design['vcm']}",
+        f"xdut inp inn out ibias vdd 0 {design['cell']}", "cl out 0 5p", "eservo sense 0 out 0 1",
+        "rservo sense inn 1k", "cservo inn 0 1e9", "iinj 0 xdut.d1 dc 0 ac 1", ".control", "ac dec 40 1 1g",
+        "let z_db = db(v(xdut.d1))", "meas ac z_low find z_db at=1", "let z_edge = z_low - 3",
+        "meas ac pole_hz when z_db=$&z_edge fall=1", ".endc", ".end", ""])
+    found = spice.values(spice.run(kit, deck, tmp_path / "impedance", "impedance"))
+    print(f"\nmirror pole {mirror / 1000:.2f} kHz from gm over C, {found['pole_hz'] / 1000:.2f} kHz from the AC run")
+    assert mirror == pytest.approx(found["pole_hz"], rel=0.3)
+
+
+def test_load_mismatch_by_hand():
+    # 9 fingers of 2 um by 4 um: 72 um2, and sigma = A_VT sqrt(2 / 72) with the largest tt A_VT of sg13_hv_pmos.
+    from paperpad import tables
+    table = tables.load(kits.get("sg13g2"))
+    avt = table.summary[(table.summary["device"] == "sg13_hv_pmos") & (table.summary["corner"] == "tt")]["avt_mv_um"].max()
+    row = ("MP1", "load", 4.0, 2.0, 9, 1, 18.0, 0.03, 0.03, 8.5e-9, 1.2, 1e-7, "sg13_hv_pmos")
+    assert study.load_mismatch(table, row) == pytest.approx((72.0, avt * math.sqrt(2 / 72.0)))
+    assert 4.0 < avt < 5.0
+    with pytest.raises(study.StudyError, match="nokit_pmos"):
+        study.load_mismatch(table, row[:12] + ("nokit_pmos",))
