@@ -185,7 +185,7 @@ The SG13G2 first cut missed the gain row, and the plan moved the devices on n1 t
 4. Review of the first-stage current change
 ============================================
 
-Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the first-stage current change found five more by hand calculation. The table holds DR-24, whose fix is built. DR-23 and DR-25 to DR-29 are added with the bench, row and study that cover them.
+Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the first-stage current change found five more by hand calculation. The small-step bench, its row and the first-stage study cover parts of DR-23 and DR-25 to DR-29. The routing rule and the coupling table of DR-23 and DR-29, and the 225 kHz gate of check-design of DR-26, are not built yet, and signoff/pending lists them (paperpad:couplings, paperpad:ugb-gate-sg13g2).
 
 .. list-table::
    :header-rows: 1
@@ -197,12 +197,48 @@ Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the fi
      - Severity
      - Fix
      - Test or run
+   * - DR-23
+     - The loop probe does not see the input's coupling to n1
+     - The SG13G2 extraction of 2ce8727 holds 27.3 fF from inp to n1. At tt a 10 mV step overshoots by 19.0% to 21.8%, where a two-pole loop of the measured 55 degrees overshoots by 13.3%, and the closed loop peaks by 2.29 dB against 1.15 dB on the schematic.
+     - medium
+     - benches/smallstep.sp and the overshoot_small row of 18% or less in both configurations; n1 and n2 on no track beside an input net, and the couplings in the report.
+     - The bench: ``test_small_step_overshoot_of_the_two_pole_toy_on_both_edges`` and the other small-step tests. ``signoff sim signoff/opamp_sg13g2.toml smallstep`` on the extracted layout of 2e5b242 reads 20.5% (ff_hot) to 23.5% (ss_cold), against 12.6% to 13.5% on the schematic, so the row stands in signoff/pending; SKY130 reads 8.7% to 15.3% and meets it. The routing rule and the couplings: not covered yet (paperpad:couplings).
    * - DR-24
      - Two KLayout runs at once lose the kit's PCell library
      - A SKY130 fault build ran the SG13G2 layout while the other sign-off ran its own, and the library's preprocessed module, a file of fixed name in /tmp, was deleted under it. Eight runs at once lost the library in 2 of 24 loads with a shared temporary folder.
      - high
      - Every KLayout run gets a temporary folder of its own, and a fault build remakes its own kit only.
      - ``test_every_klayout_run_gets_a_temporary_folder_of_its_own`` and ``test_fault_builds_remake_their_own_kit_only``. ``make layout-race`` (eight SG13G2 layouts at once, three rounds) wrote 24 device libraries of 24 at commit 8011a7f, three times in a row (CI times, section 3).
+   * - DR-25
+     - The step bench in sign-off breaks the CI budget
+     - One corner of the step bench took 188 s on one core on the SG13G2 extraction, so seven corners add about 22 core-minutes.
+     - high
+     - The row reads the small step, whose edges have 32 us each; the step bench has no row, so sign-off does not run it, and it runs for the reports outside CI. The budget gets a measured line.
+     - ``signoff sim`` of the small step at the seven corners took 3 min 49 s of CPU on the SG13G2 extraction of 2e5b242 and 31 s on SKY130. The two-core run with the row: CI times, section 1.
+   * - DR-26
+     - The signed-off SG13G2 design fails the 225 kHz gate, and so does every probe of the study
+     - The signed-off design has 128.6 to 192.3 kHz on the schematic; the 50 nA probe keeps 52.7 degrees and the 100 nA probe 40.6 to 43.2 degrees against the 55 degree gate.
+     - high
+     - The gate is not lowered. The study sizes the driver's upper device to the gate at every point and takes a design only if it passes every gate of check-design at 225 kHz.
+     - The study's table (SG13G2 op-amp, section 5). check-design's own 225 kHz gate: not covered yet (paperpad:ugb-gate-sg13g2).
+   * - DR-27
+     - The study assumed that the margin past 400 kHz moves only with the stage-2 and follower currents
+     - The signed-off design carries at least 25.7 degrees of non-dominant lag at its UGB, yet the 50 nA probe kept 52.7 to 56.2 degrees at 2.5 times that frequency.
+     - medium
+     - The premise is dropped. The study prints the loop phase at 2 and 4 times the UGB and the poles of the mirror and tail nodes, and takes the load's lower device at its IC and at ten times it as an axis.
+     - The study's tables (SG13G2 op-amp, section 5; SKY130 op-amp, section 9). ``test_mirror_pole_against_an_ac_run`` holds the d1 pole from gm over C to an AC run within 30%.
+   * - DR-28
+     - The overshoot row is not predicted by the margin and is not measured before layout
+     - A two-pole loop at 50.0 degrees overshoots by 18.1% (damping 0.478). The schematic of 2ce8727 peaks by 1.15 dB at 62.4 to 64.3 degrees, which a two-pole loop shows near 52 degrees.
+     - medium
+     - The row stays at 18%. check-design and the study print the schematic small step at every corner, and the row stands in signoff/pending until the layout meets it.
+     - check-design's table of the small step (12.6% to 13.5% on the SG13G2 schematic, 6.5% to 9.9% on SKY130); the study's tables; the row opamp_sg13g2:spec:overshoot_small in signoff/pending.
+   * - DR-29
+     - The routing rule leaves out the ibias to out loop, and an overshoot read against the end of a ringing window can read anywhere from 0 to twice the ring
+     - 130 fF from out to ibias, a node of about 34 kOhm at 1 uA, reaches the mirror gates and n2 without passing the probe's break point.
+     - medium
+     - The overshoot is read from the level before the step and the nominal 10 mV, and a step that does not settle prints no row figure. out runs on no track beside ibias or a mirror gate net, and the report prints those couplings.
+     - ``test_small_step_settles_as_one_pole_by_hand``, ``test_small_step_that_rings_past_its_window_prints_no_settling`` and ``test_small_step_of_an_output_at_a_rail_prints_no_row_figure``. The routing rule and the couplings: not covered yet (paperpad:couplings).
 
 5. Not reached
 ==============

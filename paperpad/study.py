@@ -203,6 +203,14 @@ def device_of(name, models):
     return None
 
 
+def pair_and_load(devices, form):
+    """The devices of the input pair and of the load composite, twins included."""
+    (in_lower, in_upper, load_lower, load_upper), _ = FIRST_STAGE[form]
+    twins = {name: entry[5] or name for name, entry in netlist.topology(form).items()}
+    return ([name for name in devices if twins[name] in (in_lower, in_upper)],
+            [name for name in devices if twins[name] in (load_lower, load_upper)])
+
+
 def noise_shares(columns, models, pair, load, index):
     """Input noise in nV/rtHz and the power shares of the pair and the load, with the flicker part of each,
     at point `index` of the noise plot's columns."""
@@ -406,10 +414,7 @@ def evaluate(kit, design, table, points, ratios, corners, build):
         region = check.read_regions(corners, span["regions"], devices, report)
         benches = check.read_benches(bench_keys, span["benches"], FIGURES)
         models = [device.model for device in kit.devices]
-        (in_lower, in_upper, load_lower, load_upper), _ = FIRST_STAGE[design["form"]]
-        twins = {name: entry[5] for name, entry in netlist.topology(design["form"]).items()}
-        pair = [name for name in devices if (twins[name] or name) in (in_lower, in_upper)]
-        load = [name for name in devices if (twins[name] or name) in (load_lower, load_upper)]
+        pair, load = pair_and_load(devices, design["form"])
         rows = {}
         for corner, (_, folder, _), node_text in zip(corners, groups["noise"], span["nodes"]):
             columns = spice.read_columns(folder / "noise.raw")
@@ -418,10 +423,10 @@ def evaluate(kit, design, table, points, ratios, corners, build):
                 read_node(node_text, node_devices), design["form"]))
             found["a1_db"] = gains[corner.name]["a1"]
             rows[corner.name] = found
-        failures = check.findings(design["vcm"], windows, at_vcm, gains, {c: rows[c] for c in rows}, region,
-                                  design["form"], ugb_least=UGB_GATE_KHZ[kit.name])
+        failures = check.findings(design["vcm"], windows, at_vcm, gains, rows, region, design["form"],
+                                  ugb_least=UGB_GATE_KHZ[kit.name])
         sized = {row[0]: row for row in report}
-        area, sigma = load_mismatch(table, sized[load_lower])
+        area, sigma = load_mismatch(table, sized[FIRST_STAGE[design["form"]][0][2]])
         results[point] = {"rows": rows, "failures": failures, "ratio": ratios[point],
                           "driver_um": sized[DRIVER[design["form"]][1]][6], "load_um2": area, "load_sigma_mv": sigma}
     return results
@@ -485,14 +490,14 @@ def best(results):
 def format_results(results):
     lines = [f"{'point':14s}{'ratio':>7s}{'W um':>8s}  {'corner':8s}{'vn nV':>7s}{'pair%':>7s}{'1/f%':>6s}"
              f"{'load%':>7s}{'1/f%':>6s}{'UGB kHz':>9s}{'PM':>6s}{'ph2x':>7s}{'ph4x':>7s}{'mirr kHz':>9s}"
-             f"{'tail kHz':>9s}{'step%':>8s}{'gain dB':>8s}{'IDD uA':>8s}"]
+             f"{'tail kHz':>9s}{'step%':>10s}{'gain dB':>8s}{'IDD uA':>8s}"]
     for point, result in results.items():
         for index, (corner, row) in enumerate(result["rows"].items()):
             head = f"{point.name:14s}{result['ratio']:7.2f}{result['driver_um']:8.0f}" if index == 0 else " " * 29
             lines.append(f"{head}  {corner:8s}{row['vn_nv']:7.0f}{row['pair_pct']:7.1f}{row['pair_flicker_pct']:6.1f}"
                          f"{row['load_pct']:7.1f}{row['load_flicker_pct']:6.1f}{row['ugb_khz']:9.1f}{row['pm_deg']:6.1f}"
                          f"{row['phase_2x_deg']:7.1f}{row['phase_4x_deg']:7.1f}{row['mirror_khz']:9.1f}"
-                         f"{row['tail_khz']:9.1f}{check.percent(row['overshoot_small_pct'])}{row['gain_db']:8.1f}"
+                         f"{row['tail_khz']:9.1f}{check.percent(row['overshoot_small_pct'], 10)}{row['gain_db']:8.1f}"
                          f"{row['idd_ua']:8.2f}")
         gates = "; ".join(text for _, _, text in result["failures"][:3])
         more = len(result["failures"]) - 3

@@ -306,9 +306,7 @@ def signed_off(kit_name, tmp_path):
     node_devices = {name: devices[name] for name in (*sides, tail)}
     texts = spice.run_many(kit, [(study.noise_deck(kit, design, path, corner), tmp_path / "noise", "noise"),
                                  (study.node_deck(kit, design, path, corner, node_devices), tmp_path / "nodes", "nodes")])
-    twins = {name: entry[5] or name for name, entry in netlist.topology(design["form"]).items()}
-    pair = [name for name in devices if twins[name] in sides[:2]]
-    load = [name for name in devices if twins[name] in sides[2:]]
+    pair, load = study.pair_and_load(devices, design["form"])
     models = [device.model for device in kit.devices]
     shares = study.noise_shares(spice.read_columns(tmp_path / "noise" / "noise.raw"), models, pair, load, 2)
     return kit, design, path, corner, study.read_node(texts[1], node_devices), shares
@@ -359,3 +357,41 @@ def test_load_mismatch_by_hand():
     assert 4.0 < avt < 5.0
     with pytest.raises(study.StudyError, match="nokit_pmos"):
         study.load_mismatch(table, row[:12] + ("nokit_pmos",))
+
+
+def test_loop_phase_at_two_and_four_times_the_ugb_of_the_toy(tmp_path):
+    # The two-pole toy of the bench tests (A0 = 1000, poles at 100 Hz and 1 / (2 pi 200 kOhm 5 pF)):
+    # its loop phase at f is -atan(f / 100 Hz) - atan(f / f2), read at 2 and 4 times the crossing.
+    lines = (kits.ROOT / "benches" / "loop.sp").read_text().split("\n")[1:]
+    body = [line for line in lines if line.strip().lower() != ".end"]
+    end = body.index(".endc")
+    body[end:end] = study.LOOP_PHASES
+    toy = kits.ROOT / "tests" / "cases" / "toy_opamp.sp"
+    deck = "\n".join(["* loop phases of the toy", ".param vdd=1.8 vcm=0.3 iref=1e-6 rout=200e3", f".include {toy}",
+                      *body, ".end", ""])
+    found = spice.values(spice.run(kits.get("sky130"), deck, tmp_path / "loop", "loop"))
+    second = 1 / (2 * math.pi * 200e3 * 5e-12)
+    for name, factor in (("phase_2x_deg", 2), ("phase_4x_deg", 4)):
+        frequency = factor * found["ugb_khz"] * 1000
+        expected = -math.degrees(math.atan(frequency / 100.0) + math.atan(frequency / second))
+        assert found[name] == pytest.approx(expected, abs=0.5)
+    # The phase falls with frequency, so a swap of the two reads shows here.
+    assert found["phase_4x_deg"] < found["phase_2x_deg"] - 5
+
+
+def test_pair_and_load_take_their_twins():
+    design = size.load(DESIGN)
+    pair, load = study.pair_and_load({name: None for name in netlist.topology(design["form"])}, design["form"])
+    assert sorted(pair) == ["MN1", "MN2", "MN3", "MN4"]
+    assert sorted(load) == ["MP1", "MP2", "MP3", "MP4"]
+
+
+def test_pick_line_names_the_pick_or_the_best_reached():
+    quiet, steady = study.Point(100, "raised"), study.Point(8.5, "design")
+    results = {quiet: result((150.0, 190.0), (45.0, 41.0)), steady: result((450.0, 560.0), (64.0, 62.0))}
+    line = study.format_pick(results, "sg13g2")
+    assert line.startswith("pick: none")
+    assert "190 nV/rtHz (100nA_raised, 41.0 degrees)" in line
+    assert "62.0 degrees (8.5nA_design, 560 nV/rtHz)" in line
+    results[quiet] = result((150.0, 190.0), (65.0, 61.0))
+    assert study.format_pick(results, "sg13g2").startswith("pick: 100nA_raised")
