@@ -128,6 +128,18 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
+def _job_or_error(arguments):
+    try:
+        return _job(arguments)
+    except SpiceError as error:
+        return error
+
+
+def run_each(kit, jobs, workers=None):
+    """As run_many, but a run that fails gives its SpiceError in its place and the others go on."""
+    return side_by_side(_job_or_error, [(kit.name, deck, folder, name) for deck, folder, name in jobs], workers)
+
+
 def run_many(kit, jobs, workers=None):
     """Run (deck, folder, name) jobs side by side, one ngspice a worker."""
     return side_by_side(_job, [(kit.name, deck, folder, name) for deck, folder, name in jobs], workers)

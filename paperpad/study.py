@@ -41,6 +41,7 @@ PM_PICK_DEG = 60.0
 FLICKER = {"flicker", "1overf"}
 LOOP_PHASES = ["let f_2x = 2000 * ugb_khz", "let f_4x = 4000 * ugb_khz",
                "meas ac phase_2x_deg find loop_deg at=$&f_2x", "meas ac phase_4x_deg find loop_deg at=$&f_4x"]
+LOOP = {"loop": ["ugb_khz", "pm_deg"]}
 FIGURES = {"loop": ["ugb_khz", "pm_deg", "phase_2x_deg", "phase_4x_deg"], "ac": ["gain_db"], "op": ["idd_ua"],
            "smallstep": ["overshoot_small_pct", "settle_small_us"]}
 # operating-point parameters of a device, by the kit's name for them
@@ -362,29 +363,54 @@ def size_drivers(kit, design, table, points, corners, build):
     tried = {point: [] for point in points}
     ratios = {point: driver_ratio(point_intents(kit, design, table, point), design["form"]) * point.current_na
               / (design["intents"][FIRST_STAGE[design["form"]][0][0]].current * 1e9) for point in points}
+    void = {}
     for round_ in range(ROUNDS):
         jobs, keys = [], []
         for point in points:
-            _, _, path = write_point(kit, design, table, point, ratios[point], build / point.name / f"round{round_}")
-            found, names = check.bench_jobs(kit, design, path, build / point.name / f"round{round_}", corners,
-                                            {"loop": ["ugb_khz", "pm_deg"]})
+            if point in void:
+                continue
+            folder = build / point.name / f"round{round_}"
+            try:
+                _, _, path = write_point(kit, design, table, point, ratios[point], folder)
+            except size.DesignError as error:
+                void[point] = f"sizing at driver ratio {ratios[point]:.3g}: {error}"
+                continue
+            found, names = check.bench_jobs(kit, design, path, folder, corners, LOOP)
             jobs += found
             keys.append((point, names))
-        texts = spice.run_many(kit, jobs)
+        texts = spice.run_each(kit, jobs)
         for point, names in keys:
-            figures = check.read_benches(names, texts[:len(names)], {"loop": ["ugb_khz", "pm_deg"]})
-            texts = texts[len(names):]
+            span, texts = texts[:len(names)], texts[len(names):]
+            try:
+                figures = check.read_benches(names, texts_of(span), LOOP)
+            except (spice.SpiceError, StudyError) as error:
+                void[point] = f"loop bench at driver ratio {ratios[point]:.3g}: {error}"
+                continue
             tried[point].append((ratios[point], min(found["ugb_khz"] for found in figures.values())))
             ratios[point] = next_ratio(tried[point], target)
-    return {point: (ratios[point], tried[point]) for point in points}
+    return {point: (ratios[point], tried[point], void.get(point)) for point in points}
+
+
+def texts_of(span):
+    """The logs of a point's runs, or the first failure among them."""
+    for text in span:
+        if isinstance(text, spice.SpiceError):
+            raise text
+    return span
 
 
 def evaluate(kit, design, table, points, ratios, corners, build):
-    """Every figure of every point at every corner, all runs of the kit in one process pool."""
-    plans, jobs = {}, []
+    """Every figure of every point at every corner, all runs of the kit in one process pool.
+
+    A point whose sizing, run or reading fails is void, with the reason, and the others go on."""
+    plans, jobs, results = {}, [], {}
     for point in points:
         folder = build / point.name / "final"
-        devices, report, path = write_point(kit, design, table, point, ratios[point], folder)
+        try:
+            devices, report, path = write_point(kit, design, table, point, ratios[point], folder)
+        except size.DesignError as error:
+            results[point] = {"void": f"sizing at driver ratio {ratios[point]:.3g}: {error}", "ratio": ratios[point]}
+            continue
         first = FIRST_STAGE[design["form"]]
         node_devices = {name: devices[name] for name in (*first[0], first[1])}
         groups = {
@@ -402,34 +428,43 @@ def evaluate(kit, design, table, points, ratios, corners, build):
         for group in groups.values():
             jobs += group
         plans[point] = (devices, report, groups, bench_keys, start, node_devices)
-    texts = spice.run_many(kit, jobs)
-    results = {}
+    texts = spice.run_each(kit, jobs)
     for point, (devices, report, groups, bench_keys, start, node_devices) in plans.items():
-        span = {}
-        for name, group in groups.items():
-            span[name] = texts[start:start + len(group)]
-            start += len(group)
-        windows, at_vcm = size.read_windows(kit, design, report, groups["window"], corners)
-        gains = size.read_gains(corners, span["gains"])
-        region = check.read_regions(corners, span["regions"], devices, report)
-        benches = check.read_benches(bench_keys, span["benches"], FIGURES)
-        models = [device.model for device in kit.devices]
-        pair, load = pair_and_load(devices, design["form"])
-        rows = {}
-        for corner, (_, folder, _), node_text in zip(corners, groups["noise"], span["nodes"]):
-            columns = spice.read_columns(folder / "noise.raw")
-            found = {**benches[corner.name], **noise_shares(columns, models, pair, load, 2)}
-            found["mirror_khz"], found["tail_khz"] = (pole / 1000 for pole in node_poles(
-                read_node(node_text, node_devices), design["form"]))
-            found["a1_db"] = gains[corner.name]["a1"]
-            rows[corner.name] = found
-        failures = check.findings(design["vcm"], windows, at_vcm, gains, rows, region, design["form"],
-                                  ugb_least=UGB_GATE_KHZ[kit.name])
-        sized = {row[0]: row for row in report}
-        area, sigma = load_mismatch(table, sized[FIRST_STAGE[design["form"]][0][2]])
-        results[point] = {"rows": rows, "failures": failures, "ratio": ratios[point],
-                          "driver_um": sized[DRIVER[design["form"]][1]][6], "load_um2": area, "load_sigma_mv": sigma}
-    return results
+        try:
+            results[point] = read_point(kit, design, table, corners, texts, devices, report, groups, bench_keys,
+                                        start, node_devices)
+        except (spice.SpiceError, StudyError, size.DesignError) as error:
+            results[point] = {"void": str(error)}
+        results[point]["ratio"] = ratios[point]
+    return {point: results[point] for point in points}
+
+
+def read_point(kit, design, table, corners, texts, devices, report, groups, bench_keys, start, node_devices):
+    """The figures of one point from its span of the pool's logs."""
+    span = {}
+    for name, group in groups.items():
+        span[name] = texts_of(texts[start:start + len(group)])
+        start += len(group)
+    windows, at_vcm = size.read_windows(kit, design, report, groups["window"], corners)
+    gains = size.read_gains(corners, span["gains"])
+    region = check.read_regions(corners, span["regions"], devices, report)
+    benches = check.read_benches(bench_keys, span["benches"], FIGURES)
+    models = [device.model for device in kit.devices]
+    pair, load = pair_and_load(devices, design["form"])
+    rows = {}
+    for corner, (_, folder, _), node_text in zip(corners, groups["noise"], span["nodes"]):
+        columns = spice.read_columns(folder / "noise.raw")
+        found = {**benches[corner.name], **noise_shares(columns, models, pair, load, 2)}
+        found["mirror_khz"], found["tail_khz"] = (pole / 1000 for pole in node_poles(
+            read_node(node_text, node_devices), design["form"]))
+        found["a1_db"] = gains[corner.name]["a1"]
+        rows[corner.name] = found
+    failures = check.findings(design["vcm"], windows, at_vcm, gains, rows, region, design["form"],
+                              ugb_least=UGB_GATE_KHZ[kit.name])
+    sized = {row[0]: row for row in report}
+    area, sigma = load_mismatch(table, sized[FIRST_STAGE[design["form"]][0][2]])
+    return {"rows": rows, "failures": failures, "driver_um": sized[DRIVER[design["form"]][1]][6],
+            "load_um2": area, "load_sigma_mv": sigma}
 
 
 def run(kit_name, build, currents_na, loads=LOADS):
@@ -441,10 +476,13 @@ def run(kit_name, build, currents_na, loads=LOADS):
     points = [Point(current, load) for current in currents_na for load in loads]
     folder = Path(build) / "study" / kit.name
     sized = size_drivers(kit, design, table, points, corners, folder)
-    results = evaluate(kit, design, table, points, {point: sized[point][0] for point in points}, corners, folder)
+    kept = [point for point in points if sized[point][2] is None]
+    results = evaluate(kit, design, table, kept, {point: sized[point][0] for point in kept}, corners, folder)
     for point in points:
-        results[point]["tried"] = sized[point][1]
-    return results
+        ratio, tried, void = sized[point]
+        results[point] = {"void": void, "ratio": ratio} if void else results[point]
+        results[point]["tried"] = tried
+    return {point: results[point] for point in points}
 
 
 # ----------------------------------------------------------------------
@@ -466,10 +504,12 @@ def worst(rows, figure, greatest=True):
 
 
 def pick(results):
-    """(point, reason): the point with the lowest worst-corner noise that passes every gate, meets the
-    noise row at every corner and keeps PM_PICK_DEG at every corner; None where no point does."""
+    """The point with the lowest worst-corner noise that passes every gate, meets the noise row at every
+    corner and keeps PM_PICK_DEG at every corner; None where no point does. A void point is none."""
     chosen = None
     for point, result in results.items():
+        if result.get("void"):
+            continue
         noise = worst(result["rows"], "vn_nv")[1]
         margin = worst(result["rows"], "pm_deg", greatest=False)[1]
         if result["failures"] or not noise <= NOISE_ROW_NV or not margin >= PM_PICK_DEG:
@@ -482,8 +522,11 @@ def pick(results):
 def best(results):
     """The lowest worst-corner noise of any point, and the highest worst-corner margin of any point,
     each with its point."""
-    noise = min(results, key=lambda point: worst(results[point]["rows"], "vn_nv")[1])
-    margin = max(results, key=lambda point: worst(results[point]["rows"], "pm_deg", greatest=False)[1])
+    measured = [point for point, result in results.items() if not result.get("void")]
+    if not measured:
+        raise StudyError("every point of the study is void")
+    noise = min(measured, key=lambda point: worst(results[point]["rows"], "vn_nv")[1])
+    margin = max(measured, key=lambda point: worst(results[point]["rows"], "pm_deg", greatest=False)[1])
     return noise, margin
 
 
@@ -492,6 +535,9 @@ def format_results(results):
              f"{'load%':>7s}{'1/f%':>6s}{'UGB kHz':>9s}{'PM':>6s}{'ph2x':>7s}{'ph4x':>7s}{'mirr kHz':>9s}"
              f"{'tail kHz':>9s}{'step%':>10s}{'gain dB':>8s}{'IDD uA':>8s}"]
     for point, result in results.items():
+        if result.get("void"):
+            lines.append(f"{point.name:14s}{result['ratio']:7.2f}{'':8s}  void: {result['void']}")
+            continue
         for index, (corner, row) in enumerate(result["rows"].items()):
             head = f"{point.name:14s}{result['ratio']:7.2f}{result['driver_um']:8.0f}" if index == 0 else " " * 29
             lines.append(f"{head}  {corner:8s}{row['vn_nv']:7.0f}{row['pair_pct']:7.1f}{row['pair_flicker_pct']:6.1f}"

@@ -395,3 +395,27 @@ def test_pick_line_names_the_pick_or_the_best_reached():
     assert "62.0 degrees (8.5nA_design, 560 nV/rtHz)" in line
     results[quiet] = result((150.0, 190.0), (65.0, 61.0))
     assert study.format_pick(results, "sg13g2").startswith("pick: 100nA_raised")
+
+
+def test_a_failed_run_voids_its_point_and_no_other():
+    failure = spice.SpiceError("ngspice failed in a folder: timestep too small")
+    assert study.texts_of(["a", "b"]) == ["a", "b"]
+    with pytest.raises(spice.SpiceError, match="timestep"):
+        study.texts_of(["a", failure, "b"])
+    void, kept = study.Point(100, "raised"), study.Point(8.5, "design")
+    results = {void: {"void": "loop bench at driver ratio 25: timestep too small", "ratio": 25.0},
+               kept: result((150.0, 190.0), (65.0, 61.0))}
+    assert study.pick(results) == kept
+    assert study.best(results) == (kept, kept)
+    assert "100nA_raised    25.00          void: loop bench" in study.format_results({void: results[void]})
+    with pytest.raises(study.StudyError, match="every point"):
+        study.best({void: results[void]})
+
+
+def test_run_each_gives_a_failed_run_in_its_place(tmp_path):
+    kit = kits.get("sky130")
+    good = "* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet va = v(a)\nprint va\n.endc\n.end\n"
+    bad = "* bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nnokit_command\n.endc\n.end\n"
+    found = spice.run_each(kit, [(bad, tmp_path / "bad", "bad"), (good, tmp_path / "good", "good")], workers=2)
+    assert isinstance(found[0], spice.SpiceError)
+    assert spice.values(found[1])["va"] == pytest.approx(1.0)
