@@ -331,8 +331,21 @@ def node_poles(parts, form):
 # Runs
 # ----------------------------------------------------------------------
 
+def widest_finger(table, model):
+    """The widest finger that the IC tables hold for a model."""
+    widths = table.summary.loc[table.summary["device"] == model, "w_um"]
+    if widths.empty:
+        raise StudyError(f"the IC tables hold no {model}")
+    return float(widths.max())
+
+
 def point_intents(kit, design, table, point, ratio=None):
+    """The intents of a point. The driver's upper device is drawn in the widest finger that the tables
+    hold, because a netlist writes each finger as an instance, and a driver of thousands of fingers
+    of 1 um takes ngspice tens of minutes a run."""
     intents = scaled(design["intents"], design["form"], point.current_na * 1e-9)
+    upper = DRIVER[design["form"]][1]
+    intents[upper] = dataclasses.replace(intents[upper], finger=widest_finger(table, intents[upper].model))
     if point.load == "raised":
         *_, lower, _ = FIRST_STAGE[design["form"]][0]
         intents = raised_load(intents, design["form"], longest_length(table, intents[lower].model))
@@ -361,8 +374,19 @@ def size_drivers(kit, design, table, points, corners, build):
     every point of a round in one process pool."""
     target = UGB_GATE_KHZ[kit.name] * AIM
     tried = {point: [] for point in points}
-    ratios = {point: driver_ratio(point_intents(kit, design, table, point), design["form"]) * point.current_na
-              / (design["intents"][FIRST_STAGE[design["form"]][0][0]].current * 1e9) for point in points}
+    # A first run of the design's own current and ratio sets where the rounds start: the UGB
+    # follows gm1, so each point starts from the design's ratio times its current over the
+    # design's, times the design's lowest UGB over the aim.
+    design_na = design["intents"][FIRST_STAGE[design["form"]][0][0]].current * 1e9
+    design_ratio = driver_ratio(design["intents"], design["form"])
+    reference = Point(design_na, "design")
+    _, _, path = write_point(kit, design, table, reference, design_ratio, build / "reference")
+    jobs, names = check.bench_jobs(kit, design, path, build / "reference", corners, LOOP)
+    try:
+        lowest = min(found["ugb_khz"] for found in check.read_benches(names, spice.run_many(kit, jobs), LOOP).values())
+    except spice.SpiceError as error:
+        raise StudyError(f"the loop bench of the design's own point failed: {error}") from None
+    ratios = {point: design_ratio * point.current_na / design_na * lowest / target for point in points}
     void = {}
     for round_ in range(ROUNDS):
         jobs, keys = [], []
@@ -545,6 +569,8 @@ def format_results(results):
                          f"{row['phase_2x_deg']:7.1f}{row['phase_4x_deg']:7.1f}{row['mirror_khz']:9.1f}"
                          f"{row['tail_khz']:9.1f}{check.percent(row['overshoot_small_pct'], 10)}{row['gain_db']:8.1f}"
                          f"{row['idd_ua']:8.2f}")
+        rounds = ", ".join(f"{ratio:.3g} to {ugb:.1f} kHz" for ratio, ugb in result.get("tried", []))
+        lines.append(f"{'':29s}  driver rounds, ratio to lowest UGB: {rounds}")
         gates = "; ".join(text for _, _, text in result["failures"][:3])
         more = len(result["failures"]) - 3
         lines.append(f"{'':29s}  load lower pair {result['load_um2']:.0f} um2 a device, threshold sigma "

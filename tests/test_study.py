@@ -419,3 +419,18 @@ def test_run_each_gives_a_failed_run_in_its_place(tmp_path):
     found = spice.run_each(kit, [(bad, tmp_path / "bad", "bad"), (good, tmp_path / "good", "good")], workers=2)
     assert isinstance(found[0], spice.SpiceError)
     assert spice.values(found[1])["va"] == pytest.approx(1.0)
+
+
+def test_the_driver_takes_the_widest_tabled_finger():
+    from paperpad import tables
+    table = tables.load(kits.get("sg13g2"))
+    design = size.load(DESIGN)
+    assert study.widest_finger(table, "sg13_hv_pmos") == 2.0
+    intents = study.point_intents(kits.get("sg13g2"), design, table, study.Point(8.5, "design"))
+    upper = study.DRIVER[design["form"]][1]
+    assert intents[upper].finger == 2.0
+    assert design["intents"][upper].finger == 1.0
+    with pytest.raises(study.StudyError, match="nokit_pmos"):
+        study.widest_finger(table, "nokit_pmos")
+    with pytest.raises(study.StudyError, match="load"):
+        study.point_intents(kits.get("sg13g2"), design, table, study.Point(8.5, "nokit"))
