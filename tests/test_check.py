@@ -137,3 +137,33 @@ def test_benches_take_the_sign_off_options(tmp_path, monkeypatch):
     (tmp_path / "signoff" / "opamp_sg13g2.toml").write_text("[spice\n")
     with pytest.raises(check.CheckError):
         check.signoff_options(kit)
+
+
+def test_an_unsettled_small_step_reads_nan_and_any_other_missing_figure_fails():
+    import math
+    from paperpad import spice
+    keys = [("tt", "loop"), ("tt", "smallstep")]
+    texts = ["ugb_khz = 150\npm_deg = 60\n", "overshoot_up_pct = 31.0\novershoot_down_pct = 30.2\n"]
+    found = check.read_benches(keys, texts)
+    assert found["tt"]["ugb_khz"] == 150.0
+    assert math.isnan(found["tt"]["overshoot_small_pct"]) and math.isnan(found["tt"]["settle_small_us"])
+    assert check.percent(found["tt"]["overshoot_small_pct"], 10) == " unsettled"
+    assert check.percent(12.34) == "    12.3"
+    with pytest.raises(spice.SpiceError, match="pm_deg"):
+        check.read_benches(keys, ["ugb_khz = 150\n", texts[1]])
+
+
+def test_extra_control_lines_go_before_the_one_endc(tmp_path, monkeypatch):
+    kit = kits.get("sky130")
+    design = {"cell": "opamp", "vcm": 0.3, "iref": 1e-6}
+    corner = kit.corner("tt")
+    deck = check.bench_deck(kit, design, tmp_path / "cell.spice", corner, "loop", ["print extra_line"])
+    lines = deck.split("\n")
+    assert lines.index("print extra_line") == lines.index(".endc") - 1
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "loop.sp").write_text("* two ends\n.control\n.endc\n.control\n.endc\n.end\n")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "opamp_sky130.toml").write_text("")
+    monkeypatch.setattr(check.kits, "ROOT", tmp_path)
+    with pytest.raises(check.CheckError, match="2 .endc lines"):
+        check.bench_deck(kit, design, tmp_path / "cell.spice", corner, "loop", ["print extra_line"])
