@@ -53,7 +53,8 @@ def do_check_design(arguments):
 
 
 def do_study(arguments):
-    results = study.run(arguments.kit, arguments.build, study.parse_currents(arguments.currents))
+    results = study.run(arguments.kit, arguments.build, study.parse_currents(arguments.currents),
+                        study.parse_loads(arguments.loads))
     print(f"first-stage current a side and load, with the driver's upper device sized to "
           f"{study.UGB_GATE_KHZ[arguments.kit]:g} kHz, against the figures of the schematic at every corner")
     print(study.format_results(results))
@@ -98,6 +99,7 @@ def parser():
             step.add_argument("--design", type=Path, help="a trial design file, sized under --build and printed, not judged")
         if name == "study":
             step.add_argument("--currents", default="8.5,25,50,100", help="first-stage currents a side in nA, comma-separated")
+            step.add_argument("--loads", default="design,raised", help="load settings, comma-separated: design, raised")
     return top
 
 

@@ -167,6 +167,15 @@ def parse_currents(text):
     return values
 
 
+def parse_loads(text):
+    """Load settings from a comma-separated list, each one of LOADS, at least one."""
+    values = [item.strip() for item in text.split(",") if item.strip()]
+    unknown = [value for value in values if value not in LOADS]
+    if not values or unknown:
+        raise StudyError(f"{text!r}: the loads are one or more of {', '.join(LOADS)}")
+    return tuple(dict.fromkeys(values))
+
+
 def corners_of(kit, names=None):
     try:
         return [kit.corner(name) for name in names] if names else kit.corners()

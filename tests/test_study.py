@@ -434,3 +434,11 @@ def test_the_driver_takes_the_widest_tabled_finger():
         study.widest_finger(table, "nokit_pmos")
     with pytest.raises(study.StudyError, match="load"):
         study.point_intents(kits.get("sg13g2"), design, table, study.Point(8.5, "nokit"))
+
+
+def test_loads_are_read_and_unknown_ones_fail():
+    assert study.parse_loads("design") == ("design",)
+    assert study.parse_loads("raised, design,raised") == ("raised", "design")
+    for text in ("", "nokit", "design,nokit"):
+        with pytest.raises(study.StudyError):
+            study.parse_loads(text)
