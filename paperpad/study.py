@@ -21,7 +21,8 @@ DRIVER = {
 }
 
 # The schematic UGB gate of plan section 5: the row's 100 kHz over the ratio of extracted to
-# schematic UGB, 0.45 on the SG13G2 first cut. The driver's upper device is sized so that the
+# schematic UGB, 0.45 on the SG13G2 first cut. The thick-oxide layout of aba46d2 measured a ratio
+# of 1.16 to 1.27 instead, and the gate stays. The driver's upper device is sized so that the
 # lowest UGB of the seven corners lands AIM over the gate.
 UGB_GATE_KHZ = {"sky130": 120.0, "sg13g2": 225.0}
 AIM = 1.03
