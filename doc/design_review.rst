@@ -220,19 +220,19 @@ Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the fi
      - The signed-off design has 128.6 to 192.3 kHz on the schematic; the 50 nA probe keeps 52.7 degrees and the 100 nA probe 40.6 to 43.2 degrees against the 55 degree gate.
      - high
      - The gate is not lowered. The study sizes the driver's upper device to the gate at every point and takes a design only if it passes every gate of check-design at 225 kHz.
-     - The study's table (SG13G2 op-amp, section 5). check-design's own 225 kHz gate: not covered yet (paperpad:ugb-gate-sg13g2).
+     - The study's table (SG13G2 op-amp, section 5): at 8.5 nA a driver ratio of 2.16 (MP8 332 um) gives 232.2 to 343.5 kHz at 62.1 to 65.1 degrees, and at 25 nA a ratio of 6.75 keeps every gate; 50 and 100 nA miss the 55 degree gate. check-design's own 225 kHz gate: not covered yet (paperpad:ugb-gate-sg13g2).
    * - DR-27
      - The study assumed that the margin past 400 kHz moves only with the stage-2 and follower currents
      - The signed-off design carries at least 25.7 degrees of non-dominant lag at its UGB, yet the 50 nA probe kept 52.7 to 56.2 degrees at 2.5 times that frequency.
      - medium
      - The premise is dropped. The study prints the loop phase at 2 and 4 times the UGB and the poles of the mirror and tail nodes, and takes the load's lower device at its IC and at ten times it as an axis.
-     - The study's tables (SG13G2 op-amp, section 5; SKY130 op-amp, section 9). ``test_mirror_pole_against_an_ac_run`` holds the d1 pole from gm over C to an AC run within 30%.
+     - The study's tables (SG13G2 op-amp, section 5; SKY130 op-amp, first cut, section 9). With the driver held at the gate, the SG13G2 margin falls from 62.1 to 46.4 degrees (worst corner) from 8.5 to 100 nA, and the loop phase at twice the UGB from -123 to -156 degrees, while the d1 pole moves only from 46 to 75 kHz up to 61 to 100 kHz. ``test_mirror_pole_against_an_ac_run`` holds the d1 pole from gm over C to an AC run within 30%, and ``test_loop_phase_at_two_and_four_times_the_ugb_of_the_toy`` the two phases to a hand calculation.
    * - DR-28
      - The overshoot row is not predicted by the margin and is not measured before layout
      - A two-pole loop at 50.0 degrees overshoots by 18.1% (damping 0.478). The schematic of 2ce8727 peaks by 1.15 dB at 62.4 to 64.3 degrees, which a two-pole loop shows near 52 degrees.
      - medium
      - The row stays at 18%. check-design and the study print the schematic small step at every corner, and the row stands in signoff/pending until the layout meets it.
-     - check-design's table of the small step (12.6% to 13.5% on the SG13G2 schematic, 6.5% to 9.9% on SKY130); the study's tables; the row opamp_sg13g2:spec:overshoot_small in signoff/pending.
+     - check-design's table of the small step in the .ci/run at d9022a0 (12.6% to 13.5% on the SG13G2 schematic, 6.5% to 9.4% on SKY130); the study's tables; the row opamp_sg13g2:spec:overshoot_small in signoff/pending.
    * - DR-29
      - The routing rule leaves out the ibias to out loop, and an overshoot read against the end of a ringing window can read anywhere from 0 to twice the ring
      - 130 fF from out to ibias, a node of about 34 kOhm at 1 uA, reaches the mirror gates and n2 without passing the probe's break point.

@@ -7,7 +7,7 @@ SG13G2 op-amp
 
 The SG13G2 op-amp is the three-stage composite cascode op-amp in the complement of the SKY130 form: an NMOS composite input pair, a PMOS composite load, a PMOS composite driver over an NMOS current-source load, and a PMOS source follower in its own n-well tied to out. It has no compensation capacitor. It runs from 1.2 V with VCM at 0.78 V and a 1.0 uA reference drawn out of ibias, which enters through the PMOS diode MP6, so MP11 and MN11 give the NMOS reference of the tail and of the stage-2 load.
 
-Every device whose gate or drain lies on n1 is a thick-oxide device: the input composite (MN1 to MN4), the composite load (MP1 to MP4) and the stage-2 driver (MP7, MP8). The stage-2 load MN7 and with it the NMOS reference MN11 and the tail MN5 are thick-oxide as well. The follower and the PMOS reference stay thin-oxide, because the window needs their low threshold. This design meets every binding row at the seven corners on the extracted netlist. Sections 10 and 11 keep the three thin-oxide sizings that came before it.
+Every device whose gate or drain lies on n1 is a thick-oxide device: the input composite (MN1 to MN4), the composite load (MP1 to MP4) and the stage-2 driver (MP7, MP8). The stage-2 load MN7 and with it the NMOS reference MN11 and the tail MN5 are thick-oxide as well. The follower and the PMOS reference stay thin-oxide, because the window needs their low threshold. This design meets every binding row of the specification at the seven corners on the extracted netlist, and misses the project's own small-step row at every corner (section 7). Sections 10 and 11 keep the three thin-oxide sizings that came before it.
 
 2. Form and oxide
 =================
@@ -78,7 +78,93 @@ The tail MN5 sets every lower edge, and the upper input device MN4 or the follow
 5. First-stage current
 ======================
 
-The first stage runs at 8.5 nA a side. ``paperpad study --kit sg13g2`` at commit aba46d2 sizes the design again at each current a side, with the input pair, the load and the tail scaled at the same ICs, and runs the loop, ac, op and noise benches on the schematic at tt and ff_hot. The table gives the figures of that run.
+The first stage runs at 8.5 nA a side. ``paperpad study --kit sg13g2`` at commit 63ed5cb sizes the design again at 8.5, 25, 50 and 100 nA a side, with the input pair, the load and the tail scaled at the ICs of the design file, each with the load's lower device as designed (L 4 um, IC 0.03) and raised (L 8 um, IC 0.3, which keeps 38% to 44% of the gate area). At every point the driver's upper device MP8, drawn in 2 um fingers, is sized so that the lowest schematic UGB of the seven corners lies 3% over the 225 kHz gate of the plan (section 5): a loop run of the design's own point (MP8 at ratio 4.5 in 2 um fingers, lowest UGB 128.4 kHz) sets where each point starts, and three rounds of the loop bench follow. The stage-2 and follower currents stay as designed. The printout below gives, at each corner, the input noise at 1 kHz, the shares of the input pair and of the load in it with the flicker part of each share, UGB, phase margin, the loop phase at 2 and 4 times the UGB, the poles of the mirror node d1 and of the tail node from gm over C at the operating point, the small step's overshoot, gain and IDD. Each point gives its driver ratio and width, the rounds of its driver sizing, the gate area and threshold sigma of the load's lower pair, and every gate of check-design at 225 kHz that it misses.
+
+::
+
+    first-stage current a side and load, with the driver's upper device sized to 225 kHz, against the figures of the schematic at every corner
+    point           ratio    W um  corner    vn nV  pair%  1/f%  load%  1/f%  UGB kHz    PM   ph2x   ph4x mirr kHz tail kHz     step% gain dB  IDD uA
+    8.5nA_design     2.16     332  tt          469   54.7  18.5   45.3   2.1    275.8  63.6 -125.4 -148.3     57.6  12718.3      13.6   108.1   13.47
+                                   ss_cold     390   55.4  21.8   44.6   2.7    328.2  62.1 -127.8 -152.1     71.1  11915.5      14.3   107.1   12.96
+                                   ss_hot      561   54.3  17.1   45.7   1.8    238.5  63.8 -126.0 -149.9     46.4  11501.0      12.8   103.2   13.38
+                                   ff_hot      538   54.0  15.9   46.0   1.7    235.4  65.1 -122.9 -144.4     47.5  12870.1      13.2   106.0   13.68
+                                   ff_cold     370   55.1  20.8   44.9   2.6    334.8  63.2 -125.0 -147.2     75.3  13139.9      14.7   109.0   13.60
+                                   sf_hot      554   54.3  16.8   45.7   1.7    232.2  64.5 -124.3 -146.6     46.7  11853.4      12.7   106.4   13.55
+                                   fs_cold     375   55.2  21.1   44.8   2.8    343.5  62.6 -126.6 -150.3     74.5  12828.1      14.7   108.2   13.40
+                                   driver rounds, ratio to lowest UGB: 2.49 to 206.1 kHz, 2.22 to 226.6 kHz, 2.16 to 232.2 kHz
+                                   load lower pair 72 um2 a device, threshold sigma 0.79 mV; check-design gates: all pass
+    8.5nA_raised     2.77     426  tt          463   56.2  18.5   43.8   4.6    274.2  51.4 -139.0 -162.0    163.0  12714.5      20.9   108.2   13.47
+                                   ss_cold     384   57.2  21.8   42.7   5.6    324.1  50.6 -140.7 -165.2    188.0  11911.0      21.5   107.3   12.96
+                                   ss_hot      554   55.7  17.0   44.3   4.1    236.9  51.5 -139.4 -163.5    137.3  11499.0      20.5   103.8   13.38
+                                   ff_hot      531   55.4  15.8   44.6   3.8    235.0  52.3 -137.1 -158.4    142.0  12866.7      20.5   106.5   13.68
+                                   ff_cold     363   57.0  20.8   43.0   5.4    331.8  51.3 -138.7 -160.5    199.9  13134.8      21.6   109.1   13.60
+                                   sf_hot      547   55.6  16.8   44.3   3.9    232.1  52.1 -138.0 -160.5    138.8  11850.6      19.8   106.9   13.55
+                                   fs_cold     368   57.1  21.1   42.9   5.7    338.2  50.7 -139.9 -163.2    197.1  12823.2      22.2   108.4   13.40
+                                   driver rounds, ratio to lowest UGB: 2.49 to 249.1 kHz, 2.68 to 237.4 kHz, 2.78 to 231.4 kHz
+                                   load lower pair 32 um2 a device, threshold sigma 1.18 mV; check-design gates: tt: phase margin 51.4 deg is under 55 deg; ss_cold: phase margin 50.6 deg is under 55 deg; ss_hot: phase margin 51.5 deg is under 55 deg; and 4 more
+    25nA_design      6.75    1040  tt          269   54.2  17.0   45.8   2.2    275.2  60.7 -130.6 -158.6     59.5  12980.6      15.4   108.4   13.50
+                                   ss_cold     224   54.8  20.0   45.1   2.8    328.0  59.2 -133.2 -162.7     73.3  12053.0      16.4   107.3   12.99
+                                   ss_hot      322   53.9  15.6   46.1   1.9    238.6  60.6 -131.9 -161.8     48.0  11722.8      14.7   104.3   13.41
+                                   ff_hot      309   53.6  14.5   46.4   1.7    235.0  62.2 -128.2 -154.8     49.2  13233.9      14.7   106.6   13.71
+                                   ff_cold     212   54.6  19.2   45.4   2.7    334.0  60.6 -129.7 -156.2     77.9  13371.5      16.3   109.0   13.63
+                                   sf_hot      318   53.8  15.4   46.1   1.8    231.6  61.6 -129.6 -157.2     48.2  12108.3      14.3   107.0   13.58
+                                   fs_cold     215   54.7  19.4   45.3   2.9    343.7  59.8 -131.8 -160.5     77.0  13034.5      16.6   108.3   13.42
+                                   driver rounds, ratio to lowest UGB: 7.33 to 215.9 kHz, 6.83 to 229.4 kHz, 6.75 to 231.6 kHz
+                                   load lower pair 208 um2 a device, threshold sigma 0.46 mV; check-design gates: all pass
+    25nA_raised      8.86    1366  tt          265   55.9  17.0   44.1   5.3    273.7  48.1 -146.0 -174.8    181.0  12975.4      23.8   108.6   13.50
+                                   ss_cold     220   56.9  20.0   43.1   6.5    323.3  47.3 -147.7 -178.0    207.4  12047.2      24.6   107.5   12.99
+                                   ss_hot      317   55.4  15.6   44.5   4.8    236.7  47.7 -147.2 -178.0    152.6  11720.1      23.9   104.8   13.41
+                                   ff_hot      304   55.1  14.5   44.8   4.4    234.9  48.9 -144.3 -171.4    158.4  13229.1      23.3   107.2   13.71
+                                   ff_cold     208   56.7  19.2   43.3   6.2    331.2  48.4 -144.9 -171.7    221.3  13364.7      24.0   109.1   13.63
+                                   sf_hot      313   55.4  15.4   44.6   4.5    231.8  48.7 -145.2 -173.8    154.5  12104.4      22.7   107.5   13.58
+                                   fs_cold     211   56.8  19.4   43.2   6.6    338.0  47.5 -146.7 -175.6    218.0  13028.0      25.2   108.4   13.42
+                                   driver rounds, ratio to lowest UGB: 7.33 to 264.5 kHz, 8.37 to 241.2 kHz, 8.85 to 232.0 kHz
+                                   load lower pair 80 um2 a device, threshold sigma 0.75 mV; check-design gates: ss_hot: VCM 0.780 V lies over 0.770 V (window 0.610 to 0.820 V, upper edge set by MN2); tt: phase margin 48.1 deg is under 55 deg; ss_cold: phase margin 47.3 deg is under 55 deg; and 5 more
+    50nA_design     17.53    2702  tt          173   55.0  20.3   44.9   2.7    275.8  56.0 -137.4 -172.0     74.2  12956.0      18.5   108.7   13.57
+                                   ss_cold     144   55.7  23.6   44.2   3.5    327.0  54.4 -140.0 -176.0     90.7  11936.3      20.0   107.6   13.05
+                                   ss_hot      206   54.6  18.7   45.3   2.3    238.1  55.3 -139.8 -177.1     59.9  11863.4      18.6   105.2   13.48
+                                   ff_hot      197   54.3  17.5   45.6   2.2    235.8  57.3 -135.2 -168.4     61.7  13257.5      17.6   107.2   13.79
+                                   ff_cold     136   55.5  22.8   44.4   3.4    336.4  56.2 -135.7 -167.7     97.2  13080.8      18.9   109.1   13.70
+                                   sf_hot      204   54.6  18.5   45.3   2.2    231.7  56.7 -136.6 -170.9     60.3  12223.2      17.5   107.5   13.65
+                                   fs_cold     138   55.6  23.0   44.4   3.6    345.0  55.1 -138.6 -173.6     95.9  12791.5      19.9   108.4   13.49
+                                   driver rounds, ratio to lowest UGB: 14.7 to 269.5 kHz, 17.1 to 237.1 kHz, 17.5 to 231.9 kHz
+                                   load lower pair 416 um2 a device, threshold sigma 0.33 mV; check-design gates: ss_cold: phase margin 54.4 deg is under 55 deg
+    50nA_raised     23.29    3590  tt          170   57.0  20.3   43.0   6.0    273.8  44.8 -153.8 -189.8    201.1  12950.3      26.7   108.7   13.57
+                                   ss_cold     141   58.0  23.6   41.9   7.2    321.1  43.9 -155.4 -192.4    229.0  11930.1      27.8   107.7   13.05
+                                   ss_hot      203   56.4  18.7   43.5   5.3    236.2  43.5 -156.4 -195.0    170.2  11860.4      28.1   105.6   13.48
+                                   ff_hot      194   56.1  17.5   43.8   5.0    235.8  45.4 -152.4 -187.1    176.9  13252.1      26.1   107.5   13.79
+                                   ff_cold     133   57.9  22.8   42.1   6.9    332.1  45.8 -151.4 -184.4    245.1  13073.7      25.8   109.2   13.70
+                                   sf_hot      200   56.3  18.5   43.6   5.0    231.8  45.2 -153.4 -189.4    172.3  12218.7      25.8   107.8   13.65
+                                   fs_cold     135   57.9  23.0   42.0   7.3    338.1  44.3 -154.1 -189.9    241.3  12784.6      27.9   108.5   13.49
+                                   driver rounds, ratio to lowest UGB: 14.7 to 321.6 kHz, 20.4 to 255.0 kHz, 23.1 to 233.0 kHz
+                                   load lower pair 176 um2 a device, threshold sigma 0.51 mV; check-design gates: ss_hot: VCM 0.780 V lies over 0.770 V (window 0.610 to 0.820 V, upper edge set by MN2); tt: phase margin 44.8 deg is under 55 deg; ss_cold: phase margin 43.9 deg is under 55 deg; and 5 more
+    100nA_design    35.09    5408  tt          121   54.9  20.2   44.9   2.8    276.5  48.0 -152.3 -196.9     75.9   9337.6      28.4   108.7   13.69
+                                   ss_cold     101   55.6  23.4   44.2   3.6    325.2  46.4 -154.8 -200.1     92.2   8625.1      31.0   107.6   13.16
+                                   ss_hot      145   54.5  18.6   45.2   2.4    236.6  46.5 -156.0 -202.3     61.0   8490.0      30.4   105.4   13.60
+                                   ff_hot      138   54.2  17.5   45.5   2.2    237.4  49.4 -150.2 -193.8     63.4   9548.1      26.8   107.3   13.91
+                                   ff_cold      95   55.5  22.9   44.4   3.5    341.4  49.1 -149.3 -191.9    100.2   9554.6      27.4   109.1   13.82
+                                   sf_hot      143   54.5  18.4   45.3   2.2    231.7  48.7 -151.7 -196.0     61.6   8763.1      27.1   107.6   13.78
+                                   fs_cold      97   55.5  23.0   44.4   3.7    347.5  47.2 -153.4 -198.4     98.6   9319.7      30.5   108.4   13.61
+                                   driver rounds, ratio to lowest UGB: 29.3 to 269.8 kHz, 34.1 to 237.0 kHz, 35.1 to 232.0 kHz
+                                   load lower pair 824 um2 a device, threshold sigma 0.23 mV; check-design gates: tt: phase margin 48.0 deg is under 55 deg; ss_cold: phase margin 46.4 deg is under 55 deg; ss_hot: phase margin 46.5 deg is under 55 deg; and 4 more
+    100nA_raised    46.65          void: ngspice failed in /work/study/build/study/sg13g2/100nA_raised/final/size/sg13g2/tt: exit code -15
+    pick: none; no point passes every gate of check-design (UGB 225 kHz), meets 200 nV/rtHz and keeps 60 degrees at every corner. The lowest worst-corner noise is 145 nV/rtHz (100nA_design, 46.4 degrees), and the highest worst-corner margin 62.1 degrees (8.5nA_design, 561 nV/rtHz)
+
+
+The run did not reach the 100 nA point with the raised load. Its driver, at a ratio of 46.65 (about 7200 um), made every run of it the slowest of the study, so its ngspice runs were stopped as they started, to end the run within the session, and it stands void with the stop as its reason (exit code -15); signoff/pending lists it.
+
+No point passes every gate of check-design at 225 kHz, meets the noise row and keeps 60 degrees at every corner. The lowest worst-corner noise is 145 nV/rtHz at 100 nA a side, with 46.4 degrees; the highest worst-corner margin is 62.1 degrees at 8.5 nA, with 561 nV/rtHz. The findings of the run:
+
+- The signed-off current passes the 225 kHz gate once the driver is sized to it. At 8.5 nA a ratio of 2.16 (MP8 332 um in 2 um fingers, against 685 um in the design) gives 232.2 to 343.5 kHz at 62.1 to 65.1 degrees, and every gate of check-design holds. The margin stays where it was at a ratio of 4.5 (62.4 to 64.3 degrees, section 6) with the smaller Miller capacitance.
+- At 25 nA a ratio of 6.75 (1040 um) keeps every gate at 59.2 to 62.2 degrees, with 212 to 322 nV/rtHz. It is the lowest worst-corner noise of the points that pass every gate, 59.2 degrees at ss_cold short of the 60 degrees of the plan's pick.
+- At 50 nA (2702 um) the noise is 136 to 206 nV/rtHz, over the row at ss_hot and sf_hot, and the margin 54.4 to 57.3 degrees, under the 55 degree gate at ss_cold. At 100 nA (5408 um) the noise meets the row at every corner (95 to 145 nV/rtHz), but the margin is 46.4 to 49.4 degrees. The noise falls as one over the square root of the current, so the row needs about 53 nA a side at ss_hot, where the worst-corner margin would be about 54 degrees.
+- The margin falls with the first-stage current although the driver holds the UGB: the loop phase at twice the UGB goes from -123 to -128 degrees at 8.5 nA to -149 to -156 degrees at 100 nA, while the mirror pole rises only from 46 to 75 kHz to 61 to 100 kHz and the tail pole stays at 8.4 MHz or more. The lag past the UGB grows with the driver's width; the study prints only the d1 and tail poles, so it does not show which node carries that lag.
+- The pair gives 54% to 58% of the noise power and the load 42% to 46%, with flicker parts of 14% to 24% and 2% to 7%. On the signed-off design at tt the pair's white part agrees with 2 x 2 q ID / gm^2 within 1% (``test_pair_noise_share_against_the_weak_inversion_floor``).
+- The raised load does not pay. It lowers the noise by 1% to 2%, moves the mirror pole to 137 to 245 kHz, near the UGB, and costs 11 to 13 degrees of margin at every current. At 25 and 50 nA the upper edge of the window at ss_hot falls to 0.820 V, set by MN2, so VCM lies inside the 50 mV edge margin.
+- The small step follows the margin: 12.7% to 14.7% at 8.5 nA, 14.3% to 16.6% at 25 nA, 17.5% to 20.0% at 50 nA and 26.8% to 31.0% at 100 nA with the design's load, all on the schematic. The extracted layout adds to it (section 7).
+- The gain stays at 103.2 to 109.2 dB and the supply current at 12.96 to 13.91 uA at every point.
+
+The study before this one, ``paperpad study --kit sg13g2`` at commit aba46d2, kept the driver of the design at every current and ran the loop, ac, op and noise benches at tt and ff_hot.
 
 =========  =======  ======  ======  ========  ========  ======  ======  ========
 nA a side  Corner   A1 dB   A2 dB   Gain dB   UGB kHz   PM deg  IDD uA  vn 1 kHz
@@ -94,7 +180,7 @@ nA a side  Corner   A1 dB   A2 dB   Gain dB   UGB kHz   PM deg  IDD uA  vn 1 kHz
 100        ff_hot   66.0    40.5    106.4     1568.1    -10.0   13.91   138
 =========  =======  ======  ======  ========  ========  ======  ======  ========
 
-A1 and the supply current hardly move, because gm and gds of weak-inversion devices both scale with the current. The UGB rises with gm1 against the same Miller capacitance, so the phase margin falls, and the noise row (200 nV/rtHz) is met only from 50 nA a side, where the margin is gone. At 25 nA the schematic keeps 58 degrees, but the layout costs the design about 8 degrees (section 7), which leaves no room. The design keeps 8.5 nA, and the noise row stays in signoff/pending.
+In that study A1 and the supply current hardly moved, because gm and gds of weak-inversion devices both scale with the current. The UGB rose with gm1 against the same Miller capacitance, so the phase margin fell, and the noise row (200 nV/rtHz) was met only from 50 nA a side, where the margin was gone. The present study sizes the driver to the gate at each current instead.
 
 6. Loop bench on the schematic
 ==============================
@@ -115,6 +201,8 @@ fs_cold  192.3      62.6    108.7    13.40   8.34
 
 The UGB on the schematic is 128.6 to 192.3 kHz, over the 120 kHz of the design gate but under the 225 kHz that the plan sets for SG13G2 (section 2.4), which assumed that extraction takes the UGB to 0.45 of the schematic's. On this layout the extracted UGB is 1.16 to 1.27 times the schematic's (section 7). The extracted devices carry their drawn source and drain areas where the schematic's take the model's pre-layout estimate: with every wiring capacitor taken out of the extraction of commit 0cb879f, the loop bench gave 1176 kHz at tt against 380 kHz on that schematic. That comparison was run on an edited copy of the extracted netlist by a script kept outside the repository.
 
+check-design also runs the small step of section 7 on the schematic and prints its overshoot, which gates nothing there. In ``make check-design`` of the .ci/run at commit d9022a0 the 10 mV step overshot by 12.6% (ss_hot, sf_hot) to 13.5% (ff_cold, fs_cold) and settled to 1% in 5.5 to 8.5 us.
+
 7. Sign-off
 ===========
 
@@ -134,6 +222,8 @@ ff_cold  109.56   238.74   54.91   13.60   370       124.1    74.4
 sf_hot   107.21   163.36   55.89   13.55   554       98.4     71.0
 fs_cold  108.72   236.51   54.25   13.40   375       134.5    74.4
 =======  =======  =======  ======  ======  ========  =======  =======
+
+Each configuration adds the project's own row overshoot_small: a 10 mV step up and down in unity feedback with the 5 pF load may overshoot by 18% at most, read from the level before the step against the nominal 10 mV, on the worse edge (benches/smallstep.sp). ``signoff run signoff/opamp_sg13g2.toml`` in the .ci/run at commit d9022a0 read 21.9% (tt), 23.5% (ss_cold), 21.4% (ss_hot), 20.5% (ff_hot), 22.6% (ff_cold), 20.6% (sf_hot) and 23.3% (fs_cold), with the falling edge the worse at every corner, and each step settled to 1% in 4.6 to 7.6 us. The row is missed at every corner and stands in signoff/pending. A two-pole loop with the 53.8 to 56.4 degrees of the table above overshoots by 12.0% to 14.4%, and the schematic's step reads 12.6% to 13.5% (section 6), so the extraction adds a path that the loop bench does not see. The extraction of this layout couples inp to n1 by 27.3 fF, which carries the input around the first stage (design review, DR-23). The routing rule of the plan keeps the input nets off n1 and n2 (section 7 of the plan), and this layout does not follow it yet.
 
 Over 40 fixed-seed mismatch samples at tt the offset was -5.53 mV to 4.69 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 3.67 mV. Every row is met at every corner except the noise stretch row.
 
@@ -158,7 +248,7 @@ Gains are in dB and supply currents in uA. The cut of the input composite takes 
 9. Open items
 =============
 
-The noise stretch row is missed at every corner (370 to 561 nV/rtHz) and stands in signoff/pending, with the two sizing faults of section 8. The step bench is not a row of the specification. On the extracted netlist the 100 mV steps overshoot by 26.0% to 27.9% and settle to 1% in 5.7 to 7.6 us, and the output reaches VCM 38 to 95 us after the start of the supply ramp (``signoff sim signoff/opamp_sg13g2.toml step --corner CORNER`` at commit aba46d2, and at commit 0f65c52 for fs_cold, with the same design and layout). An overshoot of this size at a small-signal margin of 54 degrees is put down to the first stage slewing on 17 nA of tail current, by reasoning; no run separates it. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run.
+The overshoot_small row (section 7) and the noise stretch row (370 to 561 nV/rtHz) are missed at every corner and stand in signoff/pending, with the two sizing faults of section 8. The step bench is not a row, so sign-off does not run it, and it runs for this report with ``signoff sim``, outside CI. On the extracted netlist the 100 mV steps overshoot by 26.0% to 27.9% and settle to 1% in 5.7 to 7.6 us, and the output reaches VCM 38 to 95 us after the start of the supply ramp (``signoff sim signoff/opamp_sg13g2.toml step --corner CORNER`` at commit aba46d2, and at commit 0f65c52 for fs_cold, with the same design and layout). The 10 mV step of section 7, which the input pair follows in its linear range, overshoots by 20.5% to 23.5% on the same extraction, so most of the 100 mV step's overshoot is there without slewing; what the slewing of the first stage on 17 nA of tail current adds on top has not been separated by a run. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run.
 
 10. Earlier sizings
 ===================

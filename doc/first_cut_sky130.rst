@@ -115,7 +115,7 @@ sf_hot   129.1     94.6      694        1816       0.081   10.5    18.3        4
 fs_cold  104.5     98.2      523        1706       0.092   8.6     27.1        68.5
 =======  ========  ========  =========  =========  ======  ======  ==========  ==========
 
-The noise row (200 nV/rtHz at 1 kHz) is missed at every corner and stands in signoff/pending. At 8.5 nA a side the white floor of the pair and load alone is about 380 nV/rtHz. The common-mode gain changes sign across the corners, so the CMRR reads highest where it passes through zero (ff_hot, sf_hot). The output overshoots the 100 mV step by 16% to 29% although the small-signal phase margin is 57 degrees or more. The step is larger than the linear range of the weak-inversion input pair (about 2 n UT, or 70 mV), so the response is a large-signal one, and its overshoot has not been analysed further. On power-up the schematic's output follows the supply to about 0.86 V, falls to about 0 V, and settles at VCM once the load's gate node d1 has charged through the nA-level input-stage current, which takes 44 to 71 us on the extracted netlist.
+The noise row (200 nV/rtHz at 1 kHz) is missed at every corner and stands in signoff/pending. At 8.5 nA a side the white floor of the pair and load alone is about 380 nV/rtHz. The common-mode gain changes sign across the corners, so the CMRR reads highest where it passes through zero (ff_hot, sf_hot). The output overshoots the 100 mV step by 16% to 29% although the small-signal phase margin is 57 degrees or more. The step is larger than the linear range of the weak-inversion input pair (about 2 n UT, or 70 mV), so the response is a large-signal one, and its overshoot has not been analysed further. The 10 mV step of section 9, which the input pair follows in its linear range, overshoots by 8.7% to 15.3% on the extraction at commit d9022a0, about half of the figures above, which come from an earlier extraction. By that comparison, about half of the 100 mV step's overshoot comes with the large signal. On power-up the schematic's output follows the supply to about 0.86 V, falls to about 0 V, and settles at VCM once the load's gate node d1 has charged through the nA-level input-stage current, which takes 44 to 71 us on the extracted netlist.
 
 7. Sizing faults
 ================
@@ -137,3 +137,75 @@ Doubling MP5 alone adds 17 nA to 13.37 uA at tt, so it cannot fail the 20 uA row
 =============
 
 The extraction is capacitance only (parasitics "c"), and antenna rules are not run. Every part of the plan not built yet is a row in signoff/pending.
+
+9. Small step and first-stage current
+=====================================
+
+Each configuration adds the project's own row overshoot_small: a 10 mV step up and down in unity feedback with the 5 pF load may overshoot by 18% at most, read from the level before the step against the nominal 10 mV, on the worse edge (benches/smallstep.sp). ``signoff run signoff/opamp_sky130.toml`` in the .ci/run at commit d9022a0 met it at every corner on the extracted netlist: 9.5% (tt), 15.3% (ss_cold), 9.1% (ss_hot), 8.7% (ff_hot), 12.8% (ff_cold), 8.9% (sf_hot) and 13.3% (fs_cold), with the rising edge the worse at every corner, and each step settled to 1% in 7.6 to 10.9 us. On the schematic, in ``make check-design`` of the same run, the step overshot by 6.5% to 9.4% and settled in 6.7 to 9.3 us.
+
+``paperpad study --kit sky130`` at commit 63ed5cb sizes the design again at 8.5, 25, 50 and 100 nA a side, with the input pair, the load and the tail scaled at the ICs of the design file, each with the load's lower device as designed (L 16 um, IC 0.016) and raised to ten times its IC (at the same length, since 16 um is the longest that the tables hold, so with 12% to 33% of the gate area once the fingers are rounded). At every point the driver's upper device MN8 is sized so that the lowest schematic UGB of the seven corners lies 3% over the 120 kHz gate of the plan (section 5): a loop run of the design's own point sets where each point starts, and three rounds of the loop bench follow. The stage-2 and follower currents stay as designed. Its printout follows. At each corner it gives the input noise at 1 kHz, the shares of the input pair and of the load in its power with the flicker part of each share, UGB, phase margin, the loop phase at 2 and 4 times the UGB, the poles of the mirror node d1 and of the tail node from gm over C at the operating point, the small step's overshoot, gain and IDD. Each point gives its driver ratio and width, the rounds of its driver sizing, the gate area and threshold sigma of the load's lower pair, and every gate of check-design that it misses (the first three are printed).
+
+The run did not reach three points. The window sweeps of the SKY130 schematic fall back to gmin stepping at most of their 181 steps and took 13 to 15 minutes a corner at 50 nA, so the ngspice runs of the 50 nA point with the raised load and of both 100 nA points were stopped as they started, to end the run within the session, and those points stand void with the stop as their reason (exit code -15). A second run, ``paperpad study --kit sky130 --currents 8.5,25,100 --loads design`` at commit 1c13d96, repeated the 8.5 and 25 nA points to the last digit, but its 100 nA point went void in its first round: eight loop runs at once of a driver of 1546 fingers took about 3 GB each, and the machine's 23 GB ran out. The 100 nA points stay listed in signoff/pending.
+
+::
+
+    first-stage current a side and load, with the driver's upper device sized to 120 kHz, against the figures of the schematic at every corner
+    point           ratio    W um  corner    vn nV  pair%  1/f%  load%  1/f%  UGB kHz    PM   ph2x   ph4x mirr kHz tail kHz     step% gain dB  IDD uA
+    8.5nA_design   283.13     270  tt          639   23.8  21.3   76.1   6.8    138.3  66.0 -120.2 -143.7     20.1   1309.3       9.8   105.7   13.37
+                                   ss_cold     536   23.8  27.3   76.1   8.9    161.1  62.8 -127.4 -157.3     22.3   1214.6       9.9   105.8   12.76
+                                   ss_hot      694   26.9  15.2   73.1   5.8    134.8  66.9 -121.0 -146.6     17.4   1315.2       8.8   105.1   13.32
+                                   ff_hot      691   26.9  14.6   73.1   5.5    123.7  67.4 -117.9 -139.7     17.6   1351.4       9.7   103.8   13.53
+                                   ff_cold     528   23.8  26.6   76.2   8.5    151.0  63.9 -123.4 -149.3     22.5   1237.4      11.1   106.0   13.42
+                                   sf_hot      695   26.8  14.8   73.1   5.6    128.6  66.6 -120.3 -144.1     17.4   1318.5       9.0   104.9   13.41
+                                   fs_cold     523   24.1  27.2   75.8   8.8    159.6  64.2 -124.3 -152.3     22.6   1242.8      10.8   106.1   13.27
+                                   driver rounds, ratio to lowest UGB: 275 to 127.1 kHz, 283 to 123.7 kHz, 283 to 123.7 kHz
+                                   load lower pair 192 um2 a device, threshold sigma 1.36 mV; check-design gates: all pass
+    8.5nA_raised   352.52     336  tt          586   28.2  21.3   71.8  17.9    138.9  54.9 -130.2 -148.7     58.7   1309.5      14.8   110.9   13.37
+                                   ss_cold     492   28.2  27.3   71.8  23.0    160.2  51.8 -136.7 -160.9     64.2   1214.9      16.0   110.9   12.76
+                                   ss_hot      639   31.6  15.2   68.4  15.2    132.5  55.7 -129.8 -149.9     51.1   1315.5      13.9   110.2   13.32
+                                   ff_hot      636   31.8  14.6   68.2  14.8    123.7  56.3 -127.7 -144.6     51.7   1351.7      14.4   109.0   13.53
+                                   ff_cold     484   28.3  26.6   71.7  22.5    151.9  52.7 -133.7 -154.3     65.2   1237.6      16.7   111.2   13.42
+                                   sf_hot      640   31.6  14.8   68.3  15.0    127.7  55.8 -129.4 -148.5     51.1   1318.8      13.8   110.0   13.41
+                                   fs_cold     481   28.6  27.2   71.4  22.9    158.8  52.5 -134.2 -156.0     65.6   1243.1      16.9   111.4   13.27
+                                   driver rounds, ratio to lowest UGB: 275 to 149.1 kHz, 332 to 129.4 kHz, 352 to 123.7 kHz
+                                   load lower pair 64 um2 a device, threshold sigma 2.35 mV; check-design gates: tt: phase margin 54.9 deg is under 55 deg; ss_cold: phase margin 51.8 deg is under 55 deg; ff_cold: phase margin 52.7 deg is under 55 deg; and 1 more
+    25nA_design    782.01     744  tt          389   23.4  19.5   76.3   6.5    136.2  65.4 -122.3 -148.4     18.9   1057.8      10.0   105.6   13.40
+                                   ss_cold     327   23.1  25.5   76.6   8.4    158.5  61.9 -130.0 -162.5     21.0    982.6      10.2   106.1   12.80
+                                   ss_hot      418   26.7  13.8   72.9   5.5    135.4  66.0 -123.8 -152.5     16.6   1084.3       8.9   105.2   13.35
+                                   ff_hot      417   26.8  13.3   72.9   5.3    123.7  66.8 -120.1 -144.5     16.7   1107.2       9.9   103.6   13.56
+                                   ff_cold     321   23.1  25.0   76.6   8.2    149.9  63.2 -125.5 -153.8     21.5    988.0      11.4   105.8   13.45
+                                   sf_hot      419   26.7  13.4   73.0   5.4    128.5  65.9 -122.6 -149.2     16.6   1083.9       9.2   104.6   13.44
+                                   fs_cold     317   23.5  25.6   76.2   8.5    159.5  63.3 -127.0 -157.6     21.6    997.6      11.0   106.6   13.30
+                                   driver rounds, ratio to lowest UGB: 809 to 119.8 kHz, 784 to 123.4 kHz, 783 to 123.4 kHz
+                                   load lower pair 544 um2 a device, threshold sigma 0.81 mV; check-design gates: all pass
+    25nA_raised   1416.99    1348  tt          447   17.6  19.5   82.3  30.1    137.0  52.0 -145.8 -169.3    122.7   1058.1      14.2   110.0   13.40
+                                   ss_cold     383   16.9  25.5   83.1  37.4    157.7  47.9 -152.7 -181.3    131.1    982.8      17.2   110.3   12.80
+                                   ss_hot      474   20.8  13.8   79.2  26.3    132.2  51.0 -146.2 -170.7    108.6   1084.6      14.8   109.7   13.35
+                                   ff_hot      471   21.0  13.3   79.0  25.7    123.7  52.9 -143.8 -165.5    110.2   1107.5      13.8   108.1   13.56
+                                   ff_cold     374   17.0  25.0   83.0  36.9    151.9  49.7 -150.2 -175.7    135.6    988.2      16.4   110.0   13.45
+                                   sf_hot      474   20.8  13.4   79.2  25.9    127.1  52.0 -145.0 -168.7    108.6   1084.3      14.0   109.1   13.44
+                                   fs_cold     372   17.1  25.6   82.9  37.5    159.4  48.4 -151.6 -177.9    136.1    997.9      17.8   110.8   13.30
+                                   driver rounds, ratio to lowest UGB: 809 to 185.3 kHz, 1.21e+03 to 138.5 kHz, 1.41e+03 to 124.3 kHz
+                                   load lower pair 64 um2 a device, threshold sigma 2.35 mV; check-design gates: tt: phase margin 52.0 deg is under 55 deg; ss_cold: phase margin 47.9 deg is under 55 deg; ss_hot: phase margin 51.0 deg is under 55 deg; and 4 more
+    50nA_design   1424.73    1356  tt          288   22.9  18.1   75.7   5.8    135.8  65.1 -124.8 -154.2     17.1    634.3      10.0   105.1   13.45
+                                   ss_cold     242   22.5  24.1   76.2   7.6    159.1  61.2 -133.2 -169.2     19.1    581.7      10.3   105.7   12.84
+                                   ss_hot      309   26.5  12.6   72.0   4.9    135.8  65.3 -127.0 -159.6     14.9    660.2       8.8   104.7   13.39
+                                   ff_hot      308   26.5  12.1   72.0   4.7    123.7  66.5 -122.5 -150.3     15.1    678.4       9.9   103.0   13.61
+                                   ff_cold     235   22.7  24.0   76.1   7.5    153.3  62.8 -128.2 -159.9     19.9    607.4      11.5   105.4   13.49
+                                   sf_hot      310   26.4  12.2   72.0   4.8    128.3  65.5 -125.3 -155.3     14.9    660.0       9.1   104.1   13.49
+                                   fs_cold     232   23.0  24.6   75.8   7.8    163.8  62.7 -130.3 -164.8     20.0    611.4      11.0   106.4   13.35
+                                   driver rounds, ratio to lowest UGB: 1.62e+03 to 109.7 kHz, 1.44e+03 to 122.7 kHz, 1.43e+03 to 123.5 kHz
+                                   load lower pair 1120 um2 a device, threshold sigma 0.56 mV; check-design gates: all pass
+    50nA_raised   2689.91          void: ngspice failed in /work/study/build/study/sky130/50nA_raised/final/size/sky130/tt: exit code -15
+    100nA_design  2849.18          void: ngspice failed in /work/study/build/study/sky130/100nA_design/final/size/sky130/tt: exit code -15
+    100nA_raised  4000.00          void: ngspice failed in /work/study/build/study/sky130/100nA_raised/final/size/sky130/tt: exit code -15
+    pick: none; no point passes every gate of check-design (UGB 120 kHz), meets 200 nV/rtHz and keeps 60 degrees at every corner. The lowest worst-corner noise is 310 nV/rtHz (50nA_design, 61.2 degrees), and the highest worst-corner margin 62.8 degrees (8.5nA_design, 695 nV/rtHz)
+
+No point passes every gate of check-design, meets the noise row and keeps 60 degrees at every corner. The lowest worst-corner noise is 310 nV/rtHz at 50 nA a side with the load as designed, with 61.2 degrees or more, 123.7 kHz or more and a small step of 8.8% to 11.5%. The findings of the run:
+
+- With the driver sized to the gate at each current, the margin stays at 61.2 to 67.4 degrees from 8.5 to 50 nA, and every gate of check-design holds. The driver grows with the current, from 270 um at 8.5 nA to 1356 um at 50 nA.
+- The noise falls as one over the square root of the current: 523 to 695 nV/rtHz at 8.5 nA, 317 to 419 at 25 nA and 232 to 310 at 50 nA. At that rate the row needs about 120 nA a side at the hot corners.
+- The load gives 72% to 77% of the noise power and the pair 22% to 27%, with flicker parts of 5% to 9% and 12% to 27%. The SKY130 pfet_01v8 model gives a drain noise of about 0.4 times 2 q ID in weak inversion (signoff/pending, paperpad:miss:sky130_pair_noise_floor), so the pair lies under the floor of plan section 2.7, and the NMOS load sets the figure.
+- The raised load does not help. With its smaller gate area its flicker part grows to 15% to 37%, and at 25 nA its noise is worse (372 to 474 nV/rtHz). Its mirror pole moves from 15 to 23 kHz up to 51 to 136 kHz, near the UGB, and the margin falls to 47.9 to 56.3 degrees, under the 55 degree gate at four corners at 8.5 nA and at all seven at 25 nA. Its threshold sigma (2.35 mV before the gm ratio) is past the load's 2.0 mV share of the offset budget.
+- The tail node's pole lies at 580 kHz or more, and the loop phase at twice the UGB is -118 to -133 degrees for the design's load.
+
