@@ -147,11 +147,11 @@ The first stage runs at 8.5 nA a side. ``paperpad study --kit sg13g2`` at commit
                                    fs_cold      97   55.5  23.0   44.4   3.7    347.5  47.2 -153.4 -198.4     98.6   9319.7      30.5   108.4   13.61
                                    driver rounds, ratio to lowest UGB: 29.3 to 269.8 kHz, 34.1 to 237.0 kHz, 35.1 to 232.0 kHz
                                    load lower pair 824 um2 a device, threshold sigma 0.23 mV; check-design gates: tt: phase margin 48.0 deg is under 55 deg; ss_cold: phase margin 46.4 deg is under 55 deg; ss_hot: phase margin 46.5 deg is under 55 deg; and 4 more
-    100nA_raised    46.65          void: ngspice failed in /work/study/build/study/sg13g2/100nA_raised/final/size/sg13g2/tt: exit code -15
+    100nA_raised    46.65          void: ngspice failed in build/study/sg13g2/100nA_raised/final/size/sg13g2/tt: exit code -15
     pick: none; no point passes every gate of check-design (UGB 225 kHz), meets 200 nV/rtHz and keeps 60 degrees at every corner. The lowest worst-corner noise is 145 nV/rtHz (100nA_design, 46.4 degrees), and the highest worst-corner margin 62.1 degrees (8.5nA_design, 561 nV/rtHz)
 
 
-The run did not reach the 100 nA point with the raised load. Its driver, at a ratio of 46.65 (about 7200 um), made every run of it the slowest of the study, so its ngspice runs were stopped as they started, to end the run within the session, and it stands void with the stop as its reason (exit code -15); signoff/pending lists it.
+The run did not reach the 100 nA point with the raised load. Its driver, at a ratio of 46.65 (about 7200 um), made every run of it the slowest of the study, so its ngspice runs were stopped as they started, to end the run within the session, and it stands void with the stop as its reason (exit code -15); signoff/pending lists it. The run's build folder was given by --build on the machine, and its absolute path is shortened to build/ in the void line.
 
 No point passes every gate of check-design at 225 kHz, meets the noise row and keeps 60 degrees at every corner. The lowest worst-corner noise is 145 nV/rtHz at 100 nA a side, with 46.4 degrees; the highest worst-corner margin is 62.1 degrees at 8.5 nA, with 561 nV/rtHz. The findings of the run:
 

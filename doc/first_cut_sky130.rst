@@ -145,7 +145,7 @@ Each configuration adds the project's own row overshoot_small: a 10 mV step up a
 
 ``paperpad study --kit sky130`` at commit 63ed5cb sizes the design again at 8.5, 25, 50 and 100 nA a side, with the input pair, the load and the tail scaled at the ICs of the design file, each with the load's lower device as designed (L 16 um, IC 0.016) and raised to ten times its IC (at the same length, since 16 um is the longest that the tables hold, so with 12% to 33% of the gate area once the fingers are rounded). At every point the driver's upper device MN8 is sized so that the lowest schematic UGB of the seven corners lies 3% over the 120 kHz gate of the plan (section 5): a loop run of the design's own point sets where each point starts, and three rounds of the loop bench follow. The stage-2 and follower currents stay as designed. Its printout follows. At each corner it gives the input noise at 1 kHz, the shares of the input pair and of the load in its power with the flicker part of each share, UGB, phase margin, the loop phase at 2 and 4 times the UGB, the poles of the mirror node d1 and of the tail node from gm over C at the operating point, the small step's overshoot, gain and IDD. Each point gives its driver ratio and width, the rounds of its driver sizing, the gate area and threshold sigma of the load's lower pair, and every gate of check-design that it misses (the first three are printed).
 
-The run did not reach three points. The window sweeps of the SKY130 schematic fall back to gmin stepping at most of their 181 steps and took 13 to 15 minutes a corner at 50 nA, so the ngspice runs of the 50 nA point with the raised load and of both 100 nA points were stopped as they started, to end the run within the session, and those points stand void with the stop as their reason (exit code -15). A second run, ``paperpad study --kit sky130 --currents 8.5,25,100 --loads design`` at commit 1c13d96, repeated the 8.5 and 25 nA points to the last digit, but its 100 nA point went void in its first round: eight loop runs at once of a driver of 1546 fingers took about 3 GB each, and the machine's 23 GB ran out. The 100 nA points stay listed in signoff/pending.
+The run did not reach three points. The window sweeps of the SKY130 schematic fall back to gmin stepping at most of their 181 steps and took 13 to 15 minutes a corner at 50 nA, so the ngspice runs of the 50 nA point with the raised load and of both 100 nA points were stopped as they started, to end the run within the session, and those points stand void with the stop as their reason (exit code -15). The run's build folder was given by --build on the machine, and its absolute path is shortened to build/ in the void lines. A second run, ``paperpad study --kit sky130 --currents 8.5,25,100 --loads design`` at commit 1c13d96, repeated the 8.5 and 25 nA points to the last digit, but its 100 nA point went void in its first round: eight loop runs at once of a driver of 1546 fingers took about 3 GB each, and the machine's 23 GB ran out. The 100 nA points stay listed in signoff/pending.
 
 ::
 
@@ -196,9 +196,9 @@ The run did not reach three points. The window sweeps of the SKY130 schematic fa
                                    fs_cold     232   23.0  24.6   75.8   7.8    163.8  62.7 -130.3 -164.8     20.0    611.4      11.0   106.4   13.35
                                    driver rounds, ratio to lowest UGB: 1.62e+03 to 109.7 kHz, 1.44e+03 to 122.7 kHz, 1.43e+03 to 123.5 kHz
                                    load lower pair 1120 um2 a device, threshold sigma 0.56 mV; check-design gates: all pass
-    50nA_raised   2689.91          void: ngspice failed in /work/study/build/study/sky130/50nA_raised/final/size/sky130/tt: exit code -15
-    100nA_design  2849.18          void: ngspice failed in /work/study/build/study/sky130/100nA_design/final/size/sky130/tt: exit code -15
-    100nA_raised  4000.00          void: ngspice failed in /work/study/build/study/sky130/100nA_raised/final/size/sky130/tt: exit code -15
+    50nA_raised   2689.91          void: ngspice failed in build/study/sky130/50nA_raised/final/size/sky130/tt: exit code -15
+    100nA_design  2849.18          void: ngspice failed in build/study/sky130/100nA_design/final/size/sky130/tt: exit code -15
+    100nA_raised  4000.00          void: ngspice failed in build/study/sky130/100nA_raised/final/size/sky130/tt: exit code -15
     pick: none; no point passes every gate of check-design (UGB 120 kHz), meets 200 nV/rtHz and keeps 60 degrees at every corner. The lowest worst-corner noise is 310 nV/rtHz (50nA_design, 61.2 degrees), and the highest worst-corner margin 62.8 degrees (8.5nA_design, 695 nV/rtHz)
 
 No point passes every gate of check-design, meets the noise row and keeps 60 degrees at every corner. The lowest worst-corner noise is 310 nV/rtHz at 50 nA a side with the load as designed, with 61.2 degrees or more, 123.7 kHz or more and a small step of 8.8% to 11.5%. The findings of the run:

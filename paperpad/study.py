@@ -380,8 +380,9 @@ def write_point(kit, design, table, point, ratio, folder):
 
 
 def size_drivers(kit, design, table, points, corners, build):
-    """{point: (ratio, [(ratio, lowest UGB kHz), ...])}: each point's driver ratio after ROUNDS rounds,
-    every point of a round in one process pool."""
+    """{point: (ratio, [(ratio, lowest UGB kHz), ...], reason or None)}: each point's driver ratio after
+    ROUNDS rounds, the points tried, and why the point is void if it is; every point of a round in one
+    process pool."""
     target = UGB_GATE_KHZ[kit.name] * AIM
     tried = {point: [] for point in points}
     # A first run of the design's own current and ratio sets where the rounds start: the UGB
@@ -396,7 +397,8 @@ def size_drivers(kit, design, table, points, corners, build):
         lowest = min(found["ugb_khz"] for found in check.read_benches(names, spice.run_many(kit, jobs), LOOP).values())
     except spice.SpiceError as error:
         raise StudyError(f"the loop bench of the design's own point failed: {error}") from None
-    ratios = {point: design_ratio * point.current_na / design_na * lowest / target for point in points}
+    ratios = {point: min(max(design_ratio * point.current_na / design_na * lowest / target, RATIO_RANGE[0]),
+                         RATIO_RANGE[1]) for point in points}
     void = {}
     for round_ in range(ROUNDS):
         jobs, keys = [], []
