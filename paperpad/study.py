@@ -188,14 +188,14 @@ def corners_of(kit, names=None):
 # Noise shares
 # ----------------------------------------------------------------------
 
+# Run after the noise bench's own lines: the same analysis once more with a summary of every
+# device's part at each point, whose spectrum plot is written out.
+NOISE_BY_DEVICE = ["noise v(out) vp dec 1 10 1k 1", "setplot previous", "write noise.raw"]
+
+
 def noise_deck(kit, design, netlist_path, corner):
-    """The noise bench with each device's part of the output noise, written to noise.raw."""
-    return "\n".join([
-        f"* noise of {design['cell']} by device at {corner.name}", *kit.model_lines(corner.process),
-        *check.signoff_options(kit), f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}",
-        f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", f"iref ibias vss {design['iref']}",
-        f"vp inp vss dc {design['vcm']} ac 1", f"xdut inp out out ibias vdd vss {design['cell']}", "cl out vss 5p",
-        ".control", "noise v(out) vp dec 1 10 1k 1", "setplot previous", "write noise.raw", ".endc", ".end", ""])
+    """The noise bench as sign-off runs it, with each device's part of the output noise written to noise.raw."""
+    return check.bench_deck(kit, design, netlist_path, corner, "noise", NOISE_BY_DEVICE)
 
 
 def device_of(name, models):

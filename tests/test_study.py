@@ -309,6 +309,8 @@ def signed_off(kit_name, tmp_path):
     pair, load = study.pair_and_load(devices, design["form"])
     models = [device.model for device in kit.devices]
     shares = study.noise_shares(spice.read_columns(tmp_path / "noise" / "noise.raw"), models, pair, load, 2)
+    # The second analysis of the deck gives the noise bench's own figure.
+    assert shares["vn_nv"] == pytest.approx(spice.values(texts[0])["vn_1k_nv"], rel=1e-6)
     return kit, design, path, corner, study.read_node(texts[1], node_devices), shares
 
 
