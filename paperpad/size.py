@@ -374,8 +374,10 @@ def gain_deck(kit, cell, netlist_path, corner, vcm, iref):
 
 
 def gain_jobs(kit, design, netlist_path, build, corners=None):
+    """(deck, folder, name) of the stage-gain run at each corner, in a folder apart from the window
+    sweep's, since the study runs both in one pool and every run needs a folder of its own."""
     return [(gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"]),
-             Path(build) / "size" / kit.name / corner.name, "gains") for corner in corners or kit.corners()]
+             Path(build) / "size" / kit.name / corner.name / "gains", "gains") for corner in corners or kit.corners()]
 
 
 def stage_gains(kit, design, netlist_path, build, corners=None):

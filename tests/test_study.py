@@ -444,3 +444,18 @@ def test_loads_are_read_and_unknown_ones_fail():
     for text in ("", "nokit", "design,nokit"):
         with pytest.raises(study.StudyError):
             study.parse_loads(text)
+
+
+def test_every_run_of_a_point_has_a_folder_of_its_own(tmp_path):
+    # The study puts all runs of a point into one pool, so no two of them may share a folder.
+    from paperpad import check
+    kit = kits.get("sg13g2")
+    design = size.load(DESIGN)
+    path = kits.ROOT / "cells" / "opamp_sg13g2.spice"
+    corners = kit.corners()
+    devices = {name: netlist.Sized(name, "n", "sg13_hv_nmos", 1.0, 2.0, 1, 1) for name in ("MN1",)}
+    jobs = [*size.window_jobs(kit, design, path, tmp_path, corners), *size.gain_jobs(kit, design, path, tmp_path, corners),
+            *check.region_jobs(kit, design, path, devices, tmp_path, corners),
+            *check.bench_jobs(kit, design, path, tmp_path, corners, study.FIGURES)[0]]
+    folders = [folder for _, folder, _ in jobs]
+    assert len(set(folders)) == len(folders)
