@@ -9,7 +9,7 @@ PAPERPAD := $(BIN)/paperpad
 KITS     := sky130 sg13g2
 TABLES   := sky130 sg13g2
 
-.PHONY: all venv characterise characterise-scaling plots paper netlist check-design layout layout-race views signoff test clean
+.PHONY: all venv characterise characterise-scaling plots paper netlist check-design layout layout-race views signoff couplings test clean
 
 all: views signoff
 
@@ -93,6 +93,10 @@ views: netlist paper
 
 signoff: views
 	for kit in $(KITS); do signoff run signoff/opamp_$$kit.toml || exit 1; done
+
+# Reads the extracted netlist of the last sign-off of each kit
+couplings: | $(PAPERPAD)
+	for kit in $(KITS); do $(PAPERPAD) couplings --kit $$kit || exit 1; done
 
 test: | $(PAPERPAD)
 	$(BIN)/pytest -q

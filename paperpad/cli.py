@@ -6,11 +6,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, check, kits, paper, size, spice, study, tables
+from . import characterise, check, couplings, kits, paper, size, spice, study, tables
 from .layout.place import LayoutError
 
 ERRORS = (kits.KitError, size.DesignError, characterise.CharacteriseError, spice.SpiceError, tables.TableError,
-          paper.PaperError, check.CheckError, study.StudyError, LayoutError)
+          paper.PaperError, check.CheckError, study.StudyError, couplings.CouplingError, LayoutError)
 
 
 def do_characterise(arguments):
@@ -61,6 +61,10 @@ def do_study(arguments):
     print(study.format_pick(results, arguments.kit))
 
 
+def do_couplings(arguments):
+    couplings.run(arguments.kit, arguments.netlist)
+
+
 def do_layout(arguments):
     from .layout import top
     top.run(arguments.kit, arguments.build)
@@ -74,6 +78,7 @@ STEPS = {
     "check-design": do_check_design,
     "layout": do_layout,
     "study": do_study,
+    "couplings": do_couplings,
 }
 
 
@@ -87,6 +92,10 @@ def parser():
             step.add_argument("--doc", action="store_true", help="write doc/paper_recompute.rst instead of printing")
         else:
             step.add_argument("--kit", required=True, help="sky130 or sg13g2")
+        if name == "couplings":
+            step.add_argument("--netlist", type=Path,
+                              help="an extracted netlist (default: the last sign-off's, build/signoff/opamp_KIT/netlists/opamp.spice)")
+            continue
         step.add_argument("--build", type=Path, default=kits.ROOT / "build", help="folder for run folders and outputs")
         if name == "characterise":
             step.add_argument("--workers", type=int, help="ngspice runs side by side (default: every core this process may use)")
