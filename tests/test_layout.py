@@ -457,10 +457,14 @@ def test_sg13g2_nets_kept_apart_are_never_on_neighbouring_tracks(monkeypatch):
     top.draw(devices, sg13g2)
 
     pitch = sg13g2.FLOORPLAN_NM["track_pitch"]
-    for first, second in (("n1", "n2"), ("ibias", "out")):
+    met = set()
+    for first, second in sg13g2.APART:
         shared = [channel for channel in seen if {first, second} <= set(channel.tracks)]
-        assert shared
+        met |= {(first, second)} if shared else set()
         assert all(abs(channel.tracks[first] - channel.tracks[second]) > pitch for channel in shared)
+    assert {("n1", "n2"), ("n1", "inp"), ("out", "ibias")} <= met
 
-    driver = next(device for device in devices if device.name == "MP8")
-    assert top.bus_nets(driver, sg13g2) == ("n2", "z")
+    by_name = {device.name: device for device in devices}
+    assert top.bus_nets(by_name["MP8"], sg13g2) == ("n2", "z")
+    assert top.bus_nets(by_name["MN4"], sg13g2) == ("n1", "xb")
+    assert top.bus_nets(by_name["MP10"], sg13g2) == ("out", "vdd")

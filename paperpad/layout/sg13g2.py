@@ -115,12 +115,20 @@ STRIPS = False
 # their trunks run nearest the rings, which keeps their wiring capacitance down.
 SHORT_NETS = ("n1", "n2")
 
-# n1 and n2 get no neighbouring tracks, buses or trunks, and MP8 takes its drain
-# on the bus away from its gate bar. Their coupling is multiplied by the stage-2
-# gain and sets the dominant pole. ibias and out are kept apart as well, because
-# 130 fF between them fed the output step back into the bias line and the loop
-# rang without end after a 100 mV step on the extracted netlist.
-APART = (("n1", "n2"), ("ibias", "out"))
+# Pairs of nets that get no neighbouring tracks, buses or trunks (plan section 7).
+# n1 and n2 are kept from each other, from the input nets and from ibias and
+# out: n1 is the loop's dominant node, so a coupling to it from a net that the
+# loop drives, or from an input, is multiplied by the stage-2 gain and gives the
+# closed loop a path that the loop probe does not see (27 fF from inp to n1 made
+# a 10 mV step overshoot by 19% to 22%, DR-23). out is kept from ibias and from
+# the mirror gate nets d1 and nb, because 130 fF from out to ibias fed the
+# output step back into the bias line and the loop rang without end after a
+# 100 mV step on the extracted netlist (DR-29). A device whose gate and drain
+# form such a pair (MN4, MP8) takes its drain on the bus away from its gate bar.
+APART = (("n1", "n2"),
+         ("n1", "inp"), ("n1", "inn"), ("n1", "ibias"), ("n1", "out"),
+         ("n2", "inp"), ("n2", "inn"), ("n2", "ibias"), ("n2", "out"),
+         ("out", "ibias"), ("out", "d1"), ("out", "nb"))
 
 LIBRARY = "sg13g2_devices.gds"
 SCRIPT = Path(__file__).with_name("sg13g2_devices.py")
