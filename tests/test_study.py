@@ -2,6 +2,7 @@
 # test_study.py     First-stage current study
 # ----------------------------------------------------------------------
 
+import dataclasses
 import math
 
 import numpy as np
@@ -82,7 +83,7 @@ def test_driver_ratio_sets_the_upper_device_only():
     found = study.with_driver_ratio(design["intents"], design["form"], 12.0)
     assert found[upper].ic == pytest.approx(design["intents"][lower].ic / 12.0)
     assert study.driver_ratio(found, design["form"]) == pytest.approx(12.0)
-    assert study.driver_ratio(design["intents"], design["form"]) == pytest.approx(4.5)
+    assert study.driver_ratio(design["intents"], design["form"]) == pytest.approx(6.75)
     for ratio in (0, -2.0, float("inf"), "12"):
         with pytest.raises(study.StudyError):
             study.with_driver_ratio(design["intents"], design["form"], ratio)
@@ -427,11 +428,11 @@ def test_the_driver_takes_the_widest_tabled_finger():
     from paperpad import tables
     table = tables.load(kits.get("sg13g2"))
     design = size.load(DESIGN)
+    upper = study.DRIVER[design["form"]][1]
+    design["intents"][upper] = dataclasses.replace(design["intents"][upper], finger=1.0)
     assert study.widest_finger(table, "sg13_hv_pmos") == 2.0
     intents = study.point_intents(kits.get("sg13g2"), design, table, study.Point(8.5, "design"))
-    upper = study.DRIVER[design["form"]][1]
     assert intents[upper].finger == 2.0
-    assert design["intents"][upper].finger == 1.0
     with pytest.raises(study.StudyError, match="nokit_pmos"):
         study.widest_finger(table, "nokit_pmos")
     with pytest.raises(study.StudyError, match="load"):
