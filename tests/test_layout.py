@@ -466,5 +466,7 @@ def test_sg13g2_nets_kept_apart_are_never_on_neighbouring_tracks(monkeypatch):
 
     by_name = {device.name: device for device in devices}
     assert top.bus_nets(by_name["MP8"], sg13g2) == ("n2", "z")
-    assert top.bus_nets(by_name["MN4"], sg13g2) == ("n1", "xb")
+    assert top.bus_nets(by_name["MN4"], sg13g2) == ("xb", "n1")
+    assert top.bus_nets(by_name["MN3"], sg13g2) == ("xb", "tail")
+    assert top.bus_nets(by_name["MN2"], sg13g2) == ("xa", "d1")
     assert top.bus_nets(by_name["MP10"], sg13g2) == ("out", "vdd")

@@ -124,11 +124,17 @@ SHORT_NETS = ("n1", "n2")
 # the mirror gate nets d1 and nb, because 130 fF from out to ibias fed the
 # output step back into the bias line and the loop rang without end after a
 # 100 mV step on the extracted netlist (DR-29). A device whose gate and drain
-# form such a pair (MN4, MP8) takes its drain on the bus away from its gate bar.
+# form such a pair (MP8, MP10) takes its drain on the bus away from its gate bar.
 APART = (("n1", "n2"),
          ("n1", "inp"), ("n1", "inn"), ("n1", "ibias"), ("n1", "out"),
          ("n2", "inp"), ("n2", "inn"), ("n2", "ibias"), ("n2", "out"),
          ("out", "ibias"), ("out", "d1"), ("out", "nb"))
+
+# The internal nodes of the input and load composites are kept off every gate
+# bar, which outranks the pairs above. x carries the first-stage current alone,
+# so its pole lies within a few times the UGB, and an input device's gate bar
+# beside it adds tens of fF there. MN4 therefore faces n1 with its bar.
+QUIET = ("xa", "xb", "ya", "yb")
 
 LIBRARY = "sg13g2_devices.gds"
 SCRIPT = Path(__file__).with_name("sg13g2_devices.py")

@@ -108,6 +108,7 @@ LABEL = LAYERS["met2_pin"]
 STRIPS = True
 SHORT_NETS = ()
 APART = ()
+QUIET = ()
 
 
 # ----------------------------------------------------------------------

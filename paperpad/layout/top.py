@@ -112,11 +112,14 @@ def apart(first, second, tech):
 def bus_nets(device, tech):
     """Nets of the lower and upper bus of a device.
 
-    The gate bar runs beside the upper bus. A device whose gate and drain are
-    a pair that the kit keeps apart takes its drain on the lower bus instead,
-    which the symmetric unit allows, so that its bar faces the source.
+    The gate bar runs beside the upper bus, and the symmetric unit lets either
+    bus take the drain. A source on a net that the kit keeps off gate bars
+    puts the drain beside the bar. Otherwise a drain on such a net, or a gate
+    and drain that the kit keeps apart, puts the drain on the lower bus.
     """
-    if apart(device.gate, device.drain, tech):
+    if device.source in tech.QUIET:
+        return device.source, device.drain
+    if device.drain in tech.QUIET or apart(device.gate, device.drain, tech):
         return device.drain, device.source
     return device.source, device.drain
 
