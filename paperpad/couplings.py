@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 from . import kits
+from .layout import place
 
 CELL = "opamp"
 
@@ -37,44 +38,22 @@ def value(text, where):
     return number
 
 
-def logical_lines(text):
-    lines = []
-    for count, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((count, line))
-    return lines
-
-
 def read(path, cell=CELL):
     """(nets, {(net, net): farads}) of one subcircuit: every net that a line names, and the
     capacitance between each pair of nets, summed over its capacitors, the pair in name order."""
     path = Path(path)
     if not path.is_file():
         raise CouplingError(f"{path}: the extracted netlist is missing")
-    nets, found, inside, closed = set(), {}, False, False
-    for count, line in logical_lines(path.read_text(errors="replace")):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    try:
+        ports, body = place.subcircuit(path, cell)
+    except place.LayoutError as error:
+        raise CouplingError(str(error)) from None
+    nets, found = set(ports), {}
+    for count, words in body:
         keyword = words[0].lower()
         where = f"{path.name}:{count}"
-        if keyword == ".subckt":
-            if inside:
-                raise CouplingError(f"{where}: a subcircuit starts inside {cell}")
-            if len(words) > 1 and words[1] == cell:
-                inside = True
-                nets.update(words[2:])
-            continue
-        if keyword == ".ends" and inside:
-            if len(words) > 1 and words[1] != cell:
-                raise CouplingError(f"{where}: {words[1]} ends inside {cell}")
-            inside, closed = False, True
-            continue
-        if not inside:
-            continue
+        if keyword in (".subckt", ".ends"):
+            raise CouplingError(f"{where}: {words[0]} inside {cell}")
         if keyword[0] == "c":
             if len(words) < 4:
                 raise CouplingError(f"{where}: a capacitor needs two nets and a value")
@@ -87,8 +66,6 @@ def read(path, cell=CELL):
         elif keyword[0] in NODES:
             nodes = [word for word in words[1:] if "=" not in word]
             nets.update(nodes[:-1] if NODES[keyword[0]] is None else nodes[:NODES[keyword[0]]])
-    if not closed:
-        raise CouplingError(f"{path}: no whole subcircuit {cell}")
     return nets, found
 
 
