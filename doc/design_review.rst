@@ -185,7 +185,7 @@ The SG13G2 first cut missed the gain row, and the plan moved the devices on n1 t
 4. Review of the first-stage current change
 ============================================
 
-Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the first-stage current change found five more by hand calculation. The small-step bench, its row and the first-stage study cover parts of DR-23 and DR-25 to DR-29. The routing rule and the coupling table of DR-23 and DR-29, and the 225 kHz gate of check-design of DR-26, are not built yet, and signoff/pending lists them (paperpad:couplings, paperpad:ugb-gate-sg13g2).
+Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the first-stage current change found five more by hand calculation. The small-step bench, its row, the first-stage study, the SG13G2 routing rule and the coupling reader cover DR-23 and DR-25 to DR-29. The 225 kHz gate of check-design of DR-26 and the SKY130 routing rule are not built yet, and signoff/pending lists them (paperpad:ugb-gate-sg13g2, paperpad:couplings:sky130).
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the fi
      - The SG13G2 extraction of 2ce8727 holds 27.3 fF from inp to n1. At tt a 10 mV step overshoots by 19.0% to 21.8%, where a two-pole loop of the measured 55 degrees overshoots by 13.3%, and the closed loop peaks by 2.29 dB against 1.15 dB on the schematic.
      - medium
      - benches/smallstep.sp and the overshoot_small row of 18% or less in both configurations; n1 and n2 on no track beside an input net, and the couplings in the report.
-     - The bench: ``test_small_step_overshoot_of_the_two_pole_toy_on_both_edges`` and the other small-step tests. ``signoff sim signoff/opamp_sg13g2.toml smallstep`` on the extracted layout of 2e5b242 reads 20.5% (ff_hot) to 23.5% (ss_cold), against 12.6% to 13.5% on the schematic, so the row stands in signoff/pending; SKY130 reads 8.7% to 15.3% and meets it. The routing rule and the couplings: not covered yet (paperpad:couplings).
+     - The bench: ``test_small_step_overshoot_of_the_two_pole_toy_on_both_edges`` and the other small-step tests. ``signoff sim signoff/opamp_sg13g2.toml smallstep`` on the extracted layout of 2e5b242 reads 20.5% (ff_hot) to 23.5% (ss_cold), against 12.6% to 13.5% on the schematic, so the row stands in signoff/pending; SKY130 reads 8.7% to 15.3% and meets it. ``test_sg13g2_nets_kept_apart_are_never_on_neighbouring_tracks`` for the routing rule and ``test_couplings_agree_with_ngspice_on_the_same_netlist`` for the reader. In ``signoff run signoff/opamp_sg13g2.toml`` at 370d3d7, inp couples to n1 by 7.0 fF and the step overshoots by 12.4% to 15.9% (SG13G2 op-amp, sections 7 and 8). The SKY130 layout does not follow the rule yet (paperpad:couplings:sky130).
    * - DR-24
      - Two KLayout runs at once lose the kit's PCell library
      - A SKY130 fault build ran the SG13G2 layout while the other sign-off ran its own, and the library's preprocessed module, a file of fixed name in /tmp, was deleted under it. Eight runs at once lost the library in 2 of 24 loads with a shared temporary folder.
@@ -220,7 +220,7 @@ Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the fi
      - The signed-off design has 128.6 to 192.3 kHz on the schematic; the 50 nA probe keeps 52.7 degrees and the 100 nA probe 40.6 to 43.2 degrees against the 55 degree gate.
      - high
      - The gate is not lowered. The study sizes the driver's upper device to the gate at every point and takes a design only if it passes every gate of check-design at 225 kHz.
-     - The study's table (SG13G2 op-amp, section 5): at 8.5 nA a driver ratio of 2.16 (MP8 332 um) gives 232.2 to 343.5 kHz at 62.1 to 65.1 degrees, and at 25 nA a ratio of 6.75 keeps every gate; 50 and 100 nA miss the 55 degree gate. check-design's own 225 kHz gate: not covered yet (paperpad:ugb-gate-sg13g2).
+     - The study's table (SG13G2 op-amp, section 5): at 8.5 nA a driver ratio of 2.16 (MP8 332 um) gives 232.2 to 343.5 kHz at 62.1 to 65.1 degrees, and at 25 nA a ratio of 6.75 keeps every gate; 50 and 100 nA miss the 55 degree gate. The design of 370d3d7, at 25 nA, reads 231.0 to 337.2 kHz on the schematic (SG13G2 op-amp, section 6). check-design's own 225 kHz gate: not covered yet (paperpad:ugb-gate-sg13g2).
    * - DR-27
      - The study assumed that the margin past 400 kHz moves only with the stage-2 and follower currents
      - The signed-off design carries at least 25.7 degrees of non-dominant lag at its UGB, yet the 50 nA probe kept 52.7 to 56.2 degrees at 2.5 times that frequency.
@@ -232,13 +232,13 @@ Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the fi
      - A two-pole loop at 50.0 degrees overshoots by 18.1% (damping 0.478). The schematic of 2ce8727 peaks by 1.15 dB at 62.4 to 64.3 degrees, which a two-pole loop shows near 52 degrees.
      - medium
      - The row stays at 18%. check-design and the study print the schematic small step at every corner, and the row stands in signoff/pending until the layout meets it.
-     - check-design's table of the small step in the .ci/run at d9022a0 (12.6% to 13.5% on the SG13G2 schematic, 6.5% to 9.4% on SKY130); the study's tables; the row opamp_sg13g2:spec:overshoot_small in signoff/pending.
+     - check-design's table of the small step in the .ci/run at d9022a0 (12.6% to 13.5% on the SG13G2 schematic, 6.5% to 9.4% on SKY130); the study's tables. The SG13G2 row stood in signoff/pending until the design of 370d3d7 met it (12.4% to 15.9%, SG13G2 op-amp, section 8).
    * - DR-29
      - The routing rule leaves out the ibias to out loop, and an overshoot read against the end of a ringing window can read anywhere from 0 to twice the ring
      - 130 fF from out to ibias, a node of about 34 kOhm at 1 uA, reaches the mirror gates and n2 without passing the probe's break point.
      - medium
      - The overshoot is read from the level before the step and the nominal 10 mV, and a step that does not settle prints no row figure. out runs on no track beside ibias or a mirror gate net, and the report prints those couplings.
-     - ``test_small_step_settles_as_one_pole_by_hand``, ``test_small_step_that_rings_past_its_window_prints_no_settling`` and ``test_small_step_of_an_output_at_a_rail_prints_no_row_figure``. The routing rule and the couplings: not covered yet (paperpad:couplings).
+     - ``test_small_step_settles_as_one_pole_by_hand``, ``test_small_step_that_rings_past_its_window_prints_no_settling`` and ``test_small_step_of_an_output_at_a_rail_prints_no_row_figure``. ``test_sg13g2_nets_kept_apart_are_never_on_neighbouring_tracks`` for the routing rule on SG13G2, and the report's coupling table (SG13G2 op-amp, section 7: out to ibias 15.75 fF, to nb 0.12 fF, to d1 0.00 fF at 370d3d7). SKY130: not covered yet (paperpad:couplings:sky130).
 
 5. Not reached
 ==============

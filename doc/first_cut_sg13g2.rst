@@ -5,9 +5,11 @@ SG13G2 op-amp
 1. Design
 =========
 
-The SG13G2 op-amp is the three-stage composite cascode op-amp in the complement of the SKY130 form: an NMOS composite input pair, a PMOS composite load, a PMOS composite driver over an NMOS current-source load, and a PMOS source follower in its own n-well tied to out. It has no compensation capacitor. It runs from 1.2 V with VCM at 0.78 V and a 1.0 uA reference drawn out of ibias, which enters through the PMOS diode MP6, so MP11 and MN11 give the NMOS reference of the tail and of the stage-2 load.
+The SG13G2 op-amp is the three-stage composite cascode op-amp in the complement of the SKY130 form: an NMOS composite input pair, a PMOS composite load, a PMOS composite driver over an NMOS current-source load, and a PMOS source follower in its own n-well tied to out. It has no compensation capacitor. It runs from 1.2 V with VCM at 0.80 V and a 1.0 uA reference drawn out of ibias, which enters through the PMOS diode MP6, so MP11 and MN11 give the NMOS reference of the tail and of the stage-2 load.
 
-Every device whose gate or drain lies on n1 is a thick-oxide device: the input composite (MN1 to MN4), the composite load (MP1 to MP4) and the stage-2 driver (MP7, MP8). The stage-2 load MN7 and with it the NMOS reference MN11 and the tail MN5 are thick-oxide as well. The follower and the PMOS reference stay thin-oxide, because the window needs their low threshold. This design meets every binding row of the specification at the seven corners on the extracted netlist, and misses the project's own small-step row at every corner (section 7). Sections 10 and 11 keep the three thin-oxide sizings that came before it.
+The first stage runs at 25 nA a side, the current that the first-stage study of section 5 found to give the lowest noise of the points that pass every gate of check-design. Every device whose gate or drain lies on n1 is a thick-oxide device: the input composite (MN1 to MN4), the composite load (MP1 to MP4) and the stage-2 driver (MP7, MP8). The stage-2 load MN7 and with it the NMOS reference MN11 and the tail MN5 are thick-oxide as well. The follower and the PMOS reference stay thin-oxide, because the window needs their low threshold.
+
+This design meets every binding row of the specification and the project's own small-step row at the seven corners on the extracted netlist (section 8). The noise stretch row is missed at 244 to 359 nV/rtHz, against 370 to 561 nV/rtHz for the 8.5 nA design that it replaces (section 12).
 
 2. Form and oxide
 =================
@@ -25,60 +27,60 @@ sg13_lv_pmos    1214        3230
 sg13_hv_pmos    896         4225
 ==============  ==========  ==========
 
-Both forms were sized again with the thick-oxide tables at the same ICs, lengths and ratios. The SKY130 form (tests/cases/opamp_sg13g2_pmos_input_hv.toml, ``paperpad check-design --kit sg13g2 --design`` at commit 4afb3f0) has a thick-oxide PMOS input whose VSG leaves no window at the low supply. Its lower edge reaches 0.27 V at sf_hot, set by the upper load device MP4, and its upper edge falls to 0.27 V at ss_cold, set by the tail MP5. The complement form holds a window from 0.71 V to 0.90 V over the seven corners (section 4), so it is kept.
+Both forms were sized again with the thick-oxide tables at the same ICs, lengths and ratios. The SKY130 form (tests/cases/opamp_sg13g2_pmos_input_hv.toml, ``paperpad check-design --kit sg13g2 --design`` at commit 4afb3f0) has a thick-oxide PMOS input whose VSG leaves no window at the low supply. Its lower edge reaches 0.27 V at sf_hot, set by the upper load device MP4, and its upper edge falls to 0.27 V at ss_cold, set by the tail MP5. The complement form holds a window from 0.74 V to 0.94 V over the seven corners (section 4), so it is kept.
 
-The device that sets R2 is chosen for the n2 pole. The first cut's thin-oxide MN7 at L 8 um needs 466 um of width at 4 uA, and its drain capacitance would hold the n2 pole low once the thick-oxide driver's output resistance no longer sets R2. An sg13_hv_nmos at L 1 um and IC 0.7 gives an R2 for A2 of 39 to 41 dB from 32 um, and the n2 pole stays at 7.9 to 8.6 times the UGB on the schematic (section 6). MN11 and MN5 share its model, length and finger, so the tail is a stack of 15 unit fingers.
+The device that sets R2 is chosen for the n2 pole. An sg13_hv_nmos at L 1 um and IC 0.7 gives an R2 for A2 of 39.7 to 40.9 dB from 32 um, and the n2 pole stays at 2.49 to 3.53 times the UGB on the schematic (section 6). MN11 and MN5 share its model, length and finger, so the tail is a stack of 5 unit fingers.
 
-The driver's VSG at ss_cold is held to 0.70 V or less, because it sets n1 and with it the upper edge of the window. The lower driver device runs at IC 0.15 for a VSG of 0.685 V at ss_cold. The upper driver device does not set R2, so its ratio is set by its other role: its gate-drain capacitance between n1 and n2 is the loop's Miller capacitance. At a ratio of 3 (228 um) the extracted phase margin was 46.5 to 49.7 degrees in ``signoff run`` at commit 0cb879f, and a ratio of 4.5 (685 um) brings it to 53.8 to 56.4 degrees (section 7).
+The driver's VSG at ss_cold is held to 0.70 V or less, because it sets n1 and with it the upper edge of the window. The lower driver device runs at IC 0.15 for a VSG of 0.684 V at ss_cold. The upper driver device does not set R2, so its ratio is set by its other role: its gate-drain capacitance between n1 and n2 is the loop's Miller capacitance. The study drew it in 2 um fingers at the ratio that puts the lowest schematic UGB of the seven corners 3% over the 225 kHz of the plan (section 2.4 of the plan), which at 25 nA is 6.75 (1040 um).
 
-The input and load devices are sized for offset from the thick-oxide Pelgrom coefficients (6.82 mV um for sg13_hv_nmos and 4.43 mV um for sg13_hv_pmos at L 1 um). Each input lower device has 32 um2 of gate and each load lower device 72 um2.
+The input composite's lower devices sit at IC 0.1 and the load's at IC 0.03. Each input lower device has 32 um2 of gate, over the 24 um2 that the plan asks for the thick-oxide offset budget (section 2.6 of the plan), and each load lower device 208 um2. Section 5.1 gives the reason for IC 0.1 in place of the study's 0.03.
 
 3. Sizes
 ========
 
-Every device is drawn in unit fingers, and the netlist writes each finger as its own instance. The table below is the header of cells/opamp_sg13g2.spice, written by ``paperpad size --kit sg13g2`` at commit aba46d2 from designs/opamp_sg13g2.toml. I0 is read from the IC tables at tt at each device's own VDS and VSB. MN3, MN4, MP3 and MP4 take the sizes of MN1, MN2, MP1 and MP2.
+Every device is drawn in unit fingers, and the netlist writes each finger as its own instance, 1233 in all. The table below is the header of cells/opamp_sg13g2.spice, written by ``paperpad size --kit sg13g2`` at commit 370d3d7 from designs/opamp_sg13g2.toml. I0 is read from the IC tables at tt at each device's own VDS and VSB. MN3, MN4, MP3 and MP4 take the sizes of MN1, MN2, MP1 and MP2.
 
-======  =====  ======  =======  ======  =====  ======  ========  ========  ============  ==========================
-Device  L um   Finger  Fingers  Series  W um   ID nA   IC asked  IC drawn  Model         Role
-======  =====  ======  =======  ======  =====  ======  ========  ========  ============  ==========================
-MP6     0.50   1.00    28       1       28.0   1000    0.145     0.144     sg13_lv_pmos  reference diode
-MP10    0.50   1.00    222      1       222.0  8000    0.145     0.145     sg13_lv_pmos  follower source
-MP11    0.50   1.00    14       1       14.0   500     0.145     0.144     sg13_lv_pmos  NMOS reference leg
-MN11    1.00   2.00    2        1       4.0    500     0.7       0.701     sg13_hv_nmos  NMOS reference diode
-MN5     1.00   2.00    1        15      2.0    17      0.7       0.715     sg13_hv_nmos  tail
-MN7     1.00   2.00    16       1       32.0   4000    0.7       0.701     sg13_hv_nmos  stage-2 load, sets R2
-MN1     4.00   2.00    4        1       8.0    8.5     0.03      0.0337    sg13_hv_nmos  input composite, lower
-MN2     2.00   2.00    22       1       44.0   8.5     0.003     0.00296   sg13_hv_nmos  input composite, upper
-MP1     4.00   2.00    9        1       18.0   8.5     0.03      0.0292    sg13_hv_pmos  load composite, lower
-MP2     2.00   2.00    22       1       44.0   8.5     0.006     0.00592   sg13_hv_pmos  load composite, upper
-MP7     0.50   1.00    184      1       184.0  4000    0.15      0.15      sg13_hv_pmos  stage-2 driver, lower
-MP8     0.40   1.00    685      1       685.0  4000    0.0333    0.0333    sg13_hv_pmos  stage-2 driver, upper
-MP9     0.50   2.00    16       1       32.0   8000    1         0.978     sg13_lv_pmos  source follower
-======  =====  ======  =======  ======  =====  ======  ========  ========  ============  ==========================
+======  =====  ======  =======  ======  ======  ======  ========  ========  ============  ==========================
+Device  L um   Finger  Fingers  Series  W um    ID nA   IC asked  IC drawn  Model         Role
+======  =====  ======  =======  ======  ======  ======  ========  ========  ============  ==========================
+MP6     0.50   1.00    28       1       28.0    1000    0.145     0.144     sg13_lv_pmos  reference diode
+MP10    0.50   1.00    222      1       222.0   8000    0.145     0.145     sg13_lv_pmos  follower source
+MP11    0.50   1.00    14       1       14.0    500     0.145     0.144     sg13_lv_pmos  NMOS reference leg
+MN11    1.00   2.00    2        1       4.0     500     0.7       0.701     sg13_hv_nmos  NMOS reference diode
+MN5     1.00   2.00    1        5       2.0     50      0.7       0.701     sg13_hv_nmos  tail
+MN7     1.00   2.00    16       1       32.0    4000    0.7       0.701     sg13_hv_nmos  stage-2 load, sets R2
+MN1     4.00   2.00    4        1       8.0     25      0.1       0.0992    sg13_hv_nmos  input composite, lower
+MN2     2.00   2.00    19       1       38.0    25      0.01      0.0101    sg13_hv_nmos  input composite, upper
+MP1     4.00   2.00    26       1       52.0    25      0.03      0.0297    sg13_hv_pmos  load composite, lower
+MP2     2.00   2.00    64       1       128.0   25      0.006     0.00599   sg13_hv_pmos  load composite, upper
+MP7     0.50   1.00    184      1       184.0   4000    0.15      0.15      sg13_hv_pmos  stage-2 driver, lower
+MP8     0.40   2.00    520      1       1040.0  4000    0.0222    0.0222    sg13_hv_pmos  stage-2 driver, upper
+MP9     0.50   2.00    16       1       32.0    8000    1         0.978     sg13_lv_pmos  source follower
+======  =====  ======  =======  ======  ======  ======  ========  ========  ============  ==========================
 
 4. Common-mode window and stage gains
 =====================================
 
-``paperpad check-design --kit sg13g2`` at commit aba46d2 sweeps the input in unity feedback from the supply down in 10 mV steps at every corner. The table gives the window of each corner and, at VCM, the driver's VSG, n1 - x, the least saturation margin, the stage gains at 0.1 Hz and the n2 pole (where A2 falls 3 dB with n1 driven).
+``paperpad check-design --kit sg13g2`` at commit 370d3d7 sweeps the input in unity feedback from the supply down in 10 mV steps at every corner. The table gives the window of each corner and, at VCM, the driver's VSG, n1 - x, the least saturation margin, the stage gains at 0.1 Hz and the n2 pole (where A2 falls 3 dB with n1 driven).
 
 =======  =======  =======  ========  =========  ================  ======  ======  =======
 Corner   Low V    High V   VSG7 mV   n1 - x mV  Least margin mV   A1 dB   A2 dB   p2 kHz
 =======  =======  =======  ========  =========  ================  ======  ======  =======
-tt       0.620    1.080    536       487        128 (MN5)         68.9    40.0    1268
-ss_cold  0.710    0.920    685       646        59 (MN5)          68.7    39.1    1520
-ss_hot   0.610    0.900    514       457        93 (MN4)          65.0    39.4    1047
-ff_hot   0.520    0.940    386       328        151 (MN4)         66.5    40.5    1079
-ff_cold  0.620    1.230    555       516        130 (MN5)         69.3    40.3    1617
-sf_hot   0.590    0.940    417       360        147 (MN5)         67.0    40.3    1064
-fs_cold  0.640    1.190    654       614        112 (MN5)         69.4    39.4    1604
+tt       0.660    1.080    535       486        114 (MN5)         67.6    40.4    813
+ss_cold  0.740    0.950    684       645        50 (MN5)          67.1    39.7    897
+ss_hot   0.660    0.940    512       455        110 (MN5)         65.0    40.0    594
+ff_hot   0.570    0.940    385       327        149 (MP10)        65.7    40.9    720
+ff_cold  0.650    1.230    555       515        122 (MN5)         67.8    40.6    1155
+sf_hot   0.640    0.940    416       358        127 (MN5)         66.1    40.7    674
+fs_cold  0.670    1.220    653       614        104 (MN5)         67.8    39.9    1037
 =======  =======  =======  ========  =========  ================  ======  ======  =======
 
-The tail MN5 sets every lower edge, and the upper input device MN4 or the follower source MP10 every upper edge. VCM of 0.78 V lies 70 mV inside the lower edge at ss_cold and 120 mV inside the upper edge at ss_hot. Every device runs within a factor of 3 of the IC asked at every corner.
+The tail MN5 sets every lower edge, and the upper input device MN4 or the follower source MP10 every upper edge. VCM of 0.80 V lies 60 mV inside the lower edge at ss_cold and 140 mV inside the upper edge at ss_hot, ff_hot and sf_hot. The input devices at IC 0.1 need a larger VGS than at 0.03, which lifted the lower edge at ss_cold from 0.71 V to 0.74 V and moved VCM from 0.78 V to 0.80 V. Every device runs within a factor of 3 of the IC asked at every corner.
 
 5. First-stage current
 ======================
 
-The first stage runs at 8.5 nA a side. ``paperpad study --kit sg13g2`` at commit 63ed5cb sizes the design again at 8.5, 25, 50 and 100 nA a side, with the input pair, the load and the tail scaled at the ICs of the design file, each with the load's lower device as designed (L 4 um, IC 0.03) and raised (L 8 um, IC 0.3, which keeps 38% to 44% of the gate area). At every point the driver's upper device MP8, drawn in 2 um fingers, is sized so that the lowest schematic UGB of the seven corners lies 3% over the 225 kHz gate of the plan (section 5): a loop run of the design's own point (MP8 at ratio 4.5 in 2 um fingers, lowest UGB 128.4 kHz) sets where each point starts, and three rounds of the loop bench follow. The stage-2 and follower currents stay as designed. The printout below gives, at each corner, the input noise at 1 kHz, the shares of the input pair and of the load in it with the flicker part of each share, UGB, phase margin, the loop phase at 2 and 4 times the UGB, the poles of the mirror node d1 and of the tail node from gm over C at the operating point, the small step's overshoot, gain and IDD. Each point gives its driver ratio and width, the rounds of its driver sizing, the gate area and threshold sigma of the load's lower pair, and every gate of check-design at 225 kHz that it misses.
+``paperpad study --kit sg13g2`` at commit 63ed5cb, run on the earlier design of section 12 (8.5 nA a side), sizes it again at 8.5, 25, 50 and 100 nA a side, with the input pair, the load and the tail scaled at the ICs of the design file, each with the load's lower device as designed (L 4 um, IC 0.03) and raised (L 8 um, IC 0.3, which keeps 38% to 44% of the gate area). At every point the driver's upper device MP8, drawn in 2 um fingers, is sized so that the lowest schematic UGB of the seven corners lies 3% over the 225 kHz gate of the plan (section 5 of the plan): a loop run of the design's own point (MP8 at ratio 4.5 in 2 um fingers, lowest UGB 128.4 kHz) sets where each point starts, and three rounds of the loop bench follow. The stage-2 and follower currents stay as designed. The printout below gives, at each corner, the input noise at 1 kHz, the shares of the input pair and of the load in it with the flicker part of each share, UGB, phase margin, the loop phase at 2 and 4 times the UGB, the poles of the mirror node d1 and of the tail node from gm over C at the operating point, the small step's overshoot, gain and IDD. Each point gives its driver ratio and width, the rounds of its driver sizing, the gate area and threshold sigma of the load's lower pair, and every gate of check-design at 225 kHz that it misses.
 
 ::
 
@@ -150,18 +152,17 @@ The first stage runs at 8.5 nA a side. ``paperpad study --kit sg13g2`` at commit
     100nA_raised    46.65          void: ngspice failed in build/study/sg13g2/100nA_raised/final/size/sg13g2/tt: exit code -15
     pick: none; no point passes every gate of check-design (UGB 225 kHz), meets 200 nV/rtHz and keeps 60 degrees at every corner. The lowest worst-corner noise is 145 nV/rtHz (100nA_design, 46.4 degrees), and the highest worst-corner margin 62.1 degrees (8.5nA_design, 561 nV/rtHz)
 
-
 The run did not reach the 100 nA point with the raised load. Its driver, at a ratio of 46.65 (about 7200 um), made every run of it the slowest of the study, so its ngspice runs were stopped as they started, to end the run within the session, and it stands void with the stop as its reason (exit code -15); signoff/pending lists it. The run's build folder was given by --build on the machine, and its absolute path is shortened to build/ in the void line.
 
 No point passes every gate of check-design at 225 kHz, meets the noise row and keeps 60 degrees at every corner. The lowest worst-corner noise is 145 nV/rtHz at 100 nA a side, with 46.4 degrees; the highest worst-corner margin is 62.1 degrees at 8.5 nA, with 561 nV/rtHz. The findings of the run:
 
-- The signed-off current passes the 225 kHz gate once the driver is sized to it. At 8.5 nA a ratio of 2.16 (MP8 332 um in 2 um fingers, against 685 um in the design) gives 232.2 to 343.5 kHz at 62.1 to 65.1 degrees, and every gate of check-design holds. The margin stays where it was at a ratio of 4.5 (62.4 to 64.3 degrees, section 6) with the smaller Miller capacitance.
-- At 25 nA a ratio of 6.75 (1040 um) keeps every gate at 59.2 to 62.2 degrees, with 212 to 322 nV/rtHz. It is the lowest worst-corner noise of the points that pass every gate, 59.2 degrees at ss_cold short of the 60 degrees of the plan's pick.
+- The signed-off current passes the 225 kHz gate once the driver is sized to it. At 8.5 nA a ratio of 2.16 (MP8 332 um in 2 um fingers, against 685 um in the design) gives 232.2 to 343.5 kHz at 62.1 to 65.1 degrees, and every gate of check-design holds. The margin stays where it was at a ratio of 4.5 (62.4 to 64.3 degrees, section 12.1) with the smaller Miller capacitance.
+- At 25 nA a ratio of 6.75 (1040 um) keeps every gate at 59.2 to 62.2 degrees, with 212 to 322 nV/rtHz. It is the lowest worst-corner noise of the points that pass every gate, 59.2 degrees at ss_cold short of the 60 degrees of the plan's pick, and the design of this report starts from it (section 5.1).
 - At 50 nA (2702 um) the noise is 136 to 206 nV/rtHz, over the row at ss_hot and sf_hot, and the margin 54.4 to 57.3 degrees, under the 55 degree gate at ss_cold. At 100 nA (5408 um) the noise meets the row at every corner (95 to 145 nV/rtHz), but the margin is 46.4 to 49.4 degrees. The noise falls as one over the square root of the current, so the row needs about 53 nA a side at ss_hot, where the worst-corner margin would be about 54 degrees.
 - The margin falls with the first-stage current although the driver holds the UGB: the loop phase at twice the UGB goes from -123 to -128 degrees at 8.5 nA to -149 to -156 degrees at 100 nA, while the mirror pole rises only from 46 to 75 kHz to 61 to 100 kHz and the tail pole stays at 8.4 MHz or more. The lag past the UGB grows with the driver's width; the study prints only the d1 and tail poles, so it does not show which node carries that lag.
 - The pair gives 54% to 58% of the noise power and the load 42% to 46%, with flicker parts of 14% to 24% and 2% to 7%. On the signed-off design at tt the pair's white part agrees with 2 x 2 q ID / gm^2 within 1% (``test_pair_noise_share_against_the_weak_inversion_floor``).
 - The raised load does not pay. It lowers the noise by 1% to 2%, moves the mirror pole to 137 to 245 kHz, near the UGB, and costs 11 to 13 degrees of margin at every current. At 25 and 50 nA the upper edge of the window at ss_hot falls to 0.820 V, set by MN2, so VCM lies inside the 50 mV edge margin.
-- The small step follows the margin: 12.7% to 14.7% at 8.5 nA, 14.3% to 16.6% at 25 nA, 17.5% to 20.0% at 50 nA and 26.8% to 31.0% at 100 nA with the design's load, all on the schematic. The extracted layout adds to it (section 7).
+- The small step follows the margin: 12.7% to 14.7% at 8.5 nA, 14.3% to 16.6% at 25 nA, 17.5% to 20.0% at 50 nA and 26.8% to 31.0% at 100 nA with the design's load, all on the schematic. The extracted layout adds to it (sections 5.1 and 8).
 - The gain stays at 103.2 to 109.2 dB and the supply current at 12.96 to 13.91 uA at every point.
 
 The study before this one, ``paperpad study --kit sg13g2`` at commit aba46d2, kept the driver of the design at every current and ran the loop, ac, op and noise benches at tt and ff_hot.
@@ -182,8 +183,142 @@ nA a side  Corner   A1 dB   A2 dB   Gain dB   UGB kHz   PM deg  IDD uA  vn 1 kHz
 
 In that study A1 and the supply current hardly moved, because gm and gds of weak-inversion devices both scale with the current. The UGB rose with gm1 against the same Miller capacitance, so the phase margin fell, and the noise row (200 nV/rtHz) was met only from 50 nA a side, where the margin was gone. The present study sizes the driver to the gate at each current instead.
 
+5.1 From the study's pick to the layout
+---------------------------------------
+
+The 25 nA point with the design's load passes every gate of check-design with 59.2 to 62.2 degrees on the schematic, short of the 60 degrees of the plan's pick, and of the points that pass every gate it has the lowest noise. The plan's rule then takes it. Its layout did not keep the margin. The table gives the extracted phase margin, the small step's overshoot and the coupling of inp to n1 at each step from the study's point to this design, each over the seven corners.
+
+=======  =====================================================  ============  ============  ========
+Commit   Design and layout                                      PM deg        Step %        inp-n1
+                                                                                            fF
+=======  =====================================================  ============  ============  ========
+1554d23  8.5 nA design of section 12, n1 and n2 kept off the    48.0 to 50.5  25.1 to 28.2  4.3
+         tracks beside inp, inn, ibias and out
+d3d39f8  the study's 25 nA point, same layout rules             38.8 to 42.0  59.7 to 66.6  12.6
+9d3d667  and the composites' inner nodes off every gate bar     44.3 to 47.4  50.0 to 56.8  19.4
+370d3d7  and MN1, MN3 at IC 0.1, VCM 0.80 V                     58.6 to 60.9  12.4 to 15.9  7.0
+=======  =====================================================  ============  ============  ========
+
+The rows of d3d39f8 and 370d3d7 come from ``signoff run signoff/opamp_sg13g2.toml``, the others from ``signoff run signoff/opamp_sg13g2.toml --only drc,lvs,pex`` followed by ``signoff sim signoff/opamp_sg13g2.toml loop`` and ``smallstep``, each at its commit, and every coupling from ``paperpad couplings --kit sg13g2`` on the same extraction.
+
+Two effects took the margin. First, the extracted UGB lies well over the schematic's: 313.6 to 456.9 kHz at d3d39f8 against 231.6 to 343.7 kHz, and 375.8 to 534.5 kHz against 231.0 to 337.2 kHz (1.56 to 1.65 times) at 370d3d7. The kit's sg13_hv_pmos model sets the gate overlap length to 34.7 nm for a schematic instance (pre_layout=1, its default) and to 10.7 nm for an extracted one (pre_layout=0, as Magic writes it), so the gate-drain capacitance of MP8, which sets the dominant pole, is about three times smaller after extraction, and the extraction adds only 36.8 fF of wiring between n1 and n2. On a copy of the extraction of d3d39f8 with every wiring capacitor taken out, the loop bench gave 952 kHz at ss_cold against 328 kHz on the schematic. Second, the node x between the lower and upper input devices carries only the first-stage current, so its pole lies within a few times the UGB, and the layout put the gate bars of MN1 and of MN3 and MN4 beside it (inn to xa 70 fF, inp to xb 103 fF at d3d39f8). On the same copy, taking out the capacitors of xa and xb raised the margin at ss_cold from 38.8 to 49.2 degrees. Both runs on the edited copies were made by a script kept outside the repository.
+
+The same rules took the 8.5 nA design from the 53.8 to 56.4 degrees of its sign-off to the row of 1554d23, because MN4 then turned its gate bar from n1 to xb. The layout now keeps xa, xb, ya and yb off every gate bar (section 7), which gave the row of 9d3d667. The input composite's lower devices then went from IC 0.03 to 0.1. That keeps the composite's ratio of 10 and with it A1 (65.0 to 67.8 dB), but the upper devices need a third of the width (38 um against 128 um) and the lower devices a third of the drain area, so x carries about a third of the capacitance. The cost is noise, 244 to 359 nV/rtHz against 212 to 322 nV/rtHz at d3d39f8, because the smaller input devices have more flicker noise, and offset, -5.2 to 4.5 mV at 3 sigma against -2.2 to 2.4 mV. Probes on working copies that were not committed, so their figures are not given here, shortened or narrowed the upper input devices instead (L 1 um or 0.5 um, ratios 4 to 8). Those that met the small-step row took A1 under the 50 dB gate of check-design at one corner or more, and those at ratios of 7 to 10 with L 1 um, whose A1 was not run, missed the small-step row. A longer lower device at IC 0.1 (L 8 um) added drain area to x and missed it as well.
+
 6. Loop bench on the schematic
 ==============================
+
+The loop, ac, op and smallstep benches ran on the schematic at the seven corners in ``paperpad check-design --kit sg13g2`` at commit 370d3d7. The table gives their figures with the n2 pole over the UGB and the 10 mV step's overshoot and settling to 1%, which gate nothing there.
+
+=======  =======  ======  =======  ======  =======  =======  =========
+Corner   UGB kHz  PM deg  Gain dB  IDD uA  p2/UGB   Step %   Settle us
+=======  =======  ======  =======  ======  =======  =======  =========
+tt       273.5    69.3    107.9    13.50   2.97     9.9      5.0
+ss_cold  321.1    68.1    106.7    12.99   2.79     10.4     4.1
+ss_hot   238.2    69.5    104.9    13.41   2.49     9.6      5.9
+ff_hot   234.9    70.2    106.5    13.71   3.07     9.7      6.0
+ff_cold  327.6    68.7    108.4    13.64   3.53     10.4     4.0
+sf_hot   231.0    69.9    106.7    13.58   2.92     9.6      6.1
+fs_cold  337.2    68.4    107.6    13.43   3.08     10.4     3.9
+=======  =======  ======  =======  ======  =======  =======  =========
+
+The lowest schematic UGB is 231.0 kHz at sf_hot, over the 225 kHz that the plan sets for SG13G2 (section 2.4 of the plan). check-design still gates at 120 kHz, and its 225 kHz gate is an open item of signoff/pending. The margin is 68.1 to 70.2 degrees against the study's 59.2 to 62.2 degrees at 25 nA, where the input composite was three times wider and VCM 20 mV lower.
+
+7. Layout and couplings
+=======================
+
+The layout is drawn by ``paperpad layout --kit sg13g2`` from the netlist, with the placement and router shared with SKY130 and the kit's nmosHV, pmosHV, nmos and pmos PCells. Each group sits in its own tap ring, and each thick-oxide group under one ThickGateOx marker that stops 0.27 um (TGO.b) inside its ring. At commit 370d3d7 the layout is 51.25 um by 339.28 um (17388 um2, under the 20000 um2 stretch row) and carries 2689 fF of extracted wiring capacitance.
+
+Two rules of paperpad/layout/sg13g2.py set the routing. The pairs of nets in APART get no neighbouring tracks, buses or trunks: n1 with n2, n1 and n2 with inp, inn, ibias and out, and out with ibias and the mirror gate nets d1 and nb (plan, section 7). A device whose gate and drain form such a pair takes its drain on the bus away from its gate bar. The nets in QUIET, the inner nodes xa, xb, ya and yb of the input and load composites, lie beside no gate bar, which outranks the pairs. So MN1 and MN3 face the tail with their bars, and MN4 faces n1 with its bar, not xb (section 5.1). ``test_sg13g2_nets_kept_apart_are_never_on_neighbouring_tracks`` checks the router's tracks for every pair and the buses of MN2, MN3, MN4, MP8 and MP10.
+
+``paperpad couplings --kit sg13g2`` reads the extracted netlist of the last sign-off and gives the capacitance between each pair of nets, summed over its capacitors. ``test_couplings_agree_with_ngspice_on_the_same_netlist`` holds it to ngspice, which drives one net of a small case at 1 GHz and reads the current into the other, within 0.1%. The table gives the couplings of the extraction of ``signoff run signoff/opamp_sg13g2.toml`` at commit 370d3d7, beside those of the .ci/run at commit 29bb18b on the 8.5 nA design, read by the same command at commit 860ff4b.
+
+======  ======  ==============  ==============
+From    To      370d3d7 fF      29bb18b fF
+======  ======  ==============  ==============
+inp     n1      6.96            27.28
+inp     n2      0.00            0.00
+inn     n1      0.24            0.28
+inn     n2      0.00            0.00
+out     ibias   15.75           15.67
+out     nb      0.12            0.11
+out     d1      0.00            0.00
+======  ======  ==============  ==============
+
+No track of one net runs beside a track of the other in any pair. The largest couplings left join the two nets of a device: MN4 has its gate on inp and its drain on n1, and MP10 its gate on ibias and its drain on out.
+
+8. Sign-off
+===========
+
+``signoff run signoff/opamp_sg13g2.toml`` at commit 370d3d7 ended with every binding row and the small-step row met at the seven corners on the extracted netlist, the noise stretch row missed, and one sizing fault not caught (section 9). DRC (the kit's KLayout deck) and LVS (Magic and netgen, with sg13_hv_nmos and sg13_hv_pmos) passed, and both layout faults were caught. The table gives the figures on the extracted netlist at each corner from that run.
+
+=======  =======  =======  ======  ======  ========  =======  =======  =======
+Corner   Gain dB  UGB kHz  PM deg  IDD uA  vn 1 kHz  CMRR dB  PSRR dB  Step %
+                                           nV/rtHz
+=======  =======  =======  ======  ======  ========  =======  =======  =======
+tt       107.95   439.65   59.82   13.50   303       118.5    82.5     14.1
+ss_cold  106.72   500.03   58.78   12.99   258       105.2    83.8     15.5
+ss_hot   104.92   375.76   58.59   13.41   359       84.8     78.7     15.9
+ff_hot   106.51   388.33   60.74   13.71   342       99.7     81.2     12.9
+ff_cold  108.36   534.50   60.91   13.64   244       117.1    84.2     12.4
+sf_hot   106.76   376.74   60.27   13.58   354       101.2    81.0     13.3
+fs_cold  107.65   532.62   59.40   13.43   247       127.7    84.4     14.8
+=======  =======  =======  ======  ======  ========  =======  =======  =======
+
+The step is the project's own row overshoot_small: a 10 mV step up and down in unity feedback with the 5 pF load may overshoot by 18% at most, read from the level before the step against the nominal 10 mV, on the worse edge (benches/smallstep.sp). The falling edge is the worse at every corner, and each step settles to 1% in 3.3 to 5.0 us. A two-pole loop of 58.6 to 60.9 degrees overshoots by 8.0% to 10.0%, and the schematic's step reads 9.6% to 10.4% (section 6), so the extraction still adds a few percent that the loop bench does not see.
+
+Over 40 fixed-seed mismatch samples at tt the offset was -5.21 mV to 4.51 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 4.44 mV. Every row is met at every corner except the noise stretch row.
+
+The configuration starts the operating point from gmin stepping (``noopiter``), because ngspice's first Newton pass failed on the extracted netlist of an earlier design at ss_cold (``signoff run`` at commit e2fc6a5) and its transient fallback stopped with out near 0.46 V.
+
+9. Sizing faults
+================
+
+Each sizing fault ran through ``signoff run`` on the extracted netlist at commit 370d3d7. The patches pick the devices by role, so on this form mn2_weak_inversion cuts the NMOS input pair's upper devices MN2 and MN4, and mn2_load_min_width the PMOS load's MP2 and MP4, each to one finger of 0.3 um. The table gives the range over the corners of the figure that the fault must fail.
+
+======================  ==============================  ====================  ======
+Fault                   Cut                             Extracted             Caught
+======================  ==============================  ====================  ======
+none                    the design                      gain 104.9 to 108.4
+mn2_weak_inversion      MN2, MN4 to one 0.3 um finger   gain 78.3 to 83.1     yes
+mn2_load_min_width      MP2, MP4 to one 0.3 um finger   gain 100.6 to 103.9   no
+tail_mirror_doubled     MP6 at half its fingers         IDD 24.7 to 26.3      yes
+======================  ==============================  ====================  ======
+
+Gains are in dB and supply currents in uA. The cut of the input composite takes its ratio from 10 to about 0.11 and the gain under 80 dB at two corners, 78.3 dB at ss_cold, so sign-off catches it, where the 8.5 nA design held 82.1 to 86.3 dB. The cut of the load composite leaves 100.6 to 103.9 dB, which cannot fail the row, so it stands in signoff/pending as a listed miss with these figures. The design is not made weaker to catch it.
+
+10. Step bench
+==============
+
+The step bench has no row, so sign-off does not run it, and it runs for this report outside CI with ``signoff sim signoff/opamp_sg13g2.toml step`` at commit 370d3d7 on the extracted netlist. A first run steps the input from VCM - 50 mV to VCM + 50 mV at 1 us and back at 21 us in unity feedback with the 5 pF load, and reads the slew rate between 20% and 80% of each edge, the overshoot on the worse edge and the settling to 1%. A second run ramps the supply from 0 V over 10 us with the input at VCM and reads the time from the start of the ramp until the output stays within 1% of VCM.
+
+=======  ===========  ===========  ==========  =========  ==========
+Corner   Rise V/us    Fall V/us    Overshoot   Settle us  Start-up
+                                   %                      us
+=======  ===========  ===========  ==========  =========  ==========
+tt       0.219        0.189        17.1        4.3        41.7
+ss_cold  0.211        0.188        18.3        3.7        60.3
+ss_hot   0.203        0.178        18.4        5.2        38.4
+ff_hot   0.209        0.183        16.0        5.1        27.4
+ff_cold  0.209        0.196        16.1        3.5        44.7
+sf_hot   0.204        0.178        16.4        5.2        31.3
+fs_cold  0.219        0.197        17.6        3.5        52.0
+=======  ===========  ===========  ==========  =========  ==========
+
+The 100 mV step overshoots by 16.0% to 18.4%, against 26.0% to 27.9% for the 8.5 nA design (section 12.4), and by a few percent more than the 10 mV step of section 8 at the same corner. The falling edge slews at 0.18 to 0.20 V/us. The output reaches VCM 27 to 60 us after the start of the supply ramp at every corner.
+
+11. Open items
+==============
+
+The noise stretch row (244 to 359 nV/rtHz) is missed at every corner and stands in signoff/pending, with mn2_load_min_width of section 9. check-design still gates the schematic UGB at 120 kHz, not at the 225 kHz that this design meets, and it has no composite check yet. The crossings and the 300-sample offset run have not been made on this design. The three matched groups are not drawn common-centroid, and no check of the project reads their tap rings. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run. The study of section 5 sized the first stage at the ICs of the design file, and the change of section 5.1 to IC 0.1 for the input composite's lower devices was found by probes, not by a run of the study.
+
+12. The 8.5 nA design
+=====================
+
+The design signed off before this one ran the first stage at 8.5 nA a side with the input and load lower devices at IC 0.03 (MN1 8 um, MN2 44 um, MP1 18 um, MP2 44 um), the tail as a stack of 15 unit fingers, MP8 at ratio 4.5 in 685 fingers of 1 um, and VCM at 0.78 V. Its figures are kept below as they were measured.
+
+12.1 Schematic
+--------------
 
 The loop, ac and op benches ran on the schematic at the seven corners in ``paperpad check-design --kit sg13g2`` at commit aba46d2. The table gives their figures with the n2 pole over the UGB.
 
@@ -199,14 +334,14 @@ sf_hot   128.6      64.1    107.2    13.55   8.27
 fs_cold  192.3      62.6    108.7    13.40   8.34
 =======  =======  ======  =======  ======  =======
 
-The UGB on the schematic is 128.6 to 192.3 kHz, over the 120 kHz of the design gate but under the 225 kHz that the plan sets for SG13G2 (section 2.4), which assumed that extraction takes the UGB to 0.45 of the schematic's. On this layout the extracted UGB is 1.16 to 1.27 times the schematic's (section 7). The extracted devices carry their drawn source and drain areas where the schematic's take the model's pre-layout estimate: with every wiring capacitor taken out of the extraction of commit 0cb879f, the loop bench gave 1176 kHz at tt against 380 kHz on that schematic. That comparison was run on an edited copy of the extracted netlist by a script kept outside the repository.
+The UGB on the schematic is 128.6 to 192.3 kHz, over the 120 kHz of the design gate but under the 225 kHz that the plan sets for SG13G2 (section 2.4 of the plan), which assumed that extraction takes the UGB to 0.45 of the schematic's. On its layout the extracted UGB was 1.16 to 1.27 times the schematic's (section 12.2). The extracted devices carry their drawn source and drain areas where the schematic's take the model's pre-layout estimate: with every wiring capacitor taken out of the extraction of commit 0cb879f, the loop bench gave 1176 kHz at tt against 380 kHz on that schematic. That comparison was run on an edited copy of the extracted netlist by a script kept outside the repository.
 
-check-design also runs the small step of section 7 on the schematic and prints its overshoot, which gates nothing there. In ``make check-design`` of the .ci/run at commit d9022a0 the 10 mV step overshot by 12.6% (ss_hot, sf_hot) to 13.5% (ff_cold, fs_cold) and settled to 1% in 5.5 to 8.5 us.
+check-design also ran the small step on the schematic and prints its overshoot, which gates nothing there. In ``make check-design`` of the .ci/run at commit d9022a0 the 10 mV step overshot by 12.6% (ss_hot, sf_hot) to 13.5% (ff_cold, fs_cold) and settled to 1% in 5.5 to 8.5 us.
 
-7. Sign-off
-===========
+12.2 Sign-off
+-------------
 
-``signoff run signoff/opamp_sg13g2.toml`` at commit aba46d2 ended SIGNOFF OPEN, with only the two sizing faults of section 8 listed. DRC (the kit's KLayout deck) and LVS (Magic and netgen, with sg13_hv_nmos and sg13_hv_pmos) passed, and both layout faults were caught. Each thick-oxide group sits under one ThickGateOx marker that stops 0.27 um (TGO.b) inside its tap ring, so the ring's taps stay thin-oxide active under the thin-oxide well rules, and the pmosHV PCell's own marker and its 0.62 um n-well enclosure (NW.c1) set the ring margin to 0.90 um. The kit's deck, which holds the TGO rules, reported no violation. The layout is 50.63 um by 282.94 um (14325 um2, under the 20000 um2 stretch row) and carries 2329 fF of extracted wiring capacitance.
+``signoff run signoff/opamp_sg13g2.toml`` at commit aba46d2 ended SIGNOFF OPEN, with only the two sizing faults of section 12.3 listed. DRC (the kit's KLayout deck) and LVS (Magic and netgen, with sg13_hv_nmos and sg13_hv_pmos) passed, and both layout faults were caught. Each thick-oxide group sits under one ThickGateOx marker that stops 0.27 um (TGO.b) inside its tap ring, so the ring's taps stay thin-oxide active under the thin-oxide well rules, and the pmosHV PCell's own marker and its 0.62 um n-well enclosure (NW.c1) set the ring margin to 0.90 um. The kit's deck, which holds the TGO rules, reported no violation. The layout is 50.63 um by 282.94 um (14325 um2, under the 20000 um2 stretch row) and carries 2329 fF of extracted wiring capacitance.
 
 The table gives the figures on the extracted netlist at each corner from that run.
 
@@ -223,14 +358,14 @@ sf_hot   107.21   163.36   55.89   13.55   554       98.4     71.0
 fs_cold  108.72   236.51   54.25   13.40   375       134.5    74.4
 =======  =======  =======  ======  ======  ========  =======  =======
 
-Each configuration adds the project's own row overshoot_small: a 10 mV step up and down in unity feedback with the 5 pF load may overshoot by 18% at most, read from the level before the step against the nominal 10 mV, on the worse edge (benches/smallstep.sp). ``signoff run signoff/opamp_sg13g2.toml`` in the .ci/run at commit d9022a0 read 21.9% (tt), 23.5% (ss_cold), 21.4% (ss_hot), 20.5% (ff_hot), 22.6% (ff_cold), 20.6% (sf_hot) and 23.3% (fs_cold), with the falling edge the worse at every corner, and each step settled to 1% in 4.6 to 7.6 us. The row is missed at every corner and stands in signoff/pending. A two-pole loop with the 53.8 to 56.4 degrees of the table above overshoots by 12.0% to 14.4%, and the schematic's step reads 12.6% to 13.5% (section 6), so the extraction adds a path that the loop bench does not see. The extraction of this layout couples inp to n1 by 27.3 fF, which carries the input around the first stage (design review, DR-23). The routing rule of the plan keeps the input nets off n1 and n2 (section 7 of the plan), and this layout does not follow it yet.
+On the overshoot_small row, ``signoff run signoff/opamp_sg13g2.toml`` in the .ci/run at commit d9022a0 read 21.9% (tt), 23.5% (ss_cold), 21.4% (ss_hot), 20.5% (ff_hot), 22.6% (ff_cold), 20.6% (sf_hot) and 23.3% (fs_cold), with the falling edge the worse at every corner, and each step settled to 1% in 4.6 to 7.6 us. The row was missed at every corner. A two-pole loop with the 53.8 to 56.4 degrees of the table above overshoots by 12.0% to 14.4%, and the schematic's step read 12.6% to 13.5% (section 12.1), so the extraction added a path that the loop bench does not see. The extraction of that layout coupled inp to n1 by 27.3 fF, which carries the input around the first stage (design review, DR-23), because its routing did not keep the input nets off n1 and n2.
 
-Over 40 fixed-seed mismatch samples at tt the offset was -5.53 mV to 4.69 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 3.67 mV. Every row is met at every corner except the noise stretch row.
+Over 40 fixed-seed mismatch samples at tt the offset was -5.53 mV to 4.69 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 3.67 mV. Every binding row was met at every corner, and the noise stretch row missed.
 
-Three findings on the way to this layout are kept here. The first routing ran n1 beside n2 in the driver's channels. Their 119 fF of coupling, multiplied by A2, took the extracted UGB to 110 kHz at ss_hot (``signoff run`` at commit 7962e75), and the layout now keeps the two apart (12 fF). The same routing ran ibias beside out (130 fF), which fed the output back into the bias line. That coupling lifted the extracted phase margin to 60 to 66 degrees (``signoff run`` at commit 4afb3f0), but the step bench rang without end after a 100 mV step at tt and ss_cold (``signoff sim signoff/opamp_sg13g2.toml step`` at the same commit). The layout now keeps ibias and out apart too, and the wider MP8 of section 2 gives the margin back from the device's own capacitance. Last, ngspice's first Newton pass failed on the extracted netlist at ss_cold (``signoff run`` at commit e2fc6a5), and its transient fallback stopped with out near 0.46 V. The configuration starts the operating point from gmin stepping (``noopiter``), which reaches VCM at every corner, as the schematic does without it.
+Two findings on the way to that layout are kept here. The first routing ran n1 beside n2 in the driver's channels. Their 119 fF of coupling, multiplied by A2, took the extracted UGB to 110 kHz at ss_hot (``signoff run`` at commit 7962e75), and the layout then kept the two apart (12 fF). The same routing ran ibias beside out (130 fF), which fed the output back into the bias line. That coupling lifted the extracted phase margin to 60 to 66 degrees (``signoff run`` at commit 4afb3f0), but the step bench rang without end after a 100 mV step at tt and ss_cold (``signoff sim signoff/opamp_sg13g2.toml step`` at the same commit). The layout then kept ibias and out apart too, and a wider MP8 (ratio 4.5, 685 um) gave the margin back from the device's own capacitance.
 
-8. Sizing faults
-================
+12.3 Sizing faults
+------------------
 
 Each sizing fault was run on the schematic at the seven corners with ``paperpad check-design --kit sg13g2 --design`` on the patched design at commit 0f65c52, and through ``signoff run`` on the extracted netlist at commit aba46d2, with the same design. The patches pick the devices by role, so on this form mn2_weak_inversion cuts the NMOS input pair's upper devices MN2 and MN4, and mn2_load_min_width the PMOS load's MP2 and MP4. The table gives the range over the corners of the figure that the fault must fail.
 
@@ -243,17 +378,17 @@ mn2_load_min_width      MP2, MP4 to one 0.3 um finger   gain 100.1 to 104.5   ga
 tail_mirror_doubled     MP6 at half its fingers         IDD 24.7 to 26.2      IDD 24.7 to 26.2      yes
 ======================  ==============================  ====================  ====================  ======
 
-Gains are in dB and supply currents in uA. The cut of the input composite takes its ratio from 10 to about 0.1 and A1 from 65.0 to 69.4 dB down to 43.1 to 46.1 dB, but A2 of 39 to 41 dB keeps the total over 80 dB. The cut of the load composite takes 4.2 to 5.6 dB off A1. Neither fault can fail the gain row of this design, and both stand in signoff/pending as listed misses with these figures. The design is not made weaker to catch them.
+Gains are in dB and supply currents in uA. The cut of the input composite takes its ratio from 10 to about 0.1 and A1 from 65.0 to 69.4 dB down to 43.1 to 46.1 dB, but A2 of 39 to 41 dB keeps the total over 80 dB. The cut of the load composite takes 4.2 to 5.6 dB off A1. Neither fault could fail the gain row of that design, and both stood in signoff/pending as listed misses.
 
-9. Open items
-=============
+12.4 Step bench
+---------------
 
-The overshoot_small row (section 7) and the noise stretch row (370 to 561 nV/rtHz) are missed at every corner and stand in signoff/pending, with the two sizing faults of section 8. The step bench is not a row, so sign-off does not run it, and it runs for this report with ``signoff sim``, outside CI. On the extracted netlist the 100 mV steps overshoot by 26.0% to 27.9% and settle to 1% in 5.7 to 7.6 us, and the output reaches VCM 38 to 95 us after the start of the supply ramp (``signoff sim signoff/opamp_sg13g2.toml step --corner CORNER`` at commit aba46d2, and at commit 0f65c52 for fs_cold, with the same design and layout). The 10 mV step of section 7, which the input pair follows in its linear range, overshoots by 20.5% to 23.5% on the same extraction, so most of the 100 mV step's overshoot is there without slewing; what the slewing of the first stage on 17 nA of tail current adds on top has not been separated by a run. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run.
+On the extracted netlist of the 8.5 nA design the 100 mV steps overshoot by 26.0% to 27.9% and settle to 1% in 5.7 to 7.6 us, and the output reaches VCM 38 to 95 us after the start of the supply ramp (``signoff sim signoff/opamp_sg13g2.toml step --corner CORNER`` at commit aba46d2, and at commit 0f65c52 for fs_cold, with the same design and layout). The 10 mV step of section 12.2, which the input pair follows in its linear range, overshoots by 20.5% to 23.5% on the same extraction, so most of the 100 mV step's overshoot is there without slewing; what the slewing of the first stage on 17 nA of tail current adds on top has not been separated by a run.
 
-10. Earlier sizings
+13. Earlier sizings
 ===================
 
-Three thin-oxide sizings came before this design. They showed the limit of the thin-oxide devices on n1, not of the topology, and the earlier report's conclusion that the gain row was out of reach in this topology was wrong. Their figures below are kept as they were measured.
+Three thin-oxide sizings came before the 8.5 nA design. They showed the limit of the thin-oxide devices on n1, not of the topology, and the earlier report's conclusion that the gain row was out of reach in this topology was wrong. Their figures below are kept as they were measured.
 
 The SKY130 form was sized first (tests/cases/opamp_sg13g2_pmos_input.toml, ``paperpad size --kit sg13g2 --design`` at commit e9f5905). Its window held at VCM 0.40 V, but the thin-oxide NMOS load with a short upper device kept A1 at 17.7 to 30.6 dB over the seven corners. A driver of a few um2 at 1 uA in the complement form (tests/cases/opamp_sg13g2_small_driver.toml, at commit e9f5905) kept A1 at 39.7 to 49.4 dB, but the loop bench on its schematic, run by a script kept outside the repository, gave a phase margin of -60.9 to -66.4 degrees at UGBs of 1.6 to 2.2 MHz.
 
@@ -271,7 +406,8 @@ sf_hot   59.83      142.5    55.2    14.54
 fs_cold  73.83      199.1    53.4    13.94
 =======  =========  =======  ======  ======
 
-11. Runs of the first cut
+14. Runs of the first cut
 =========================
 
 Over 40 fixed-seed mismatch samples at tt the first cut's offset was -6.80 mV to 6.68 mV at the mean minus and plus 3 sigma. On the extraction of the design of commit 0c36140 its CMRR was 68.6 to 79.7 dB, its PSRR 55.7 to 67.5 dB and its noise 525 to 838 nV/rtHz at 1 kHz. Its sizing faults (``paperpad check-design --kit sg13g2 --design`` on the patched designs at commit 39f9f38) took the schematic gain from 53.3 to 71.7 dB down to 50.8 to 64.0 dB (mn2_weak_inversion) and moved it by 0.3 dB at most (mn2_load_min_width), and tail_mirror_doubled took the extracted supply current to 25.8 to 28.5 uA.
+

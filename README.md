@@ -1,6 +1,6 @@
 # paperpad
 
-paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out and extracted block on SKY130 (1.8 V) and SG13G2 (1.2 V). On SKY130 the input pair is PMOS, so the paper's circuit appears with its polarity turned over, and the block meets every row of the specification, while sign-off stays OPEN on one planted fault that the design cannot fail (signoff/pending). On SG13G2 the input pair is NMOS, as in the paper, with a PMOS composite load and driver, and the devices on the first-stage output are thick-oxide. It meets every row of the specification, while sign-off stays OPEN on two planted sizing faults that the design cannot fail (signoff/pending).
+paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out and extracted block on SKY130 (1.8 V) and SG13G2 (1.2 V). On SKY130 the input pair is PMOS, so the paper's circuit appears with its polarity turned over, and the block meets every row of the specification, while sign-off stays OPEN on one planted fault that the design cannot fail (signoff/pending). On SG13G2 the input pair is NMOS, as in the paper, with a PMOS composite load and driver, the devices on the first-stage output are thick-oxide, and the first stage runs at 25 nA a side, the current that the first-stage study picks. It meets every row of the specification, while sign-off stays OPEN on one planted sizing fault that the design cannot fail (signoff/pending).
 
 ## 1. Set-up
 
@@ -41,6 +41,7 @@ Each step reads only what the step before it wrote.
 | `paperpad check-design --kit KIT` | the design, cells/opamp_KIT.spice, benches/ | a report on the terminal; fails naming the device or figure and the corner |
 | `paperpad layout --kit KIT` | cells/opamp_KIT.spice (on SG13G2 also the kit's PCells, through `klayout -zz`) | build/layout/KIT/opamp.gds |
 | `paperpad study --kit KIT` | the design, the IC tables, benches/ | the first-stage current study of the plan's section 2.8 at every corner, on the terminal |
+| `paperpad couplings --kit KIT` | build/signoff/opamp_KIT/netlists/opamp.spice, or `--netlist FILE` | the capacitance from inp and inn to n1 and n2 and from out to ibias, nb and d1, on the terminal |
 | `signoff run signoff/opamp_KIT.toml` | all of the above, benches/ | build/signoff/opamp_KIT/ |
 
 `paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or 120 kHz. It also prints the small step's overshoot and settling at every corner, which gate nothing. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
@@ -50,6 +51,8 @@ Each step reads only what the step before it wrote.
 `paperpad characterise` sweeps the devices of a kit (KIT is sky130 or sg13g2) at tt, ss_cold and ff_hot over L, finger width, VDS and VSB, with one ngspice run a folder and as many runs side by side as there are cores. On SKY130 these are nfet_01v8 and pfet_01v8, and on SG13G2 the thin-oxide sg13_lv_nmos and sg13_lv_pmos and the thick-oxide sg13_hv_nmos and sg13_hv_pmos. The lookups take a device by its model name, so a design can mix thin and thick oxide. `make characterise` runs it for both kits and then `make plots`, and `make characterise-scaling` times the SG13G2 sweep with one worker and with every core and compares the tables of both runs with the committed ones. The full sweep is not part of `make` or CI. The tables are committed, and `make test` re-simulates only the bias points of the prediction test, which must agree with the tables within 15% in ID and gm. The kit characterisation report gives the method and the figures.
 
 `paperpad paper` recomputes the inversion coefficients of the paper's Table I with each kit's tt I0 and prints them beside the paper's claims, as a comparison with no pass mark. It reads the paper's text from tests/fixtures/, copied unchanged with `cp ../shared/references/composite-cascode-opamp-97db-21uw.txt tests/fixtures/`.
+
+`paperpad couplings` sums the capacitors between each named pair of nets in the extracted netlist of the last sign-off and fails on a missing file, a garbled value or a net that the netlist lacks. `make couplings` runs it for both kits after sign-off in CI. The SG13G2 router keeps n1 and n2 off the tracks beside inp, inn, ibias and out, keeps out off those beside ibias and the mirror gate nets d1 and nb, and keeps the composites' inner nodes (xa, xb, ya, yb) off every gate bar (paperpad/layout/sg13g2.py).
 
 On SG13G2, `paperpad layout` draws the transistors with the kit's PCells in `klayout -zz`. The kit's PCell library writes some of its modules to files of fixed names in the temporary folder while it loads, so each KLayout run of the project gets a temporary folder of its own (TMPDIR), made before KLayout starts and removed after it. `make layout-race` starts eight SG13G2 layouts at once, three times, each in its own build folder, and fails unless all 24 write their device library. It is not part of CI.
 
