@@ -119,8 +119,8 @@ SHORT_NETS = ("n1", "n2")
 # n1 and n2 are kept from each other, from the input nets and from ibias and
 # out: n1 is the loop's dominant node, so a coupling to it from a net that the
 # loop drives, or from an input, is multiplied by the stage-2 gain and gives the
-# closed loop a path that the loop probe does not see (27 fF from inp to n1 made
-# a 10 mV step overshoot by 19% to 22%, DR-23). out is kept from ibias and from
+# closed loop a path that the loop probe does not see (27 fF from inp to n1 on
+# the 8.5 nA layout, DR-23). out is kept from ibias and from
 # the mirror gate nets d1 and nb, because 130 fF from out to ibias fed the
 # output step back into the bias line and the loop rang without end after a
 # 100 mV step on the extracted netlist (DR-29). A device whose gate and drain
