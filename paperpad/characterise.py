@@ -317,10 +317,14 @@ def characterise(kit, build, workers=None):
     """Sweep every device, corner and length with its mismatch run; return (table, summary, seconds)."""
     started = time.monotonic()
     root = Path(build) / "characterise" / kit.name
+    corners = table_corners(kit)
     jobs = [(kit.name, corner.name, device.model, length, root)
-            for corner in table_corners(kit) for device in kit.devices for length in LENGTHS[device.model]]
+            for corner in corners for device in kit.devices for length in LENGTHS[device.model]]
+    swept = max(len(conditions(kit, corner)) for corner in corners)
+    peak = max(spice.peak(kit, "sweep", swept),
+               spice.peak(kit, "mismatch", (1 + len(UNIT_FINGERS)) * MISMATCH_SAMPLES))
     rows, tables = [], []
-    for found, frames in spice.side_by_side(characterise_deck, jobs, workers):
+    for found, frames in spice.side_by_side(characterise_deck, jobs, workers, peaks=peak):
         rows += found
         tables += frames
     summary = pd.DataFrame(rows)

@@ -57,7 +57,8 @@ def region_jobs(kit, design, netlist_path, devices, build, corners=None):
 def regions(kit, design, netlist_path, devices, report, build):
     """{corner: {device: (IC asked, IC simulated)}} at every corner."""
     jobs = region_jobs(kit, design, netlist_path, devices, build)
-    return read_regions(kit.corners(), spice.run_many(kit, jobs), devices, report)
+    texts = spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "regions", netlist_path))
+    return read_regions(kit.corners(), texts, devices, report)
 
 
 def read_regions(corners, texts, devices, report):
@@ -137,7 +138,9 @@ def read_benches(keys, texts, figures=BENCHES):
 def benches(kit, design, netlist_path, build, corners=None, figures=BENCHES):
     """{corner: {figure: value}} of the benches (loop, ac, op and smallstep by default) on the schematic."""
     jobs, keys = bench_jobs(kit, design, netlist_path, build, corners, figures)
-    return read_benches(keys, spice.run_many(kit, jobs), figures)
+    count = spice.transistors(netlist_path)
+    texts = spice.run_many(kit, jobs, peaks=[spice.peak(kit, bench, count) for _, bench in keys])
+    return read_benches(keys, texts, figures)
 
 
 # ----------------------------------------------------------------------

@@ -313,7 +313,7 @@ def window_jobs(kit, design, netlist_path, build, corners=None):
 
 def common_mode_windows(kit, design, netlist_path, report, build):
     jobs = window_jobs(kit, design, netlist_path, build)
-    spice.run_many(kit, jobs)
+    spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "window", netlist_path))
     return read_windows(kit, design, report, jobs)
 
 
@@ -382,7 +382,8 @@ def gain_jobs(kit, design, netlist_path, build, corners=None):
 
 def stage_gains(kit, design, netlist_path, build, corners=None):
     corners = corners or kit.corners()
-    return read_gains(corners, spice.run_many(kit, gain_jobs(kit, design, netlist_path, build, corners)))
+    jobs = gain_jobs(kit, design, netlist_path, build, corners)
+    return read_gains(corners, spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "gains", netlist_path)))
 
 
 def read_gains(corners, texts):

@@ -394,14 +394,15 @@ def size_drivers(kit, design, table, points, corners, build):
     _, _, path = write_point(kit, design, table, reference, design_ratio, build / "reference")
     jobs, names = check.bench_jobs(kit, design, path, build / "reference", corners, LOOP)
     try:
-        lowest = min(found["ugb_khz"] for found in check.read_benches(names, spice.run_many(kit, jobs), LOOP).values())
+        texts = spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "loop", path))
+        lowest = min(found["ugb_khz"] for found in check.read_benches(names, texts, LOOP).values())
     except spice.SpiceError as error:
         raise StudyError(f"the loop bench of the design's own point failed: {error}") from None
     ratios = {point: min(max(design_ratio * point.current_na / design_na * lowest / target, RATIO_RANGE[0]),
                          RATIO_RANGE[1]) for point in points}
     void = {}
     for round_ in range(ROUNDS):
-        jobs, keys = [], []
+        jobs, keys, peaks = [], [], []
         for point in points:
             if point in void:
                 continue
@@ -413,8 +414,9 @@ def size_drivers(kit, design, table, points, corners, build):
                 continue
             found, names = check.bench_jobs(kit, design, path, folder, corners, LOOP)
             jobs += found
+            peaks += [spice.netlist_peak(kit, "loop", path)] * len(found)
             keys.append((point, names))
-        texts = spice.run_each(kit, jobs)
+        texts = spice.run_each(kit, jobs, peaks=peaks)
         for point, names in keys:
             span, texts = texts[:len(names)], texts[len(names):]
             try:
@@ -439,7 +441,7 @@ def evaluate(kit, design, table, points, ratios, corners, build):
     """Every figure of every point at every corner, all runs of the kit in one process pool.
 
     A point whose sizing, run or reading fails is void, with the reason, and the others go on."""
-    plans, jobs, results = {}, [], {}
+    plans, jobs, peaks, results = {}, [], [], {}
     for point in points:
         folder = build / point.name / "final"
         try:
@@ -461,10 +463,13 @@ def evaluate(kit, design, table, points, ratios, corners, build):
         groups["benches"], bench_keys = check.bench_jobs(kit, design, path, folder, corners, FIGURES,
                                                          {"loop": LOOP_PHASES})
         start = len(jobs)
-        for group in groups.values():
+        count = spice.transistors(path)
+        for kind, group in groups.items():
             jobs += group
+            kinds = [bench for _, bench in bench_keys] if kind == "benches" else [kind] * len(group)
+            peaks += [spice.peak(kit, name, count) for name in kinds]
         plans[point] = (devices, report, groups, bench_keys, start, node_devices)
-    texts = spice.run_each(kit, jobs)
+    texts = spice.run_each(kit, jobs, peaks=peaks)
     for point, (devices, report, groups, bench_keys, start, node_devices) in plans.items():
         try:
             results[point] = read_point(kit, design, table, corners, texts, devices, report, groups, bench_keys,

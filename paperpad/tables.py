@@ -353,8 +353,9 @@ def point_deck(kit, corner, points):
 def simulate_points(kit, points, build, corners):
     jobs = [(point_deck(kit, kit.corner(corner), points), Path(build) / "predict" / kit.name / corner, "points")
             for corner in corners]
+    peak = spice.peak(kit, "points", sum(point.fingers for point in points))
     results = {}
-    for corner, text in zip(corners, spice.run_many(kit, jobs)):
+    for corner, text in zip(corners, spice.run_many(kit, jobs, peaks=peak)):
         found = spice.values(text)
         for index, point in enumerate(points, start=1):
             where = f"{kit.name} {corner} {point.label}"
