@@ -98,8 +98,10 @@ signoff: views
 couplings: | $(PAPERPAD)
 	for kit in $(KITS); do $(PAPERPAD) couplings --kit $$kit || exit 1; done
 
+# One pytest worker a core of this process's affinity, which nproc honours. The
+# -n auto of xdist counts physical cores through psutil and ignores taskset.
 test: | $(PAPERPAD)
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q -n $$(nproc)
 
 clean:
 	rm -rf build
