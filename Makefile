@@ -9,7 +9,7 @@ PAPERPAD := $(BIN)/paperpad
 KITS     := sky130 sg13g2
 TABLES   := sky130 sg13g2
 
-.PHONY: all venv characterise characterise-scaling plots paper netlist check-design layout layout-race views signoff couplings test clean
+.PHONY: all venv characterise characterise-scaling plots paper netlist check-design layout layout-race views signoff couplings test test-slow clean
 
 all: views signoff
 
@@ -102,6 +102,11 @@ couplings: | $(PAPERPAD)
 # -n auto of xdist counts physical cores through psutil and ignores taskset.
 test: | $(PAPERPAD)
 	$(BIN)/pytest -q -n $$(nproc)
+
+# Every bench at every corner of both kits with and without the nodesets, about an hour
+# of CPU, so CI leaves it out
+test-slow: | $(PAPERPAD)
+	$(BIN)/pytest -q -n $$(nproc) -m slow
 
 clean:
 	rm -rf build

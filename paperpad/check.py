@@ -30,10 +30,11 @@ def first_unit(sized, kit, form):
     return netlist.instances(sized, kit, form)[0].split()[0]
 
 
-def region_deck(kit, design, netlist_path, corner, devices):
+def region_deck(kit, design, netlist_path, corner, devices, nodesets=()):
     """Operating point in unity feedback at VCM, with the drain current of each device's first unit."""
     lines = [f"* device currents of {design['cell']} at {corner.name}", *kit.model_lines(corner.process),
-             f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}",
+             f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}", f".param vdd={corner.vdd}",
+             *nodesets,
              f"vdd vdd 0 {corner.vdd}", f"iref ibias 0 {design['iref']}", f"vp inp 0 {design['vcm']}",
              f"xdut inp out out ibias vdd 0 {design['cell']}", ".control", "op"]
     for name, sized in devices.items():
@@ -49,14 +50,14 @@ def simulated_inversion(sized, unit_current, i0):
     return current / (i0 * sized.finger * sized.parallel / (sized.length * sized.series))
 
 
-def region_jobs(kit, design, netlist_path, devices, build, corners=None):
-    return [(region_deck(kit, design, netlist_path, corner, devices), Path(build) / "check" / kit.name / corner.name,
-             "regions") for corner in corners or kit.corners()]
+def region_jobs(kit, design, netlist_path, devices, build, corners=None, nodesets=()):
+    return [(region_deck(kit, design, netlist_path, corner, devices, nodesets),
+             Path(build) / "check" / kit.name / corner.name, "regions") for corner in corners or kit.corners()]
 
 
-def regions(kit, design, netlist_path, devices, report, build):
+def regions(kit, design, netlist_path, devices, report, build, nodesets=()):
     """{corner: {device: (IC asked, IC simulated)}} at every corner."""
-    jobs = region_jobs(kit, design, netlist_path, devices, build)
+    jobs = region_jobs(kit, design, netlist_path, devices, build, nodesets=nodesets)
     texts = spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "regions", netlist_path))
     return read_regions(kit.corners(), texts, devices, report)
 
@@ -98,8 +99,9 @@ def signoff_options(kit):
     return [f".option {options}"] if options.strip() else []
 
 
-def bench_deck(kit, design, netlist_path, corner, bench, extra=()):
-    """The bench as sign-off runs it on the schematic; extra control lines go before its .endc."""
+def bench_deck(kit, design, netlist_path, corner, bench, extra=(), nodesets=()):
+    """The bench as sign-off runs it on the schematic, from the nodesets of the bench parameters;
+    extra control lines go before its .endc."""
     body = [line for line in (kits.ROOT / "benches" / f"{bench}.sp").read_text().split("\n")[1:]
             if line.strip().lower() != ".end"]
     if extra:
@@ -110,15 +112,15 @@ def bench_deck(kit, design, netlist_path, corner, bench, extra=()):
     return "\n".join([f"* {bench} bench of {design['cell']} at {corner.name}", *kit.model_lines(corner.process),
                       *signoff_options(kit),
                       f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}",
-                      f".param vdd={corner.vdd} vcm={design['vcm']} iref={design['iref']}", *body, ".end", ""])
+                      f".param vdd={corner.vdd} vcm={design['vcm']} iref={design['iref']}", *nodesets, *body, ".end", ""])
 
 
-def bench_jobs(kit, design, netlist_path, build, corners=None, figures=BENCHES, extra=None):
+def bench_jobs(kit, design, netlist_path, build, corners=None, figures=BENCHES, extra=None, nodesets=()):
     """(deck, folder, name) of each bench at each corner, and the (corner, bench) of each job."""
     jobs, keys = [], []
     for corner in corners or kit.corners():
         for bench in figures:
-            jobs.append((bench_deck(kit, design, netlist_path, corner, bench, (extra or {}).get(bench, ())),
+            jobs.append((bench_deck(kit, design, netlist_path, corner, bench, (extra or {}).get(bench, ()), nodesets),
                          Path(build) / "check" / kit.name / corner.name / bench, bench))
             keys.append((corner.name, bench))
     return jobs, keys
@@ -135,9 +137,9 @@ def read_benches(keys, texts, figures=BENCHES):
     return found
 
 
-def benches(kit, design, netlist_path, build, corners=None, figures=BENCHES):
+def benches(kit, design, netlist_path, build, corners=None, figures=BENCHES, nodesets=()):
     """{corner: {figure: value}} of the benches (loop, ac, op and smallstep by default) on the schematic."""
-    jobs, keys = bench_jobs(kit, design, netlist_path, build, corners, figures)
+    jobs, keys = bench_jobs(kit, design, netlist_path, build, corners, figures, nodesets=nodesets)
     count = spice.transistors(netlist_path)
     texts = spice.run_many(kit, jobs, peaks=[spice.peak(kit, bench, count) for _, bench in keys])
     return read_benches(keys, texts, figures)
@@ -234,19 +236,22 @@ def run(kit_name, build, pending=PENDING, design_path=None):
     if trial:
         size.run(kit.name, build, design_path=design_path)
         netlist_path = Path(build) / "size" / kit.name / "trial" / f"opamp_{kit.name}.spice"
+        parameters_path = netlist_path.parent / f"kit_{kit.name}.sp"
     else:
         design_path = kits.ROOT / "designs" / f"opamp_{kit.name}.toml"
         netlist_path = kits.ROOT / "cells" / f"opamp_{kit.name}.spice"
+        parameters_path = kits.ROOT / "benches" / f"kit_{kit.name}.sp"
     design = size.load(design_path)
     if not netlist_path.exists():
         raise CheckError(f"{netlist_path} is missing; run `paperpad size --kit {kit.name}`")
     table = tables.load(kit)
     devices, report = size.size_devices(kit, design["intents"], table, design["form"])
 
-    windows, at_vcm = size.common_mode_windows(kit, design, netlist_path, report, build)
-    gains = size.stage_gains(kit, design, netlist_path, build)
-    region = regions(kit, design, netlist_path, devices, report, build)
-    loop = benches(kit, design, netlist_path, build)
+    starts = size.read_nodesets(parameters_path)
+    windows, at_vcm = size.common_mode_windows(kit, design, netlist_path, report, build, starts)
+    gains = size.stage_gains(kit, design, netlist_path, build, nodesets=starts)
+    region = regions(kit, design, netlist_path, devices, report, build, starts)
+    loop = benches(kit, design, netlist_path, build, nodesets=starts)
 
     print(size.format_windows(windows))
     print(f"at VCM {design['vcm']:.3f} V: the driver's gate-source voltage, n1 - x and the saturation margins in mV, "

@@ -181,28 +181,28 @@ def format_report(report, kit=None):
 # Common-mode window
 # ----------------------------------------------------------------------
 
-# device: its drain-source voltage from the swept node voltages
+# device: the nets across it, drain side first for NMOS and source side first for PMOS
 SATURATED = {
-    "MP5":  lambda v: v["vdd"] - v["tail"],
-    "MP2":  lambda v: v["xa"] - v["d1"],
-    "MP4":  lambda v: v["xb"] - v["n1"],
-    "MN2":  lambda v: v["d1"] - v["ya"],
-    "MN4":  lambda v: v["n1"] - v["yb"],
-    "MN8":  lambda v: v["n2"] - v["z"],
-    "MP7":  lambda v: v["vdd"] - v["n2"],
-    "MN10": lambda v: v["out"],
-    "MP8":  lambda v: v["vdd"] - v["nb"],
+    "MP5":  ("vdd", "tail"),
+    "MP2":  ("xa", "d1"),
+    "MP4":  ("xb", "n1"),
+    "MN2":  ("d1", "ya"),
+    "MN4":  ("n1", "yb"),
+    "MN8":  ("n2", "z"),
+    "MP7":  ("vdd", "n2"),
+    "MN10": ("out", "vss"),
+    "MP8":  ("vdd", "nb"),
 }
 COMPLEMENT_SATURATED = {
-    "MN5":  lambda v: v["tail"],
-    "MN2":  lambda v: v["d1"] - v["xa"],
-    "MN4":  lambda v: v["n1"] - v["xb"],
-    "MP2":  lambda v: v["ya"] - v["d1"],
-    "MP4":  lambda v: v["yb"] - v["n1"],
-    "MP8":  lambda v: v["z"] - v["n2"],
-    "MN7":  lambda v: v["n2"],
-    "MP10": lambda v: v["vdd"] - v["out"],
-    "MP11": lambda v: v["vdd"] - v["nb"],
+    "MN5":  ("tail", "vss"),
+    "MN2":  ("d1", "xa"),
+    "MN4":  ("n1", "xb"),
+    "MP2":  ("ya", "d1"),
+    "MP4":  ("yb", "n1"),
+    "MP8":  ("z", "n2"),
+    "MN7":  ("n2", "vss"),
+    "MP10": ("vdd", "out"),
+    "MP11": ("vdd", "nb"),
 }
 
 # form: the devices that must stay saturated, and n1 - x, the VDS of the
@@ -225,42 +225,107 @@ def vdsat(inversion, ut):
     return 2 * ut * math.sqrt(inversion + 0.25) + 3 * ut
 
 
-def window_deck(kit, cell, netlist_path, corner, iref):
+def net_vector(net):
+    """ngspice vector of a net of the window deck, where vss is ground and only the ports lie outside xdut."""
+    if net == "vss":
+        return "0"
+    return f"v({net})" if net in ("vdd", "inp", "out", "ibias") else f"v(xdut.{net})"
+
+
+def least_margin(form, inversions, ut):
+    """Expression of a behavioural source that gives the least margin of the window, under 0 outside it."""
+    terms = []
+    for name, (high, low) in FORM_CHECKS[form][0].items():
+        drop = net_vector(high) if low == "vss" else f"{net_vector(high)} - {net_vector(low)}"
+        terms.append(f"{drop} - {vdsat(inversions[name], ut):.6f}")
+    terms.append(f"{FOLLOW_LIMIT:g} - abs(v(out) - v(inp))")
+    least = terms[0]
+    for term in terms[1:]:
+        least = f"min({least},\n+ {term})"
+    return least
+
+
+def side_sweep(vcm, end, points, raw):
+    """Control lines of one sweep from VCM to end, stopped one step past its first failing point."""
+    step = SWEEP_STEP if end > vcm else -SWEEP_STEP
+    return [
+        "stop when v(margin) < 0",
+        f"dc vp {vcm:g} {end:g} {step:g}",
+        f"if length(v(inp)) < {points}",
+        "  let past = length(v(inp)) + 1",
+        "  delete all",
+        "  stop after $&past",
+        "  resume",
+        "end",
+        "delete all",
+        f"write {raw} v(inp) v(out) " + " ".join(f"v(xdut.{node})" for node in NODES),
+    ]
+
+
+def window_deck(kit, design, netlist_path, corner, inversions, nodesets=()):
+    """VCM swept in unity feedback from the design's VCM up to the supply and down to 0 V. Each
+    sweep stops one step past the first point where a margin fails, because the points far
+    outside the window each go through gmin stepping and take most of the time."""
+    vcm = design["vcm"]
+    if not 0 < vcm < corner.vdd:
+        raise DesignError(f"{corner.name}: VCM {vcm:g} V lies outside the supply of {corner.vdd:g} V")
+    up = round((corner.vdd - vcm) / SWEEP_STEP) + 1
+    down = round(vcm / SWEEP_STEP) + 1
+    margin = least_margin(design["form"], inversions, kits.thermal_voltage(corner.temp))
     return "\n".join([
-        f"* common-mode window of {cell} at {corner.name}",
+        f"* common-mode window of {design['cell']} at {corner.name}",
         *kit.model_lines(corner.process),
         f".option temp={corner.temp}",
         f".include {Path(netlist_path).resolve()}",
+        f".param vdd={corner.vdd}",
+        *nodesets,
         f"vdd vdd 0 {corner.vdd}",
-        f"iref ibias 0 {iref}",
-        "vp inp 0 0",
-        f"xdut inp out out ibias vdd 0 {cell}",
+        f"iref ibias 0 {design['iref']}",
+        f"vp inp 0 {vcm}",
+        f"xdut inp out out ibias vdd 0 {design['cell']}",
+        "",
+        "* least margin, under 0 outside the window",
+        f"bmargin margin 0 v = {margin}",
+        "",
         ".control",
-        f"dc vp {corner.vdd} 0 {-SWEEP_STEP}",
-        "write window.raw v(inp) v(out) " + " ".join(f"v(xdut.{node})" for node in NODES),
+        *side_sweep(vcm, corner.vdd, up, "window_up.raw"),
+        *side_sweep(vcm, 0, down, "window_down.raw"),
         ".endc",
         ".end",
         "",
     ])
 
 
-def read_window(folder, vdd):
-    """Node voltages of the sweep, in rising VCM."""
-    raw = spice.read_raw(Path(folder) / "window.raw")
-    voltages = {"vdd": vdd}
+def read_sweep(path):
+    raw = spice.read_raw(path)
+    voltages = {}
     for name in ["inp", "out"] + NODES:
         trace = f"v({name})" if name in ("inp", "out") else f"v(xdut.{name})"
         if trace not in raw:
-            raise DesignError(f"{folder}/window.raw holds no {trace}")
+            raise DesignError(f"{path} holds no {trace}")
         voltages[name] = raw[trace]
-    order = np.argsort(voltages["inp"], kind="stable")
-    return {name: value if name == "vdd" else value[order] for name, value in voltages.items()}
+    return voltages
+
+
+def read_window(folder, vdd):
+    """Node voltages of both sweeps in rising VCM, the point at VCM taken once."""
+    up = read_sweep(Path(folder) / "window_up.raw")
+    down = read_sweep(Path(folder) / "window_down.raw")
+    if not (len(up["inp"]) and len(down["inp"]) and abs(up["inp"][0] - down["inp"][0]) < 1e-9
+            and np.all(np.diff(up["inp"]) > 0) and np.all(np.diff(down["inp"]) < 0)):
+        raise DesignError(f"{folder}: the two sweeps do not run outward from one VCM")
+    voltages = {"vdd": vdd}
+    for name in up:
+        voltages[name] = np.concatenate([down[name][:0:-1], up[name]])
+    return voltages
 
 
 def margins(voltages, inversions, ut, form="pmos-input"):
     """Saturation margin of each device and the follower error, at each swept point."""
-    saturated = FORM_CHECKS[form][0]
-    found = {name: drop(voltages) - vdsat(inversions[name], ut) for name, drop in saturated.items()}
+    found = {}
+    for name, (high, low) in FORM_CHECKS[form][0].items():
+        drop = voltages[high] - (0.0 if low == "vss" else voltages[low])
+        found[name] = drop - vdsat(inversions[name], ut)
     found["follow"] = FOLLOW_LIMIT - np.abs(voltages["out"] - voltages["inp"])
     return found
 
@@ -305,24 +370,114 @@ def check_vcm(vcm, windows):
                               f"(window {low:.3f} to {high:.3f} V, upper edge set by {limit_high})")
 
 
-def window_jobs(kit, design, netlist_path, build, corners=None):
-    """(deck, folder, name) of the common-mode sweep at each corner."""
-    return [(window_deck(kit, design["cell"], netlist_path, corner, design["iref"]),
-             Path(build) / "size" / kit.name / corner.name, "window") for corner in corners or kit.corners()]
+# ----------------------------------------------------------------------
+# Window edges in the kit's mode
+# ----------------------------------------------------------------------
+
+# The sweeps run outside the kit's compatibility mode, because with the sky130 models in
+# ngspice's hsa mode nearly every point goes through gmin stepping (116 s against 15 s at
+# ss_cold). The two points either side of each edge are run again in the kit's mode, and the
+# edge holds only where the least margin falls on the same side there and within EDGE_AGREE.
+EDGE_AGREE = 0.001
 
 
-def common_mode_windows(kit, design, netlist_path, report, build):
-    jobs = window_jobs(kit, design, netlist_path, build)
-    spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "window", netlist_path))
-    return read_windows(kit, design, report, jobs)
+def edge_points(window, vdd):
+    """(inside, outside) VCM of each edge that lies inside the supply, by edge name."""
+    low, high, _, _ = window
+    points = {}
+    if low is not None and low - SWEEP_STEP > -1e-9:
+        points["lower"] = (low, low - SWEEP_STEP)
+    if high is not None and high + SWEEP_STEP < vdd + 1e-9:
+        points["upper"] = (high, high + SWEEP_STEP)
+    return points
+
+
+def edge_deck(kit, design, netlist_path, corner, inversions, window, nodesets=()):
+    """The window deck with each sweep cut to the two points across its edge."""
+    head = window_deck(kit, design, netlist_path, corner, inversions, nodesets).split(".control")[0]
+    lines = [head.rstrip("\n"), ".control"]
+    for edge, (inside, outside) in edge_points(window, corner.vdd).items():
+        lines += [f"dc vp {inside:g} {outside:g} {outside - inside:g}",
+                  f"write edge_{edge}.raw v(inp) v(out) " + " ".join(f"v(xdut.{node})" for node in NODES)]
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def edge_jobs(kit, design, netlist_path, report, windows, build, nodesets=()):
+    """(deck, folder, name) of the edge runs in the kit's mode, at each corner whose window is not empty."""
+    jobs = []
+    for corner in kit.corners():
+        window = windows[corner.name]
+        if edge_points(window, corner.vdd):
+            jobs.append((edge_deck(kit, design, netlist_path, corner, inversions_of(report), window, nodesets),
+                         Path(build) / "size" / kit.name / corner.name / "edges", "edges"))
+    return jobs
+
+
+def confirm_edges(kit, design, report, windows, jobs, sweeps):
+    """Judge each edge run in the kit's mode against the sweeps, which hold the swept voltages of each corner."""
+    inversions = inversions_of(report)
+    folders = {Path(job[1]).parent.name: Path(job[1]) for job in jobs}
+    for corner in kit.corners():
+        points = edge_points(windows[corner.name], corner.vdd)
+        if not points:
+            continue
+        if corner.name not in folders:
+            raise DesignError(f"{corner.name}: no run of the window's edges in the kit's mode")
+        for edge, (inside, _) in points.items():
+            found = read_sweep(folders[corner.name] / f"edge_{edge}.raw")
+            judge_edge(corner, edge, inside, found, sweeps[corner.name], inversions, design["form"])
+
+
+def judge_edge(corner, edge, inside, found, swept, inversions, form):
+    """Fail where the least margin across an edge in the kit's mode falls on the other side of 0, or
+    lies more than EDGE_AGREE from the sweep's at the same VCM."""
+    if len(found["inp"]) != 2:
+        raise DesignError(f"{corner.name}: the {edge} edge run holds {len(found['inp'])} points, not 2")
+    ut = kits.thermal_voltage(corner.temp)
+    least = np.min(np.vstack(list(margins(dict(found, vdd=corner.vdd), inversions, ut, form).values())), axis=0)
+    reference = np.min(np.vstack([np.interp(found["inp"], swept["inp"], values)
+                                  for values in margins(dict(swept, vdd=corner.vdd), inversions, ut, form).values()]),
+                       axis=0)
+    if not least[0] >= 0 > least[1]:
+        raise DesignError(f"{corner.name}: the {edge} edge at {inside:.3f} V does not hold in the kit's mode "
+                          f"(least margin {least[0] * 1000:.1f} mV inside, {least[1] * 1000:.1f} mV outside)")
+    worst = float(np.max(np.abs(least - reference)))
+    if worst > EDGE_AGREE:
+        raise DesignError(f"{corner.name}: the least margin at the {edge} edge lies {worst * 1000:.2f} mV from the "
+                          f"sweep's in the kit's mode")
+
+
+def inversions_of(report):
+    """IC drawn of each device, from the sizing table."""
+    return {row[0]: row[8] for row in report}
+
+
+def window_jobs(kit, design, netlist_path, report, build, corners=None, nodesets=()):
+    """(deck, folder, name) of the common-mode sweeps at each corner."""
+    return [(window_deck(kit, design, netlist_path, corner, inversions_of(report), nodesets),
+             Path(build) / "size" / kit.name / corner.name, "window", False) for corner in corners or kit.corners()]
+
+
+def common_mode_windows(kit, design, netlist_path, report, build, nodesets=()):
+    """The window and the figures at VCM of each corner, with the edges held in the kit's mode."""
+    jobs = window_jobs(kit, design, netlist_path, report, build, nodesets=nodesets)
+    peak = spice.netlist_peak(kit, "window", netlist_path)
+    spice.run_many(kit, jobs, peaks=peak)
+    windows, at_vcm = read_windows(kit, design, report, jobs)
+    if spice.INIT[kit.name]:
+        edges = edge_jobs(kit, design, netlist_path, report, windows, build, nodesets)
+        spice.run_many(kit, edges, peaks=peak)
+        sweeps = {corner.name: read_window(job[1], corner.vdd) for corner, job in zip(kit.corners(), jobs)}
+        confirm_edges(kit, design, report, windows, edges, sweeps)
+    return windows, at_vcm
 
 
 def read_windows(kit, design, report, jobs, corners=None):
     """The window and the figures at VCM of each corner, from the sweeps that the jobs wrote."""
-    inversions = {row[0]: row[8] for row in report}
+    inversions = inversions_of(report)
     windows, at_vcm = {}, {}
-    for corner, (_, folder, _) in zip(corners or kit.corners(), jobs):
-        voltages = read_window(folder, corner.vdd)
+    for corner, job in zip(corners or kit.corners(), jobs):
+        voltages = read_window(job[1], corner.vdd)
         found = margins(voltages, inversions, kits.thermal_voltage(corner.temp), design["form"])
         windows[corner.name] = window(voltages["inp"], found)
         at_vcm[corner.name] = {name: float(np.interp(design["vcm"], voltages["inp"], values)) for name, values in found.items()}
@@ -337,7 +492,7 @@ def read_windows(kit, design, report, jobs, corners=None):
 # Stage gains
 # ----------------------------------------------------------------------
 
-def gain_deck(kit, cell, netlist_path, corner, vcm, iref):
+def gain_deck(kit, cell, netlist_path, corner, vcm, iref, nodesets=()):
     """Open loop as in the ac bench; A1, A2 and A3 at 0.1 Hz from the linearised operating point,
     and the n2 pole."""
     return "\n".join([
@@ -345,6 +500,8 @@ def gain_deck(kit, cell, netlist_path, corner, vcm, iref):
         *kit.model_lines(corner.process),
         f".option temp={corner.temp}",
         f".include {Path(netlist_path).resolve()}",
+        f".param vdd={corner.vdd}",
+        *nodesets,
         f"vdd vdd 0 {corner.vdd}",
         f"iref ibias 0 {iref}",
         f"vp inp 0 dc {vcm} ac 0.5",
@@ -373,16 +530,16 @@ def gain_deck(kit, cell, netlist_path, corner, vcm, iref):
     ])
 
 
-def gain_jobs(kit, design, netlist_path, build, corners=None):
+def gain_jobs(kit, design, netlist_path, build, corners=None, nodesets=()):
     """(deck, folder, name) of the stage-gain run at each corner, in a folder apart from the window
     sweep's, since the study runs both in one pool and every run needs a folder of its own."""
-    return [(gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"]),
+    return [(gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"], nodesets),
              Path(build) / "size" / kit.name / corner.name / "gains", "gains") for corner in corners or kit.corners()]
 
 
-def stage_gains(kit, design, netlist_path, build, corners=None):
+def stage_gains(kit, design, netlist_path, build, corners=None, nodesets=()):
     corners = corners or kit.corners()
-    jobs = gain_jobs(kit, design, netlist_path, build, corners)
+    jobs = gain_jobs(kit, design, netlist_path, build, corners, nodesets)
     return read_gains(corners, spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "gains", netlist_path)))
 
 
@@ -451,14 +608,95 @@ def format_windows(windows):
 
 
 # ----------------------------------------------------------------------
+# Starting point of the benches
+# ----------------------------------------------------------------------
+
+# nets that every bench starts its operating point from
+NODESET = ["out", "ibias", "n1", "n2", "d1", "z", "xa", "xb", "ya", "yb", "nb", "tail"]
+LOW_SUPPLY = 0.9
+# A net that moves by more than half of a supply step is given from vdd, so that its
+# nodeset stays near the operating point at the low and high supply corners too.
+FOLLOWS_SUPPLY = 0.5
+
+
+def bench_vector(net):
+    """ngspice vector of a net in a bench, where only out and ibias lie outside xdut."""
+    return f"v({net})" if net in ("out", "ibias") else f"v(xdut.{net})"
+
+
+def nodeset_deck(kit, design, netlist_path, corner):
+    """Operating point in unity feedback at VCM, swept from the corner's supply down to LOW_SUPPLY of it."""
+    low = corner.vdd * LOW_SUPPLY
+    return "\n".join([
+        f"* nodeset of {design['cell']} at {corner.name}",
+        *kit.model_lines(corner.process),
+        f".option temp={corner.temp}",
+        f".include {Path(netlist_path).resolve()}",
+        f"vdd vdd 0 {corner.vdd}",
+        f"iref ibias 0 {design['iref']}",
+        f"vp inp 0 {design['vcm']}",
+        f"xdut inp out out ibias vdd 0 {design['cell']}",
+        ".control",
+        f"dc vdd {corner.vdd:g} {low:.6g} {(low - corner.vdd) / 4:.6g}",
+        "let last = length(v(vdd)) - 1",
+        "let supply_high = v(vdd)[0]",
+        "let supply_low = v(vdd)[last]",
+        *[f"let high_{net} = {bench_vector(net)}[0]" for net in NODESET],
+        *[f"let low_{net} = {bench_vector(net)}[last]" for net in NODESET],
+        "print supply_high supply_low",
+        *[f"print high_{net} low_{net}" for net in NODESET],
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def nodesets(values):
+    """.nodeset lines from the values that nodeset_deck printed; a net that follows the supply is given from vdd."""
+    supply_high, supply_low = spice.need(values, ["supply_high", "supply_low"], "nodeset run")
+    if not supply_high > supply_low:
+        raise DesignError(f"nodeset run: the supply swept from {supply_high:g} to {supply_low:g} V, not downward")
+    lines = []
+    for net in NODESET:
+        high, low = spice.need(values, [f"high_{net}", f"low_{net}"], "nodeset run")
+        if (high - low) / (supply_high - supply_low) > FOLLOWS_SUPPLY:
+            lines.append(f".nodeset {bench_vector(net)}={{vdd-{supply_high - high:.5f}}}")
+        else:
+            lines.append(f".nodeset {bench_vector(net)}={high:.5f}")
+    return lines
+
+
+def run_nodesets(kit, design, netlist_path, build):
+    corner = kit.corner(SIZING_CORNER)
+    text = spice.run(kit, nodeset_deck(kit, design, netlist_path, corner), Path(build) / "size" / kit.name / "nodeset",
+                     "nodeset")
+    return nodesets(spice.values(text))
+
+
+def read_nodesets(path):
+    """The .nodeset lines of a bench parameter file, which `paperpad size` writes."""
+    path = Path(path)
+    if not path.exists():
+        raise DesignError(f"{path} is missing; run `paperpad size`")
+    found = [line for line in path.read_text().splitlines() if line.lower().startswith(".nodeset ")]
+    if not found:
+        raise DesignError(f"{path} holds no .nodeset line; run `paperpad size`")
+    return found
+
+
+# ----------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------
 
-def bench_parameters(kit, design, command):
+def bench_parameters(kit, design, command, source, starts):
     return "\n".join([
         f"* kit_{kit.name}.sp     Bench parameters of the {kit.name} op-amp",
-        f"* Generated by `{command}` from designs/opamp_{kit.name}.toml; do not edit.",
+        f"* Generated by `{command}` from {source}; do not edit.",
         f".param vcm={design['vcm']:g} iref={design['iref']:g}",
+        "",
+        "* Every operating point starts from the nets at tt on the schematic. A net that follows",
+        "* the supply is given from vdd.",
+        *starts,
         "",
     ])
 
@@ -487,9 +725,12 @@ def run(kit_name, build, design_path=None):
         folder = Path(build) / "size" / kit.name / "trial"
         folder.mkdir(parents=True, exist_ok=True)
         cell_path = folder / f"opamp_{kit.name}.spice"
+        parameters_path = folder / f"kit_{kit.name}.sp"
     else:
         cell_path = kits.ROOT / "cells" / f"opamp_{kit.name}.spice"
-        (kits.ROOT / "benches" / f"kit_{kit.name}.sp").write_text(bench_parameters(kit, design, command))
+        parameters_path = kits.ROOT / "benches" / f"kit_{kit.name}.sp"
     cell_path.write_text(netlist.write(design["cell"], sized, header, kit, design["form"]))
+    parameters_path.write_text(bench_parameters(kit, design, command, source,
+                                                    run_nodesets(kit, design, cell_path, build)))
     print(format_report(report, kit))
-    print(f"wrote {cell_path}")
+    print(f"wrote {cell_path} and {parameters_path}")

@@ -27,11 +27,12 @@ class SpiceError(Exception):
     pass
 
 
-def run(kit, deck, folder, name="run"):
-    """Run one deck in its own folder with one thread and return the log text."""
+def run(kit, deck, folder, name="run", kit_mode=True):
+    """Run one deck in its own folder with one thread and return the log text; kit_mode False leaves
+    out the kit's compatibility mode."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *INIT[kit.name]]
+    init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(INIT[kit.name] if kit_mode else [])]
     environment = dict(os.environ)
     if kit.name == "sg13g2":
         # The kit's own .spiceinit loads the PSP model through OSDI and finds it by PDK_ROOT and PDK.
@@ -287,8 +288,8 @@ def pool_width(peaks, count, workers=None, meminfo=MEMINFO):
 # ----------------------------------------------------------------------
 
 def _job(arguments):
-    kit_name, deck, folder, name = arguments
-    return run(kits.get(kit_name), deck, folder, name)
+    kit_name, deck, folder, name, *mode = arguments
+    return run(kits.get(kit_name), deck, folder, name, *mode)
 
 
 def cores():
@@ -305,14 +306,13 @@ def _job_or_error(arguments):
 
 def run_each(kit, jobs, workers=None, peaks=None, meminfo=MEMINFO):
     """As run_many, but a run that fails gives its SpiceError in its place and the others go on."""
-    return side_by_side(_job_or_error, [(kit.name, deck, folder, name) for deck, folder, name in jobs], workers,
-                        peaks, meminfo)
+    return side_by_side(_job_or_error, [(kit.name, *job) for job in jobs], workers, peaks, meminfo)
 
 
 def run_many(kit, jobs, workers=None, peaks=None, meminfo=MEMINFO):
-    """Run (deck, folder, name) jobs side by side, one ngspice a worker."""
-    return side_by_side(_job, [(kit.name, deck, folder, name) for deck, folder, name in jobs], workers, peaks,
-                        meminfo)
+    """Run (deck, folder, name) jobs side by side, one ngspice a worker; a fourth item False runs a job
+    outside the kit's compatibility mode."""
+    return side_by_side(_job, [(kit.name, *job) for job in jobs], workers, peaks, meminfo)
 
 
 def side_by_side(function, arguments, workers=None, peaks=None, meminfo=MEMINFO):

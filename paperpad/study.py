@@ -452,7 +452,7 @@ def evaluate(kit, design, table, points, ratios, corners, build):
         first = FIRST_STAGE[design["form"]]
         node_devices = {name: devices[name] for name in (*first[0], first[1])}
         groups = {
-            "window": size.window_jobs(kit, design, path, folder, corners),
+            "window": size.window_jobs(kit, design, path, report, folder, corners),
             "gains": size.gain_jobs(kit, design, path, folder, corners),
             "regions": check.region_jobs(kit, design, path, devices, folder, corners),
             "noise": [(noise_deck(kit, design, path, corner), folder / "noise" / corner.name, "noise")

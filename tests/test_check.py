@@ -125,13 +125,13 @@ def test_doubling_the_tail_alone_fails_the_supply_current(tmp_path):
 
 def test_benches_take_the_sign_off_options(tmp_path, monkeypatch):
     kit = kits.get("sg13g2")
-    assert check.signoff_options(kit) == [".option noopiter"]
-    assert check.signoff_options(kits.get("sky130")) == []
+    assert check.signoff_options(kit) == [".option reltol=1e-4"]
+    assert check.signoff_options(kits.get("sky130")) == [".option reltol=1e-4"]
     (tmp_path / "signoff").mkdir()
     monkeypatch.setattr(check.kits, "ROOT", tmp_path)
     with pytest.raises(check.CheckError, match="missing"):
         check.signoff_options(kit)
-    (tmp_path / "signoff" / "opamp_sg13g2.toml").write_text("[spice]\noptions = [\"noopiter\"]\n")
+    (tmp_path / "signoff" / "opamp_sg13g2.toml").write_text("[spice]\noptions = [\"reltol=1e-4\"]\n")
     with pytest.raises(check.CheckError, match="must be a string"):
         check.signoff_options(kit)
     (tmp_path / "signoff" / "opamp_sg13g2.toml").write_text("[spice\n")

@@ -318,33 +318,142 @@ def test_composite_vds_against_an_operating_point(tmp_path):
     assert found["vx"] == pytest.approx(predicted, rel=0.15)
 
 
+def sweep_at(tmp_path, kit_name, corner_name):
+    """The window sweeps of the committed design at one corner: (design, inversions, corner, voltages)."""
+    from paperpad import spice
+    kit = kits.get(kit_name)
+    design = size.load(kits.ROOT / "designs" / f"opamp_{kit_name}.toml")
+    _, report = size.size_devices(kit, design["intents"], tables.load(kit), design["form"])
+    corner = kit.corner(corner_name)
+    starts = size.read_nodesets(kits.ROOT / "benches" / f"kit_{kit_name}.sp")
+    (deck, _, name, kit_mode), = size.window_jobs(kit, design, kits.ROOT / "cells" / f"opamp_{kit_name}.spice", report,
+                                                  tmp_path, [corner], starts)
+    spice.run(kit, deck, tmp_path, name, kit_mode)
+    return design, size.inversions_of(report), corner, size.read_window(tmp_path, corner.vdd)
+
+
 def test_lower_edge_at_tt_against_hand_calculation(tmp_path):
     # The follower sink's VDS is out, which follows VCM, so the lower edge lies where
     # VCM reaches MN10's EKV saturation voltage: 2 UT sqrt(IC + 0.25) + 3 UT.
-    from paperpad import spice
-    kit = kits.get("sky130")
-    design = size.load(DESIGN)
-    _, report = sized_design()
-    inversions = {row[0]: row[8] for row in report}
-    corner = kit.corner("tt")
-    deck = size.window_deck(kit, design["cell"], kits.ROOT / "cells" / "opamp_sky130.spice", corner, design["iref"])
-    spice.run(kit, deck, tmp_path, "window")
-    voltages = size.read_window(tmp_path, corner.vdd)
-    low, high, limit_low, _ = size.window(voltages["inp"], size.margins(voltages, inversions, kits.thermal_voltage(27)))
+    design, inversions, corner, voltages = sweep_at(tmp_path, "sky130", "tt")
     ut = kits.thermal_voltage(27)
+    low, high, limit_low, _ = size.window(voltages["inp"], size.margins(voltages, inversions, ut))
     hand = 2 * ut * np.sqrt(inversions["MN10"] + 0.25) + 3 * ut
     assert limit_low == "MN10"
     assert hand <= low < hand + size.SWEEP_STEP + 0.002
 
 
-def test_window_sweep_without_a_node_fails(tmp_path):
+def test_each_sweep_stops_one_step_past_its_first_failing_point(tmp_path):
+    design, inversions, corner, voltages = sweep_at(tmp_path, "sky130", "tt")
+    found = size.margins(voltages, inversions, kits.thermal_voltage(corner.temp))
+    good = np.all([values >= 0 for values in found.values()], axis=0)
+    vcm = voltages["inp"]
+    centre = int(np.argmin(np.abs(vcm - design["vcm"])))
+    assert np.allclose(np.diff(vcm), size.SWEEP_STEP, atol=1e-6)
+    assert good[centre]
+    below, above = good[:centre][::-1], good[centre + 1:]
+    for side in (below, above):
+        first = int(np.argmin(side))
+        assert not side[first] and side[:first].all()
+        assert len(side) == first + 2
+
+
+def sweep_files(folder, up, down, nodes=size.NODES):
+    """Raw files of two sweeps from hand-made VCM points, through a resistor divider deck."""
     from paperpad import spice
     kit = kits.get("sky130")
-    deck = "\n".join(["* falling sweep", "vp inp 0 0", "rp inp out 1k", "rq out 0 1k", ".control",
-                      "dc vp 1 0 -0.25", "write window.raw v(inp) v(out)", ".endc", ".end", ""])
-    spice.run(kit, deck, tmp_path, "window")
+    lines = ["* sweeps by hand", "vp inp 0 0", "rp inp out 1k", "rq out 0 1k"]
+    lines += [f"r{node} xdut.{node} 0 1k" for node in nodes]
+    lines += [".control", f"dc vp {up[0]} {up[1]} {up[2]}",
+              "write window_up.raw v(inp) v(out) " + " ".join(f"v(xdut.{node})" for node in nodes),
+              f"dc vp {down[0]} {down[1]} {down[2]}",
+              "write window_down.raw v(inp) v(out) " + " ".join(f"v(xdut.{node})" for node in nodes), ".endc", ".end", ""]
+    spice.run(kit, "\n".join(lines), folder, "window")
+
+
+def test_sweeps_are_joined_at_vcm_in_rising_order(tmp_path):
+    sweep_files(tmp_path, (0.5, 0.8, 0.1), (0.5, 0.2, -0.1))
+    voltages = size.read_window(tmp_path, 1.8)
+    assert voltages["inp"] == pytest.approx([0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8])
+    assert voltages["out"] == pytest.approx(voltages["inp"] / 2)
+
+
+def test_sweeps_from_two_starting_points_fail(tmp_path):
+    sweep_files(tmp_path, (0.5, 0.8, 0.1), (0.4, 0.2, -0.1))
+    with pytest.raises(size.DesignError, match="do not run outward from one VCM"):
+        size.read_window(tmp_path, 1.8)
+
+
+def test_window_sweep_without_a_node_or_a_file_fails(tmp_path):
+    from paperpad import spice
+    sweep_files(tmp_path, (0.5, 0.8, 0.1), (0.5, 0.2, -0.1), nodes=size.NODES[1:])
     with pytest.raises(size.DesignError, match="holds no v\\(xdut.tail\\)"):
         size.read_window(tmp_path, 1.8)
+    sweep_files(tmp_path, (0.5, 0.8, 0.1), (0.5, 0.2, -0.1))
+    (tmp_path / "window_down.raw").unlink()
+    with pytest.raises(spice.SpiceError, match="window_down.raw"):
+        size.read_window(tmp_path, 1.8)
+
+
+def edge_voltages(vcm, follower):
+    """Nets of the PMOS-input form at the given VCM points, every margin wide but MN10's, whose VDS
+    is out = follower."""
+    vcm = np.asarray(vcm, dtype=float)
+    nets = {"tail": 1.0, "xa": 1.0, "xb": 1.0, "d1": 0.5, "n1": 0.5, "ya": 0.1, "yb": 0.1, "n2": 1.0, "z": 0.1,
+            "nb": 0.6}
+    found = {name: np.full(len(vcm), value) for name, value in nets.items()}
+    found.update(inp=vcm, out=np.asarray(follower, dtype=float))
+    return found
+
+
+EDGE_IC = {name: 0.0 for name in size.SATURATED}
+
+
+def judge(found, swept=None):
+    corner = kits.get("sky130").corner("tt")
+    swept = swept or edge_voltages([0.0, 0.1, 0.2, 0.3], [0.0, 0.1, 0.2, 0.3])
+    size.judge_edge(corner, "lower", 0.11, found, swept, EDGE_IC, "pmos-input")
+
+
+def test_an_edge_that_holds_in_the_kit_mode_passes():
+    vdsat = size.vdsat(0.0, kits.thermal_voltage(27))
+    judge(edge_voltages([vdsat + 0.005, vdsat - 0.005], [vdsat + 0.005, vdsat - 0.005]))
+
+
+@pytest.mark.parametrize("shift, text", [(-0.006, "does not hold"), (0.006, "does not hold")])
+def test_an_edge_on_the_other_side_in_the_kit_mode_fails(shift, text):
+    vdsat = size.vdsat(0.0, kits.thermal_voltage(27))
+    points = [vdsat + 0.005, vdsat - 0.005]
+    with pytest.raises(size.DesignError, match=f"tt: the lower edge at 0.110 V {text}"):
+        judge(edge_voltages(points, [point + shift for point in points]))
+
+
+def test_a_least_margin_just_past_the_agreement_fails():
+    vdsat = size.vdsat(0.0, kits.thermal_voltage(27))
+    points = np.array([vdsat + 0.005, vdsat - 0.005])
+    judge(edge_voltages(points, points + 0.0009))
+    with pytest.raises(size.DesignError, match="least margin at the lower edge lies 1.10 mV"):
+        judge(edge_voltages(points, points + 0.0011))
+
+
+def test_an_edge_run_of_one_point_fails():
+    with pytest.raises(size.DesignError, match="holds 1 points, not 2"):
+        judge(edge_voltages([0.1], [0.1]))
+
+
+def test_an_edge_at_the_supply_is_not_run_again():
+    assert size.edge_points((0.12, 0.83, "MN10", "MP5"), 1.8) == {"lower": (0.12, 0.11), "upper": (0.83, 0.84)}
+    assert size.edge_points((0.0, 1.8, "sweep start", "sweep end"), 1.8) == {}
+    assert size.edge_points((None, None, "MN10", "MN10"), 1.8) == {}
+
+
+def test_vcm_outside_the_supply_is_refused():
+    kit = kits.get("sky130")
+    design = dict(size.load(DESIGN), vcm=1.9)
+    _, report = sized_design()
+    with pytest.raises(size.DesignError, match="outside the supply"):
+        size.window_deck(kit, design, kits.ROOT / "cells" / "opamp_sky130.spice", kit.corner("tt"),
+                         size.inversions_of(report))
 
 
 # ----------------------------------------------------------------------
@@ -396,7 +505,9 @@ def test_driver_gate_voltage_from_the_sweep_against_an_operating_point(tmp_path)
     design = size.load(kits.ROOT / "designs" / "opamp_sg13g2.toml")
     corner = kit.corner("tt")
     netlist_path = kits.ROOT / "cells" / "opamp_sg13g2.spice"
-    spice.run(kit, size.window_deck(kit, design["cell"], netlist_path, corner, design["iref"]), tmp_path / "sweep", "window")
+    _, report = size.size_devices(kit, design["intents"], tables.load(kit), design["form"])
+    spice.run(kit, size.window_deck(kit, design, netlist_path, corner, size.inversions_of(report)), tmp_path / "sweep",
+              "window", False)
     voltages = size.read_window(tmp_path / "sweep", corner.vdd)
     swept = float(np.interp(design["vcm"], voltages["inp"], size.DRIVE[design["form"]](voltages)))
     deck = size.gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"])

@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from paperpad import kits, netlist, size, spice, study
+from paperpad import kits, netlist, size, spice, study, tables
 
 DESIGN = kits.ROOT / "designs" / "opamp_sg13g2.toml"
 
@@ -455,8 +455,10 @@ def test_every_run_of_a_point_has_a_folder_of_its_own(tmp_path):
     path = kits.ROOT / "cells" / "opamp_sg13g2.spice"
     corners = kit.corners()
     devices = {name: netlist.Sized(name, "n", "sg13_hv_nmos", 1.0, 2.0, 1, 1) for name in ("MN1",)}
-    jobs = [*size.window_jobs(kit, design, path, tmp_path, corners), *size.gain_jobs(kit, design, path, tmp_path, corners),
+    _, report = size.size_devices(kit, design["intents"], tables.load(kit), design["form"])
+    jobs = [*size.window_jobs(kit, design, path, report, tmp_path, corners),
+            *size.gain_jobs(kit, design, path, tmp_path, corners),
             *check.region_jobs(kit, design, path, devices, tmp_path, corners),
             *check.bench_jobs(kit, design, path, tmp_path, corners, study.FIGURES)[0]]
-    folders = [folder for _, folder, _ in jobs]
+    folders = [job[1] for job in jobs]
     assert len(set(folders)) == len(folders)

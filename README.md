@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
     make          # builds every view and runs sign-off
     make test     # runs the tests
 
-`make` creates the virtual environment (.venv, Python 3.11) on first use and installs the package with numpy, scipy, pandas, matplotlib, gdstk, spicelib, klayout and pytest from PyPI. Every package named in the plan is served there, so none is replaced.
+`make` creates the virtual environment (.venv, Python 3.11) on first use and installs the package with numpy, scipy, pandas, matplotlib, gdstk, spicelib, klayout, pytest and pytest-xdist from PyPI. Every package named in the plan is served there, so none is replaced. `make test` runs one pytest worker on each core that the process may use, every test and every ngspice run of it in the test's own folder. `make test-slow` runs the tests that CI leaves out for their time: every bench at every corner of both kits with and without the nodesets of section 3, about an hour of CPU.
 
 The tools below must be installed on the machine and are not installed by the Makefile.
 
@@ -36,15 +36,15 @@ Each step reads only what the step before it wrote.
 | `paperpad characterise --kit KIT` | the kit's models and the corners of signoff/opamp_KIT.limits.toml | kits/KIT/ic_MODEL.csv (one a device), kits/KIT/summary.csv |
 | `paperpad plot --kit KIT` | kits/KIT/ic_MODEL.csv | doc/plots/KIT_DEVICE_CORNER.png |
 | `paperpad paper --kit sky130 sg13g2 --doc` | the paper's text in tests/fixtures/, the IC tables | doc/paper_recompute.rst |
-| `paperpad size --kit sky130` | designs/opamp_sky130.toml, the IC tables | cells/opamp_sky130.spice, benches/kit_sky130.sp |
-| `paperpad size --kit sg13g2` | designs/opamp_sg13g2.toml, the IC tables | cells/opamp_sg13g2.spice, benches/kit_sg13g2.sp |
+| `paperpad size --kit sky130` | designs/opamp_sky130.toml, the IC tables | cells/opamp_sky130.spice, benches/kit_sky130.sp (bench parameters and nodesets) |
+| `paperpad size --kit sg13g2` | designs/opamp_sg13g2.toml, the IC tables | cells/opamp_sg13g2.spice, benches/kit_sg13g2.sp (bench parameters and nodesets) |
 | `paperpad check-design --kit KIT` | the design, cells/opamp_KIT.spice, benches/ | a report on the terminal; fails naming the device or figure and the corner |
 | `paperpad layout --kit KIT` | cells/opamp_KIT.spice (on SG13G2 also the kit's PCells, through `klayout -zz`) | build/layout/KIT/opamp.gds |
 | `paperpad study --kit KIT` | the design, the IC tables, benches/ | the first-stage current study of the plan's section 2.8 at every corner, on the terminal |
 | `paperpad couplings --kit KIT` | build/signoff/opamp_KIT/netlists/opamp.spice, or `--netlist FILE` | the capacitance from inp and inn to n1 and n2 and from out to ibias, nb and d1, on the terminal |
 | `signoff run signoff/opamp_KIT.toml` | all of the above, benches/ | build/signoff/opamp_KIT/ |
 
-`paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or 120 kHz. It also prints the small step's overshoot and settling at every corner, which gate nothing. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
+`paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. It runs the schematic in unity feedback at tt and writes the voltage of each named net (out, ibias, n1, n2, d1, z, xa, xb, ya, yb, nb, tail) into the kit's bench parameters as a nodeset, from vdd where the net moves by more than half of a supply step. Every bench, in check-design and in sign-off, starts its operating point there. Both sign-off configurations set reltol to 1e-4, because from a nodeset Newton stops within reltol of the true point, and at the default of 1e-3 that left the small step unsettled at two SG13G2 corners on the schematic. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner, from VCM up and from VCM down, each sweep stopping one 10 mV step past the first point where a margin fails, and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. The sweeps run outside the kit's compatibility mode, because with the sky130 models in ngspice's hsa mode nearly every point goes through gmin stepping. On SKY130 the two points either side of each edge are then run again in hsa mode, and check-design fails where the least margin there falls on the other side of 0 or moves by more than 1 mV. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or 120 kHz. It also prints the small step's overshoot and settling at every corner, which gate nothing. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
 
 `paperpad study` sizes the design again at 8.5, 25, 50 and 100 nA a side (pair, load and tail scaled at their ICs), each with the load's lower device as designed and at ten times its IC and up to twice its length. For each point it sizes the driver's upper device, drawn in the widest finger that the tables hold (2 um), so that the lowest UGB of the seven corners lies 3% over the schematic gate (225 kHz on SG13G2, 120 kHz on SKY130): a loop run of the design's own point sets where each point starts, and three rounds of the loop bench follow. It then prints, at every corner, the noise at 1 kHz with the shares of the input pair and the load and the flicker part of each, UGB, phase margin, the loop phase at 2 and 4 times the UGB, the poles of the mirror node d1 and the tail node (gm over C at the operating point), the small step's overshoot, gain and IDD, with the driver's width and the result of every gate of check-design. All runs of a kit go into one process pool, round by round. It names the point that passes every gate, meets 200 nV/rtHz and keeps 60 degrees at every corner, or says that none does. `--currents` and `--loads` (design, raised) choose the points. It changes no design file and is not part of CI.
 
