@@ -30,18 +30,23 @@ def first_unit(sized, kit, form):
     return netlist.instances(sized, kit, form)[0].split()[0]
 
 
-def region_deck(kit, design, netlist_path, corner, devices, nodesets=()):
-    """Operating point in unity feedback at VCM, with the drain current of each device's first unit."""
-    lines = [f"* device currents of {design['cell']} at {corner.name}", *kit.model_lines(corner.process),
-             f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}", f".param vdd={corner.vdd}",
-             *nodesets,
-             f"vdd vdd 0 {corner.vdd}", f"iref ibias 0 {design['iref']}", f"vp inp 0 {design['vcm']}",
-             f"xdut inp out out ibias vdd 0 {design['cell']}", ".control", "op"]
+def current_lines(kit, design, devices):
+    """Control lines that print the drain current of each device's first unit after an operating point."""
+    lines = []
     for name, sized in devices.items():
         probe = kit.operating_point(f"xdut.{first_unit(sized, kit, design['form'])}", sized.model, CURRENT[kit.name])
         lines.append(f"let id_{name.lower()} = abs({probe})")
-    lines += [f"print {' '.join(f'id_{name.lower()}' for name in devices)}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return [*lines, f"print {' '.join(f'id_{name.lower()}' for name in devices)}"]
+
+
+def region_deck(kit, design, netlist_path, corner, devices, nodesets=()):
+    """Operating point in unity feedback at VCM, with the drain current of each device's first unit."""
+    return "\n".join([f"* device currents of {design['cell']} at {corner.name}", *kit.model_lines(corner.process),
+                      f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}",
+                      f".param vdd={corner.vdd}", *nodesets, f"vdd vdd 0 {corner.vdd}",
+                      f"iref ibias 0 {design['iref']}", f"vp inp 0 {design['vcm']}",
+                      f"xdut inp out out ibias vdd 0 {design['cell']}", ".control", "op",
+                      *current_lines(kit, design, devices), ".endc", ".end", ""])
 
 
 def simulated_inversion(sized, unit_current, i0):
@@ -53,13 +58,6 @@ def simulated_inversion(sized, unit_current, i0):
 def region_jobs(kit, design, netlist_path, devices, build, corners=None, nodesets=()):
     return [(region_deck(kit, design, netlist_path, corner, devices, nodesets),
              Path(build) / "check" / kit.name / corner.name, "regions") for corner in corners or kit.corners()]
-
-
-def regions(kit, design, netlist_path, devices, report, build, nodesets=()):
-    """{corner: {device: (IC asked, IC simulated)}} at every corner."""
-    jobs = region_jobs(kit, design, netlist_path, devices, build, nodesets=nodesets)
-    texts = spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "regions", netlist_path))
-    return read_regions(kit.corners(), texts, devices, report)
 
 
 def read_regions(corners, texts, devices, report):
@@ -137,12 +135,35 @@ def read_benches(keys, texts, figures=BENCHES):
     return found
 
 
-def benches(kit, design, netlist_path, build, corners=None, figures=BENCHES, nodesets=()):
-    """{corner: {figure: value}} of the benches (loop, ac, op and smallstep by default) on the schematic."""
-    jobs, keys = bench_jobs(kit, design, netlist_path, build, corners, figures, nodesets=nodesets)
+# Kinds of run, longest first, so that a pool of few workers does not end on a long run
+LONGEST_FIRST = ["smallstep", "window", "loop", "ac", "op"]
+
+
+def simulate(kit, design, netlist_path, devices, report, build, nodesets=()):
+    """Windows and benches of every corner in one pool, with the stage gains read from the ac bench and
+    the device currents from the op bench, then the window edges in the kit's mode:
+    (windows, figures at VCM, gains, regions, bench figures)."""
+    corners = kit.corners()
+    windows = size.window_jobs(kit, design, netlist_path, report, build, corners, nodesets)
+    figures = dict(BENCHES, ac=[*BENCHES["ac"], "a1_db", "a2_db", "a3_db", "n2_pole_hz"])
+    benches, keys = bench_jobs(kit, design, netlist_path, build, corners, figures,
+                               {"ac": size.GAIN_MEASURES, "op": current_lines(kit, design, devices)}, nodesets)
+    jobs = windows + benches
+    kinds = ["window"] * len(windows) + [bench for _, bench in keys]
     count = spice.transistors(netlist_path)
-    texts = spice.run_many(kit, jobs, peaks=[spice.peak(kit, bench, count) for _, bench in keys])
-    return read_benches(keys, texts, figures)
+    order = sorted(range(len(jobs)), key=lambda index: LONGEST_FIRST.index(kinds[index]))
+    texts = [None] * len(jobs)
+    done = spice.run_many(kit, [jobs[index] for index in order],
+                          peaks=[spice.peak(kit, kinds[index], count) for index in order])
+    for index, text in zip(order, done):
+        texts[index] = text
+
+    found, at_vcm = size.read_windows(kit, design, report, windows, corners)
+    size.hold_edges(kit, design, netlist_path, report, found, windows, build, nodesets)
+    texts = texts[len(windows):]
+    by_bench = {bench: [text for (_, name), text in zip(keys, texts) if name == bench] for bench in ("ac", "op")}
+    return (found, at_vcm, size.read_gains(corners, by_bench["ac"]), read_regions(corners, by_bench["op"], devices, report),
+            read_benches(keys, texts, figures))
 
 
 # ----------------------------------------------------------------------
@@ -248,10 +269,7 @@ def run(kit_name, build, pending=PENDING, design_path=None):
     devices, report = size.size_devices(kit, design["intents"], table, design["form"])
 
     starts = size.read_nodesets(parameters_path)
-    windows, at_vcm = size.common_mode_windows(kit, design, netlist_path, report, build, starts)
-    gains = size.stage_gains(kit, design, netlist_path, build, nodesets=starts)
-    region = regions(kit, design, netlist_path, devices, report, build, starts)
-    loop = benches(kit, design, netlist_path, build, nodesets=starts)
+    windows, at_vcm, gains, region, loop = simulate(kit, design, netlist_path, devices, report, build, starts)
 
     print(size.format_windows(windows))
     print(f"at VCM {design['vcm']:.3f} V: the driver's gate-source voltage, n1 - x and the saturation margins in mV, "

@@ -458,18 +458,15 @@ def window_jobs(kit, design, netlist_path, report, build, corners=None, nodesets
              Path(build) / "size" / kit.name / corner.name, "window", False) for corner in corners or kit.corners()]
 
 
-def common_mode_windows(kit, design, netlist_path, report, build, nodesets=()):
-    """The window and the figures at VCM of each corner, with the edges held in the kit's mode."""
-    jobs = window_jobs(kit, design, netlist_path, report, build, nodesets=nodesets)
-    peak = spice.netlist_peak(kit, "window", netlist_path)
-    spice.run_many(kit, jobs, peaks=peak)
-    windows, at_vcm = read_windows(kit, design, report, jobs)
-    if spice.INIT[kit.name]:
-        edges = edge_jobs(kit, design, netlist_path, report, windows, build, nodesets)
-        spice.run_many(kit, edges, peaks=peak)
-        sweeps = {corner.name: read_window(job[1], corner.vdd) for corner, job in zip(kit.corners(), jobs)}
-        confirm_edges(kit, design, report, windows, edges, sweeps)
-    return windows, at_vcm
+def hold_edges(kit, design, netlist_path, report, windows, jobs, build, nodesets=()):
+    """Run the points across each edge of the window sweeps (jobs) again in the kit's mode, where
+    the kit has one, and judge them."""
+    if not spice.INIT[kit.name]:
+        return
+    edges = edge_jobs(kit, design, netlist_path, report, windows, build, nodesets)
+    spice.run_many(kit, edges, peaks=spice.netlist_peak(kit, "window", netlist_path))
+    sweeps = {corner.name: read_window(job[1], corner.vdd) for corner, job in zip(kit.corners(), jobs)}
+    confirm_edges(kit, design, report, windows, edges, sweeps)
 
 
 def read_windows(kit, design, report, jobs, corners=None):
@@ -492,6 +489,20 @@ def read_windows(kit, design, report, jobs, corners=None):
 # Stage gains
 # ----------------------------------------------------------------------
 
+# A1, A2 and A3 at 0.1 Hz from an AC sweep that holds 0.1 Hz, and the n2 pole where A2 falls
+# 3 dB with n1 driven, so that the driver's gate-drain capacitance counts in full on n2
+GAIN_MEASURES = [
+    "let a1_sweep = db(v(xdut.n1) / (v(inp) - v(inn)))",
+    "let a2_sweep = db(v(xdut.n2) / v(xdut.n1))",
+    "let a3_sweep = db(v(out) / v(xdut.n2))",
+    "meas ac a1_db find a1_sweep at=0.1",
+    "meas ac a2_db find a2_sweep at=0.1",
+    "meas ac a3_db find a3_sweep at=0.1",
+    "let a2_edge = a2_db - 3",
+    "meas ac n2_pole_hz when a2_sweep=$&a2_edge fall=1",
+]
+
+
 def gain_deck(kit, cell, netlist_path, corner, vcm, iref, nodesets=()):
     """Open loop as in the ac bench; A1, A2 and A3 at 0.1 Hz from the linearised operating point,
     and the n2 pole."""
@@ -512,18 +523,8 @@ def gain_deck(kit, cell, netlist_path, corner, vcm, iref, nodesets=()):
         "cservo inn vn 1e9",
         "vn vn 0 dc 0 ac 0.5 180",
         ".control",
-        "ac lin 1 0.1 0.1",
-        "let a1_db = db(v(xdut.n1) / (v(inp) - v(inn)))",
-        "let a2_db = db(v(xdut.n2) / v(xdut.n1))",
-        "let a3_db = db(v(out) / v(xdut.n2))",
-        "print a1_db a2_db a3_db",
-        # n2 pole: where A2 falls 3 dB with n1 driven, so the driver's gate-drain
-        # capacitance counts in full on n2
         "ac dec 20 0.1 1g",
-        "let a2_sweep = db(v(xdut.n2) / v(xdut.n1))",
-        "meas ac a2_low find a2_sweep at=0.1",
-        "let a2_edge = a2_low - 3",
-        "meas ac n2_pole_hz when a2_sweep=$&a2_edge fall=1",
+        *GAIN_MEASURES,
         ".endc",
         ".end",
         "",

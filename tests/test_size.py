@@ -490,7 +490,7 @@ def test_n1_margin_from_the_tables_against_an_operating_point(tmp_path):
     predicted = size.n1_margin(table, kit, report, design["form"])
     deck = size.gain_deck(kit, design["cell"], kits.ROOT / "cells" / "opamp_sg13g2.spice", kit.corner("tt"),
                           design["vcm"], design["iref"])
-    deck = deck.replace("ac lin 1 0.1 0.1", "op\nlet vsd4 = v(xdut.yb) - v(xdut.n1)\nprint vsd4")
+    deck = deck.replace("ac dec 20 0.1 1g", "op\nlet vsd4 = v(xdut.yb) - v(xdut.n1)\nprint vsd4\nquit")
     found = spice.values(spice.run(kit, deck, tmp_path, "n1"))
     inversion = {row[0]: row[8] for row in report}["MP4"]
     simulated = found["vsd4"] - size.vdsat(inversion, kits.thermal_voltage(27))
@@ -511,7 +511,7 @@ def test_driver_gate_voltage_from_the_sweep_against_an_operating_point(tmp_path)
     voltages = size.read_window(tmp_path / "sweep", corner.vdd)
     swept = float(np.interp(design["vcm"], voltages["inp"], size.DRIVE[design["form"]](voltages)))
     deck = size.gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"])
-    deck = deck.replace("ac lin 1 0.1 0.1", "op\nlet vsg7 = v(vdd) - v(xdut.n1)\nprint vsg7\nquit")
+    deck = deck.replace("ac dec 20 0.1 1g", "op\nlet vsg7 = v(vdd) - v(xdut.n1)\nprint vsg7\nquit")
     found = spice.values(spice.run(kit, deck, tmp_path / "op", "drive"))
     assert swept == pytest.approx(found["vsg7"], abs=0.01)
 
