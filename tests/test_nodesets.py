@@ -61,7 +61,7 @@ def design_of(kit):
 
 
 # ----------------------------------------------------------------------
-# Nodesets from the tt run
+# Nodesets from the ss_cold run
 # ----------------------------------------------------------------------
 
 def printed(supply_low=1.08, **nets):
@@ -165,15 +165,16 @@ def test_operating_point_with_and_without_the_nodesets(tmp_path, kit_name, corne
     found, runs = compare(tmp_path, kit, ["op"], [corner], {"op": OPERATING_POINT})
     assert found == []
 
-    # At tt the run without nodesets is a second simulation of the point that they were taken
-    # from. A nodeset given from vdd is read at the corner's supply, so a lost vdd term or a
-    # swapped sign puts it a supply away.
-    if corner_name == "tt":
+    # At the corner of the nodesets the run without them is a second simulation of the point that
+    # they were taken from. A nodeset given from vdd is read at the corner's supply, so a lost vdd
+    # term or a swapped sign puts it a supply away.
+    if corner_name == size.NODESET_CORNER:
         _, _, starts = design_of(kit)
         assert len(starts) == len(size.NODESET)
         for line, net in zip(starts, size.NODESET):
             assert line.startswith(f".nodeset {size.bench_vector(net)}=")
-            assert nodeset_value(line, corner.vdd) == pytest.approx(runs["without", "tt", "op"][f"net_{net}_v"], abs=2e-4)
+            assert nodeset_value(line, corner.vdd) == pytest.approx(runs["without", corner_name, "op"][f"net_{net}_v"],
+                                                                    abs=2e-4)
 
 
 @pytest.mark.slow
