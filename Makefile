@@ -103,10 +103,10 @@ couplings: | $(PAPERPAD)
 test: | $(PAPERPAD)
 	$(BIN)/pytest -q -n $$(nproc)
 
-# Every bench at every corner of both kits with and without the nodesets, about an hour
-# of CPU, so CI leaves it out
+# Every bench at every corner of both kits with and without the nodesets, too long for CI.
+# Without xdist each test's own pool spreads over the cores.
 test-slow: | $(PAPERPAD)
-	$(BIN)/pytest -q -n $$(nproc) -m slow
+	$(BIN)/pytest -q -m slow
 
 clean:
 	rm -rf build

@@ -5,24 +5,30 @@ paperpad CI times
 1. Steps
 ========
 
-The times below are those of one run of .ci/run on a clean clone at commit 67a035d, with an empty HOME, held to two cores by ``taskset -c 0,1`` on an 8-core machine. Both kits are built, both go through the design gate, and both sign-off runs go side by side, each with nine benches (the small step among them) and five faults, followed by ``make couplings``. Every apt package was already on the machine, so apt-get did not run, and no other run of the project used the remaining six cores. The table gives each step against its budget.
+The times below are those of one run of .ci/run on a clean clone at commit 87cc465, with an empty HOME, held to two cores by ``taskset -c 0,1`` on an 8-core machine, and timed by ``/usr/bin/time -v``. No other run of the project used the remaining six cores, and every apt package was already on the machine. Both kits are built, both go through the design gate, and both sign-off runs go side by side, each with nine benches (the small step among them) and five faults, followed by ``make couplings``.
 
-==============================  ===========  ==========
-Step                            Time         Budget
-==============================  ===========  ==========
-install (virtual environment)   0 min 24 s   5 min
-make test                       5 min 06 s   10 min
-build views, both kits          0 min 06 s   5 min
-check-design, both kits         13 min 33 s  none set
-signoff, both kits together     14 min 21 s  35 min
-couplings, both kits            0 min 01 s   none set
-whole run                       33 min 31 s  60 min
-==============================  ===========  ==========
+The run took 20 min 13 s of wall time, 2189 s of user time and 68 s of system time, and passed. .ci/host_speed.py printed a median of 0.66 s before the tests and 0.76 s after the last step. Scaled to the 1.27 s host by the faster of the two medians, the run takes 38 min 53 s against the 50 minutes that the budget allows, and 33 min 46 s by the slower. The table gives each step against its budget line, scaled by the faster median.
 
-The SG13G2 design of this commit runs the first stage at 25 nA a side and has 1233 transistor instances, against 1296 for the 8.5 nA design: the driver's upper device is drawn in 520 fingers of 2 um instead of 685 of 1 um, and the load composite has 180 fingers instead of 62. Its spec check took 680 s of the sign-off step, against 175 s for SKY130.
+==============================  ===========  ===========  ==========
+Step                            Time         Scaled       Budget
+==============================  ===========  ===========  ==========
+install (virtual environment)   0 min 25 s   0 min 48 s   2 min
+make test                       3 min 58 s   7 min 38 s   6 min
+build views, both kits          0 min 26 s   0 min 50 s   1 min
+check-design, both kits         5 min 48 s   11 min 10 s  14 min
+signoff, both kits together     9 min 26 s   18 min 09 s  27 min
+host speed, couplings, pending  0 min 10 s   0 min 19 s   none set
+whole run                       20 min 13 s  38 min 53 s  50 min
+==============================  ===========  ===========  ==========
+
+``make test`` is over its line by 1 min 38 s scaled. Two pytest workers share the two cores, and 400 tests ran. The comparison of the operating point with and without the nodesets at every corner of both kits (section 5) adds 28 ngspice runs to them. Every other step is inside its line. In sign-off the SG13G2 spec check took 417 s and its faults 148 s, and the SKY130 spec check 116 s and its faults 73 s.
+
+Two earlier runs of this change are kept for their steps. At commit 543e533, with the nodesets taken at tt and check-design's runs in four pools, the same two-core run took 30 min 49 s (3248 s of user time) with medians of 0.74 s and 0.82 s: 4 min 15 s of tests, 11 min 10 s of the design gate and 14 min 14 s of sign-off, in which the SG13G2 spec check took 542 s. At commit b17222d, with one pool in check-design, it took 26 min 57 s (2914 s of user time) with medians of 0.78 s and 0.64 s: 4 min 01 s of tests, 7 min 08 s of the design gate and 14 min 44 s of sign-off, in which the SG13G2 spec check took 583 s. Scaled by the faster median, that run came to 53 min 28 s. Both ran while other runs of the project used four of the remaining cores during their sign-off, and both passed.
 
 2. Earlier runs
 ===============
+
+At commit 67a035d, with the SG13G2 design at 25 nA a side and 1233 transistor instances, the same two-core run took 33 min 31 s: 0 min 24 s to install, 5 min 06 s of tests, 0 min 06 s of views, 13 min 33 s of the design gate and 14 min 21 s of sign-off. Its SG13G2 spec check took 680 s, against 175 s for SKY130. The host's speed was not measured then. On a slower host the run of 2b012af took 66 min 18 s on two cores: 9 min 35 s of tests, 25 min 01 s of the design gate and 30 min 42 s of sign-off.
 
 At commit d9022a0, with the 8.5 nA SG13G2 design and the small step, the same two-core run took 34 min 50 s while two ``paperpad study`` runs used the other six cores: 0 min 22 s to install, 5 min 44 s of tests, 0 min 12 s of views, 13 min 13 s of the design gate and 15 min 19 s of sign-off. The small step added 65 s to the SG13G2 spec check (721 s against 656 s at e407d5d) and 26 s to SKY130's (172 s against 146 s), and 2 min 37 s to the design gate.
 
@@ -32,3 +38,67 @@ At commit e407d5d, before the small step, the same two-core run took 30 min 32 s
 =======================
 
 The kit's PCell library writes some of its modules to files of fixed names in the temporary folder while it loads, so KLayout runs that share /tmp can lose the library (DR-24). ``make layout-race`` starts eight ``paperpad layout --kit sg13g2`` runs at once, each in its own build folder, three rounds in a row, and counts the runs that ended without error and the device libraries written. At commit 8011a7f it was run three times on a clean clone on an 8-core machine while a .ci/run of the same commit ran beside it, and each of the three wrote 24 device libraries of 24. The .ci/run beside them passed with an empty HOME in 13 min 25 s on all eight cores, and the build log of every fault shows the size and layout steps of its own kit only.
+
+4. Window sweeps
+================
+
+Each corner's common-mode window is swept up and down from VCM and stops one 10 mV step past the first point where a margin fails. The sweeps run outside ngspice's hsa mode, and on SKY130 the two points either side of each edge are run again in hsa mode. Before this change one sweep ran from the supply down to 0 V, in hsa mode on SKY130. Every edge of both kits at the seven corners is where it was. The times below run from the writing of each corner's deck to the writing of its log, in the run folders of ``paperpad check-design --kit KIT``. Those of commit 2b012af come from a run held to two cores by ``taskset -c 4,5`` while other runs of the project used four of the other cores, and those of commit 87cc465 from the design gate of the two-core .ci/run of section 1.
+
+The first table gives SKY130, whose window runs from 0.10 to 0.15 V up to 0.52 to 0.93 V.
+
+=========  ============  ============  =============
+Corner     2b012af (s)   87cc465 (s)   hsa edges (s)
+=========  ============  ============  =============
+tt         108.4         8.0           5.5
+ss_cold    65.9          9.1           5.5
+ss_hot     65.9          7.3           5.3
+ff_hot     63.0          8.2           4.5
+ff_cold    56.1          7.9           5.7
+sf_hot     58.1          7.6           6.0
+fs_cold    47.0          7.7           4.8
+all        464.5         55.7          37.4
+=========  ============  ============  =============
+
+The second table gives SG13G2, whose window runs from 0.57 to 0.74 V up to 0.94 to 1.23 V.
+
+=========  ============  ============
+Corner     2b012af (s)   87cc465 (s)
+=========  ============  ============
+tt         10.1          8.1
+ss_cold    182.8         15.8
+ss_hot     16.3          14.0
+ff_hot     13.7          6.8
+ff_cold    57.1          7.8
+sf_hot     18.9          6.4
+fs_cold    18.5          6.7
+all        317.3         65.6
+=========  ============  ============
+
+With a sweep from VCM the first point of each side is an operating point from the nodesets of section 5. With the nodesets taken at tt (commit b17222d) those two operating points went through gmin stepping at ss_cold and fs_cold on SG13G2, and the sweeps there took 37.9 s and 32.7 s.
+
+5. Nodesets
+===========
+
+``paperpad size`` runs the schematic at ss_cold and writes the voltage of every named net (out, ibias, n1, n2, d1, z, xa, xb, ya, yb, nb, tail) into the kit's bench parameters as a nodeset, and every bench of check-design and sign-off starts its operating point there. The nets are taken at ss_cold, because from there Newton reached the operating point at all seven corners of both extracted cells, while from the nets at tt it fell back to gmin stepping at ss_cold and fs_cold on SG13G2 and at ss_cold, ff_cold and fs_cold on SKY130. In the logs of the sign-off benches of the .ci/run at 543e533, which took the nodesets at tt, all 11 operating points at each of those corners went through gmin stepping, and in those of 87cc465 none did at any corner. From a nodeset Newton stops within reltol of the true point. At the default reltol of 1e-3, in a trial run of check-design during this change that no commit records, the SG13G2 schematic started the small step at ss_hot and ff_hot with d1 off its true point, and the step read the drift before its first edge as an edge that did not settle. Both sign-off configurations therefore set reltol to 1e-4, and the SG13G2 one drops noopiter, which goes straight to gmin stepping and ignores a nodeset.
+
+The table gives the worst figure of each row over the seven corners, as ``signoff run`` printed it for commit 2b012af (noopiter on SG13G2, no nodeset, the default reltol) and for commit 87cc465 (the .ci/run of section 1).
+
+======================  ===========  ===========  ===========  ===========
+Row                     SKY130       SKY130       SG13G2       SG13G2
+                        2b012af      87cc465      2b012af      87cc465
+======================  ===========  ===========  ===========  ===========
+gain (dB)               103.6        103.61       104.92       104.92
+ugb (kHz)               133.63       133.63       375.76       375.77
+pm (deg)                57.43        57.431       58.593       58.592
+idd (uA)                13.528       13.528       13.712       13.712
+offset, 3 sigma (mV)    3.98         3.9801       -5.2094      -5.2095
+offset_worst (mV)       2.7256       2.7258       4.4439       4.4437
+noise (nV/rtHz)         694.35       694.33       358.98       358.99
+cmrr (dB)               102.4        102.38       84.81        84.811
+psrr (dB)               94.75        94.75        78.693       78.695
+overshoot_small (%)     15.283       15.34        15.901       15.904
+======================  ===========  ===========  ===========  ===========
+
+The spec check of SG13G2 took 417 s on two cores at 87cc465, against 680 s at 67a035d (section 2), and that of SKY130 116 s against 175 s.
+
+``test_operating_point_with_and_without_the_nodesets`` runs the op bench with the offset and every named net printed, with and without the nodesets, at every corner of both kits on the schematic, and CI runs it. ``make test-slow`` runs ``test_every_bench_figure_with_and_without_the_nodesets_at_every_corner``, every bench at every corner of both kits both ways, which CI leaves out for its time. Both compare each printed figure within a tolerance set by the unit in its name (tests/test_nodesets.py), not to the last printed digit, because the operating point converges to within ngspice's tolerance of the true point from either start. The common-mode gain behind cmrr_db, the open-loop 3 dB point near 2 Hz and the last crossing of the settling band move most, and their tolerances are 0.2 dB, 0.2% and 3%.

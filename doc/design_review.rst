@@ -240,7 +240,47 @@ Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the fi
      - The overshoot is read from the level before the step and the nominal 10 mV, and a step that does not settle prints no row figure. out runs on no track beside ibias or a mirror gate net, and the report prints those couplings.
      - ``test_small_step_settles_as_one_pole_by_hand``, ``test_small_step_that_rings_past_its_window_prints_no_settling`` and ``test_small_step_of_an_output_at_a_rail_prints_no_row_figure``. ``test_sg13g2_nets_kept_apart_are_never_on_neighbouring_tracks`` for the routing rule on SG13G2, and the report's coupling table (SG13G2 op-amp, section 7: out to ibias 15.75 fF, to nb 0.12 fF, to d1 0.00 fF at 370d3d7). SKY130: not covered yet (paperpad:couplings:sky130).
 
-5. Not reached
+5. Review of the second study round and the CI budget
+=====================================================
+
+Runs on clean clones of 2b012af came first: .ci/run took 40 min 11 s on eight cores of a slow host and 66 min 18 s on two. One reviewer of the second study round and the CI budget then found DR-30 to DR-34, and DR-35 came from timing the sign-off decks. DR-30, DR-31, DR-34 and DR-35 are covered below. DR-32 and DR-33 belong to the second round of the first-stage study, which is not built yet, so neither is covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 30 7 18 23
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-30
+     - Sweeping the window from VCM outward saves no time
+     - At ss_cold the SKY130 sweep from 0.30 V up and then down took 79 s and 18 s in ngspice's hsa mode, with gmin stepping at 87 and 11 points, against 90 s for the full sweep. On SG13G2 the points under the 0.74 V lower edge took 329 s, against 23 s from 0.80 to 1.08 V.
+     - high
+     - Each sweep runs outward from VCM and stops one step past its first failing point. The sweeps run outside the kit's compatibility mode, and on SKY130 the two points either side of each edge run again in hsa mode, where the least margin must fall on the same side of 0 and within 1 mV of the sweep's.
+     - ``test_each_sweep_stops_one_step_past_its_first_failing_point``, ``test_sweeps_are_joined_at_vcm_in_rising_order``, ``test_sweeps_from_two_starting_points_fail``, ``test_an_edge_on_the_other_side_in_the_kit_mode_fails`` and ``test_a_least_margin_just_past_the_agreement_fails``. check-design in every .ci/run holds the SKY130 edges in hsa mode at seven corners. Every edge of both kits at seven corners is where it was at 2b012af, and the sweeps of the seven corners took 56 s in all on SKY130, with 37 s more for the edge runs in hsa mode, against 465 s, and 66 s on SG13G2 against 317 s (CI times, section 4).
+   * - DR-31
+     - A loop time taken beside the run lets a run over the hour pass
+     - The same 20 million additions took 1.39 s in a function and 4.22 s at module level, 2.73 to 4.80 s on one pinned core within a minute, and 9.7 to 19.7 s on two cores shared with the run. A 66 min run read against a loop of 7.5 s normalises to 44 min.
+     - high
+     - .ci/host_speed.py, the loop in a function, run by the project's interpreter five times on one pinned core, prints the median. .ci/run runs it alone before the tests and after the last step. Each two-core run is recorded with its wall, user and system time and both medians.
+     - CI times, section 1: the two-core run at 87cc465, 20 min 13 s with medians of 0.66 s and 0.76 s, 38 min 53 s scaled by the faster.
+   * - DR-34
+     - The memory bound allows the run that ran out of memory
+     - Eight SKY130 runs of about 3 GB at 100 nA ran out of a machine of 24 GB available, and a bound of 24 GB over 3 GB allows eight again. One pool holds every point of a kit, so a count set from the 0.4 GB of an 8.5 nA run would allow 60.
+     - medium
+     - Every pool runs at most the smaller of its cores and three quarters of MemAvailable at its start over the peak of its largest run. The peak of each kind of run is a fixed part and a part per transistor instance, measured on both kits on the committed cell and on a study point at 100 nA a side (paperpad/spice.py).
+     - ``test_a_run_near_or_over_the_memory_runs_alone``, ``test_unequal_figures_take_the_largest_in_any_order``, ``test_width_is_the_fewer_of_cores_and_runs_that_fit``, ``test_meminfo_without_a_clean_memavailable_line_fails``, ``test_missing_meminfo_fails_before_any_run`` and ``test_sky130_study_points_at_100_na_share_24_gib_five_at_most``. The study's SKY130 points at 100 nA have not run yet, because the second study round is not built.
+   * - DR-35
+     - The operating point of every analysis costs most of the sign-off run
+     - On the SG13G2 extraction of 2b012af one op at ss_cold takes 15.3 s with the noopiter option, and one sign-off run solves about 110 of them, most of the 1465 s that the SG13G2 spec check took on two cores of the slow host.
+     - high
+     - ``paperpad size`` writes nodesets of the named nets from the schematic's operating point at ss_cold into the kit's bench parameters, a net that follows the supply given from vdd. From the nets at tt, which the finding proposed, Newton fell back to gmin stepping at the cold corners of both extracted cells, and from those at ss_cold it did not at any corner. noopiter is dropped, and both configurations set reltol to 1e-4, because from a nodeset at the default of 1e-3 Newton can stop far enough off on the high-impedance node d1 that the small step reads the drift as an edge that did not settle.
+     - ``test_operating_point_with_and_without_the_nodesets`` (both kits, seven corners, every named net, the supply current and the offset) and ``test_every_bench_figure_with_and_without_the_nodesets_at_every_corner``, which runs outside CI. The sign-off figures of both kits at 87cc465 against those of 2b012af, and the spec check times (CI times, section 5).
+
+6. Not reached
 ==============
 
 Leakage against weak-inversion currents at 85 C, the loop bench with extracted parasitics at ff_cold and fs_cold, the inputs of the paper-table parser and the run times of DRC and LVS were not reached by the review. The loop bench now runs at all seven corners on the extracted netlist in sign-off, which covers the second of these.

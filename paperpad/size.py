@@ -375,9 +375,9 @@ def check_vcm(vcm, windows):
 # ----------------------------------------------------------------------
 
 # The sweeps run outside the kit's compatibility mode, because with the sky130 models in
-# ngspice's hsa mode nearly every point goes through gmin stepping (116 s against 15 s at
-# ss_cold). The two points either side of each edge are run again in the kit's mode, and the
-# edge holds only where the least margin falls on the same side there and within EDGE_AGREE.
+# ngspice's hsa mode nearly every point goes through gmin stepping. The two points either side
+# of each edge are run again in the kit's mode, and the edge holds only where the least margin
+# falls on the same side there and within EDGE_AGREE.
 EDGE_AGREE = 0.001
 
 

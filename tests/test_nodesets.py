@@ -16,7 +16,7 @@ BENCHES = ["op", "ac", "loop", "offset", "cmrr", "psrr", "noise", "smallstep"]
 # converges to within ngspice's tolerance of the true point from either start, so the
 # figures agree to that tolerance and not to the last printed digit. The common-mode gain
 # behind cmrr_db at 100 dB or more, the open-loop 3 dB point near 2 Hz and the last
-# crossing of the settling band move most (0.14 dB, 0.08% and 1.6% on the schematics).
+# crossing of the settling band move most.
 TOLERANCE = {
     "db":  (0.2, 0.0),
     "khz": (0.0, 1e-3),

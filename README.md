@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
     make          # builds every view and runs sign-off
     make test     # runs the tests
 
-`make` creates the virtual environment (.venv, Python 3.11) on first use and installs the package with numpy, scipy, pandas, matplotlib, gdstk, spicelib, klayout, pytest and pytest-xdist from PyPI. Every package named in the plan is served there, so none is replaced. `make test` runs one pytest worker on each core that the process may use, every test and every ngspice run of it in the test's own folder. `make test-slow` runs the tests that CI leaves out for their time: every bench at every corner of both kits with and without the nodesets of section 3, about an hour of CPU.
+`make` creates the virtual environment (.venv, Python 3.11) on first use and installs the package with numpy, scipy, pandas, matplotlib, gdstk, spicelib, klayout, pytest and pytest-xdist from PyPI. Every package named in the plan is served there, so none is replaced. `make test` runs one pytest worker on each core that the process may use, every test and every ngspice run of it in the test's own folder. `make test-slow` runs the tests that CI leaves out for their time: every bench at every corner of both kits with and without the nodesets of section 3.
 
 The tools below must be installed on the machine and are not installed by the Makefile.
 
@@ -44,7 +44,7 @@ Each step reads only what the step before it wrote.
 | `paperpad couplings --kit KIT` | build/signoff/opamp_KIT/netlists/opamp.spice, or `--netlist FILE` | the capacitance from inp and inn to n1 and n2 and from out to ibias, nb and d1, on the terminal |
 | `signoff run signoff/opamp_KIT.toml` | all of the above, benches/ | build/signoff/opamp_KIT/ |
 
-`paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. It runs the schematic in unity feedback at ss_cold and writes the voltage of each named net (out, ibias, n1, n2, d1, z, xa, xb, ya, yb, nb, tail) into the kit's bench parameters as a nodeset, from vdd where the net moves by more than half of a supply step. Every bench, in check-design and in sign-off, starts its operating point there. From the nets at ss_cold, where every threshold is highest, Newton reached the operating point at all seven corners of both extracted cells, while from those at tt it fell back to gmin stepping at the cold corners. Both sign-off configurations set reltol to 1e-4, because from a nodeset Newton stops within reltol of the true point, and at the default of 1e-3 that left the small step unsettled at two SG13G2 corners on the schematic. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner, from VCM up and from VCM down, each sweep stopping one 10 mV step past the first point where a margin fails, and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. The sweeps run outside the kit's compatibility mode, because with the sky130 models in ngspice's hsa mode nearly every point goes through gmin stepping. On SKY130 the two points either side of each edge are then run again in hsa mode, and check-design fails where the least margin there falls on the other side of 0 or moves by more than 1 mV. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or 120 kHz. It also prints the small step's overshoot and settling at every corner, which gate nothing. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
+`paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. It runs the schematic in unity feedback at ss_cold and writes the voltage of each named net (out, ibias, n1, n2, d1, z, xa, xb, ya, yb, nb, tail) into the kit's bench parameters as a nodeset, from vdd where the net moves by more than half of a supply step. Every bench, in check-design and in sign-off, starts its operating point there. From the nets at ss_cold, where every threshold is highest, Newton reached the operating point at all seven corners of both extracted cells, while from those at tt it fell back to gmin stepping at the cold corners. Both sign-off configurations set reltol to 1e-4, because from a nodeset Newton stops within reltol of the true point, and at the default of 1e-3 the high-impedance node d1 can start far enough off that the small step reads the drift before its edge as an edge that did not settle. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner, from VCM up and from VCM down, each sweep stopping one 10 mV step past the first point where a margin fails, and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. The sweeps run outside the kit's compatibility mode, because with the sky130 models in ngspice's hsa mode nearly every point goes through gmin stepping. On SKY130 the two points either side of each edge are then run again in hsa mode, and check-design fails where the least margin there falls on the other side of 0 or moves by more than 1 mV. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or 120 kHz. It also prints the small step's overshoot and settling at every corner, which gate nothing. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
 
 Every pool of ngspice runs (characterise, size, check-design, study) runs at most as many runs side by side as the smaller of the cores that the process may use and three quarters of MemAvailable at the pool's start over the peak resident memory of its largest run. The peak of each kind of run is a fixed part and a part for each transistor instance, measured on both kits on the committed cell and on a study point at 100 nA a side and written beside the figures in paperpad/spice.py. A SKY130 run at 100 nA holds about 3 GB, so such a study runs three at a time on a machine of 24 GB.
 
