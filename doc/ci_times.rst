@@ -102,3 +102,7 @@ overshoot_small (%)     15.283       15.34        15.901       15.904
 The spec check of SG13G2 took 417 s on two cores at 87cc465, against 680 s at 67a035d (section 2), and that of SKY130 116 s against 175 s.
 
 ``test_operating_point_with_and_without_the_nodesets`` runs the op bench with the offset and every named net printed, with and without the nodesets, at every corner of both kits on the schematic, and CI runs it. ``make test-slow`` runs ``test_every_bench_figure_with_and_without_the_nodesets_at_every_corner``, every bench at every corner of both kits both ways, which CI leaves out for its time. Both compare each printed figure within a tolerance set by the unit in its name (tests/test_nodesets.py), not to the last printed digit, because the operating point converges to within ngspice's tolerance of the true point from either start. The common-mode gain behind cmrr_db, the open-loop 3 dB point near 2 Hz and the last crossing of the settling band move most, and their tolerances are 0.2 dB, 0.2% and 3%.
+
+``make test-slow`` passed on both kits at commit e0019f6 in 7 min 14 s held to six cores by ``taskset -c 2-7`` (38 min of user time).
+
+The step bench, which no row reads, starts with a power-up from a supply ramped over 10 us, and its operating point at the start of the ramp also begins from the nodesets. ``signoff sim signoff/opamp_KIT.toml step`` on the extractions of the .ci/run at 87cc465 printed startup_us at all seven corners of both kits, so the output reached VCM every time: 44 to 71 us on SKY130 and 27 to 60 us on SG13G2.
