@@ -159,6 +159,10 @@ MEMORY_SHARE = 0.75
 # tests/cases/prediction_points_KIT.toml (9 instances at tt: 78896 kB on sky130, 17320 kB
 # on sg13g2), and takes the mismatch deck's part per instance.
 #
+# The script that ran these decks and read their max RSS is not kept in this repository, so
+# the figures are a record of those runs and cannot be made again by a command of it. The
+# window deck has changed since to two sweeps from VCM, which cover fewer points.
+#
 # Each pair below is the line through the two points, rounded up to the next 10 MiB (10 MiB
 # at least, where the fit falls under it) and to the next 0.01 MiB an instance.
 PEAKS = {
