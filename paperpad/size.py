@@ -226,7 +226,7 @@ def vdsat(inversion, ut):
 
 
 def net_vector(net):
-    """ngspice vector of a net of the window deck, where vss is ground and only the ports lie outside xdut."""
+    """ngspice vector of a net of a bench or sweep, where vss is ground and only the ports lie outside xdut."""
     if net == "vss":
         return "0"
     return f"v({net})" if net in ("vdd", "inp", "out", "ibias") else f"v(xdut.{net})"
@@ -258,7 +258,7 @@ def side_sweep(vcm, end, points, raw):
         "  resume",
         "end",
         "delete all",
-        f"write {raw} v(inp) v(out) " + " ".join(f"v(xdut.{node})" for node in NODES),
+        f"write {raw} v(inp) v(out) " + " ".join(net_vector(node) for node in NODES),
     ]
 
 
@@ -300,7 +300,7 @@ def read_sweep(path):
     raw = spice.read_raw(path)
     voltages = {}
     for name in ["inp", "out"] + NODES:
-        trace = f"v({name})" if name in ("inp", "out") else f"v(xdut.{name})"
+        trace = net_vector(name)
         if trace not in raw:
             raise DesignError(f"{path} holds no {trace}")
         voltages[name] = raw[trace]
@@ -398,7 +398,7 @@ def edge_deck(kit, design, netlist_path, corner, inversions, window, nodesets=()
     lines = [head.rstrip("\n"), ".control"]
     for edge, (inside, outside) in edge_points(window, corner.vdd).items():
         lines += [f"dc vp {inside:g} {outside:g} {outside - inside:g}",
-                  f"write edge_{edge}.raw v(inp) v(out) " + " ".join(f"v(xdut.{node})" for node in NODES)]
+                  f"write edge_{edge}.raw v(inp) v(out) " + " ".join(net_vector(node) for node in NODES)]
     return "\n".join([*lines, ".endc", ".end", ""])
 
 
@@ -538,12 +538,6 @@ def gain_jobs(kit, design, netlist_path, build, corners=None, nodesets=()):
              Path(build) / "size" / kit.name / corner.name / "gains", "gains") for corner in corners or kit.corners()]
 
 
-def stage_gains(kit, design, netlist_path, build, corners=None, nodesets=()):
-    corners = corners or kit.corners()
-    jobs = gain_jobs(kit, design, netlist_path, build, corners, nodesets)
-    return read_gains(corners, spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "gains", netlist_path)))
-
-
 def read_gains(corners, texts):
     """{corner: A1, A2 and A3 in dB and the n2 pole in Hz} from the logs of the gain decks."""
     found = {}
@@ -625,11 +619,6 @@ LOW_SUPPLY = 0.9
 FOLLOWS_SUPPLY = 0.5
 
 
-def bench_vector(net):
-    """ngspice vector of a net in a bench, where only out and ibias lie outside xdut."""
-    return f"v({net})" if net in ("out", "ibias") else f"v(xdut.{net})"
-
-
 def nodeset_deck(kit, design, netlist_path, corner):
     """Operating point in unity feedback at VCM, swept from the corner's supply down to LOW_SUPPLY of it."""
     low = corner.vdd * LOW_SUPPLY
@@ -647,8 +636,8 @@ def nodeset_deck(kit, design, netlist_path, corner):
         "let last = length(v(vdd)) - 1",
         "let supply_high = v(vdd)[0]",
         "let supply_low = v(vdd)[last]",
-        *[f"let high_{net} = {bench_vector(net)}[0]" for net in NODESET],
-        *[f"let low_{net} = {bench_vector(net)}[last]" for net in NODESET],
+        *[f"let high_{net} = {net_vector(net)}[0]" for net in NODESET],
+        *[f"let low_{net} = {net_vector(net)}[last]" for net in NODESET],
         "print supply_high supply_low",
         *[f"print high_{net} low_{net}" for net in NODESET],
         ".endc",
@@ -666,9 +655,9 @@ def nodesets(values):
     for net in NODESET:
         high, low = spice.need(values, [f"high_{net}", f"low_{net}"], "nodeset run")
         if (high - low) / (supply_high - supply_low) > FOLLOWS_SUPPLY:
-            lines.append(f".nodeset {bench_vector(net)}={{vdd-{supply_high - high:.5f}}}")
+            lines.append(f".nodeset {net_vector(net)}={{vdd-{supply_high - high:.5f}}}")
         else:
-            lines.append(f".nodeset {bench_vector(net)}={high:.5f}")
+            lines.append(f".nodeset {net_vector(net)}={high:.5f}")
     return lines
 
 

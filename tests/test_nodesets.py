@@ -153,7 +153,7 @@ def nodeset_value(line, vdd):
 # The op bench with the offset and every named net printed as well, which is the operating point
 # that every bench starts from.
 OPERATING_POINT = ["let vos_mv = (v(out) - v(inp)) * 1000", "print vos_mv",
-                   *[f"let net_{net}_v = {size.bench_vector(net)}" for net in size.NODESET],
+                   *[f"let net_{net}_v = {size.net_vector(net)}" for net in size.NODESET],
                    "print " + " ".join(f"net_{net}_v" for net in size.NODESET)]
 
 
@@ -172,7 +172,7 @@ def test_operating_point_with_and_without_the_nodesets(tmp_path, kit_name, corne
         _, _, starts = design_of(kit)
         assert len(starts) == len(size.NODESET)
         for line, net in zip(starts, size.NODESET):
-            assert line.startswith(f".nodeset {size.bench_vector(net)}=")
+            assert line.startswith(f".nodeset {size.net_vector(net)}=")
             assert nodeset_value(line, corner.vdd) == pytest.approx(runs["without", corner_name, "op"][f"net_{net}_v"],
                                                                     abs=2e-4)
 

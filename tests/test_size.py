@@ -536,7 +536,8 @@ def test_n2_pole_missing_fails(tmp_path):
     netlist_path.write_text((kits.ROOT / "tests" / "cases" / "toy_stages.sp").read_text()
                             .replace("c2     n2   vss  1.5915494e-12", "c2     n2   vss  1e-21"))
     with pytest.raises(spice.SpiceError, match="n2_pole_hz"):
-        size.stage_gains(kit, design, netlist_path, tmp_path, [kit.corner("tt")])
+        corners = [kit.corner("tt")]
+        size.read_gains(corners, spice.run_many(kit, size.gain_jobs(kit, design, netlist_path, tmp_path, corners)))
 
 
 # ----------------------------------------------------------------------
