@@ -7,12 +7,16 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import kits, netlist, size, spice, tables
+from . import ic, kits, netlist, size, spice, tables
 
 A1_LEAST_DB = 50.0
 PM_LEAST_DEG = 55.0
-UGB_LEAST_KHZ = 120.0
+# The schematic UGB gate of plan section 5: the row's 100 kHz over the ratio of extracted to
+# schematic UGB, 0.45 on the SG13G2 first cut (DR-19). SKY130 keeps 120 kHz.
+UGB_LEAST_KHZ = {"sky130": 120.0, "sg13g2": 225.0}
 REGION_FACTOR = 3.0
+# The lower device of a composite keeps at least this share of UT ln(1 + ratio) of VDS (DR-22)
+COMPOSITE_SHARE = 0.5
 CURRENT = {"sky130": "id", "sg13g2": "ids"}
 PENDING = kits.ROOT / "signoff" / "pending"
 
@@ -40,13 +44,14 @@ def current_lines(kit, design, devices):
 
 
 def region_deck(kit, design, netlist_path, corner, devices, nodesets=()):
-    """Operating point in unity feedback at VCM, with the drain current of each device's first unit."""
+    """Operating point in unity feedback at VCM, with the drain current of each device's first unit
+    and the VDS of each composite's lower device."""
     return "\n".join([f"* device currents of {design['cell']} at {corner.name}", *kit.model_lines(corner.process),
                       f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}",
                       f".param vdd={corner.vdd}", *nodesets, f"vdd vdd 0 {corner.vdd}",
                       f"iref ibias 0 {design['iref']}", f"vp inp 0 {design['vcm']}",
                       f"xdut inp out out ibias vdd 0 {design['cell']}", ".control", "op",
-                      *current_lines(kit, design, devices), ".endc", ".end", ""])
+                      *current_lines(kit, design, devices), *composite_lines(design["form"]), ".endc", ".end", ""])
 
 
 def simulated_inversion(sized, unit_current, i0):
@@ -69,6 +74,53 @@ def read_regions(corners, texts, devices, report):
         currents = dict(zip(devices, spice.need(values, names, f"device currents at {corner.name}")))
         found[corner.name] = {name: (rows[name][7], simulated_inversion(devices[name], currents[name], rows[name][11]))
                               for name in devices}
+    return found
+
+
+# ----------------------------------------------------------------------
+# Composites
+# ----------------------------------------------------------------------
+
+def composites(form):
+    """(group, lower, upper) of every composite of the form: the upper device stands on the lower
+    one's drain and shares its gate."""
+    devices = netlist.topology(form)
+    group_of = {name: group for group, names in netlist.FORMS[form][1].items() for name in names}
+    found = []
+    for upper, (polarity, _, gate, source, _, _) in devices.items():
+        for lower, (other, drain, other_gate, _, _, _) in devices.items():
+            if lower != upper and (other, drain, other_gate) == (polarity, source, gate):
+                found.append((group_of[lower], lower, upper))
+    return found
+
+
+def composite_lines(form):
+    """Control lines that print the VDS of each composite's lower device, drain over source for
+    NMOS and source over drain for PMOS, after an operating point."""
+    devices = netlist.topology(form)
+    lines, names = [], []
+    for _, lower, _ in composites(form):
+        polarity, drain, _, source, _, _ = devices[lower]
+        high, low = (drain, source) if polarity == "n" else (source, drain)
+        lines.append(f"let vds_{lower.lower()} = {size.net_vector(high)} - {size.net_vector(low)}")
+        names.append(f"vds_{lower.lower()}")
+    return [*lines, f"print {' '.join(names)}"]
+
+
+def read_composites(kit, corners, texts, report, form):
+    """{corner: {lower: (group, upper, ratio, VDS, design VDS)}}, where the ratio is the IC asked of the
+    lower device over that of the upper one and the design VDS is UT ln(1 + ratio) at the corner."""
+    asked = {row[0]: row[7] for row in report}
+    pairs = composites(form)
+    found = {}
+    for corner, text in zip(corners, texts):
+        values = spice.values(text)
+        measured = spice.need(values, [f"vds_{lower.lower()}" for _, lower, _ in pairs], f"composites at {corner.name}")
+        ut = kits.thermal_voltage(corner.temp)
+        found[corner.name] = {}
+        for (group, lower, upper), vds in zip(pairs, measured):
+            ratio = asked[lower] / asked[upper]
+            found[corner.name][lower] = (group, upper, ratio, vds, ic.composite_vds(asked[lower], asked[upper], ut))
     return found
 
 
@@ -141,13 +193,15 @@ LONGEST_FIRST = ["smallstep", "window", "loop", "ac", "op"]
 
 def simulate(kit, design, netlist_path, devices, report, build, nodesets=()):
     """Windows and benches of every corner in one pool, with the stage gains read from the ac bench and
-    the device currents from the op bench, then the window edges in the kit's mode:
-    (windows, figures at VCM, gains, regions, bench figures)."""
+    the device currents and composite VDS from the op bench, then the window edges in the kit's mode:
+    (windows, figures at VCM, gains, regions, composites, bench figures)."""
     corners = kit.corners()
     windows = size.window_jobs(kit, design, netlist_path, report, build, corners, nodesets)
     figures = dict(BENCHES, ac=[*BENCHES["ac"], "a1_db", "a2_db", "a3_db", "n2_pole_hz"])
     benches, keys = bench_jobs(kit, design, netlist_path, build, corners, figures,
-                               {"ac": size.GAIN_MEASURES, "op": current_lines(kit, design, devices)}, nodesets)
+                               {"ac": size.GAIN_MEASURES,
+                                "op": [*current_lines(kit, design, devices), *composite_lines(design["form"])]},
+                               nodesets)
     jobs = windows + benches
     kinds = ["window"] * len(windows) + [bench for _, bench in keys]
     count = spice.transistors(netlist_path)
@@ -163,14 +217,14 @@ def simulate(kit, design, netlist_path, devices, report, build, nodesets=()):
     texts = texts[len(windows):]
     by_bench = {bench: [text for (_, name), text in zip(keys, texts) if name == bench] for bench in ("ac", "op")}
     return (found, at_vcm, size.read_gains(corners, by_bench["ac"]), read_regions(corners, by_bench["op"], devices, report),
-            read_benches(keys, texts, figures))
+            read_composites(kit, corners, by_bench["op"], report, design["form"]), read_benches(keys, texts, figures))
 
 
 # ----------------------------------------------------------------------
 # Judgement
 # ----------------------------------------------------------------------
 
-def findings(vcm, windows, at_vcm, gains, loop, region, form, ugb_least=UGB_LEAST_KHZ):
+def findings(vcm, windows, at_vcm, gains, loop, region, composite, form, ugb_least):
     """(corner, item, text) of every figure that misses the gate."""
     found = []
     for corner, (low, high, limit_low, limit_high) in windows.items():
@@ -195,6 +249,12 @@ def findings(vcm, windows, at_vcm, gains, loop, region, form, ugb_least=UGB_LEAS
         for name, (asked, simulated) in devices.items():
             if not (simulated > 0 and abs(math.log(simulated / asked)) <= math.log(REGION_FACTOR)):
                 found.append((corner, name, f"{corner}: {name} runs at IC {simulated:.3g} against {asked:.3g} asked"))
+    for corner, lowers in composite.items():
+        for lower, (group, upper, ratio, vds, design_vds) in lowers.items():
+            if not vds >= COMPOSITE_SHARE * design_vds:
+                found.append((corner, f"composite-{lower}",
+                              f"{corner}: composite {lower}/{upper} of the {group} keeps {vds * 1000:.1f} mV across "
+                              f"{lower}, under half of UT ln(1 + {ratio:.3g}) = {design_vds * 1000:.1f} mV"))
     return found
 
 
@@ -239,6 +299,17 @@ def percent(value, width=8):
     return f"{'unsettled':>{width}s}" if math.isnan(value) else f"{value:{width}.1f}"
 
 
+def format_composites(composite):
+    """VDS of each composite's lower device at each corner, over UT ln(1 + ratio) at that corner."""
+    names = list(next(iter(composite.values())))
+    lines = [f"{'lower':7s}{'upper':7s}{'ratio':>8s}" + "".join(f"{corner:>13s}" for corner in composite)]
+    for name in names:
+        _, upper, ratio, _, _ = next(iter(composite.values()))[name]
+        lines.append(f"{name:7s}{upper:7s}{ratio:8.3g}" + "".join(
+            f"{composite[corner][name][3] * 1000:6.1f}/{composite[corner][name][4] * 1000:<6.1f}" for corner in composite))
+    return "\n".join(lines)
+
+
 def format_benches(loop, gains):
     """The bench figures of each corner, with the n2 pole over the loop's UGB and the small step."""
     lines = [f"{'corner':9s}{'UGB kHz':>9s}{'PM deg':>8s}{'gain dB':>9s}{'IDD uA':>8s}{'p2/UGB':>8s}"
@@ -269,7 +340,7 @@ def run(kit_name, build, pending=PENDING, design_path=None):
     devices, report = size.size_devices(kit, design["intents"], table, design["form"])
 
     starts = size.read_nodesets(parameters_path)
-    windows, at_vcm, gains, region, loop = simulate(kit, design, netlist_path, devices, report, build, starts)
+    windows, at_vcm, gains, region, composite, loop = simulate(kit, design, netlist_path, devices, report, build, starts)
 
     print(size.format_windows(windows))
     print(f"at VCM {design['vcm']:.3f} V: the driver's gate-source voltage, n1 - x and the saturation margins in mV, "
@@ -277,14 +348,17 @@ def run(kit_name, build, pending=PENDING, design_path=None):
     print(size.format_margins(at_vcm, gains, design["form"]))
     print("IC asked at tt and IC simulated at each corner, against the tt I0 of the sizing")
     print(format_regions(region))
+    print(f"VDS of each composite's lower device over UT ln(1 + ratio) in mV, at the ratio of the ICs asked; "
+          f"the gate is {COMPOSITE_SHARE:g} of it")
+    print(format_composites(composite))
     print("loop, ac, op and smallstep benches on the schematic; the small step's overshoot (worse edge, 10 mV) "
           "gates nothing here")
     print(format_benches(loop, gains))
     if trial:
         return
 
-    failures, held, passing = judge(findings(design["vcm"], windows, at_vcm, gains, loop, region, design["form"]),
-                                    listed_items(kit, pending))
+    failures, held, passing = judge(findings(design["vcm"], windows, at_vcm, gains, loop, region, composite,
+                                             design["form"], UGB_LEAST_KHZ[kit.name]), listed_items(kit, pending))
     for _, item, text in held:
         print(f"listed in signoff/pending as paperpad:check-design:{kit.name}:{item}: {text}")
     problems = [text for _, _, text in failures]

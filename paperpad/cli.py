@@ -56,7 +56,7 @@ def do_study(arguments):
     results = study.run(arguments.kit, arguments.build, study.parse_currents(arguments.currents),
                         study.parse_loads(arguments.loads))
     print(f"first-stage current a side and load, with the driver's upper device sized to "
-          f"{study.UGB_GATE_KHZ[arguments.kit]:g} kHz, against the figures of the schematic at every corner")
+          f"{check.UGB_LEAST_KHZ[arguments.kit]:g} kHz, against the figures of the schematic at every corner")
     print(study.format_results(results))
     print(study.format_pick(results, arguments.kit))
 

@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kits, tables
+from . import kits, netlist, size, tables
 
 FIXTURE = kits.ROOT / "tests" / "fixtures" / "composite-cascode-opamp-97db-21uw.txt"
 MICRO = {"μ", "µ", "μm", "µm", "um"}
@@ -202,8 +202,30 @@ The composite cascode op-amp paper sizes its input composite for IC of 12 on MN1
 """
 
 DOC_TAKEN = """\
-The project takes from the paper its topology (a composite cascode input pair with a composite cascode load, a composite cascode second stage and a source follower, with no compensation capacitor), turned over so that the input pair is PMOS, its inversion-coefficient method of sizing, and weak inversion for the upper devices of the composites. It does not take the paper's device sizes, its inversion coefficients, its currents or its supply. Its Table II figures (97.2 dB, 21 uW, 64 degrees, 510 kHz, 15 Hz and 0.2 nV/sqrt(Hz)) are context only, and the project's specification is its own limits file.
+The project takes from the paper its topology (a composite cascode input pair with a composite cascode load, a composite cascode second stage and a source follower, with no compensation capacitor), its inversion-coefficient method of sizing, and weak inversion for the upper devices of the composites. {forms} It does not take the paper's device sizes, its inversion coefficients, its currents or its supply. Its Table II figures (97.2 dB, 21 uW, 64 degrees, 510 kHz, 15 Hz and 0.2 nV/sqrt(Hz)) are context only, and the project's specification is its own limits file.
 """
+
+# The polarity of the paper's input pair (MN1 to MN4) and stage-2 driver (MN7, MN8)
+PAPER_POLARITY = {"input pair": "n", "stage-2 driver": "n"}
+POLARITY = {"n": "NMOS", "p": "PMOS"}
+
+
+def form_sentence(kit_name):
+    """How the kit's design turns the paper's polarity over, from its design file."""
+    form = size.load(kits.ROOT / "designs" / f"opamp_{kit_name}.toml")["form"]
+    topology, groups = netlist.FORMS[form]
+    polarity = {group: topology[groups[group][0]][0] for group in PAPER_POLARITY}
+    turned = [group for group in PAPER_POLARITY if polarity[group] != PAPER_POLARITY[group]]
+    kept = [group for group in PAPER_POLARITY if group not in turned]
+    parts = [f"the {group} is {POLARITY[polarity[group]]}" for group in turned]
+    sentence = f"On {kit_name.upper()} (form {form}) the design "
+    if turned:
+        sentence += f"turns the paper's polarity over so that {' and '.join(parts)}"
+        if kept:
+            sentence += f", and keeps the paper's {' and '.join(f'{POLARITY[polarity[group]]} {group}' for group in kept)}"
+    else:
+        sentence += "keeps the paper's polarity"
+    return sentence + "."
 
 
 def document(kit_names, path=FIXTURE):
@@ -235,5 +257,6 @@ def document(kit_names, path=FIXTURE):
         lines += [title, "=" * len(title), "", f"The table gives every device of Table I on {name.upper()}.", "",
                   table, "", summary, ""]
     title = f"{len(kit_names) + 2}. What the project takes from the paper"
-    lines += [title, "=" * len(title), "", DOC_TAKEN.strip(), ""]
+    forms = " ".join(form_sentence(name) for name in kit_names)
+    lines += [title, "=" * len(title), "", DOC_TAKEN.strip().format(forms=forms), ""]
     return "\n".join(lines)

@@ -20,11 +20,9 @@ DRIVER = {
     "pmos-input": ("MN7", "MN8"),
 }
 
-# The schematic UGB gate of plan section 5: the row's 100 kHz over the ratio of extracted to
-# schematic UGB, 0.45 on the SG13G2 first cut. The thick-oxide layout of aba46d2 measured a ratio
-# of 1.16 to 1.27 instead, and the gate stays. The driver's upper device is sized so that the
-# lowest UGB of the seven corners lands AIM over the gate.
-UGB_GATE_KHZ = {"sky130": 120.0, "sg13g2": 225.0}
+# The driver's upper device is sized so that the lowest UGB of the seven corners lands AIM over
+# check-design's schematic UGB gate. The thick-oxide layout of aba46d2 measured a ratio of
+# extracted to schematic UGB of 1.16 to 1.27, not the first cut's 0.45, and the gate stays.
 AIM = 1.03
 ROUNDS = 3
 RATIO_RANGE = (1.0, 4000.0)
@@ -383,7 +381,7 @@ def size_drivers(kit, design, table, points, corners, build):
     """{point: (ratio, [(ratio, lowest UGB kHz), ...], reason or None)}: each point's driver ratio after
     ROUNDS rounds, the points tried, and why the point is void if it is; every point of a round in one
     process pool."""
-    target = UGB_GATE_KHZ[kit.name] * AIM
+    target = check.UGB_LEAST_KHZ[kit.name] * AIM
     tried = {point: [] for point in points}
     # A first run of the design's own current and ratio sets where the rounds start: the UGB
     # follows gm1, so each point starts from the design's ratio times its current over the
@@ -489,6 +487,7 @@ def read_point(kit, design, table, corners, texts, devices, report, groups, benc
     windows, at_vcm = size.read_windows(kit, design, report, groups["window"], corners)
     gains = size.read_gains(corners, span["gains"])
     region = check.read_regions(corners, span["regions"], devices, report)
+    composite = check.read_composites(kit, corners, span["regions"], report, design["form"])
     benches = check.read_benches(bench_keys, span["benches"], FIGURES)
     models = [device.model for device in kit.devices]
     pair, load = pair_and_load(devices, design["form"])
@@ -500,8 +499,8 @@ def read_point(kit, design, table, corners, texts, devices, report, groups, benc
             read_node(node_text, node_devices), design["form"]))
         found["a1_db"] = gains[corner.name]["a1"]
         rows[corner.name] = found
-    failures = check.findings(design["vcm"], windows, at_vcm, gains, rows, region, design["form"],
-                              ugb_least=UGB_GATE_KHZ[kit.name])
+    failures = check.findings(design["vcm"], windows, at_vcm, gains, rows, region, composite, design["form"],
+                              check.UGB_LEAST_KHZ[kit.name])
     sized = {row[0]: row for row in report}
     area, sigma = load_mismatch(table, sized[FIRST_STAGE[design["form"]][0][2]])
     return {"rows": rows, "failures": failures, "driver_um": sized[DRIVER[design["form"]][1]][6],
@@ -601,9 +600,9 @@ def format_pick(results, kit_name):
     noise, margin = best(results)
     if chosen is not None:
         return (f"pick: {chosen.name}, the lowest worst-corner noise ({worst(results[chosen]['rows'], 'vn_nv')[1]:.0f} "
-                f"nV/rtHz) of the points that pass every gate of check-design (UGB {UGB_GATE_KHZ[kit_name]:g} kHz), "
+                f"nV/rtHz) of the points that pass every gate of check-design (UGB {check.UGB_LEAST_KHZ[kit_name]:g} kHz), "
                 f"meet {NOISE_ROW_NV:g} nV/rtHz and keep {PM_PICK_DEG:g} degrees at every corner")
-    return (f"pick: none; no point passes every gate of check-design (UGB {UGB_GATE_KHZ[kit_name]:g} kHz), meets "
+    return (f"pick: none; no point passes every gate of check-design (UGB {check.UGB_LEAST_KHZ[kit_name]:g} kHz), meets "
             f"{NOISE_ROW_NV:g} nV/rtHz and keeps {PM_PICK_DEG:g} degrees at every corner. The lowest worst-corner "
             f"noise is {worst(results[noise]['rows'], 'vn_nv')[1]:.0f} nV/rtHz ({noise.name}, "
             f"{worst(results[noise]['rows'], 'pm_deg', greatest=False)[1]:.1f} degrees), and the highest worst-corner "

@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------
-# test_check.py     Design gate: limits, regions and listed items
+# test_check.py     Design gate: limits, regions, composites and listed items
 # ----------------------------------------------------------------------
+
+import math
+import tomllib
 
 import pytest
 
@@ -9,13 +12,19 @@ from paperpad import check, kits, netlist, size
 NAMES = list(size.SATURATED)
 
 
-def figures(a1=60.0, ugb=200.0, pm=60.0, asked=0.1, simulated=0.1, margin=0.1, window=(0.1, 0.9)):
+# UT ln(101) at 27 C, the design VDS of a composite at a ratio of 100
+DESIGN_VDS = 0.1193
+
+
+def figures(a1=60.0, ugb=200.0, pm=60.0, asked=0.1, simulated=0.1, margin=0.1, window=(0.1, 0.9), vds=0.1,
+            gate=120.0):
     windows = {"tt": (window[0], window[1], "MN10", "MP5")}
     at_vcm = {"tt": {name: margin for name in NAMES}}
     gains = {"tt": {"a1": a1, "a2": 40.0, "a3": -1.5}}
     loop = {"tt": {"ugb_khz": ugb, "pm_deg": pm, "gain_db": 100.0, "idd_ua": 13.0}}
     region = {"tt": {"MN7": (asked, simulated)}}
-    return 0.3, windows, at_vcm, gains, loop, region, "pmos-input"
+    composite = {"tt": {"MP1": ("input pair", "MP2", 100.0, vds, DESIGN_VDS)}}
+    return 0.3, windows, at_vcm, gains, loop, region, composite, "pmos-input", gate
 
 
 def items(**values):
@@ -32,13 +41,116 @@ def test_good_figures_give_no_finding():
     ({"ugb": 119.99}, "ugb"),
     ({"margin": -0.001}, "MP5"),
     ({"window": (0.26, 0.9)}, "window"),
+    ({"vds": DESIGN_VDS / 2 - 1e-6}, "composite-MP1"),
+    ({"ugb": 224.99, "gate": 225.0}, "ugb"),
 ])
 def test_figure_just_past_each_limit_is_found(values, item):
     assert item in items(**values)
 
 
 def test_figures_at_each_limit_pass():
-    assert items(a1=50.0, pm=55.0, ugb=120.0, margin=0.0, window=(0.25, 0.35)) == []
+    assert items(a1=50.0, pm=55.0, ugb=120.0, margin=0.0, window=(0.25, 0.35), vds=DESIGN_VDS / 2) == []
+    assert items(ugb=225.0, gate=225.0) == []
+
+
+def test_each_kit_has_its_own_ugb_gate():
+    assert check.UGB_LEAST_KHZ == {"sky130": 120.0, "sg13g2": 225.0}
+    assert items(ugb=200.0, gate=check.UGB_LEAST_KHZ["sg13g2"]) == ["ugb"]
+    assert items(ugb=200.0, gate=check.UGB_LEAST_KHZ["sky130"]) == []
+
+
+# ----------------------------------------------------------------------
+# Composites
+# ----------------------------------------------------------------------
+
+def test_composites_of_each_form():
+    assert check.composites("pmos-input") == [
+        ("input pair", "MP1", "MP2"), ("input pair", "MP3", "MP4"),
+        ("composite load", "MN1", "MN2"), ("composite load", "MN3", "MN4"), ("stage-2 driver", "MN7", "MN8")]
+    assert check.composites("nmos-input") == [
+        ("input pair", "MN1", "MN2"), ("input pair", "MN3", "MN4"),
+        ("composite load", "MP1", "MP2"), ("composite load", "MP3", "MP4"), ("stage-2 driver", "MP7", "MP8")]
+
+
+def test_composite_vds_is_taken_from_the_source_side_of_a_pmos():
+    lines = check.composite_lines("pmos-input")
+    assert "let vds_mp1 = v(xdut.tail) - v(xdut.xa)" in lines
+    assert "let vds_mn1 = v(xdut.ya) - 0" in lines
+    lines = check.composite_lines("nmos-input")
+    assert "let vds_mn3 = v(xdut.xb) - v(xdut.tail)" in lines
+    assert "let vds_mp7 = v(vdd) - v(xdut.z)" in lines
+    assert lines[-1] == "print vds_mn1 vds_mn3 vds_mp1 vds_mp3 vds_mp7"
+
+
+@pytest.mark.parametrize("first, second", [(0.0599, 0.0601), (0.0601, 0.0599)])
+def test_of_two_composites_only_the_one_under_half_is_found(first, second):
+    composite = {"ss_hot": {"MP1": ("input pair", "MP2", 100.0, first, 0.12),
+                            "MN1": ("composite load", "MN2", 100.0, second, 0.12)}}
+    found = check.findings(0.3, {}, {}, {}, {}, {}, composite, "pmos-input", 120.0)
+    assert [(corner, item) for corner, item, _ in found] == [("ss_hot", "composite-MP1" if first < second else "composite-MN1")]
+    assert found[0][2].startswith("ss_hot: composite ")
+
+
+def test_a_negative_or_missing_vds_is_found():
+    assert items(vds=-0.1) == ["composite-MP1"]
+    assert items(vds=float("nan")) == ["composite-MP1"]
+
+
+def report_of(asked):
+    return [(name, "", 1.0, 1.0, 1, 1, 1.0, value, value, 1e-8, 1.3, 1e-7, "model") for name, value in asked.items()]
+
+
+def test_design_vds_is_ut_ln_of_one_plus_the_ratio_asked():
+    kit = kits.get("sg13g2")
+    asked = {"MN1": 0.1, "MN2": 0.01, "MN3": 0.1, "MN4": 0.01, "MP1": 0.03, "MP2": 0.006, "MP3": 0.03, "MP4": 0.006,
+             "MP7": 0.15, "MP8": 0.15 / 6.75}
+    text = "vds_mn1 = 0.031\nvds_mn3 = 0.032\nvds_mp1 = 0.04\nvds_mp3 = 0.041\nvds_mp7 = 0.05\n"
+    found = check.read_composites(kit, [kit.corner("ss_hot")], [text], report_of(asked), "nmos-input")["ss_hot"]
+    # UT at 85 C is 30.86 mV: ln(11) x 30.86 = 74.0 mV, ln(6) x 30.86 = 55.3 mV, ln(7.75) x 30.86 = 63.2 mV
+    assert found["MN1"] == ("input pair", "MN2", pytest.approx(10.0), 0.031, pytest.approx(0.0740, abs=2e-4))
+    assert found["MP3"][4] == pytest.approx(0.0553, abs=2e-4)
+    assert found["MP7"][4] == pytest.approx(0.0632, abs=2e-4)
+
+
+@pytest.mark.parametrize("kit_name", ["sg13g2", "sky130"])
+def test_composite_vds_of_the_design_against_an_operating_point(tmp_path, kit_name):
+    # The load composite of SKY130 and the input composite of SG13G2 read 0.91 and 0.86 of UT ln(1 + ratio)
+    # at tt in check-design. The SKY130 input composite reads 1.9 times it, because its lower device
+    # (L 5 um) and upper device (L 0.5 um) differ in threshold, which the formula leaves out.
+    from paperpad import ic, spice, tables
+    kit = kits.get(kit_name)
+    design = size.load(kits.ROOT / "designs" / f"opamp_{kit_name}.toml")
+    devices, report = size.size_devices(kit, design["intents"], tables.load(kit), design["form"])
+    corner = kit.corner("tt")
+    starts = size.read_nodesets(kits.ROOT / "benches" / f"kit_{kit_name}.sp")
+    deck = check.region_deck(kit, design, kits.ROOT / "cells" / f"opamp_{kit_name}.spice", corner, devices, starts)
+    found = check.read_composites(kit, [corner], [spice.run(kit, deck, tmp_path, "regions")], report, design["form"])
+    lower = "MN1"    # the SG13G2 input composite's and the SKY130 load composite's lower device
+    _, upper, ratio, vds, design_vds = found["tt"][lower]
+    drawn = {row[0]: row[8] for row in report}
+    ut = kits.thermal_voltage(corner.temp)
+    assert vds == pytest.approx(ic.composite_vds(drawn[lower], drawn[upper], ut), rel=0.2)
+    assert design_vds == pytest.approx(ut * math.log(1 + ratio))
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_the_gate_fault_says_what_the_composite_check_prints(kit_name):
+    config = tomllib.loads((kits.ROOT / "signoff" / f"opamp_{kit_name}.toml").read_text())
+    says = [fault["says"] for fault in config["fault"] if fault.get("command", "").startswith("make check-design")]
+    form = size.load(kits.ROOT / "designs" / f"opamp_{kit_name}.toml")["form"]
+    group, lower, upper = check.composites(form)[0]
+    assert group == "input pair"
+    found = check.findings(0.3, {}, {}, {}, {}, {}, {"tt": {lower: (group, upper, 10.0, 0.001, 0.06)}}, form, 120.0)
+    assert len(says) == 1 and says[0] in found[0][2]
+
+
+def test_a_missing_or_garbled_composite_vds_fails():
+    from paperpad import spice
+    kit = kits.get("sg13g2")
+    asked = {name: 0.1 for name in netlist.COMPLEMENT}
+    for text in ["vds_mn1 = 0.031\n", "vds_mn1 = 0.031\nvds_mn3 = nan\nvds_mp1 = 0.04\nvds_mp3 = 0.041\nvds_mp7 = 0.05\n"]:
+        with pytest.raises(spice.SpiceError, match="composites at tt"):
+            check.read_composites(kit, [kit.corner("tt")], [text], report_of(asked), "nmos-input")
 
 
 @pytest.mark.parametrize("asked, simulated", [(0.1, 0.301), (0.301, 0.1)])

@@ -119,3 +119,22 @@ def test_wrong_kit_fails(capsys):
 def test_committed_report_is_the_one_the_command_gives():
     path = kits.ROOT / "doc" / "paper_recompute.rst"
     assert path.read_text() == paper.document(["sky130", "sg13g2"])
+
+
+def test_the_form_of_each_kit_is_read_from_its_design_file(monkeypatch):
+    assert paper.form_sentence("sky130") == ("On SKY130 (form pmos-input) the design turns the paper's polarity over so "
+                                             "that the input pair is PMOS, and keeps the paper's NMOS stage-2 driver.")
+    assert paper.form_sentence("sg13g2").endswith("the stage-2 driver is PMOS, and keeps the paper's NMOS input pair.")
+    monkeypatch.setattr(paper.size, "load", lambda path: {"form": "pmos-input"})
+    assert "so that the input pair is PMOS" in paper.form_sentence("sg13g2")
+
+
+def test_a_missing_or_garbled_design_file_fails(tmp_path, monkeypatch):
+    from paperpad import size
+    monkeypatch.setattr(kits, "ROOT", tmp_path)
+    with pytest.raises(size.DesignError, match="missing"):
+        paper.form_sentence("sg13g2")
+    (tmp_path / "designs").mkdir()
+    (tmp_path / "designs" / "opamp_sg13g2.toml").write_text('kit = "sg13g2"\ncell = "opamp"\nform = "both"\n')
+    with pytest.raises(size.DesignError, match="form"):
+        paper.form_sentence("sg13g2")
