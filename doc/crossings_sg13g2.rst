@@ -5,7 +5,7 @@ SG13G2 op-amp, crossings
 1. Runs
 =======
 
-The seven corners of the specification fix each process corner to one supply and one temperature. The crossings run takes the loop and ac benches on the extracted netlist to both supply extremes and both temperature extremes at every process corner, and runs the offset bench over 300 samples. The runs below were made on the extraction of ``signoff run signoff/opamp_sg13g2.toml`` for the design of commit 0c36140, outside CI, with these commands.
+The seven corners of the specification fix each process corner to one supply and one temperature. The crossings run takes the loop and ac benches on the extracted netlist to both supply extremes and both temperature extremes at every process corner, and runs the offset bench over 300 samples. The runs below were made on the extraction of ``signoff run signoff/opamp_sg13g2.toml`` at commit 12dbd40, the thick-oxide design at 25 nA a side, outside CI, with these commands. Commit 36df7fc changed the design gate and the fault patches, not the netlist or the layout.
 
     signoff sim signoff/opamp_sg13g2.toml loop --at vdd=1.08,1.32
     signoff sim signoff/opamp_sg13g2.toml loop --at temp=-40,85
@@ -21,11 +21,16 @@ The table gives the worst figure of each row over the 14 crossings of each run, 
 ========  ============================  =========================================  ============
 Row       Worst figure                  Where                                      Limit
 ========  ============================  =========================================  ============
-gain      53.49 dB                      ff_hot at 1.32 V; ff_cold at 85 C          80 dB or more
-ugb       138.1 kHz                     ss_hot at 1.08 V; ss_cold at 85 C          100 kHz or more
-pm        53.20 deg                     ff_cold at 1.32 V and at -40 C             50 deg or more
-offset    -6.92 to 6.73 mV (3 sigma)    tt, 300 samples                            -10 to 10 mV
-offset    7.37 mV (largest of 300)      tt, sample 168                             10 mV (stretch)
+gain      104.92 dB                     ss_hot at 1.08 V; ss_cold at 85 C          80 dB or more
+ugb       375.8 kHz                     ss_hot at 1.08 V; ss_cold at 85 C          100 kHz or more
+pm        58.59 deg                     ss_hot at 1.08 V; ss_cold at 85 C          50 deg or more
+offset    -4.77 to 4.51 mV (3 sigma)    tt, 300 samples                            -10 to 10 mV
+offset    4.83 mV (largest of 300)      tt, sample 210                             10 mV (stretch)
 ========  ============================  =========================================  ============
 
-The gain row fails at every crossing, as at the seven corners, and stands in signoff/pending with its figure. The fast process at 85 C and the high supply takes it 3.2 dB under the 56.7 dB of ff_hot. The UGB and phase margin rows hold at every crossing, and the 300-sample offset spread lies within 2% of the 40-sample one of sign-off (-6.80 to 6.68 mV).
+No crossing fails a row. Every worst figure falls at the slow process, the low supply and 85 C, which is the corner ss_hot itself, and the high supply or the cold end raises each figure: the gain to 104.92 to 108.36 dB, the UGB to 375.8 to 534.5 kHz and the margin to 58.59 to 60.92 degrees over the 14 crossings of each run. The 300-sample offset has a sigma of 1.55 mV about a mean of -0.13 mV, and its 3-sigma spread is 4% narrower than the 40-sample one of sign-off (-5.21 to 4.51 mV at the same commit), inside the 2.8 mV sigma that the plan budgets for the offset (section 2.6 of the plan).
+
+3. Earlier design
+=================
+
+The runs of commit 0c36140 were made on the thin-oxide first cut with the same commands. Its gain failed at every crossing (53.49 dB at worst, ff_hot at 1.32 V and ff_cold at 85 C), as it did at the seven corners. Its UGB held at 138.1 kHz or more and its margin at 53.20 degrees or more, and its 300-sample offset lay at -6.92 to 6.73 mV at 3 sigma, with 7.37 mV the largest of 300.

@@ -28,7 +28,7 @@ The plan was reviewed once before any design work. Its findings are kept below w
      - Sized to the first plan, the phase margin was -22 degrees.
      - high
      - R2 bound from the p2 condition, R2 set by a short MP7, no capacitor, loop bench at seven corners before layout.
-     - Loop bench on the schematic at seven corners, recorded in the first-cut report. Sign-off pm and ugb rows. The check-design gate is not covered yet.
+     - ``make check-design`` runs the loop bench on the schematic at seven corners and fails under 55 degrees or the kit's UGB gate, ``test_figure_just_past_each_limit_is_found``. Sign-off pm and ugb rows.
    * - DR-3
      - The open-loop servo fails on SG13G2
      - About 7 pA of gate current across a 1e12 Ohm servo moved inn by 7 V.
@@ -110,19 +110,19 @@ Two cases from a second reading of the plan were tried with short simulations, a
      - MP2 and MP4 cut to one 0.42 um finger reach IC of about 0.03 and the SKY130 gain stays between 100.5 and 108.6 dB. The same cut on the load's MN2 and MN4 gives 77.1 to 81.4 dB.
      - high
      - The planned fault stays and is a listed miss where it is not caught, and mn2_load_min_width cuts the load's upper devices.
-     - Both [[fault]] entries on each kit, with patches that pick the devices by role. On SKY130, mn2_weak_inversion kept 97.6 to 107.5 dB on the extracted netlist and is listed as not caught, and mn2_load_min_width is caught by the gain row (78.1 to 80.7 dB). The schematic runs of each fault are in the first-cut reports.
+     - Both [[fault]] entries on each kit, with patches that pick the devices by role. On SKY130, mn2_weak_inversion kept 97.6 to 107.5 dB on the extracted netlist and is listed as not caught, and mn2_load_min_width is caught by the gain row (78.1 to 80.7 dB). The schematic runs of each fault are in the op-amp reports.
    * - DR-14
      - The n1 remedy of DR-11 drives the load into strong inversion and A1 collapses
      - A probe with the load's lower device near IC 20 kept A1 of 40.0 dB at ff_hot and a gain of 68.6 dB.
      - high
      - Lower devices of every composite at IC 1 or less, n1 lifted by the driver, the complementary form weighed against the SKY130 form.
-     - ``paperpad size`` prints n1 - x, A1 and A2 at seven corners. ``test_n1_margin_from_the_tables_against_an_operating_point``. The SKY130 form on SG13G2 (tests/cases, recorded in the SG13G2 first-cut report) kept A1 of 17.7 to 30.6 dB and was dropped. The complementary form meets the window, but its A1 falls to 22.8 dB at ff_hot and the gain row is not met (pending). The check-design gate on A1 is not built.
+     - ``paperpad size`` prints n1 - x, A1 and A2 at seven corners. ``test_n1_margin_from_the_tables_against_an_operating_point``. The SKY130 form on thin-oxide SG13G2 devices (tests/cases, recorded in the SG13G2 op-amp report, section 13) kept A1 of 17.7 to 30.6 dB and was dropped, and the thin-oxide complementary form met the window with A1 down to 22.8 dB at ff_hot. check-design fails where A1 falls under 50 dB (``test_figure_just_past_each_limit_is_found``), and the thick-oxide design of 36df7fc keeps 65.0 to 67.8 dB (SG13G2 op-amp, section 4).
    * - DR-15
      - mn2_load_min_width cannot fail on SG13G2 under the DR-11 remedy
      - Upper load devices already at the 0.3 um minimum leave the cut nothing to change.
      - medium
      - The load stays in weak inversion at a large ratio, and each sizing fault is run on the schematic when its patch is written.
-     - The schematic run of every sizing fault at seven corners, recorded in the first-cut reports with ``paperpad check-design --design``. On SG13G2 the upper load device is one 1 um finger, so the cut to 0.3 um is 3.3-fold and moved the gain by 0.3 dB at most, and the gain row fails without any fault, so neither mn2 fault can turn it from pass to fail; both are listed.
+     - The schematic run of every sizing fault at seven corners, recorded in the op-amp reports with ``paperpad check-design --design``. On SG13G2 the upper load device is one 1 um finger, so the cut to 0.3 um is 3.3-fold and moved the gain by 0.3 dB at most, and the gain row fails without any fault, so neither mn2 fault can turn it from pass to fail; both are listed.
    * - DR-16
      - A longer lower device or a larger ratio does not move n1
      - Lengthening the probe's lower load device left n1 at 0.291 V at ff_hot and took the n1-side upper device from +20 mV to -4 mV of margin.
@@ -139,7 +139,7 @@ Two cases from a second reading of the plan were tried with short simulations, a
 3. Review of the thick-oxide change
 ===================================
 
-The SG13G2 first cut missed the gain row, and the plan moved the devices on n1 to sg13_hv. One reviewer swapped models on the first-cut netlist without resizing and found the cases below, which belong to those unresized probes.
+The SG13G2 first cut missed the gain row, and the plan moved the devices on n1 to sg13_hv. One reviewer swapped models on the first-cut netlist without resizing and found the cases below, which belong to those unresized probes. The design of 36df7fc is the thick-oxide design at 25 nA a side, and the figures below are its own.
 
 .. list-table::
    :header-rows: 1
@@ -156,13 +156,13 @@ The SG13G2 first cut missed the gain row, and the plan moved the devices on n1 t
      - The hv PMOS driver at 4 uA needed a VSG of 0.786 V at ss_cold, and the window shrank to about 20 mV.
      - high
      - The driver's VSG at ss_cold is a sizing target of about 0.70 V, and both forms are recomputed from the hv tables at seven corners.
-     - IC tables of sg13_hv_nmos and sg13_hv_pmos at tt, ss_cold and ff_hot, ``test_tables_predict_id_and_gm_within_15_percent[sg13g2_hv]``. The resized design holds the driver's VSG at 0.685 V at ss_cold and a window of 0.71 to 0.90 V, with VCM 70 mV inside, in ``make check-design``, and ``test_driver_gate_voltage_from_the_sweep_against_an_operating_point`` checks the VSG readout. The SKY130 form on thick-oxide devices has no window (SG13G2 op-amp, section 2).
+     - IC tables of sg13_hv_nmos and sg13_hv_pmos at tt, ss_cold and ff_hot, ``test_tables_predict_id_and_gm_within_15_percent[sg13g2_hv]``. ``paperpad check-design --kit sg13g2`` at 36df7fc reads the driver's VSG at 0.684 V at ss_cold and a window of 0.74 to 0.94 V over the seven corners, with VCM 0.80 V 60 mV inside its lower edge, and ``test_driver_gate_voltage_from_the_sweep_against_an_operating_point`` checks the VSG readout. The SKY130 form on thick-oxide devices has no window (SG13G2 op-amp, section 2).
    * - DR-19
      - The UGB row fails at ss_hot once the driver is drawn at a legal length
      - A driver at L 0.4 um carried 337 um2 of gate on n1, and the UGB fell to 96 kHz at ss_hot with the first cut's wiring.
      - high
      - The upper driver's ratio is set by its role, a schematic UGB gate of 225 kHz on SG13G2, the tables and sizing refuse hv lengths under the model's, n1 and n2 kept short.
-     - ``test_thick_oxide_length_under_the_model_minimum_fails`` for the tables and ``test_thick_oxide_length_just_under_its_minimum_fails`` for the sizing. The extracted UGB is 162 to 239 kHz in sign-off, with n1 and n2 kept apart in the layout. The 225 kHz schematic gate is not covered yet, and this design's schematic UGB (128.6 to 192.3 kHz) lies under it (SG13G2 op-amp, section 6).
+     - ``test_thick_oxide_length_under_the_model_minimum_fails`` for the tables and ``test_thick_oxide_length_just_under_its_minimum_fails`` for the sizing. check-design gates the SG13G2 schematic UGB at 225 kHz, ``test_each_kit_has_its_own_ugb_gate`` and the case at 224.99 kHz of ``test_figure_just_past_each_limit_is_found``. ``paperpad check-design --kit sg13g2`` at 36df7fc reads 231.0 kHz at sf_hot, the lowest of the seven corners, and the extracted UGB of ``signoff run signoff/opamp_sg13g2.toml`` at the same commit is 375.8 to 534.5 kHz, with n1 and n2 kept apart in the layout (SG13G2 op-amp, sections 6 and 8).
    * - DR-20
      - An hv current source under a thin-oxide diode starves its branch
      - MN7 hv under the thin-oxide diode MN11 carried 89 pA instead of 4.5 uA.
@@ -174,18 +174,18 @@ The SG13G2 first cut missed the gain row, and the plan moved the devices on n1 t
      - sg13_hv_nmos and sg13_hv_pmos match at about 7.0 and 4.5 mV um, against 3.9 and 2.2 mV um thin-oxide.
      - medium
      - The hv devices are resized from their own coefficients.
-     - The summary of the SG13G2 tables holds the hv Pelgrom coefficients (6.82 and 4.43 mV um at L 1 um, tt), ``test_thin_and_thick_oxide_are_read_side_by_side``. The sign-off offset row gives -5.53 to 4.69 mV over 40 samples on the resized design. The 300-sample run is not made yet.
+     - The summary of the SG13G2 tables holds the hv Pelgrom coefficients (6.82 and 4.43 mV um at L 1 um, tt), ``test_thin_and_thick_oxide_are_read_side_by_side``. The sign-off offset row gives -5.21 to 4.51 mV at 3 sigma over 40 samples at 36df7fc, and ``signoff sim signoff/opamp_sg13g2.toml offset --samples 300`` on the extraction of 12dbd40 gives -4.77 to 4.51 mV, a sigma of 1.55 mV (SG13G2 op-amp, crossings, section 2).
    * - DR-22
      - A design-gate entry for mn2_weak_inversion that waits for a device name is never caught
      - The lower input device sits in triode by design, and after the cut its VDS is 2 to 5 mV.
      - medium
-     - check-design compares each composite's lower-device VDS with UT ln(1 + ratio).
-     - Not covered yet.
+     - check-design compares each composite's lower-device VDS with UT ln(1 + ratio) at the ratio of the design file, and fails under half of it. The mn2_weak_inversion patches cut the drawing in the sizing and leave the design file's ratio, because the patch of 2b012af set the ratio with the cut, and no check against the design could then see it.
+     - ``test_figure_just_past_each_limit_is_found`` (composite case), ``test_of_two_composites_only_the_one_under_half_is_found``, ``test_composite_vds_of_the_design_against_an_operating_point`` (ngspice at tt within 20% of UT ln(1 + ratio) drawn) and ``test_the_gate_fault_says_what_the_composite_check_prints``. In ``signoff run`` at 36df7fc the second mn2_weak_inversion entry is caught on SG13G2, where MN1 and MN3 keep 2.1 to 3.2 mV against half of 48.2 to 74.0 mV, and not on SKY130, where MP1 and MP3 keep 72.2 to 132.9 mV against half of 92.7 to 142.4 mV, because the SKY130 input composite's lower device (L 5 um) and upper device (L 0.5 um) differ in threshold, which holds its VDS at 200 to 241 mV in the design. signoff/pending lists the SKY130 entry (SG13G2 op-amp, section 9; SKY130 op-amp, section 7).
 
 4. Review of the first-stage current change
 ============================================
 
-Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the first-stage current change found five more by hand calculation. The small-step bench, its row, the first-stage study, the SG13G2 routing rule and the coupling reader cover DR-23 and DR-25 to DR-29. The 225 kHz gate of check-design of DR-26 and the SKY130 routing rule are not built yet, and signoff/pending lists them (paperpad:ugb-gate-sg13g2, paperpad:couplings:sky130).
+Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the first-stage current change found five more by hand calculation. The small-step bench, its row, the first-stage study, the 225 kHz gate of check-design, the SG13G2 routing rule and the coupling reader cover DR-23 and DR-25 to DR-29. The SKY130 routing rule is not built yet, and signoff/pending lists it (paperpad:couplings:sky130).
 
 .. list-table::
    :header-rows: 1
@@ -220,13 +220,13 @@ Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the fi
      - The signed-off design has 128.6 to 192.3 kHz on the schematic; the 50 nA probe keeps 52.7 degrees and the 100 nA probe 40.6 to 43.2 degrees against the 55 degree gate.
      - high
      - The gate is not lowered. The study sizes the driver's upper device to the gate at every point and takes a design only if it passes every gate of check-design at 225 kHz.
-     - The study's table (SG13G2 op-amp, section 5): at 8.5 nA a driver ratio of 2.16 (MP8 332 um) gives 232.2 to 343.5 kHz at 62.1 to 65.1 degrees, and at 25 nA a ratio of 6.75 keeps every gate; 50 and 100 nA miss the 55 degree gate. The design of 370d3d7, at 25 nA, reads 231.0 to 337.2 kHz on the schematic (SG13G2 op-amp, section 6). check-design's own 225 kHz gate: not covered yet (paperpad:ugb-gate-sg13g2).
+     - The study's table (SG13G2 op-amp, section 5): at 8.5 nA a driver ratio of 2.16 (MP8 332 um) gives 232.2 to 343.5 kHz at 62.1 to 65.1 degrees, and at 25 nA a ratio of 6.75 keeps every gate; 50 and 100 nA miss the 55 degree gate. The design of 36df7fc, at 25 nA, reads 231.0 to 337.2 kHz on the schematic in ``paperpad check-design --kit sg13g2``, which gates it at 225 kHz (SG13G2 op-amp, section 6).
    * - DR-27
      - The study assumed that the margin past 400 kHz moves only with the stage-2 and follower currents
      - The signed-off design carries at least 25.7 degrees of non-dominant lag at its UGB, yet the 50 nA probe kept 52.7 to 56.2 degrees at 2.5 times that frequency.
      - medium
      - The premise is dropped. The study prints the loop phase at 2 and 4 times the UGB and the poles of the mirror and tail nodes, and takes the load's lower device at its IC and at ten times it as an axis.
-     - The study's tables (SG13G2 op-amp, section 5; SKY130 op-amp, first cut, section 9). With the driver held at the gate, the SG13G2 margin falls from 62.1 to 46.4 degrees (worst corner) from 8.5 to 100 nA, and the loop phase at twice the UGB from -123 to -156 degrees, while the d1 pole moves only from 46 to 75 kHz up to 61 to 100 kHz. ``test_mirror_pole_against_an_ac_run`` holds the d1 pole from gm over C to an AC run within 30%, and ``test_loop_phase_at_two_and_four_times_the_ugb_of_the_toy`` the two phases to a hand calculation.
+     - The study's tables (SG13G2 op-amp, section 5; SKY130 op-amp, section 9). With the driver held at the gate, the SG13G2 margin falls from 62.1 to 46.4 degrees (worst corner) from 8.5 to 100 nA, and the loop phase at twice the UGB from -123 to -156 degrees, while the d1 pole moves only from 46 to 75 kHz up to 61 to 100 kHz. ``test_mirror_pole_against_an_ac_run`` holds the d1 pole from gm over C to an AC run within 30%, and ``test_loop_phase_at_two_and_four_times_the_ugb_of_the_toy`` the two phases to a hand calculation.
    * - DR-28
      - The overshoot row is not predicted by the margin and is not measured before layout
      - A two-pole loop at 50.0 degrees overshoots by 18.1% (damping 0.478). The schematic of 2ce8727 peaks by 1.15 dB at 62.4 to 64.3 degrees, which a two-pole loop shows near 52 degrees.

@@ -9,7 +9,7 @@ The SG13G2 op-amp is the three-stage composite cascode op-amp in the complement 
 
 The first stage runs at 25 nA a side, the current that the first-stage study of section 5 found to give the lowest noise of the points that pass every gate of check-design. Every device whose gate or drain lies on n1 is a thick-oxide device: the input composite (MN1 to MN4), the composite load (MP1 to MP4) and the stage-2 driver (MP7, MP8). The stage-2 load MN7 and with it the NMOS reference MN11 and the tail MN5 are thick-oxide as well. The follower and the PMOS reference stay thin-oxide, because the window needs their low threshold.
 
-This design meets every binding row of the specification and the project's own small-step row at the seven corners on the extracted netlist (section 8). The noise stretch row is missed at 244 to 359 nV/rtHz, against 370 to 561 nV/rtHz for the 8.5 nA design that it replaces (section 12).
+This design meets every binding row of the specification and the project's own small-step row at the seven corners on the extracted netlist (section 8), and every row of the loop and ac benches at the 14 crossings of supply and temperature at each process corner (SG13G2 op-amp, crossings). ``signoff run signoff/opamp_sg13g2.toml`` at commit 36df7fc ends SIGNOFF OPEN on one planted sizing fault that the design cannot fail (section 9). The noise stretch row is missed at 244 to 359 nV/rtHz, against 370 to 561 nV/rtHz for the 8.5 nA design that it replaces (section 12).
 
 2. Form and oxide
 =================
@@ -61,7 +61,7 @@ MP9     0.50   2.00    16       1       32.0    8000    1         0.978     sg13
 4. Common-mode window and stage gains
 =====================================
 
-``paperpad check-design --kit sg13g2`` at commit 370d3d7 sweeps the input in unity feedback from the supply down in 10 mV steps at every corner. The table gives the window of each corner and, at VCM, the driver's VSG, n1 - x, the least saturation margin, the stage gains at 0.1 Hz and the n2 pole (where A2 falls 3 dB with n1 driven).
+``paperpad check-design --kit sg13g2`` at commit 36df7fc sweeps the input in unity feedback from the supply down in 10 mV steps at every corner. The table gives the window of each corner and, at VCM, the driver's VSG, n1 - x, the least saturation margin, the stage gains at 0.1 Hz and the n2 pole (where A2 falls 3 dB with n1 driven).
 
 =======  =======  =======  ========  =========  ================  ======  ======  =======
 Corner   Low V    High V   VSG7 mV   n1 - x mV  Least margin mV   A1 dB   A2 dB   p2 kHz
@@ -205,10 +205,10 @@ Two effects took the margin. First, the extracted UGB lies well over the schemat
 
 The same rules took the 8.5 nA design from the 53.8 to 56.4 degrees of its sign-off to the row of 1554d23, because MN4 then turned its gate bar from n1 to xb. The layout now keeps xa, xb, ya and yb off every gate bar (section 7), which gave the row of 9d3d667. The input composite's lower devices then went from IC 0.03 to 0.1. That keeps the composite's ratio of 10 and with it A1 (65.0 to 67.8 dB), but the upper devices need a third of the width (38 um against 128 um) and the lower devices a third of the drain area, so x carries about a third of the capacitance. The cost is noise, 244 to 359 nV/rtHz against 212 to 322 nV/rtHz at d3d39f8, because the smaller input devices have more flicker noise, and offset, -5.2 to 4.5 mV at 3 sigma against -2.2 to 2.4 mV. Probes on working copies that were not committed, so their figures are not given here, shortened or narrowed the upper input devices instead (L 1 um or 0.5 um, ratios 4 to 8). Those that met the small-step row took A1 under the 50 dB gate of check-design at one corner or more, and those at ratios of 7 to 10 with L 1 um, whose A1 was not run, missed the small-step row. A longer lower device at IC 0.1 (L 8 um) added drain area to x and missed it as well.
 
-6. Loop bench on the schematic
-==============================
+6. Loop bench and composites on the schematic
+=============================================
 
-The loop, ac, op and smallstep benches ran on the schematic at the seven corners in ``paperpad check-design --kit sg13g2`` at commit 370d3d7. The table gives their figures with the n2 pole over the UGB and the 10 mV step's overshoot and settling to 1%, which gate nothing there.
+The loop, ac, op and smallstep benches ran on the schematic at the seven corners in ``paperpad check-design --kit sg13g2`` at commit 36df7fc. The table gives their figures with the n2 pole over the UGB and the 10 mV step's overshoot and settling to 1%, which gate nothing there.
 
 =======  =======  ======  =======  ======  =======  =======  =========
 Corner   UGB kHz  PM deg  Gain dB  IDD uA  p2/UGB   Step %   Settle us
@@ -216,25 +216,37 @@ Corner   UGB kHz  PM deg  Gain dB  IDD uA  p2/UGB   Step %   Settle us
 tt       273.5    69.3    107.9    13.50   2.97     9.9      5.0
 ss_cold  321.1    68.1    106.7    12.99   2.79     10.4     4.1
 ss_hot   238.2    69.5    104.9    13.41   2.49     9.6      5.9
-ff_hot   234.9    70.2    106.5    13.71   3.07     9.7      6.0
+ff_hot   234.9    70.2    106.5    13.71   3.07     9.7      5.9
 ff_cold  327.6    68.7    108.4    13.64   3.53     10.4     4.0
-sf_hot   231.0    69.9    106.7    13.58   2.92     9.6      6.1
+sf_hot   231.0    69.9    106.8    13.58   2.92     9.6      6.0
 fs_cold  337.2    68.4    107.6    13.43   3.08     10.4     3.9
 =======  =======  ======  =======  ======  =======  =======  =========
 
-The lowest schematic UGB is 231.0 kHz at sf_hot, over the 225 kHz that the plan sets for SG13G2 (section 2.4 of the plan). check-design still gates at 120 kHz, and its 225 kHz gate is an open item of signoff/pending. The margin is 68.1 to 70.2 degrees against the study's 59.2 to 62.2 degrees at 25 nA, where the input composite was three times wider and VCM 20 mV lower.
+check-design gates the schematic UGB on SG13G2 at 225 kHz, the row's 100 kHz over the 0.45 ratio of extracted to schematic UGB that the thin-oxide first cut measured (section 2.4 of the plan). The lowest UGB is 231.0 kHz at sf_hot, 2.7% over the gate. On this layout the extracted UGB lies at 1.56 to 1.65 times the schematic's (sections 5.1 and 8), 375.8 kHz at least, 3.8 times the row. The margin is 68.1 to 70.2 degrees against the study's 59.2 to 62.2 degrees at 25 nA, where the input composite was three times wider and VCM 20 mV lower.
+
+The same run compares the VDS of each composite's lower device at VCM, from the operating point of the op bench, with UT ln(1 + ratio) at the ratio of the ICs of the design file, and fails under half of it. The lower devices sit in triode by design, so the saturation margins of section 4 do not see them. The table gives the VDS over UT ln(1 + ratio) in mV. MN3, MP3 read within 0.2 mV of MN1, MP1.
+
+=======  ======  =====  =========  =========  =========  =========  =========  =========  =========
+Lower    Upper   Ratio  tt         ss_cold    ss_hot     ff_hot     ff_cold    sf_hot     fs_cold
+=======  ======  =====  =========  =========  =========  =========  =========  =========  =========
+MN1      MN2     10     53.1/62.0  41.0/48.2  63.4/74.0  63.2/74.0  41.3/48.2  63.4/74.0  41.3/48.2
+MP1      MP2     5      49.2/46.3  39.1/36.0  57.2/55.3  58.0/55.3  40.0/36.0  57.8/55.3  39.3/36.0
+MP7      MP8     6.75   68.8/53.0  57.0/41.1  72.7/63.2  78.5/63.2  64.4/41.1  77.0/63.2  59.8/41.1
+=======  ======  =====  =========  =========  =========  =========  =========  =========  =========
+
+The input composite keeps 0.85 to 0.86 of UT ln(11), the load 1.03 to 1.11 of UT ln(6), and the driver, whose lower device runs at IC 0.15 in moderate inversion, 1.15 to 1.57 of UT ln(7.75), where the weak-inversion formula reads low. Every composite keeps 0.85 of its design VDS or more, against the gate's half. ``test_composite_vds_of_the_design_against_an_operating_point`` holds MN1's VDS at tt to UT ln(1 + ratio) of the ICs drawn within 20%.
 
 7. Layout and couplings
 =======================
 
-The layout is drawn by ``paperpad layout --kit sg13g2`` from the netlist, with the placement and router shared with SKY130 and the kit's nmosHV, pmosHV, nmos and pmos PCells. Each group sits in its own tap ring, and each thick-oxide group under one ThickGateOx marker that stops 0.27 um (TGO.b) inside its ring. At commit 370d3d7 the layout is 51.25 um by 339.28 um (17388 um2, under the 20000 um2 stretch row) and carries 2689 fF of extracted wiring capacitance.
+The layout is drawn by ``paperpad layout --kit sg13g2`` from the netlist, with the placement and router shared with SKY130 and the kit's nmosHV, pmosHV, nmos and pmos PCells. Each group sits in its own tap ring, and each thick-oxide group under one ThickGateOx marker that stops 0.27 um (TGO.b) inside its ring. ``paperpad layout --kit sg13g2`` at commit 36df7fc draws it 51.25 um by 339.28 um (17388 um2), and the area stretch row of ``signoff run`` at the same commit reads 17388.1 um2 against 20000 um2. At commit 370d3d7, with the same layout, the extraction carried 2689 fF of wiring capacitance.
 
 Two rules of paperpad/layout/sg13g2.py set the routing. The pairs of nets in APART get no neighbouring tracks, buses or trunks: n1 with n2, n1 and n2 with inp, inn, ibias and out, and out with ibias and the mirror gate nets d1 and nb (plan, section 7). A device whose gate and drain form such a pair takes its drain on the bus away from its gate bar. The nets in QUIET, the inner nodes xa, xb, ya and yb of the input and load composites, lie beside no gate bar, which outranks the pairs. So MN1 and MN3 face the tail with their bars, and MN4 faces n1 with its bar, not xb (section 5.1). ``test_sg13g2_nets_kept_apart_are_never_on_neighbouring_tracks`` checks the router's tracks for every pair and the buses of MN2, MN3, MN4, MP8 and MP10.
 
-``paperpad couplings --kit sg13g2`` reads the extracted netlist of the last sign-off and gives the capacitance between each pair of nets, summed over its capacitors. ``test_couplings_agree_with_ngspice_on_the_same_netlist`` holds it to ngspice, which drives one net of a small case at 1 GHz and reads the current into the other, within 0.1%. The table gives the couplings of the extraction of ``signoff run signoff/opamp_sg13g2.toml`` at commit 370d3d7, beside those of the .ci/run at commit 29bb18b on the 8.5 nA design, read by the same command at commit 860ff4b.
+``paperpad couplings --kit sg13g2`` reads the extracted netlist of the last sign-off and gives the capacitance between each pair of nets, summed over its capacitors. ``test_couplings_agree_with_ngspice_on_the_same_netlist`` holds it to ngspice, which drives one net of a small case at 1 GHz and reads the current into the other, within 0.1%. The table gives the couplings of the extraction of ``signoff run signoff/opamp_sg13g2.toml`` at commit 36df7fc, read by the same command at that commit, beside those of the .ci/run at commit 29bb18b on the 8.5 nA design, read at commit 860ff4b. The extraction of commit 370d3d7 gave the same figures to the digits shown.
 
 ======  ======  ==============  ==============
-From    To      370d3d7 fF      29bb18b fF
+From    To      36df7fc fF      29bb18b fF
 ======  ======  ==============  ==============
 inp     n1      6.96            27.28
 inp     n2      0.00            0.00
@@ -250,67 +262,68 @@ No track of one net runs beside a track of the other in any pair. The largest co
 8. Sign-off
 ===========
 
-``signoff run signoff/opamp_sg13g2.toml`` at commit 370d3d7 ended with every binding row and the small-step row met at the seven corners on the extracted netlist, the noise stretch row missed, and one sizing fault not caught (section 9). DRC (the kit's KLayout deck) and LVS (Magic and netgen, with sg13_hv_nmos and sg13_hv_pmos) passed, and both layout faults were caught. The table gives the figures on the extracted netlist at each corner from that run.
+``signoff run signoff/opamp_sg13g2.toml`` at commit 36df7fc ended SIGNOFF OPEN, with every binding row and the small-step row met at the seven corners on the extracted netlist, the noise stretch row missed, and one sizing fault not caught (section 9). DRC (the kit's KLayout deck) and LVS (Magic and netgen, with sg13_hv_nmos and sg13_hv_pmos) passed, and both layout faults were caught. The table gives the figures on the extracted netlist at each corner from that run, the stretch rows with the binding ones. The run of commit 12dbd40 on the same netlist and layout gave the same figures.
 
 =======  =======  =======  ======  ======  ========  =======  =======  =======
 Corner   Gain dB  UGB kHz  PM deg  IDD uA  vn 1 kHz  CMRR dB  PSRR dB  Step %
                                            nV/rtHz
 =======  =======  =======  ======  ======  ========  =======  =======  =======
-tt       107.95   439.65   59.82   13.50   303       118.5    82.5     14.1
-ss_cold  106.72   500.03   58.78   12.99   258       105.2    83.8     15.5
-ss_hot   104.92   375.76   58.59   13.41   359       84.8     78.7     15.9
-ff_hot   106.51   388.33   60.74   13.71   342       99.7     81.2     12.9
-ff_cold  108.36   534.50   60.91   13.64   244       117.1    84.2     12.4
-sf_hot   106.76   376.74   60.27   13.58   354       101.2    81.0     13.3
-fs_cold  107.65   532.62   59.40   13.43   247       127.7    84.4     14.8
+tt       107.95   439.64   59.82   13.50   303       118.7    82.5     14.1
+ss_cold  106.72   500.02   58.78   12.99   258       105.2    83.8     15.5
+ss_hot   104.92   375.77   58.59   13.41   359       84.8     78.7     15.9
+ff_hot   106.52   388.32   60.74   13.71   342       99.8     81.2     12.9
+ff_cold  108.36   534.49   60.92   13.64   244       117.1    84.2     12.4
+sf_hot   106.76   376.74   60.27   13.58   354       101.2    81.0     13.2
+fs_cold  107.65   532.61   59.40   13.43   247       127.4    84.4     14.8
 =======  =======  =======  ======  ======  ========  =======  =======  =======
 
-The step is the project's own row overshoot_small: a 10 mV step up and down in unity feedback with the 5 pF load may overshoot by 18% at most, read from the level before the step against the nominal 10 mV, on the worse edge (benches/smallstep.sp). The falling edge is the worse at every corner, and each step settles to 1% in 3.3 to 5.0 us. A two-pole loop of 58.6 to 60.9 degrees overshoots by 8.0% to 10.0%, and the schematic's step reads 9.6% to 10.4% (section 6), so the extraction still adds a few percent that the loop bench does not see.
+The step is the project's own row overshoot_small: a 10 mV step up and down in unity feedback with the 5 pF load may overshoot by 18% at most, read from the level before the step against the nominal 10 mV, on the worse edge (benches/smallstep.sp). The falling edge is the worse at every corner, and each step settles to 1% in 3.3 to 4.9 us. A two-pole loop of 58.6 to 60.9 degrees overshoots by 8.0% to 10.0%, and the schematic's step reads 9.6% to 10.4% (section 6), so the extraction still adds a few percent that the loop bench does not see. The noise stretch row misses 200 nV/rtHz at every corner and stands in signoff/pending. CMRR keeps 14.8 dB over its 70 dB stretch row and PSRR 18.7 dB over its 60 dB one, both at ss_hot.
 
-Over 40 fixed-seed mismatch samples at tt the offset was -5.21 mV to 4.51 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 4.44 mV. Every row is met at every corner except the noise stretch row.
+Over 40 fixed-seed mismatch samples at tt the offset was -5.21 mV to 4.51 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 4.44 mV (sample 8). Over 300 samples on the extraction of commit 12dbd40 it was -4.77 to 4.51 mV, and 4.83 mV at most (SG13G2 op-amp, crossings).
 
-The configuration starts the operating point from gmin stepping (``noopiter``), because ngspice's first Newton pass failed on the extracted netlist of an earlier design at ss_cold (``signoff run`` at commit e2fc6a5) and its transient fallback stopped with out near 0.46 V.
+Every bench starts its operating point from the nodesets of benches/kit_sg13g2.sp, which ``paperpad size`` writes from the schematic at ss_cold, and the configuration sets reltol to 1e-4 (README, section 2). The noopiter option, which an earlier design needed at ss_cold, is no longer set.
 
 9. Sizing faults
 ================
 
-Each sizing fault ran through ``signoff run`` on the extracted netlist at commit 370d3d7. The patches pick the devices by role, so on this form mn2_weak_inversion cuts the NMOS input pair's upper devices MN2 and MN4, and mn2_load_min_width the PMOS load's MP2 and MP4, each to one finger of 0.3 um. The table gives the range over the corners of the figure that the fault must fail.
+Each sizing fault ran through ``signoff run signoff/opamp_sg13g2.toml`` on the extracted netlist at commit 36df7fc. The patches pick the devices by role, so on this form mn2_weak_inversion cuts the NMOS input pair's upper devices MN2 and MN4, and mn2_load_min_width the PMOS load's MP2 and MP4, each to one finger of 0.3 um. The mn2_weak_inversion patch cuts the drawing in the sizing and leaves the design file's ratio of 10; until commit 36df7fc it set the ratio to 0.11 in the design file, and the netlist it drew was the same. The table gives the range over the corners of the figure that the fault must fail.
 
-======================  ==============================  ====================  ======
-Fault                   Cut                             Extracted             Caught
-======================  ==============================  ====================  ======
-none                    the design                      gain 104.9 to 108.4
-mn2_weak_inversion      MN2, MN4 to one 0.3 um finger   gain 78.3 to 83.1     yes
-mn2_load_min_width      MP2, MP4 to one 0.3 um finger   gain 100.6 to 103.9   no
-tail_mirror_doubled     MP6 at half its fingers         IDD 24.7 to 26.3      yes
-======================  ==============================  ====================  ======
+========================  ==============================  ==========================  ======
+Fault                     Cut                             Figure                      Caught
+========================  ==============================  ==========================  ======
+none                      the design                      gain 104.9 to 108.4
+mn2_weak_inversion        MN2, MN4 to one 0.3 um finger   gain 78.3 to 83.1           yes
+mn2_weak_inversion_gate   the same, make check-design     MN1 VDS 2.1 to 3.2 mV       yes
+mn2_load_min_width        MP2, MP4 to one 0.3 um finger   gain 100.6 to 103.9         no
+tail_mirror_doubled       MP6 at half its fingers         IDD 24.7 to 26.3            yes
+========================  ==============================  ==========================  ======
 
-Gains are in dB and supply currents in uA. The cut of the input composite takes its ratio from 10 to about 0.11 and the gain under 80 dB at two corners, 78.3 dB at ss_cold, so sign-off catches it, where the 8.5 nA design held 82.1 to 86.3 dB. The cut of the load composite leaves 100.6 to 103.9 dB, which cannot fail the row, so it stands in signoff/pending as a listed miss with these figures. The design is not made weaker to catch it.
+Gains are in dB and supply currents in uA. The cut of the input composite takes its ratio drawn from 10 to about 0.1 and the gain under 80 dB at two corners, 78.3 dB at ss_cold, so sign-off catches it, where the 8.5 nA design held 82.1 to 86.3 dB. The entry mn2_weak_inversion_gate plants the same patch and runs ``make check-design KITS=sg13g2``, which must print the composite check's message for the input composite. MN1 and MN3 keep 2.1 to 3.2 mV against half of UT ln(11), 24.1 to 37.0 mV, at every corner, so the message is printed 14 times and the entry is caught. The same run also fails on the window at five corners (the tail MN5 leaves saturation at VCM at ss_cold), on A1 at 38.7 to 42.5 dB at every corner, on the UGB gate at the three hot corners (190.2 to 195.0 kHz) and on MN2 and MN4 running at IC 1.03 to 1.24 against 0.01 asked, so the design gate would stop this cut without the composite check; the entry shows that the composite check names it as well. The cut of the load composite leaves 100.6 to 103.9 dB, which cannot fail the row, so it stands in signoff/pending as a listed miss with these figures. The design is not made weaker to catch it.
 
 10. Step bench
 ==============
 
-The step bench has no row, so sign-off does not run it, and it runs for this report outside CI with ``signoff sim signoff/opamp_sg13g2.toml step`` at commit 370d3d7 on the extracted netlist. A first run steps the input from VCM - 50 mV to VCM + 50 mV at 1 us and back at 21 us in unity feedback with the 5 pF load, and reads the slew rate between 20% and 80% of each edge, the overshoot on the worse edge and the settling to 1%. A second run ramps the supply from 0 V over 10 us with the input at VCM and reads the time from the start of the ramp until the output stays within 1% of VCM.
+The step bench has no row, so sign-off does not run it, and it runs for this report outside CI with ``signoff sim signoff/opamp_sg13g2.toml step`` on the extraction of ``signoff run`` at commit 12dbd40, whose netlist and layout are those of commit 36df7fc. A first run steps the input from VCM - 50 mV to VCM + 50 mV at 1 us and back at 21 us in unity feedback with the 5 pF load, and reads the slew rate between 20% and 80% of each edge, the overshoot on the worse edge and the settling to 1%. A second run ramps the supply from 0 V over 10 us with the input at VCM and reads the time from the start of the ramp until the output stays within 1% of VCM.
 
 =======  ===========  ===========  ==========  =========  ==========
 Corner   Rise V/us    Fall V/us    Overshoot   Settle us  Start-up
                                    %                      us
 =======  ===========  ===========  ==========  =========  ==========
-tt       0.219        0.189        17.1        4.3        41.7
-ss_cold  0.211        0.188        18.3        3.7        60.3
+tt       0.216        0.189        17.1        4.3        41.7
+ss_cold  0.206        0.188        18.3        3.7        60.3
 ss_hot   0.203        0.178        18.4        5.2        38.4
-ff_hot   0.209        0.183        16.0        5.1        27.4
-ff_cold  0.209        0.196        16.1        3.5        44.7
+ff_hot   0.207        0.183        16.0        5.1        27.4
+ff_cold  0.203        0.196        16.1        3.5        44.7
 sf_hot   0.204        0.178        16.4        5.2        31.3
-fs_cold  0.219        0.197        17.6        3.5        52.0
+fs_cold  0.214        0.197        17.6        3.5        52.0
 =======  ===========  ===========  ==========  =========  ==========
 
-The 100 mV step overshoots by 16.0% to 18.4%, against 26.0% to 27.9% for the 8.5 nA design (section 12.4), and by a few percent more than the 10 mV step of section 8 at the same corner. The falling edge slews at 0.18 to 0.20 V/us. The output reaches VCM 27 to 60 us after the start of the supply ramp at every corner.
+The 100 mV step overshoots by 16.0% to 18.4%, against 26.0% to 27.9% for the 8.5 nA design (section 12.4), and by a few percent more than the 10 mV step of section 8 at the same corner. The falling edge slews at 0.18 to 0.20 V/us. The output reaches VCM 27 to 60 us after the start of the supply ramp at every corner. The run of commit 370d3d7 gave the same overshoot, settling and start-up, and a rising slew up to 0.006 V/us faster.
 
 11. Open items
 ==============
 
-The noise stretch row (244 to 359 nV/rtHz) is missed at every corner and stands in signoff/pending, with mn2_load_min_width of section 9. check-design still gates the schematic UGB at 120 kHz, not at the 225 kHz that this design meets, and it has no composite check yet. The crossings and the 300-sample offset run have not been made on this design. The three matched groups are not drawn common-centroid, and no check of the project reads their tap rings. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run. The study of section 5 sized the first stage at the ICs of the design file, and the change of section 5.1 to IC 0.1 for the input composite's lower devices was found by probes, not by a run of the study.
+The noise stretch row (244 to 359 nV/rtHz) is missed at every corner and stands in signoff/pending, with mn2_load_min_width of section 9. The three matched groups are not drawn common-centroid, and no check of the project reads their tap rings. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run. The study of section 5 sized the first stage at the ICs of the design file, and the change of section 5.1 to IC 0.1 for the input composite's lower devices was found by probes, not by a run of the study.
 
 12. The 8.5 nA design
 =====================
@@ -332,7 +345,7 @@ ff_hot   130.4      64.3    106.9    13.68   8.27
 ff_cold  187.6      62.8    109.6    13.60   8.62
 sf_hot   128.6      64.1    107.2    13.55   8.27
 fs_cold  192.3      62.6    108.7    13.40   8.34
-=======  =======  ======  =======  ======  =======
+=======  =========  ======  =======  ======  =======
 
 The UGB on the schematic is 128.6 to 192.3 kHz, over the 120 kHz of the design gate but under the 225 kHz that the plan sets for SG13G2 (section 2.4 of the plan), which assumed that extraction takes the UGB to 0.45 of the schematic's. On its layout the extracted UGB was 1.16 to 1.27 times the schematic's (section 12.2). The extracted devices carry their drawn source and drain areas where the schematic's take the model's pre-layout estimate: with every wiring capacitor taken out of the extraction of commit 0cb879f, the loop bench gave 1176 kHz at tt against 380 kHz on that schematic. That comparison was run on an edited copy of the extracted netlist by a script kept outside the repository.
 

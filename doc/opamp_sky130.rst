@@ -1,11 +1,11 @@
 ==================================
-SKY130 op-amp, first cut
+SKY130 op-amp
 ==================================
 
 1. Design
 =========
 
-The first cut is the three-stage composite cascode op-amp with a PMOS composite input pair, an NMOS composite load, an NMOS composite driver under a short PMOS load, and an NMOS source follower. It has no compensation capacitor. The dominant pole is set at n1 by the driver's gate and the Miller part of its upper device's gate-drain capacitance. It runs from 1.8 V with VCM at 0.30 V and a 1.0 uA reference drawn out of ibias.
+The SKY130 op-amp is the three-stage composite cascode op-amp with a PMOS composite input pair, an NMOS composite load, an NMOS composite driver under a short PMOS load, and an NMOS source follower. It has no compensation capacitor. The dominant pole is set at n1 by the driver's gate and the Miller part of its upper device's gate-drain capacitance. It runs from 1.8 V with VCM at 0.30 V and a 1.0 uA reference drawn out of ibias.
 
 Every device is drawn in unit fingers, and the netlist writes each finger as its own instance. The table below is the header of cells/opamp_sky130.spice, written by ``paperpad size --kit sky130`` from designs/opamp_sky130.toml. I0 is read from the IC tables at tt at each device's own VDS and VSB, as the kit characterisation report describes in section 4. MP3, MP4, MN3 and MN4 take the sizes of MP1, MP2, MN1 and MN2.
 
@@ -76,6 +76,18 @@ fs_cold  249.9         60.6       105.3       13.27
 
 No corner lies under 55 degrees or 120 kHz. The ac bench drives half the signal on inp and the opposite half at inn, and its UGB agrees with the loop bench within 1% at tt (``test_open_loop_and_loop_crossings_agree_on_the_schematic``). With the whole drive on inp, half of it was common mode and the two UGBs were up to 3.2% apart.
 
+``paperpad check-design --kit sky130`` at commit 36df7fc also compares the VDS of each composite's lower device at VCM, from the operating point of the op bench, with UT ln(1 + ratio) at the ratio of the ICs of the design file, and fails under half of it. The table gives the VDS over UT ln(1 + ratio) in mV from that run. MP3 and MN3 read within 2 mV of MP1 and MN1.
+
+=======  ======  =====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Lower    Upper   Ratio  tt           ss_cold      ss_hot       ff_hot       ff_cold      sf_hot       fs_cold
+=======  ======  =====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+MP1      MP2     100    225.9/119.4  200.9/92.7   231.1/142.4  240.5/142.4  213.8/92.7   224.0/142.4  222.5/92.7
+MN1      MN2     100    109.0/119.4  86.9/92.7    126.9/142.4  127.8/142.4  88.8/92.7    128.9/142.4  86.2/92.7
+MN7      MN8     180    137.6/134.5  94.4/104.4   147.0/160.4  183.1/160.4  125.0/104.4  177.5/160.4  94.9/104.4
+=======  ======  =====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+The load keeps 0.89 to 0.96 of UT ln(101) and the driver 0.90 to 1.20 of UT ln(181). The input composite keeps 1.57 to 2.40 of it, because its lower device (L 5 um) and its upper device (L 0.5 um) differ in threshold, which the weak-inversion formula leaves out. That step holds the input composite's VDS up when its upper device is cut, so the composite check does not catch the cut on this kit (section 7).
+
 5. Sign-off
 ===========
 
@@ -132,6 +144,8 @@ tail_mirror_doubled     MP6 at half its fingers                 IDD 24.4 to 25.8
 ======================  ======================================  ====================  ==========================
 
 Doubling MP5 alone adds 17 nA to 13.37 uA at tt, so it cannot fail the 20 uA row. It is kept as a test case and listed as a known miss.
+
+The same cut of MP2 and MP4 also runs against the design gate, as the entry mn2_weak_inversion_gate, whose command is ``make check-design KITS=sky130`` and whose message is the composite check's for the input composite. Since commit 36df7fc the patch cuts the drawing in the sizing and leaves the design file's ratio of 100, which the composite check reads; the patch before it set the ratio with the cut. ``signoff run signoff/opamp_sky130.toml`` at commit 36df7fc does not catch it. In the fault's run of check-design, MP1 and MP3 keep 72.2 mV (MP3 at sf_hot) to 132.9 mV (MP1 at fs_cold) against half of UT ln(101), 46.4 to 71.2 mV, so the composite check passes them, and check-design fails on MP2 and MP4 instead, which run at IC 0.0387 to 0.0415 against 0.0002 asked. The lower devices keep that VDS because of the threshold step between their 5 um length and the upper devices' 0.5 um (section 4). The entry stands in signoff/pending with these figures. The same run left the gain of the mn2_weak_inversion entry at 97.6 to 107.5 dB, as at commit 39f9f38.
 
 8. Open items
 =============

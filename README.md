@@ -1,6 +1,6 @@
 # paperpad
 
-paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out and extracted block on SKY130 (1.8 V) and SG13G2 (1.2 V). On SKY130 the input pair is PMOS, so the paper's circuit appears with its polarity turned over, and the block meets every row of the specification, while sign-off stays OPEN on one planted fault that the design cannot fail (signoff/pending). On SG13G2 the input pair is NMOS, as in the paper, with a PMOS composite load and driver, the devices on the first-stage output are thick-oxide, and the first stage runs at 25 nA a side, the current that the first-stage study picks. It meets every row of the specification, while sign-off stays OPEN on one planted sizing fault that the design cannot fail (signoff/pending).
+paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out and extracted block on SKY130 (1.8 V) and SG13G2 (1.2 V). On SKY130 the input pair is PMOS, so the paper's circuit appears with its polarity turned over, and the block meets every row of the specification, while sign-off stays OPEN on two entries of one planted fault that neither the design nor the design gate can fail (signoff/pending). On SG13G2 the input pair is NMOS, as in the paper, with a PMOS composite load and driver, the devices on the first-stage output are thick-oxide, and the first stage runs at 25 nA a side, the current that the first-stage study picks. It meets every row of the specification, while sign-off stays OPEN on one planted sizing fault that the design cannot fail (signoff/pending).
 
 ## 1. Set-up
 
@@ -23,7 +23,7 @@ The tools below must be installed on the machine and are not installed by the Ma
 
 ## 2. Sign-off
 
-`signoff` is the project's sign-off tool and is required. `make` runs `signoff run signoff/opamp_sky130.toml` and `signoff run signoff/opamp_sg13g2.toml`, which judge DRC, LVS, extraction, the benches on the extracted netlist at the seven corners of the specification, the 40-sample offset and the planted faults. Each configuration adds one row of the project's own, overshoot_small: a 10 mV step up and down in unity feedback (benches/smallstep.sp) may overshoot by 18% at most at every corner, because the loop bench breaks the loop at one point and cannot see a path around the first stage. The 100 mV step and power-up bench (benches/step.sp) has no row, so sign-off does not run it; `signoff sim signoff/opamp_KIT.toml step` runs it for the reports, outside CI. Each fault's build remakes the views of its own kit only (`make netlist layout KITS=sky130`, for example), so no fault of one kit runs the other kit's tools. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which also holds every part of the plan not built yet. The specification itself is the locked files signoff/opamp_sky130.limits.toml and signoff/opamp_sg13g2.limits.toml, copied unchanged with `rsync -rl --exclude pending ../shared/lock/ .`.
+`signoff` is the project's sign-off tool and is required. `make` runs `signoff run signoff/opamp_sky130.toml` and `signoff run signoff/opamp_sg13g2.toml`, which judge DRC, LVS, extraction, the benches on the extracted netlist at the seven corners of the specification, the 40-sample offset and the planted faults. Each configuration adds one row of the project's own, overshoot_small: a 10 mV step up and down in unity feedback (benches/smallstep.sp) may overshoot by 18% at most at every corner, because the loop bench breaks the loop at one point and cannot see a path around the first stage. The 100 mV step and power-up bench (benches/step.sp) has no row, so sign-off does not run it; `signoff sim signoff/opamp_KIT.toml step` runs it for the reports, outside CI. Each fault's build remakes the views of its own kit only (`make netlist layout KITS=sky130`, for example), so no fault of one kit runs the other kit's tools. The cut of the input composite's upper devices (mn2_weak_inversion) also runs against the design gate, as an entry whose command is `make check-design KITS=KIT` and which must print the composite check's message for the input composite. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which also holds every part of the plan not built yet. The specification itself is the locked files signoff/opamp_sky130.limits.toml and signoff/opamp_sg13g2.limits.toml, copied unchanged with `rsync -rl --exclude pending ../shared/lock/ .`.
 
 LVS on both kits is the sign-off command's own check, Magic extraction matched by netgen. The SG13G2 use case names the kit's KLayout LVS deck, but the specification says that calling the command delivers the LVS check, and the project writes no runner of its own for a check that the command makes, so the kit's KLayout LVS deck is not run. This is a departure from the use case's wording. DRC on both kits runs the kit's KLayout deck through the command.
 
@@ -44,7 +44,7 @@ Each step reads only what the step before it wrote.
 | `paperpad couplings --kit KIT` | build/signoff/opamp_KIT/netlists/opamp.spice, or `--netlist FILE` | the capacitance from inp and inn to n1 and n2 and from out to ibias, nb and d1, on the terminal |
 | `signoff run signoff/opamp_KIT.toml` | all of the above, benches/ | build/signoff/opamp_KIT/ |
 
-`paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. It runs the schematic in unity feedback at ss_cold and writes the voltage of each named net (out, ibias, n1, n2, d1, z, xa, xb, ya, yb, nb, tail) into the kit's bench parameters as a nodeset, from vdd where the net moves by more than half of a supply step. Every bench, in check-design and in sign-off, starts its operating point there. From the nets at ss_cold, where every threshold is highest, Newton reached the operating point at all seven corners of both extracted cells, while from those at tt it fell back to gmin stepping at the cold corners. Both sign-off configurations set reltol to 1e-4, because from a nodeset Newton stops within reltol of the true point, and at the default of 1e-3 the high-impedance node d1 can start far enough off that the small step reads the drift before its edge as an edge that did not settle. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner, from VCM up and from VCM down, each sweep stopping one 10 mV step past the first point where a margin fails, and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. The sweeps run outside the kit's compatibility mode, because with the sky130 models in ngspice's hsa mode nearly every point goes through gmin stepping. On SKY130 the two points either side of each edge are then run again in hsa mode, and check-design fails where the least margin there falls on the other side of 0 or moves by more than 1 mV. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or 120 kHz. It also prints the small step's overshoot and settling at every corner, which gate nothing. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
+`paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. It runs the schematic in unity feedback at ss_cold and writes the voltage of each named net (out, ibias, n1, n2, d1, z, xa, xb, ya, yb, nb, tail) into the kit's bench parameters as a nodeset, from vdd where the net moves by more than half of a supply step. Every bench, in check-design and in sign-off, starts its operating point there. From the nets at ss_cold, where every threshold is highest, Newton reached the operating point at all seven corners of both extracted cells, while from those at tt it fell back to gmin stepping at the cold corners. Both sign-off configurations set reltol to 1e-4, because from a nodeset Newton stops within reltol of the true point, and at the default of 1e-3 the high-impedance node d1 can start far enough off that the small step reads the drift before its edge as an edge that did not settle. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner, from VCM up and from VCM down, each sweep stopping one 10 mV step past the first point where a margin fails, and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. The sweeps run outside the kit's compatibility mode, because with the sky130 models in ngspice's hsa mode nearly every point goes through gmin stepping. On SKY130 the two points either side of each edge are then run again in hsa mode, and check-design fails where the least margin there falls on the other side of 0 or moves by more than 1 mV. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or the kit's UGB gate (120 kHz on SKY130, 225 kHz on SG13G2, where the thin-oxide first cut's extraction kept 0.45 of the schematic UGB). It also fails, naming the composite and the corner, where the lower device of a composite keeps under half of UT ln(1 + ratio) of VDS at VCM, at the ratio of the design file, since those devices sit in triode by design and the saturation test passes them. It also prints the small step's overshoot and settling at every corner, which gate nothing. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
 
 Every pool of ngspice runs (characterise, size, check-design, study) runs at most as many runs side by side as the smaller of the cores that the process may use and three quarters of MemAvailable at the pool's start over the peak resident memory of its largest run. The peak of each kind of run is a fixed part and a part for each transistor instance, measured on both kits on the committed cell and on a study point at 100 nA a side by a script that the repository does not keep, and written with the measured figures in paperpad/spice.py. On those figures a SKY130 op at 100 nA a side holds 3.2 GiB and a noise run 4.6 GiB, so a pool that holds such a noise run is held to three runs at a time on a machine of 24 GiB.
 
