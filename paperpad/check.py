@@ -188,20 +188,30 @@ def read_benches(keys, texts, figures=BENCHES):
 
 
 # Kinds of run, longest first, so that a pool of few workers does not end on a long run
-LONGEST_FIRST = ["smallstep", "window", "loop", "ac", "op"]
+LONGEST_FIRST = ["smallstep", "window", "loop", "ac"]
 
 
-def simulate(kit, design, netlist_path, devices, report, build, nodesets=()):
-    """Windows and benches of every corner in one pool, with the stage gains read from the ac bench and
-    the device currents and composite VDS from the op bench, then the window edges in the kit's mode:
-    (windows, figures at VCM, gains, regions, composites, bench figures)."""
+def operating_points(kit, design, netlist_path, devices, report, build, nodesets=()):
+    """The op bench at every corner, with the drain current of each device and the VDS of each
+    composite's lower device: (regions, composites, op bench figures)."""
+    corners = kit.corners()
+    figures = {"op": BENCHES["op"]}
+    jobs, keys = bench_jobs(kit, design, netlist_path, build, corners, figures,
+                            {"op": [*current_lines(kit, design, devices), *composite_lines(design["form"])]}, nodesets)
+    texts = spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "op", netlist_path))
+    return (read_regions(corners, texts, devices, report), read_composites(kit, corners, texts, report, design["form"]),
+            read_benches(keys, texts, figures))
+
+
+def simulate(kit, design, netlist_path, report, build, nodesets=()):
+    """Windows and the loop, ac and smallstep benches of every corner in one pool, with the stage
+    gains read from the ac bench, then the window edges in the kit's mode:
+    (windows, figures at VCM, gains, bench figures)."""
     corners = kit.corners()
     windows = size.window_jobs(kit, design, netlist_path, report, build, corners, nodesets)
-    figures = dict(BENCHES, ac=[*BENCHES["ac"], "a1_db", "a2_db", "a3_db", "n2_pole_hz"])
-    benches, keys = bench_jobs(kit, design, netlist_path, build, corners, figures,
-                               {"ac": size.GAIN_MEASURES,
-                                "op": [*current_lines(kit, design, devices), *composite_lines(design["form"])]},
-                               nodesets)
+    figures = {bench: names for bench, names in BENCHES.items() if bench != "op"}
+    figures["ac"] = [*BENCHES["ac"], "a1_db", "a2_db", "a3_db", "n2_pole_hz"]
+    benches, keys = bench_jobs(kit, design, netlist_path, build, corners, figures, {"ac": size.GAIN_MEASURES}, nodesets)
     jobs = windows + benches
     kinds = ["window"] * len(windows) + [bench for _, bench in keys]
     count = spice.transistors(netlist_path)
@@ -215,9 +225,8 @@ def simulate(kit, design, netlist_path, devices, report, build, nodesets=()):
     found, at_vcm = size.read_windows(kit, design, report, windows, corners)
     size.hold_edges(kit, design, netlist_path, report, found, windows, build, nodesets)
     texts = texts[len(windows):]
-    by_bench = {bench: [text for (_, name), text in zip(keys, texts) if name == bench] for bench in ("ac", "op")}
-    return (found, at_vcm, size.read_gains(corners, by_bench["ac"]), read_regions(corners, by_bench["op"], devices, report),
-            read_composites(kit, corners, by_bench["op"], report, design["form"]), read_benches(keys, texts, figures))
+    gains = size.read_gains(corners, [text for (_, name), text in zip(keys, texts) if name == "ac"])
+    return found, at_vcm, gains, read_benches(keys, texts, figures)
 
 
 # ----------------------------------------------------------------------
@@ -310,6 +319,14 @@ def format_composites(composite):
     return "\n".join(lines)
 
 
+def print_operating_points(region, composite):
+    print("IC asked at tt and IC simulated at each corner, against the tt I0 of the sizing")
+    print(format_regions(region))
+    print(f"VDS of each composite's lower device over UT ln(1 + ratio) in mV, at the ratio of the ICs asked; "
+          f"the gate is {COMPOSITE_SHARE:g} of it")
+    print(format_composites(composite))
+
+
 def format_benches(loop, gains):
     """The bench figures of each corner, with the n2 pole over the loop's UGB and the small step."""
     lines = [f"{'corner':9s}{'UGB kHz':>9s}{'PM deg':>8s}{'gain dB':>9s}{'IDD uA':>8s}{'p2/UGB':>8s}"
@@ -340,17 +357,27 @@ def run(kit_name, build, pending=PENDING, design_path=None):
     devices, report = size.size_devices(kit, design["intents"], table, design["form"])
 
     starts = size.read_nodesets(parameters_path)
-    windows, at_vcm, gains, region, composite, loop = simulate(kit, design, netlist_path, devices, report, build, starts)
+    gate = UGB_LEAST_KHZ[kit.name]
+    region, composite, op = operating_points(kit, design, netlist_path, devices, report, build, starts)
+    listed = set() if trial else listed_items(kit, pending)
+    early = [] if trial else judge(findings(design["vcm"], {}, {}, {}, {}, region, composite, design["form"], gate),
+                                   listed)[0]
+    if early:
+        # The operating points already fail the gate, so the sweeps and the longer benches
+        # would only add to the time of a run that fails.
+        print_operating_points(region, composite)
+        raise CheckError("\n".join([text for _, _, text in early] + [
+            "the window sweeps and the loop, ac and smallstep benches were not run, because the operating points "
+            "at VCM already fail"]))
+    windows, at_vcm, gains, loop = simulate(kit, design, netlist_path, report, build, starts)
+    for corner, figures in op.items():
+        loop[corner].update(figures)
 
     print(size.format_windows(windows))
     print(f"at VCM {design['vcm']:.3f} V: the driver's gate-source voltage, n1 - x and the saturation margins in mV, "
           f"the stage gains at 0.1 Hz and the n2 pole")
     print(size.format_margins(at_vcm, gains, design["form"]))
-    print("IC asked at tt and IC simulated at each corner, against the tt I0 of the sizing")
-    print(format_regions(region))
-    print(f"VDS of each composite's lower device over UT ln(1 + ratio) in mV, at the ratio of the ICs asked; "
-          f"the gate is {COMPOSITE_SHARE:g} of it")
-    print(format_composites(composite))
+    print_operating_points(region, composite)
     print("loop, ac, op and smallstep benches on the schematic; the small step's overshoot (worse edge, 10 mV) "
           "gates nothing here")
     print(format_benches(loop, gains))
@@ -358,7 +385,7 @@ def run(kit_name, build, pending=PENDING, design_path=None):
         return
 
     failures, held, passing = judge(findings(design["vcm"], windows, at_vcm, gains, loop, region, composite,
-                                             design["form"], UGB_LEAST_KHZ[kit.name]), listed_items(kit, pending))
+                                             design["form"], gate), listed)
     for _, item, text in held:
         print(f"listed in signoff/pending as paperpad:check-design:{kit.name}:{item}: {text}")
     problems = [text for _, _, text in failures]

@@ -252,17 +252,22 @@ def bench_values(name):
 SCHEMATIC = {name: bench_values(name) for name in ("sky130", "sg13g2")}
 
 
+def starts(name="sky130"):
+    """The nodesets of the kit's bench parameters, from which every bench of check-design and sign-off starts."""
+    return size.read_nodesets(kits.ROOT / "benches" / f"kit_{name}.sp")
+
+
 @pytest.mark.parametrize("name", sorted(SCHEMATIC))
 def test_open_loop_and_loop_crossings_agree_on_the_schematic(tmp_path, name):
     # The ac bench drives half on inp and half at inn, so no common mode rides on the drive.
-    ac = run_bench(tmp_path, "ac.sp", [], schematic_header(name), SCHEMATIC[name], name)
-    loop = run_bench(tmp_path, "loop.sp", [], schematic_header(name), SCHEMATIC[name], name)
+    ac = run_bench(tmp_path, "ac.sp", starts(name), schematic_header(name), SCHEMATIC[name], name)
+    loop = run_bench(tmp_path, "loop.sp", starts(name), schematic_header(name), SCHEMATIC[name], name)
     print(f"\n{name}: ac {ac['ugb_khz']:.1f} kHz, loop {loop['ugb_khz']:.1f} kHz")
     assert ac["ugb_khz"] == pytest.approx(loop["ugb_khz"], rel=0.10)
 
 
 def test_offset_and_supply_current_signs(tmp_path):
-    offset = run_bench(tmp_path, "offset.sp", [], header=schematic_header())
+    offset = run_bench(tmp_path, "offset.sp", starts(), header=schematic_header())
     assert offset["vos_abs_mv"] == pytest.approx(abs(offset["vos_mv"]))
-    current = run_bench(tmp_path, "op.sp", [], header=schematic_header())
+    current = run_bench(tmp_path, "op.sp", starts(), header=schematic_header())
     assert 5 < current["idd_ua"] < 20

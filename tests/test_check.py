@@ -144,6 +144,40 @@ def test_the_gate_fault_says_what_the_composite_check_prints(kit_name):
     assert len(says) == 1 and says[0] in found[0][2]
 
 
+def fake_points(vds):
+    """operating_points of the SG13G2 form, with the input composite's lower device at vds."""
+    def points(kit, design, netlist_path, devices, report, build, nodesets=()):
+        group, lower, upper = check.composites(design["form"])[0]
+        return {"tt": {}}, {"tt": {lower: (group, upper, 10.0, vds, 0.06)}}, {"tt": {"idd_ua": 13.0}}
+    return points
+
+
+def test_failing_operating_points_stop_the_gate_before_the_sweeps(tmp_path, monkeypatch):
+    monkeypatch.setattr(check, "operating_points", fake_points(0.001))
+    monkeypatch.setattr(check, "simulate", lambda *args, **kwargs: pytest.fail("the sweeps and benches ran"))
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    with pytest.raises(check.CheckError, match="(?s)composite MN1/MN2 of the input pair keeps 1.0 mV.*were not run"):
+        check.run("sg13g2", tmp_path, pending)
+
+
+@pytest.mark.parametrize("vds, listed", [(0.001, "paperpad:check-design:sg13g2:composite-MN1   a listed case\n"),
+                                         (0.031, "")])
+def test_passing_or_listed_operating_points_go_on_to_the_sweeps(tmp_path, monkeypatch, vds, listed):
+    monkeypatch.setattr(check, "operating_points", fake_points(vds))
+    ran = []
+
+    def simulate(*args, **kwargs):
+        ran.append(True)
+        raise check.CheckError("the sweeps and benches ran")
+    monkeypatch.setattr(check, "simulate", simulate)
+    pending = tmp_path / "pending"
+    pending.write_text(listed)
+    with pytest.raises(check.CheckError, match="the sweeps and benches ran"):
+        check.run("sg13g2", tmp_path, pending)
+    assert ran == [True]
+
+
 def test_a_missing_or_garbled_composite_vds_fails():
     from paperpad import spice
     kit = kits.get("sg13g2")

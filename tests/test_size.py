@@ -506,11 +506,12 @@ def test_driver_gate_voltage_from_the_sweep_against_an_operating_point(tmp_path)
     corner = kit.corner("tt")
     netlist_path = kits.ROOT / "cells" / "opamp_sg13g2.spice"
     _, report = size.size_devices(kit, design["intents"], tables.load(kit), design["form"])
-    spice.run(kit, size.window_deck(kit, design, netlist_path, corner, size.inversions_of(report)), tmp_path / "sweep",
-              "window", False)
+    starts = size.read_nodesets(kits.ROOT / "benches" / "kit_sg13g2.sp")
+    spice.run(kit, size.window_deck(kit, design, netlist_path, corner, size.inversions_of(report), starts),
+              tmp_path / "sweep", "window", False)
     voltages = size.read_window(tmp_path / "sweep", corner.vdd)
     swept = float(np.interp(design["vcm"], voltages["inp"], size.DRIVE[design["form"]](voltages)))
-    deck = size.gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"])
+    deck = size.gain_deck(kit, design["cell"], netlist_path, corner, design["vcm"], design["iref"], starts)
     deck = deck.replace("ac dec 20 0.1 1g", "op\nlet vsg7 = v(vdd) - v(xdut.n1)\nprint vsg7\nquit")
     found = spice.values(spice.run(kit, deck, tmp_path / "op", "drive"))
     assert swept == pytest.approx(found["vsg7"], abs=0.01)
