@@ -9,7 +9,7 @@ PAPERPAD := $(BIN)/paperpad
 KITS     := sky130 sg13g2
 TABLES   := sky130 sg13g2
 
-.PHONY: all venv characterise characterise-scaling plots paper netlist check-design layout layout-race views signoff couplings test test-slow clean
+.PHONY: all venv characterise characterise-scaling plots paper netlist check-design check-step layout layout-race views signoff couplings test test-slow clean
 
 all: views signoff
 
@@ -60,6 +60,10 @@ netlist: | $(PAPERPAD)
 # The design gate, apart from the build so that a planted fault reaches sign-off
 check-design: | $(PAPERPAD)
 	for kit in $(KITS); do $(PAPERPAD) check-design --kit $$kit || exit 1; done
+
+# The small step on the schematic at every corner, which gates nothing before layout
+check-step: | $(PAPERPAD)
+	for kit in $(KITS); do $(PAPERPAD) check-step --kit $$kit || exit 1; done
 
 layout: | $(PAPERPAD)
 	for kit in $(KITS); do $(PAPERPAD) layout --kit $$kit || exit 1; done

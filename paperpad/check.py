@@ -128,9 +128,12 @@ def read_composites(kit, corners, texts, report, form):
 # Loop bench
 # ----------------------------------------------------------------------
 
-BENCHES = {"loop": ["ugb_khz", "pm_deg"], "ac": ["gain_db"], "op": ["idd_ua"],
-           "smallstep": ["overshoot_small_pct", "settle_small_us"]}
-# A small step that does not settle in its window prints neither figure. check-design and the
+# The benches of the gate, and the small step, which gates nothing before layout and runs in
+# `paperpad check-step`, so that the design-gate faults of sign-off, which run check-design on a
+# clean copy and on a planted one, do not pay for it twice
+BENCHES = {"loop": ["ugb_khz", "pm_deg"], "ac": ["gain_db"], "op": ["idd_ua"]}
+STEP = {"smallstep": ["overshoot_small_pct", "settle_small_us"]}
+# A small step that does not settle in its window prints neither figure. check-step and the
 # study print it as unsettled, and the sign-off row then has no figure and fails.
 UNSETTLED = {"overshoot_small_pct", "settle_small_us"}
 
@@ -176,7 +179,7 @@ def bench_jobs(kit, design, netlist_path, build, corners=None, figures=BENCHES, 
     return jobs, keys
 
 
-def read_benches(keys, texts, figures=BENCHES):
+def read_benches(keys, texts, figures):
     """{corner: {figure: value}}; an unsettled small step reads nan, any other missing figure fails."""
     found = {}
     for (corner, bench), text in zip(keys, texts):
@@ -188,7 +191,7 @@ def read_benches(keys, texts, figures=BENCHES):
 
 
 # Kinds of run, longest first, so that a pool of few workers does not end on a long run
-LONGEST_FIRST = ["smallstep", "window", "loop", "ac"]
+LONGEST_FIRST = ["window", "loop", "ac"]
 
 
 def operating_points(kit, design, netlist_path, devices, report, build, nodesets=()):
@@ -204,8 +207,8 @@ def operating_points(kit, design, netlist_path, devices, report, build, nodesets
 
 
 def simulate(kit, design, netlist_path, report, build, nodesets=()):
-    """Windows and the loop, ac and smallstep benches of every corner in one pool, with the stage
-    gains read from the ac bench, then the window edges in the kit's mode:
+    """Windows and the loop and ac benches of every corner in one pool, with the stage gains read
+    from the ac bench, then the window edges in the kit's mode:
     (windows, figures at VCM, gains, bench figures)."""
     corners = kit.corners()
     windows = size.window_jobs(kit, design, netlist_path, report, build, corners, nodesets)
@@ -328,21 +331,25 @@ def print_operating_points(region, composite):
 
 
 def format_benches(loop, gains):
-    """The bench figures of each corner, with the n2 pole over the loop's UGB and the small step."""
-    lines = [f"{'corner':9s}{'UGB kHz':>9s}{'PM deg':>8s}{'gain dB':>9s}{'IDD uA':>8s}{'p2/UGB':>8s}"
-             f"{'step %':>10s}{'settle us':>10s}"]
+    """The bench figures of each corner, with the n2 pole over the loop's UGB."""
+    lines = [f"{'corner':9s}{'UGB kHz':>9s}{'PM deg':>8s}{'gain dB':>9s}{'IDD uA':>8s}{'p2/UGB':>8s}"]
     lines += [f"{corner:9s}{found['ugb_khz']:9.1f}{found['pm_deg']:8.1f}{found['gain_db']:9.1f}{found['idd_ua']:8.2f}"
               f"{gains[corner]['n2_pole'] / 1000 / found['ugb_khz']:8.2f}"
-              f"{percent(found['overshoot_small_pct'], 10)}{percent(found['settle_small_us'], 10)}"
               for corner, found in loop.items()]
     return "\n".join(lines)
 
 
-def run(kit_name, build, pending=PENDING, design_path=None):
-    """Judge the kit's netlist; a trial design given by path is sized under the build folder and only printed."""
-    kit = kits.get(kit_name)
-    trial = design_path is not None
-    if trial:
+def format_steps(steps):
+    """The small step's overshoot on the worse edge and its settling to 1% at each corner."""
+    lines = [f"{'corner':9s}{'step %':>10s}{'settle us':>10s}"]
+    lines += [f"{corner:9s}{percent(found['overshoot_small_pct'], 10)}{percent(found['settle_small_us'], 10)}"
+              for corner, found in steps.items()]
+    return "\n".join(lines)
+
+
+def inputs(kit, build, design_path=None):
+    """(design, netlist, bench parameters) of the kit, or of a trial design sized under the build folder."""
+    if design_path is not None:
         size.run(kit.name, build, design_path=design_path)
         netlist_path = Path(build) / "size" / kit.name / "trial" / f"opamp_{kit.name}.spice"
         parameters_path = netlist_path.parent / f"kit_{kit.name}.sp"
@@ -353,6 +360,25 @@ def run(kit_name, build, pending=PENDING, design_path=None):
     design = size.load(design_path)
     if not netlist_path.exists():
         raise CheckError(f"{netlist_path} is missing; run `paperpad size --kit {kit.name}`")
+    return design, netlist_path, parameters_path
+
+
+def run_step(kit_name, build, design_path=None):
+    """Print the small step on the schematic at every corner; it gates nothing before layout."""
+    kit = kits.get(kit_name)
+    design, netlist_path, parameters_path = inputs(kit, build, design_path)
+    jobs, keys = bench_jobs(kit, design, netlist_path, build, kit.corners(), STEP, nodesets=size.read_nodesets(parameters_path))
+    texts = spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "smallstep", netlist_path))
+    print("smallstep bench on the schematic: the overshoot of a 10 mV step on the worse edge and its settling to 1%, "
+          "which gate nothing here")
+    print(format_steps(read_benches(keys, texts, STEP)))
+
+
+def run(kit_name, build, pending=PENDING, design_path=None):
+    """Judge the kit's netlist; a trial design given by path is sized under the build folder and only printed."""
+    kit = kits.get(kit_name)
+    trial = design_path is not None
+    design, netlist_path, parameters_path = inputs(kit, build, design_path)
     table = tables.load(kit)
     devices, report = size.size_devices(kit, design["intents"], table, design["form"])
 
@@ -367,7 +393,7 @@ def run(kit_name, build, pending=PENDING, design_path=None):
         # would only add to the time of a run that fails.
         print_operating_points(region, composite)
         raise CheckError("\n".join([text for _, _, text in early] + [
-            "the window sweeps and the loop, ac and smallstep benches were not run, because the operating points "
+            "the window sweeps and the loop and ac benches were not run, because the operating points "
             "at VCM already fail"]))
     windows, at_vcm, gains, loop = simulate(kit, design, netlist_path, report, build, starts)
     for corner, figures in op.items():
@@ -378,8 +404,7 @@ def run(kit_name, build, pending=PENDING, design_path=None):
           f"the stage gains at 0.1 Hz and the n2 pole")
     print(size.format_margins(at_vcm, gains, design["form"]))
     print_operating_points(region, composite)
-    print("loop, ac, op and smallstep benches on the schematic; the small step's overshoot (worse edge, 10 mV) "
-          "gates nothing here")
+    print("loop, ac and op benches on the schematic")
     print(format_benches(loop, gains))
     if trial:
         return

@@ -52,6 +52,10 @@ def do_check_design(arguments):
     check.run(arguments.kit, arguments.build, design_path=arguments.design)
 
 
+def do_check_step(arguments):
+    check.run_step(arguments.kit, arguments.build, design_path=arguments.design)
+
+
 def do_study(arguments):
     results = study.run(arguments.kit, arguments.build, study.parse_currents(arguments.currents),
                         study.parse_loads(arguments.loads))
@@ -76,6 +80,7 @@ STEPS = {
     "paper": do_paper,
     "size": do_size,
     "check-design": do_check_design,
+    "check-step": do_check_step,
     "layout": do_layout,
     "study": do_study,
     "couplings": do_couplings,
@@ -106,6 +111,8 @@ def parser():
             step.add_argument("--design", type=Path, help="a trial design file; its netlist goes under --build")
         if name == "check-design":
             step.add_argument("--design", type=Path, help="a trial design file, sized under --build and printed, not judged")
+        if name == "check-step":
+            step.add_argument("--design", type=Path, help="a trial design file, sized under --build")
         if name == "study":
             step.add_argument("--currents", default="8.5,25,50,100", help="first-stage currents a side in nA, comma-separated")
             step.add_argument("--loads", default="design,raised", help="load settings, comma-separated: design, raised")

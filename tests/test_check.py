@@ -4,6 +4,7 @@
 
 import math
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -290,13 +291,28 @@ def test_an_unsettled_small_step_reads_nan_and_any_other_missing_figure_fails():
     from paperpad import spice
     keys = [("tt", "loop"), ("tt", "smallstep")]
     texts = ["ugb_khz = 150\npm_deg = 60\n", "overshoot_up_pct = 31.0\novershoot_down_pct = 30.2\n"]
-    found = check.read_benches(keys, texts)
+    found = check.read_benches(keys, texts, {**check.BENCHES, **check.STEP})
     assert found["tt"]["ugb_khz"] == 150.0
     assert math.isnan(found["tt"]["overshoot_small_pct"]) and math.isnan(found["tt"]["settle_small_us"])
     assert check.percent(found["tt"]["overshoot_small_pct"], 10) == " unsettled"
     assert check.percent(12.34) == "    12.3"
     with pytest.raises(spice.SpiceError, match="pm_deg"):
-        check.read_benches(keys, ["ugb_khz = 150\n", texts[1]])
+        check.read_benches(keys, ["ugb_khz = 150\n", texts[1]], {**check.BENCHES, **check.STEP})
+
+
+def test_check_step_prints_each_corner_and_an_unsettled_step(tmp_path, monkeypatch, capsys):
+    from paperpad import spice
+    kit = kits.get("sky130")
+    corners = [corner.name for corner in kit.corners()]
+
+    def run_many(kit, jobs, workers=None, peaks=None, meminfo=None):
+        assert [Path(job[1]).parent.name for job in jobs] == corners and {job[2] for job in jobs} == {"smallstep"}
+        return ["overshoot_small_pct = 12.34\nsettle_small_us = 5.6\n"] * (len(jobs) - 1) + ["overshoot_up_pct = 40\n"]
+    monkeypatch.setattr(spice, "run_many", run_many)
+    check.run_step("sky130", tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[2].split() == ["tt", "12.3", "5.6"]
+    assert lines[-1].split() == ["fs_cold", "unsettled", "unsettled"]
 
 
 def test_extra_control_lines_go_before_the_one_endc(tmp_path, monkeypatch):

@@ -39,14 +39,15 @@ Each step reads only what the step before it wrote.
 | `paperpad size --kit sky130` | designs/opamp_sky130.toml, the IC tables | cells/opamp_sky130.spice, benches/kit_sky130.sp (bench parameters and nodesets) |
 | `paperpad size --kit sg13g2` | designs/opamp_sg13g2.toml, the IC tables | cells/opamp_sg13g2.spice, benches/kit_sg13g2.sp (bench parameters and nodesets) |
 | `paperpad check-design --kit KIT` | the design, cells/opamp_KIT.spice, benches/ | a report on the terminal; fails naming the device or figure and the corner |
+| `paperpad check-step --kit KIT` | the design, cells/opamp_KIT.spice, benches/ | the small step on the schematic at every corner, on the terminal |
 | `paperpad layout --kit KIT` | cells/opamp_KIT.spice (on SG13G2 also the kit's PCells, through `klayout -zz`) | build/layout/KIT/opamp.gds |
 | `paperpad study --kit KIT` | the design, the IC tables, benches/ | the first-stage current study of the plan's section 2.8 at every corner, on the terminal |
 | `paperpad couplings --kit KIT` | build/signoff/opamp_KIT/netlists/opamp.spice, or `--netlist FILE` | the capacitance from inp and inn to n1 and n2 and from out to ibias, nb and d1, on the terminal |
 | `signoff run signoff/opamp_KIT.toml` | all of the above, benches/ | build/signoff/opamp_KIT/ |
 
-`paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. It runs the schematic in unity feedback at ss_cold and writes the voltage of each named net (out, ibias, n1, n2, d1, z, xa, xb, ya, yb, nb, tail) into the kit's bench parameters as a nodeset, from vdd where the net moves by more than half of a supply step. Every bench, in check-design and in sign-off, starts its operating point there. From the nets at ss_cold, where every threshold is highest, Newton reached the operating point at all seven corners of both extracted cells, while from those at tt it fell back to gmin stepping at the cold corners. Both sign-off configurations set reltol to 1e-4, because from a nodeset Newton stops within reltol of the true point, and at the default of 1e-3 the high-impedance node d1 can start far enough off that the small step reads the drift before its edge as an edge that did not settle. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner, from VCM up and from VCM down, each sweep stopping one 10 mV step past the first point where a margin fails, and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. The sweeps run outside the kit's compatibility mode, because with the sky130 models in ngspice's hsa mode nearly every point goes through gmin stepping. On SKY130 the two points either side of each edge are then run again in hsa mode, and check-design fails where the least margin there falls on the other side of 0 or moves by more than 1 mV. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or the kit's UGB gate (120 kHz on SKY130, 225 kHz on SG13G2, where the thin-oxide first cut's extraction kept 0.45 of the schematic UGB). It also fails, naming the composite and the corner, where the lower device of a composite keeps under half of UT ln(1 + ratio) of VDS at VCM, at the ratio of the design file, since those devices sit in triode by design and the saturation test passes them. It also prints the small step's overshoot and settling at every corner, which gate nothing. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
+`paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. It runs the schematic in unity feedback at ss_cold and writes the voltage of each named net (out, ibias, n1, n2, d1, z, xa, xb, ya, yb, nb, tail) into the kit's bench parameters as a nodeset, from vdd where the net moves by more than half of a supply step. Every bench, in check-design and in sign-off, starts its operating point there. From the nets at ss_cold, where every threshold is highest, Newton reached the operating point at all seven corners of both extracted cells, while from those at tt it fell back to gmin stepping at the cold corners. Both sign-off configurations set reltol to 1e-4, because from a nodeset Newton stops within reltol of the true point, and at the default of 1e-3 the high-impedance node d1 can start far enough off that the small step reads the drift before its edge as an edge that did not settle. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner, from VCM up and from VCM down, each sweep stopping one 10 mV step past the first point where a margin fails, and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. The sweeps run outside the kit's compatibility mode, because with the sky130 models in ngspice's hsa mode nearly every point goes through gmin stepping. On SKY130 the two points either side of each edge are then run again in hsa mode, and check-design fails where the least margin there falls on the other side of 0 or moves by more than 1 mV. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or the kit's UGB gate (120 kHz on SKY130, 225 kHz on SG13G2, where the thin-oxide first cut's extraction kept 0.45 of the schematic UGB). It also fails, naming the composite and the corner, where the lower device of a composite keeps under half of UT ln(1 + ratio) of VDS at VCM, at the ratio of the design file, since those devices sit in triode by design and the saturation test passes them. The op bench runs first at every corner, and where its device regions or composites already fail the gate (and are not listed), check-design stops there and says that the sweeps and the other benches were not run, so that a planted fault does not pay for them. `paperpad check-step` (make check-step, run by CI after check-design) prints the small step's overshoot and settling on the schematic at every corner, which gate nothing before layout. It runs apart from check-design, because each design-gate fault of sign-off runs check-design twice, on a clean copy and on the planted one. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
 
-Every pool of ngspice runs (characterise, size, check-design, study) runs at most as many runs side by side as the smaller of the cores that the process may use and three quarters of MemAvailable at the pool's start over the peak resident memory of its largest run. The peak of each kind of run is a fixed part and a part for each transistor instance, measured on both kits on the committed cell and on a study point at 100 nA a side by a script that the repository does not keep, and written with the measured figures in paperpad/spice.py. On those figures a SKY130 op at 100 nA a side holds 3.2 GiB and a noise run 4.6 GiB, so a pool that holds such a noise run is held to three runs at a time on a machine of 24 GiB.
+Every pool of ngspice runs (characterise, size, check-design, check-step, study) runs at most as many runs side by side as the smaller of the cores that the process may use and three quarters of MemAvailable at the pool's start over the peak resident memory of its largest run. The peak of each kind of run is a fixed part and a part for each transistor instance, measured on both kits on the committed cell and on a study point at 100 nA a side by a script that the repository does not keep, and written with the measured figures in paperpad/spice.py. On those figures a SKY130 op at 100 nA a side holds 3.2 GiB and a noise run 4.6 GiB, so a pool that holds such a noise run is held to three runs at a time on a machine of 24 GiB.
 
 `paperpad study` sizes the design again at 8.5, 25, 50 and 100 nA a side (pair, load and tail scaled at their ICs), each with the load's lower device as designed and at ten times its IC and up to twice its length. For each point it sizes the driver's upper device, drawn in the widest finger that the tables hold (2 um), so that the lowest UGB of the seven corners lies 3% over the schematic gate (225 kHz on SG13G2, 120 kHz on SKY130): a loop run of the design's own point sets where each point starts, and three rounds of the loop bench follow. It then prints, at every corner, the noise at 1 kHz with the shares of the input pair and the load and the flicker part of each, UGB, phase margin, the loop phase at 2 and 4 times the UGB, the poles of the mirror node d1 and the tail node (gm over C at the operating point), the small step's overshoot, gain and IDD, with the driver's width and the result of every gate of check-design. All runs of a kit go into one process pool, round by round, and a point whose netlist is too large for the memory runs alone. It names the point that passes every gate, meets 200 nV/rtHz and keeps 60 degrees at every corner, or says that none does. `--currents` and `--loads` (design, raised) choose the points. It changes no design file and is not part of CI.
 
