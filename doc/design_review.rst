@@ -231,7 +231,7 @@ Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the fi
      - The overshoot row is not predicted by the margin and is not measured before layout
      - A two-pole loop at 50.0 degrees overshoots by 18.1% (damping 0.478). The schematic of 2ce8727 peaks by 1.15 dB at 62.4 to 64.3 degrees, which a two-pole loop shows near 52 degrees.
      - medium
-     - The row stays at 18%. check-design and the study print the schematic small step at every corner, and the row stands in signoff/pending until the layout meets it.
+     - The row stays at 18%. check-design and the study print the schematic small step at every corner, and the row stands in signoff/pending until the layout meets it. Since commit 80de34e the small step runs in ``make check-step``, so that the design-gate faults of sign-off do not run it, and CI leaves it out for its time, since sign-off judges the small step on the extracted netlist at every corner (CI times, section 1).
      - check-design's table of the small step in the .ci/run at d9022a0 (12.6% to 13.5% on the SG13G2 schematic, 6.5% to 9.4% on SKY130); the study's tables. The SG13G2 row stood in signoff/pending until the design of 370d3d7 met it (12.4% to 15.9%, SG13G2 op-amp, section 8).
    * - DR-29
      - The routing rule leaves out the ibias to out loop, and an overshoot read against the end of a ringing window can read anywhere from 0 to twice the ring

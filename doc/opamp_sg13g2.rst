@@ -208,7 +208,7 @@ The same rules took the 8.5 nA design from the 53.8 to 56.4 degrees of its sign-
 6. Loop bench and composites on the schematic
 =============================================
 
-The loop, ac, op and smallstep benches ran on the schematic at the seven corners in ``paperpad check-design --kit sg13g2`` at commit 36df7fc. The table gives their figures with the n2 pole over the UGB and the 10 mV step's overshoot and settling to 1%, which gate nothing there.
+The loop, ac, op and smallstep benches ran on the schematic at the seven corners in ``paperpad check-design --kit sg13g2`` at commit 36df7fc. The table gives their figures with the n2 pole over the UGB and the 10 mV step's overshoot and settling to 1%, which gate nothing there. At commit 80de34e the small step moved to ``paperpad check-step --kit sg13g2``, which printed the same figures on the same netlist.
 
 =======  =======  ======  =======  ======  =======  =======  =========
 Corner   UGB kHz  PM deg  Gain dB  IDD uA  p2/UGB   Step %   Settle us
@@ -298,7 +298,7 @@ mn2_load_min_width        MP2, MP4 to one 0.3 um finger   gain 100.6 to 103.9   
 tail_mirror_doubled       MP6 at half its fingers         IDD 24.7 to 26.3            yes
 ========================  ==============================  ==========================  ======
 
-Gains are in dB and supply currents in uA. The cut of the input composite takes its ratio drawn from 10 to about 0.1 and the gain under 80 dB at two corners, 78.3 dB at ss_cold, so sign-off catches it, where the 8.5 nA design held 82.1 to 86.3 dB. The entry mn2_weak_inversion_gate plants the same patch and runs ``make check-design KITS=sg13g2``, which must print the composite check's message for the input composite. MN1 and MN3 keep 2.1 to 3.2 mV against half of UT ln(11), 24.1 to 37.0 mV, at every corner, so the message is printed 14 times and the entry is caught. The same run also fails on the window at five corners (the tail MN5 leaves saturation at VCM at ss_cold), on A1 at 38.7 to 42.5 dB at every corner, on the UGB gate at the three hot corners (190.2 to 195.0 kHz) and on MN2 and MN4 running at IC 1.03 to 1.24 against 0.01 asked, so the design gate would stop this cut without the composite check; the entry shows that the composite check names it as well. The cut of the load composite leaves 100.6 to 103.9 dB, which cannot fail the row, so it stands in signoff/pending as a listed miss with these figures. The design is not made weaker to catch it.
+Gains are in dB and supply currents in uA. The cut of the input composite takes its ratio drawn from 10 to about 0.1 and the gain under 80 dB at two corners, 78.3 dB at ss_cold, so sign-off catches it, where the 8.5 nA design held 82.1 to 86.3 dB. The entry mn2_weak_inversion_gate plants the same patch and runs ``make check-design KITS=sg13g2``, which must print the composite check's message for the input composite. MN1 and MN3 keep 2.1 to 3.2 mV against half of UT ln(11), 24.1 to 37.0 mV, at every corner, so the message is printed 14 times and the entry is caught. The same run also fails on the window at five corners (the tail MN5 leaves saturation at VCM at ss_cold), on A1 at 38.7 to 42.5 dB at every corner, on the UGB gate at the three hot corners (190.2 to 195.0 kHz) and on MN2 and MN4 running at IC 1.03 to 1.24 against 0.01 asked, so the design gate would stop this cut without the composite check; the entry shows that the composite check names it as well. Since commit 37c879d check-design stops after the op bench where the regions or composites already fail, so the run of the entry now prints the region and composite failures and says that the sweeps and the other benches were not run. The cut of the load composite leaves 100.6 to 103.9 dB, which cannot fail the row, so it stands in signoff/pending as a listed miss with these figures. The design is not made weaker to catch it.
 
 10. Step bench
 ==============

@@ -45,7 +45,7 @@ Each step reads only what the step before it wrote.
 | `paperpad couplings --kit KIT` | build/signoff/opamp_KIT/netlists/opamp.spice, or `--netlist FILE` | the capacitance from inp and inn to n1 and n2 and from out to ibias, nb and d1, on the terminal |
 | `signoff run signoff/opamp_KIT.toml` | all of the above, benches/ | build/signoff/opamp_KIT/ |
 
-`paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. It runs the schematic in unity feedback at ss_cold and writes the voltage of each named net (out, ibias, n1, n2, d1, z, xa, xb, ya, yb, nb, tail) into the kit's bench parameters as a nodeset, from vdd where the net moves by more than half of a supply step. Every bench, in check-design and in sign-off, starts its operating point there. From the nets at ss_cold, where every threshold is highest, Newton reached the operating point at all seven corners of both extracted cells, while from those at tt it fell back to gmin stepping at the cold corners. Both sign-off configurations set reltol to 1e-4, because from a nodeset Newton stops within reltol of the true point, and at the default of 1e-3 the high-impedance node d1 can start far enough off that the small step reads the drift before its edge as an edge that did not settle. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner, from VCM up and from VCM down, each sweep stopping one 10 mV step past the first point where a margin fails, and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. The sweeps run outside the kit's compatibility mode, because with the sky130 models in ngspice's hsa mode nearly every point goes through gmin stepping. On SKY130 the two points either side of each edge are then run again in hsa mode, and check-design fails where the least margin there falls on the other side of 0 or moves by more than 1 mV. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or the kit's UGB gate (120 kHz on SKY130, 225 kHz on SG13G2, where the thin-oxide first cut's extraction kept 0.45 of the schematic UGB). It also fails, naming the composite and the corner, where the lower device of a composite keeps under half of UT ln(1 + ratio) of VDS at VCM, at the ratio of the design file, since those devices sit in triode by design and the saturation test passes them. The op bench runs first at every corner, and where its device regions or composites already fail the gate (and are not listed), check-design stops there and says that the sweeps and the other benches were not run, so that a planted fault does not pay for them. `paperpad check-step` (make check-step, run by CI after check-design) prints the small step's overshoot and settling on the schematic at every corner, which gate nothing before layout. It runs apart from check-design, because each design-gate fault of sign-off runs check-design twice, on a clean copy and on the planted one. An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
+`paperpad size` never stops on a design figure, so that a planted sizing fault always reaches sign-off. It runs the schematic in unity feedback at ss_cold and writes the voltage of each named net (out, ibias, n1, n2, d1, z, xa, xb, ya, yb, nb, tail) into the kit's bench parameters as a nodeset, from vdd where the net moves by more than half of a supply step. Every bench, in check-design and in sign-off, starts its operating point there. From the nets at ss_cold, where every threshold is highest, Newton reached the operating point at all seven corners of both extracted cells, while from those at tt it fell back to gmin stepping at the cold corners. Both sign-off configurations set reltol to 1e-4, because from a nodeset Newton stops within reltol of the true point, and at the default of 1e-3 the high-impedance node d1 can start far enough off that the small step reads the drift before its edge as an edge that did not settle. `paperpad check-design` (make check-design, run by CI on both kits) is the gate before layout. It sweeps the input common mode in unity feedback at every corner, from VCM up and from VCM down, each sweep stopping one 10 mV step past the first point where a margin fails, and fails, naming the corner, where VCM lies less than 50 mV inside the window in which every current source and every upper composite device stays saturated. The sweeps run outside the kit's compatibility mode, because with the sky130 models in ngspice's hsa mode nearly every point goes through gmin stepping. On SKY130 the two points either side of each edge are then run again in hsa mode, and check-design fails where the least margin there falls on the other side of 0 or moves by more than 1 mV. It also fails where a device leaves saturation at VCM, where A1 falls under 50 dB, where a device runs at an IC more than three times off the one asked, or where the loop bench on the schematic gives under 55 degrees or the kit's UGB gate (120 kHz on SKY130, 225 kHz on SG13G2, where the thin-oxide first cut's extraction kept 0.45 of the schematic UGB). It also fails, naming the composite and the corner, where the lower device of a composite keeps under half of UT ln(1 + ratio) of VDS at VCM, at the ratio of the design file, since those devices sit in triode by design and the saturation test passes them. The op bench runs first at every corner, and where its device regions or composites already fail the gate (and are not listed), check-design stops there and says that the sweeps and the other benches were not run, so that a planted fault does not pay for them. `paperpad check-step` (make check-step) prints the small step's overshoot and settling on the schematic at every corner, which gate nothing before layout. It runs apart from check-design, because each design-gate fault of sign-off runs check-design twice, on a clean copy and on the planted one, and CI does not run it, because sign-off's overshoot_small row judges the small step on the extracted netlist at every corner and the two-core run has no time for it (CI times, section 1). An item that stands in signoff/pending as paperpad:check-design:KIT:ITEM is printed as listed, and a listed item that passes fails the run.
 
 Every pool of ngspice runs (characterise, size, check-design, check-step, study) runs at most as many runs side by side as the smaller of the cores that the process may use and three quarters of MemAvailable at the pool's start over the peak resident memory of its largest run. The peak of each kind of run is a fixed part and a part for each transistor instance, measured on both kits on the committed cell and on a study point at 100 nA a side by a script that the repository does not keep, and written with the measured figures in paperpad/spice.py. On those figures a SKY130 op at 100 nA a side holds 3.2 GiB and a noise run 4.6 GiB, so a pool that holds such a noise run is held to three runs at a time on a machine of 24 GiB.
 
