@@ -5,28 +5,34 @@ paperpad CI times
 1. Steps
 ========
 
-The times below are those of one run of .ci/run on a clean clone at commit 87cc465, with an empty HOME, held to two cores by ``taskset -c 0,1`` on an 8-core machine, and timed by ``/usr/bin/time -v``. No other run of the project used the remaining six cores, and every apt package was already on the machine. Both kits are built, both go through the design gate, and both sign-off runs go side by side, each with nine benches (the small step among them) and five faults, followed by ``make couplings``.
+The times below are those of one run of .ci/run on a clean clone at commit 9ecf5e1, with an empty HOME, held to two cores by ``taskset -c 0,1`` on an 8-core machine, and timed by ``/usr/bin/time -v``. No other run of the project used the remaining six cores, and every apt package was already on the machine. Both kits are built, both go through the design gate, and both sign-off runs go side by side, each with nine benches (the small step among them) and six faults, followed by ``make couplings``. The sixth fault of each kit plants the cut of the input composite's upper devices and runs ``make check-design`` for its kit, which sign-off runs twice, once on a clean copy, where it must pass, and once on the planted one.
 
-The run took 20 min 13 s of wall time, 2189 s of user time and 68 s of system time, and passed. .ci/host_speed.py printed a median of 0.66 s before the tests and 0.76 s after the last step. Scaled to the 1.27 s host by the faster of the two medians, the run takes 38 min 53 s against the 50 minutes that the budget allows, and 33 min 46 s by the slower. The table gives each step against its budget line, scaled by the faster median.
+The run took 25 min 01 s of wall time, 2700 s of user time and 92 s of system time, and passed. .ci/host_speed.py printed a median of 1.42 s before the tests (1.40 to 1.46 s over its five runs) and 0.78 s after the last step (0.72 to 0.89 s), so the host ran slower than in the runs of section 2 (0.65 to 0.71 s), and slowest at the start. Scaled to the 1.27 s host by the faster of the two medians, the run takes 40 min 44 s against the 50 minutes that the budget allows, and 48 min 53 s if scaled by the 0.65 s of the quietest run below. The table gives each step against its budget line, scaled by the faster median.
 
 ==============================  ===========  ===========  ==========
 Step                            Time         Scaled       Budget
 ==============================  ===========  ===========  ==========
-install (virtual environment)   0 min 25 s   0 min 48 s   2 min
-make test                       3 min 58 s   7 min 38 s   6 min
-build views, both kits          0 min 26 s   0 min 50 s   1 min
-check-design, both kits         5 min 48 s   11 min 10 s  14 min
-signoff, both kits together     9 min 26 s   18 min 09 s  27 min
-host speed, couplings, pending  0 min 10 s   0 min 19 s   none set
-whole run                       20 min 13 s  38 min 53 s  50 min
+install (virtual environment)   0 min 38 s   1 min 01 s   2 min
+make test                       4 min 24 s   7 min 09 s   6 min
+build views, both kits          0 min 32 s   0 min 52 s   1 min
+check-design, both kits         3 min 28 s   5 min 38 s   14 min
+signoff, both kits together     15 min 46 s  25 min 40 s  27 min
+host speed, couplings, pending  0 min 13 s   0 min 21 s   none set
+whole run                       25 min 01 s  40 min 44 s  50 min
 ==============================  ===========  ===========  ==========
 
-``make test`` is over its line by 1 min 38 s scaled. Two pytest workers share the two cores, and 400 tests ran. The comparison of the operating point with and without the nodesets at every corner of both kits (section 5) adds 28 ngspice runs to them. Every other step is inside its line. In sign-off the SG13G2 spec check took 417 s and its faults 148 s, and the SKY130 spec check 116 s and its faults 73 s.
+``make test`` is over its line by 1 min 09 s scaled, with 420 tests on two workers. Every other step is inside its line. In sign-off the SG13G2 spec check took 672 s and its faults 272 s, and the SKY130 spec check 120 s and its faults 392 s, of which the design-gate fault took the most: its clean run of check-design is the whole gate, and the planted run stops after the op bench.
 
-Two earlier runs of this change are kept for their steps. At commit 543e533, with the nodesets taken at tt and check-design's runs in four pools, the same two-core run took 30 min 49 s (3248 s of user time) with medians of 0.74 s and 0.82 s: 4 min 15 s of tests, 11 min 10 s of the design gate and 14 min 14 s of sign-off, in which the SG13G2 spec check took 542 s. At commit b17222d, with one pool in check-design, it took 26 min 57 s (2914 s of user time) with medians of 0.78 s and 0.64 s: 4 min 01 s of tests, 7 min 08 s of the design gate and 14 min 44 s of sign-off, in which the SG13G2 spec check took 583 s. Scaled by the faster median, that run came to 53 min 28 s. Both ran while other runs of the project used four of the remaining cores during their sign-off, and both passed.
+Three earlier runs of this change, each the same two-core run on a clean clone with an empty HOME, show where the design-gate faults first took the run past its budget. Each passed.
+
+- At commit 0175bfa, with the gate faults added and check-design whole on both copies, the run took 32 min 45 s (3695 s of user time) at medians of 0.65 s before and after, 63 min 59 s scaled: 4 min 02 s of tests, 5 min 19 s of the design gate and 22 min 28 s of sign-off, in which the SKY130 faults took 706 s, the SG13G2 spec check 812 s and its faults 534 s.
+- At commit 37c879d, where check-design stops after the op bench once that already fails, the run took 29 min 45 s (3310 s of user time) at medians of 1.44 s before and 0.65 s after, 58 min 06 s scaled by the faster: 4 min 00 s of tests, 6 min 18 s of the design gate and 18 min 08 s of sign-off.
+- At commit 80de34e, with the small step moved from check-design to ``make check-step`` and run by CI as a step of its own, the run took 30 min 35 s (3332 s of user time) at medians of 0.71 s before and after, 54 min 42 s scaled: 3 min 58 s of tests, 3 min 39 s of the design gate, 3 min 01 s of the small step and 18 min 48 s of sign-off. On SG13G2 the small step of the schematic took 274 s of CPU and the rest of the gate 240 s, in ``paperpad check-step`` and ``paperpad check-design`` on all eight cores at that commit. CI then left the small step out (commit 9ecf5e1), because the overshoot_small row of sign-off judges it on the extracted netlist at every corner.
 
 2. Earlier runs
 ===============
+
+At commit 87cc465, before the design-gate faults, the same two-core run took 20 min 13 s of wall time, 2189 s of user time and 68 s of system time, and passed, with medians of 0.66 s before the tests and 0.76 s after the last step, 38 min 53 s scaled by the faster median: 0 min 25 s to install, 3 min 58 s of tests, 0 min 26 s of views, 5 min 48 s of the design gate, 9 min 26 s of sign-off and 0 min 10 s for the rest. In its sign-off the SG13G2 spec check took 417 s and its faults 148 s, and the SKY130 spec check 116 s and its faults 73 s. Two runs before it, at commit 543e533, with the nodesets taken at tt and check-design's runs in four pools, took 30 min 49 s (3248 s of user time) with medians of 0.74 s and 0.82 s: 4 min 15 s of tests, 11 min 10 s of the design gate and 14 min 14 s of sign-off, in which the SG13G2 spec check took 542 s. At commit b17222d, with one pool in check-design, it took 26 min 57 s (2914 s of user time) with medians of 0.78 s and 0.64 s: 4 min 01 s of tests, 7 min 08 s of the design gate and 14 min 44 s of sign-off, in which the SG13G2 spec check took 583 s. Scaled by the faster median, that run came to 53 min 28 s. Both ran while other runs of the project used four of the remaining cores during their sign-off, and both passed.
 
 At commit 67a035d, with the SG13G2 design at 25 nA a side and 1233 transistor instances, the same two-core run took 33 min 31 s: 0 min 24 s to install, 5 min 06 s of tests, 0 min 06 s of views, 13 min 33 s of the design gate and 14 min 21 s of sign-off. Its SG13G2 spec check took 680 s, against 175 s for SKY130. The host's speed was not measured then. On a slower host the run of 2b012af took 66 min 18 s on two cores: 9 min 35 s of tests, 25 min 01 s of the design gate and 30 min 42 s of sign-off.
 
@@ -42,7 +48,7 @@ The kit's PCell library writes some of its modules to files of fixed names in th
 4. Window sweeps
 ================
 
-Each corner's common-mode window is swept up and down from VCM and stops one 10 mV step past the first point where a margin fails. The sweeps run outside ngspice's hsa mode, and on SKY130 the two points either side of each edge are run again in hsa mode. Before this change one sweep ran from the supply down to 0 V, in hsa mode on SKY130. Every edge of both kits at the seven corners is where it was. The times below run from the writing of each corner's deck to the writing of its log, in the run folders of ``paperpad check-design --kit KIT``. Those of commit 2b012af come from a run held to two cores by ``taskset -c 4,5`` while other runs of the project used four of the other cores, and those of commit 87cc465 from the design gate of the two-core .ci/run of section 1.
+Each corner's common-mode window is swept up and down from VCM and stops one 10 mV step past the first point where a margin fails. The sweeps run outside ngspice's hsa mode, and on SKY130 the two points either side of each edge are run again in hsa mode. Before this change one sweep ran from the supply down to 0 V, in hsa mode on SKY130. Every edge of both kits at the seven corners is where it was. The times below run from the writing of each corner's deck to the writing of its log, in the run folders of ``paperpad check-design --kit KIT``. Those of commit 2b012af come from a run held to two cores by ``taskset -c 4,5`` while other runs of the project used four of the other cores, and those of commit 87cc465 from the design gate of the two-core .ci/run of section 2.
 
 The first table gives SKY130, whose window runs from 0.10 to 0.15 V up to 0.52 to 0.93 V.
 
@@ -81,7 +87,7 @@ With a sweep from VCM the first point of each side is an operating point from th
 
 ``paperpad size`` runs the schematic at ss_cold and writes the voltage of every named net (out, ibias, n1, n2, d1, z, xa, xb, ya, yb, nb, tail) into the kit's bench parameters as a nodeset, and every bench of check-design and sign-off starts its operating point there. The nets are taken at ss_cold, because from there Newton reached the operating point at all seven corners of both extracted cells, while from the nets at tt it fell back to gmin stepping at ss_cold and fs_cold on SG13G2 and at ss_cold, ff_cold and fs_cold on SKY130. In the logs of the sign-off benches of the .ci/run at 543e533, which took the nodesets at tt, all 11 operating points at each of those corners went through gmin stepping, and in those of 87cc465 none did at any corner. From a nodeset Newton stops within reltol of the true point. At the default reltol of 1e-3, in a trial run of check-design during this change that no commit records, the SG13G2 schematic started the small step at ss_hot and ff_hot with d1 off its true point, and the step read the drift before its first edge as an edge that did not settle. Both sign-off configurations therefore set reltol to 1e-4, and the SG13G2 one drops noopiter, which goes straight to gmin stepping and ignores a nodeset.
 
-The table gives the worst figure of each row over the seven corners, as ``signoff run`` printed it for commit 2b012af (noopiter on SG13G2, no nodeset, the default reltol) and for commit 87cc465 (the .ci/run of section 1).
+The table gives the worst figure of each row over the seven corners, as ``signoff run`` printed it for commit 2b012af (noopiter on SG13G2, no nodeset, the default reltol) and for commit 87cc465 (the .ci/run of section 2).
 
 ======================  ===========  ===========  ===========  ===========
 Row                     SKY130       SKY130       SG13G2       SG13G2

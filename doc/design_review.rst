@@ -214,7 +214,7 @@ Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the fi
      - One corner of the step bench took 188 s on one core on the SG13G2 extraction, so seven corners add about 22 core-minutes.
      - high
      - The row reads the small step, whose edges have 32 us each; the step bench has no row, so sign-off does not run it, and it runs for the reports outside CI. The budget gets a measured line.
-     - ``signoff sim`` of the small step at the seven corners took 3 min 49 s of CPU on the SG13G2 extraction of 2e5b242 and 31 s on SKY130. The two-core run with the row: CI times, section 1.
+     - ``signoff sim`` of the small step at the seven corners took 3 min 49 s of CPU on the SG13G2 extraction of 2e5b242 and 31 s on SKY130. The two-core runs with the row: CI times, sections 1 and 2.
    * - DR-26
      - The signed-off SG13G2 design fails the 225 kHz gate, and so does every probe of the study
      - The signed-off design has 128.6 to 192.3 kHz on the schematic; the 50 nA probe keeps 52.7 degrees and the 100 nA probe 40.6 to 43.2 degrees against the 55 degree gate.
@@ -266,7 +266,7 @@ Runs on clean clones of 2b012af came first: .ci/run took 40 min 11 s on eight co
      - The same 20 million additions took 1.39 s in a function and 4.22 s at module level, 2.73 to 4.80 s on one pinned core within a minute, and 9.7 to 19.7 s on two cores shared with the run. A 66 min run read against a loop of 7.5 s normalises to 44 min.
      - high
      - .ci/host_speed.py, the loop in a function, run by the project's interpreter five times on one pinned core, prints the median. .ci/run runs it alone before the tests and after the last step. Each two-core run is recorded with its wall, user and system time and both medians.
-     - CI times, section 1: the two-core run at 87cc465, 20 min 13 s with medians of 0.66 s and 0.76 s, 38 min 53 s scaled by the faster.
+     - CI times, sections 1 and 2: the two-core run at 87cc465, 20 min 13 s with medians of 0.66 s and 0.76 s, 38 min 53 s scaled by the faster, and at 9ecf5e1, with the design-gate faults, 25 min 01 s with medians of 1.42 s and 0.78 s, 40 min 44 s scaled by the faster.
    * - DR-34
      - The memory bound allows the run that ran out of memory
      - Eight SKY130 runs of about 3 GB at 100 nA ran out of a machine of 24 GB available, and a bound of 24 GB over 3 GB allows eight again. One pool holds every point of a kit, so a count set from the 0.4 GB of an 8.5 nA run would allow 60.
