@@ -239,7 +239,7 @@ The input composite keeps 0.85 to 0.86 of UT ln(11), the load 1.03 to 1.11 of UT
 7. Layout and couplings
 =======================
 
-The layout is drawn by ``paperpad layout --kit sg13g2`` from the netlist, with the placement and router shared with SKY130 and the kit's nmosHV, pmosHV, nmos and pmos PCells. Each group sits in its own tap ring, and each thick-oxide group under one ThickGateOx marker that stops 0.27 um (TGO.b) inside its ring. ``paperpad layout --kit sg13g2`` at commit 36df7fc draws it 51.25 um by 339.28 um (17388 um2), and the area stretch row of ``signoff run`` at the same commit reads 17388.1 um2 against 20000 um2. At commit 370d3d7, with the same layout, the extraction carried 2689 fF of wiring capacitance.
+The layout is drawn by ``paperpad layout --kit sg13g2`` from the netlist, with the placement and router shared with SKY130 and the kit's nmosHV, pmosHV, nmos and pmos PCells. Each group sits in its own tap ring, and each thick-oxide group under one ThickGateOx marker that stops 0.27 um (TGO.b) inside its ring. ``paperpad layout --kit sg13g2`` at commit 36df7fc draws it 51.25 um by 339.28 um (17388 um2), and the area stretch row of ``signoff run`` at the same commit reads 17388.1 um2 against 20000 um2.
 
 Two rules of paperpad/layout/sg13g2.py set the routing. The pairs of nets in APART get no neighbouring tracks, buses or trunks: n1 with n2, n1 and n2 with inp, inn, ibias and out, and out with ibias and the mirror gate nets d1 and nb (plan, section 7). A device whose gate and drain form such a pair takes its drain on the bus away from its gate bar. The nets in QUIET, the inner nodes xa, xb, ya and yb of the input and load composites, lie beside no gate bar, which outranks the pairs. So MN1 and MN3 face the tail with their bars, and MN4 faces n1 with its bar, not xb (section 5.1). ``test_sg13g2_nets_kept_apart_are_never_on_neighbouring_tracks`` checks the router's tracks for every pair and the buses of MN2, MN3, MN4, MP8 and MP10.
 
