@@ -51,7 +51,7 @@ def region_deck(kit, design, netlist_path, corner, devices, nodesets=()):
                       f".param vdd={corner.vdd}", *nodesets, f"vdd vdd 0 {corner.vdd}",
                       f"iref ibias 0 {design['iref']}", f"vp inp 0 {design['vcm']}",
                       f"xdut inp out out ibias vdd 0 {design['cell']}", ".control", "op",
-                      *current_lines(kit, design, devices), *composite_lines(design["form"]), ".endc", ".end", ""])
+                      *op_lines(kit, design, devices), ".endc", ".end", ""])
 
 
 def simulated_inversion(sized, unit_current, i0):
@@ -105,6 +105,12 @@ def composite_lines(form):
         lines.append(f"let vds_{lower.lower()} = {size.net_vector(high)} - {size.net_vector(low)}")
         names.append(f"vds_{lower.lower()}")
     return [*lines, f"print {' '.join(names)}"]
+
+
+def op_lines(kit, design, devices):
+    """Control lines after an operating point: the drain current of each device's first unit and the
+    VDS of each composite's lower device, as the op bench of check-design and the study's region deck print them."""
+    return [*current_lines(kit, design, devices), *composite_lines(design["form"])]
 
 
 def read_composites(kit, corners, texts, report, form):
@@ -200,7 +206,7 @@ def operating_points(kit, design, netlist_path, devices, report, build, nodesets
     corners = kit.corners()
     figures = {"op": BENCHES["op"]}
     jobs, keys = bench_jobs(kit, design, netlist_path, build, corners, figures,
-                            {"op": [*current_lines(kit, design, devices), *composite_lines(design["form"])]}, nodesets)
+                            {"op": op_lines(kit, design, devices)}, nodesets)
     texts = spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "op", netlist_path))
     return (read_regions(corners, texts, devices, report), read_composites(kit, corners, texts, report, design["form"]),
             read_benches(keys, texts, figures))

@@ -124,8 +124,9 @@ def test_composite_vds_of_the_design_against_an_operating_point(tmp_path, kit_na
     devices, report = size.size_devices(kit, design["intents"], tables.load(kit), design["form"])
     corner = kit.corner("tt")
     starts = size.read_nodesets(kits.ROOT / "benches" / f"kit_{kit_name}.sp")
-    deck = check.region_deck(kit, design, kits.ROOT / "cells" / f"opamp_{kit_name}.spice", corner, devices, starts)
-    found = check.read_composites(kit, [corner], [spice.run(kit, deck, tmp_path, "regions")], report, design["form"])
+    deck = check.bench_deck(kit, design, kits.ROOT / "cells" / f"opamp_{kit_name}.spice", corner, "op",
+                            check.op_lines(kit, design, devices), starts)
+    found = check.read_composites(kit, [corner], [spice.run(kit, deck, tmp_path, "op")], report, design["form"])
     lower = "MN1"    # the SG13G2 input composite's and the SKY130 load composite's lower device
     _, upper, ratio, vds, design_vds = found["tt"][lower]
     drawn = {row[0]: row[8] for row in report}
