@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import pickle
 import sys
 from pathlib import Path
 
@@ -57,12 +58,17 @@ def do_check_step(arguments):
 
 
 def do_study(arguments):
-    results = study.run(arguments.kit, arguments.build, study.parse_currents(arguments.currents),
-                        study.parse_loads(arguments.loads))
-    print(f"first-stage current a side and load, with the driver's upper device sized to "
+    currents = study.parse_currents(arguments.currents) if arguments.currents else None
+    found = study.run(arguments.kit, arguments.build, currents)
+    with open(arguments.build / "study" / arguments.kit / "round.pickle", "wb") as stream:
+        pickle.dump(found, stream)
+    if found.loads:
+        print(study.format_loads(found.loads))
+    print(f"second round: first-stage current a side and second axis, with the driver's upper device sized to "
           f"{check.UGB_LEAST_KHZ[arguments.kit]:g} kHz, against the figures of the schematic at every corner")
-    print(study.format_results(results))
-    print(study.format_pick(results, arguments.kit))
+    print(study.format_results(found.results, arguments.kit))
+    print(found.follower)
+    print(study.format_pick(found.results, arguments.kit))
 
 
 def do_couplings(arguments):
@@ -114,8 +120,8 @@ def parser():
         if name == "check-step":
             step.add_argument("--design", type=Path, help="a trial design file, sized under --build")
         if name == "study":
-            step.add_argument("--currents", default="8.5,25,50,100", help="first-stage currents a side in nA, comma-separated")
-            step.add_argument("--loads", default="design,raised", help="load settings, comma-separated: design, raised")
+            step.add_argument("--currents", help="first-stage currents a side in nA, comma-separated "
+                                                 "(default: the kit's three of the second round)")
     return top
 
 

@@ -8,6 +8,7 @@ import re
 from pathlib import Path
 
 from . import check, kits, netlist, size, spice, tables
+from .layout import place
 
 # form: the input lower and upper device, the load lower and upper device, and the tail
 FIRST_STAGE = {
@@ -25,17 +26,47 @@ DRIVER = {
 # extracted to schematic UGB of 1.16 to 1.27, not the first cut's 0.45, and the gate stays.
 AIM = 1.03
 ROUNDS = 3
-RATIO_RANGE = (1.0, 4000.0)
+SLOWEST = 3
+RATIO_RANGE = (1.0, 20000.0)
 
-# The load axis: the load's lower device at the design's IC, and at LOAD_IC_FACTOR times it
-# at twice its length (or the longest that the tables hold), which lowers the load's gm
-# against the pair's and keeps most of the gate area.
-LOAD_IC_FACTOR = 10.0
-LOADS = ("design", "raised")
+# Second round: first-stage currents a side in nA, and the second axis of each kit. SG13G2
+# moves the input composite's lower device, SKY130 the load composite's lower device, whose
+# raised IC is the highest of LOAD_FACTORS that keeps A1 and the window at every corner. The
+# search runs at the lowest current only, because at fixed ICs every VGS and gm over gds stays
+# where it is as the widths scale, and each point is judged on every gate again.
+ROUND = {
+    "sg13g2": {"currents": (55.0, 75.0, 100.0), "inputs": (0.05, 0.1), "loads": ("design",)},
+    "sky130": {"currents": (50.0, 100.0, 150.0), "inputs": (None,), "loads": ("design", "highest")},
+}
+LOAD_FACTORS = (2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0, 256.0)
+
+# form: the source follower and its current source
+FOLLOWER = {
+    "nmos-input": ("MP9", "MP10"),
+    "pmos-input": ("MN9", "MN10"),
+}
+SUPPLY_GOAL_UA = 15.0
+FOLLOWER_STEP_NA = 100.0
 
 # The pick of plan section 2.8
 NOISE_ROW_NV = 200.0
 PM_PICK_DEG = 60.0
+
+# Extraction allowances from the last extraction of each kit. On SG13G2 the loop runs again
+# with every instance at pre_layout=0 and must keep PRE_LAYOUT_LEAST_DEG. On SKY130 the
+# schematic margin must exceed 50 degrees by the extraction's loss plus MARGIN_SPARE_DEG.
+# On both the schematic small step must stay under STEP_ROW_PCT less the extraction's rise.
+# SG13G2: 10.4% on the schematic, 15.9% extracted (SG13G2 op-amp, sections 6 and 8).
+# SKY130: 1.1 degrees lost, 9.4% to 15.3% (SKY130 op-amp, section 9).
+PM_ROW_DEG = 50.0
+PRE_LAYOUT_LEAST_DEG = 50.0
+MARGIN_SPARE_DEG = 5.0
+STEP_ROW_PCT = 18.0
+ALLOWANCES = {
+    #          margin lost  step rise
+    "sg13g2": (None,        5.5),
+    "sky130": (1.1,         5.9),
+}
 
 FLICKER = {"flicker", "1overf"}
 LOOP_PHASES = ["let f_2x = 2000 * ugb_khz", "let f_4x = 4000 * ugb_khz",
@@ -52,6 +83,9 @@ PARAMETERS = {
 }
 KEYS = tuple(PARAMETERS["sky130"])
 
+# An ngspice run that the kernel stops for memory ends on SIGKILL
+MEMORY_EXIT = "exit code -9"
+
 
 class StudyError(Exception):
     pass
@@ -64,11 +98,20 @@ class StudyError(Exception):
 @dataclasses.dataclass(frozen=True)
 class Point:
     current_na: float
-    load: str
+    input_ic: float = None
+    load_factor: float = 1.0
+    follower_na: float = None
 
     @property
     def name(self):
-        return f"{self.current_na:g}nA_{self.load}"
+        parts = [f"{self.current_na:g}nA"]
+        if self.input_ic is not None:
+            parts.append(f"in{self.input_ic:g}")
+        if self.load_factor != 1.0:
+            parts.append(f"load{self.load_factor:g}x")
+        if self.follower_na is not None:
+            parts.append(f"follower{self.follower_na / 1000:g}uA")
+        return "_".join(parts)
 
 
 def scaled(intents, form, current):
@@ -88,15 +131,53 @@ def scaled(intents, form, current):
     return found
 
 
-def raised_load(intents, form, longest):
-    """The load composite with its lower device at LOAD_IC_FACTOR times its IC and twice its length,
-    or `longest` where that is shorter; the upper device keeps its ratio and length."""
+def raised_load(intents, form, factor):
+    """The load composite with both devices at `factor` times their IC, lengths and ratio kept."""
+    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 0):
+        raise StudyError(f"a load IC factor must be a positive number, not {factor!r}")
     *_, lower, upper = FIRST_STAGE[form][0]
     found = dict(intents)
-    found[lower] = dataclasses.replace(intents[lower], ic=intents[lower].ic * LOAD_IC_FACTOR,
-                                       length=min(2 * intents[lower].length, longest))
-    found[upper] = dataclasses.replace(intents[upper], ic=intents[upper].ic * LOAD_IC_FACTOR)
+    for name in (lower, upper):
+        found[name] = dataclasses.replace(intents[name], ic=intents[name].ic * factor)
     return found
+
+
+def with_input_ic(intents, form, inversion):
+    """The input composite with its lower device at IC `inversion` and the upper device at the same ratio."""
+    if not (isinstance(inversion, (int, float)) and math.isfinite(inversion) and inversion > 0):
+        raise StudyError(f"an input IC must be a positive number, not {inversion!r}")
+    lower, upper = FIRST_STAGE[form][0][:2]
+    ratio = intents[lower].ic / intents[upper].ic
+    found = dict(intents)
+    found[lower] = dataclasses.replace(intents[lower], ic=inversion)
+    found[upper] = dataclasses.replace(intents[upper], ic=inversion / ratio)
+    return found
+
+
+def with_follower(intents, form, current):
+    """The follower and its current source at `current` amperes."""
+    if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
+        raise StudyError(f"a follower current must be a positive number of amperes, not {current!r}")
+    found = dict(intents)
+    for name in FOLLOWER[form]:
+        found[name] = dataclasses.replace(intents[name], current=current)
+    return found
+
+
+def raised_follower_na(intents, form, idd_ua):
+    """The follower current in nA that takes the worst supply current to SUPPLY_GOAL_UA, from the
+    point's IDD at each corner: the rise at tt is scaled by tt's IDD over the worst, because every
+    branch follows the one reference, and rounded down to FOLLOWER_STEP_NA."""
+    if "tt" not in idd_ua:
+        raise StudyError("the supply current at tt is missing")
+    worst_ua = max(idd_ua.values())
+    if not (worst_ua > 0 and idd_ua["tt"] > 0):
+        raise StudyError(f"a supply current must be positive, not {worst_ua!r} and {idd_ua['tt']!r}")
+    if worst_ua >= SUPPLY_GOAL_UA:
+        raise StudyError(f"the supply current is {worst_ua:.2f} uA at worst, with no room under {SUPPLY_GOAL_UA:g} uA")
+    present = intents[FOLLOWER[form][0]].current * 1e9
+    rise = (SUPPLY_GOAL_UA - worst_ua) * idd_ua["tt"] / worst_ua * 1000
+    return present + math.floor(rise / FOLLOWER_STEP_NA) * FOLLOWER_STEP_NA
 
 
 def driver_ratio(intents, form):
@@ -135,14 +216,6 @@ def next_ratio(tried, target_khz):
     return min(max(wanted, RATIO_RANGE[0]), RATIO_RANGE[1])
 
 
-def longest_length(table, model):
-    """The longest L that the IC tables hold for a model."""
-    lengths = table.summary.loc[table.summary["device"] == model, "l_um"]
-    if lengths.empty:
-        raise StudyError(f"the IC tables hold no {model}")
-    return float(lengths.max())
-
-
 def load_mismatch(table, row):
     """(gate area in um2, sigma of the threshold difference in mV) of the load's lower pair, from a
     sizing row and the largest Pelgrom coefficient that the tables give its model at tt. The load's
@@ -166,15 +239,6 @@ def parse_currents(text):
     return values
 
 
-def parse_loads(text):
-    """Load settings from a comma-separated list, each one of LOADS, at least one."""
-    values = [item.strip() for item in text.split(",") if item.strip()]
-    unknown = [value for value in values if value not in LOADS]
-    if not values or unknown:
-        raise StudyError(f"{text!r}: the loads are one or more of {', '.join(LOADS)}")
-    return tuple(dict.fromkeys(values))
-
-
 def corners_of(kit, names=None):
     try:
         return [kit.corner(name) for name in names] if names else kit.corners()
@@ -191,9 +255,9 @@ def corners_of(kit, names=None):
 NOISE_BY_DEVICE = ["noise v(out) vp dec 1 10 1k 1", "setplot previous", "write noise.raw"]
 
 
-def noise_deck(kit, design, netlist_path, corner):
+def noise_deck(kit, design, netlist_path, corner, nodesets=()):
     """The noise bench as sign-off runs it, with each device's part of the output noise written to noise.raw."""
-    return check.bench_deck(kit, design, netlist_path, corner, "noise", NOISE_BY_DEVICE)
+    return check.bench_deck(kit, design, netlist_path, corner, "noise", NOISE_BY_DEVICE, nodesets)
 
 
 def device_of(name, models):
@@ -266,10 +330,11 @@ def white_floor_nv(current, transconductance):
 # Node poles
 # ----------------------------------------------------------------------
 
-def node_deck(kit, design, netlist_path, corner, devices):
+def node_deck(kit, design, netlist_path, corner, devices, nodesets=()):
     """Operating point in unity feedback, with the small-signal parameters of each device's first unit."""
     lines = [f"* node figures of {design['cell']} at {corner.name}", *kit.model_lines(corner.process),
              *check.signoff_options(kit), f".option temp={corner.temp}", f".include {Path(netlist_path).resolve()}",
+             f".param vdd={corner.vdd}", *nodesets,
              f"vdd vdd 0 {corner.vdd}", f"iref ibias 0 {design['iref']}", f"vp inp 0 {design['vcm']}",
              f"xdut inp out out ibias vdd 0 {design['cell']}", ".control", "op"]
     for name in devices:
@@ -335,32 +400,92 @@ def node_poles(parts, form):
     return mirror_g / (2 * math.pi * mirror_c), tail_g / (2 * math.pi * tail_c)
 
 
+def mirror_lag_deg(pole_hz, frequency_hz):
+    """Phase lag at a frequency of the mirror's pole-zero pair, a pole at p and a zero at 2 p."""
+    if not (pole_hz > 0 and frequency_hz > 0 and math.isfinite(pole_hz) and math.isfinite(frequency_hz)):
+        raise StudyError(f"a pole and a frequency must be positive, not {pole_hz!r} and {frequency_hz!r}")
+    return math.degrees(math.atan(frequency_hz / pole_hz) - math.atan(frequency_hz / (2 * pole_hz)))
+
+
+# ----------------------------------------------------------------------
+# Size of a point
+# ----------------------------------------------------------------------
+
+def gate_area(devices):
+    """Gate area in um2 of every transistor of a netlist, from the placer's devices."""
+    return sum(device.width * device.length * device.series for device in devices)
+
+
+def drawn_area(kit, devices):
+    """Area in um2 of the box that the layout generator places and routes for these devices, before
+    the device cells go in; on the committed cells it is the area of the built layout."""
+    from .layout import top
+    try:
+        shapes, _ = top.draw(devices, top.TECHS[kit.name])
+    except place.LayoutError as error:
+        raise StudyError(f"the layout generator cannot place the point: {error}") from None
+    x0, y0, x1, y1 = shapes.box()
+    return (x1 - x0) * (y1 - y0) / 1e6
+
+
+def size_of(kit, path):
+    """(gate area in um2, drawn area in um2 or the reason there is none, transistor instances) of a netlist."""
+    try:
+        devices = place.read_netlist(path, kit)
+    except place.LayoutError as error:
+        raise StudyError(str(error)) from None
+    try:
+        drawn = drawn_area(kit, devices)
+    except StudyError as error:
+        drawn = str(error)
+    return gate_area(devices), drawn, spice.transistors(path)
+
+
+# Every SG13G2 transistor instance, by its model name at the end of its node list
+POST_LAYOUT = re.compile(r"^(x\S+(?:\s+\S+){4}\s+sg13_(?:lv|hv)_(?:nmos|pmos)\b.*)$", re.I | re.M)
+
+
+def post_layout(text):
+    """An SG13G2 netlist with every transistor at pre_layout=0, the overlap that the models give an
+    extracted device, whose wiring the extraction adds instead."""
+    if re.search(r"\bpre_layout\s*=", text, re.I):
+        raise StudyError("the netlist sets pre_layout already")
+    found, count = POST_LAYOUT.subn(r"\1 pre_layout=0", text)
+    if count == 0:
+        raise StudyError("the netlist holds no SG13G2 transistor")
+    return found
+
+
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
 
-def widest_finger(table, model):
-    """The widest finger that the IC tables hold for a model."""
-    widths = table.summary.loc[table.summary["device"] == model, "w_um"]
+def widest_finger(table, model, length):
+    """The widest finger that the IC tables hold for a model at a length."""
+    summary = table.summary
+    widths = summary.loc[(summary["device"] == model) & ((summary["l_um"] - length).abs() < 1e-9), "w_um"]
     if widths.empty:
-        raise StudyError(f"the IC tables hold no {model}")
+        raise StudyError(f"the IC tables hold no {model} at L {length:g} um")
     return float(widths.max())
 
 
 def point_intents(kit, design, table, point, ratio=None):
     """The intents of a point. The driver's upper device is drawn in the widest finger that the tables
-    hold, because a netlist writes each finger as an instance, and a driver of thousands of fingers
-    of 1 um takes ngspice tens of minutes a run."""
-    intents = scaled(design["intents"], design["form"], point.current_na * 1e-9)
-    upper = DRIVER[design["form"]][1]
-    intents[upper] = dataclasses.replace(intents[upper], finger=widest_finger(table, intents[upper].model))
-    if point.load == "raised":
-        *_, lower, _ = FIRST_STAGE[design["form"]][0]
-        intents = raised_load(intents, design["form"], longest_length(table, intents[lower].model))
-    elif point.load != "design":
-        raise StudyError(f"load {point.load!r} is none of {', '.join(LOADS)}")
+    hold at its length, because a netlist writes each finger as an instance, and a driver of thousands
+    of fingers of 2 um holds gigabytes in each ngspice run."""
+    form = design["form"]
+    intents = scaled(design["intents"], form, point.current_na * 1e-9)
+    upper = DRIVER[form][1]
+    intents[upper] = dataclasses.replace(intents[upper], finger=widest_finger(table, intents[upper].model,
+                                                                              intents[upper].length))
+    if point.input_ic is not None:
+        intents = with_input_ic(intents, form, point.input_ic)
+    if point.load_factor != 1.0:
+        intents = raised_load(intents, form, point.load_factor)
+    if point.follower_na is not None:
+        intents = with_follower(intents, form, point.follower_na * 1e-9)
     if ratio is not None:
-        intents = with_driver_ratio(intents, design["form"], ratio)
+        intents = with_driver_ratio(intents, form, ratio)
     return intents
 
 
@@ -370,61 +495,25 @@ def write_point(kit, design, table, point, ratio, folder):
     devices, report = size.size_devices(kit, intents, table, design["form"])
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"opamp_{kit.name}.spice"
-    header = [f"opamp_{kit.name}.spice     {point.current_na:g} nA a side, {point.load} load, driver ratio {ratio:.3g}",
+    header = [f"opamp_{kit.name}.spice     {point.name}, driver ratio {ratio:.4g}",
               f"Generated by `paperpad study --kit {kit.name}` (paperpad/study.py); not a design view.", "",
               *size.format_report(report, kit).split("\n")]
     path.write_text(netlist.write(design["cell"], devices, header, kit, design["form"]))
     return devices, report, path
 
 
-def size_drivers(kit, design, table, points, corners, build):
-    """{point: (ratio, [(ratio, lowest UGB kHz), ...], reason or None)}: each point's driver ratio after
-    ROUNDS rounds, the points tried, and why the point is void if it is; every point of a round in one
-    process pool."""
-    target = check.UGB_LEAST_KHZ[kit.name] * AIM
-    tried = {point: [] for point in points}
-    # A first run of the design's own current and ratio sets where the rounds start: the UGB
-    # follows gm1, so each point starts from the design's ratio times its current over the
-    # design's, times the design's lowest UGB over the aim.
-    design_na = design["intents"][FIRST_STAGE[design["form"]][0][0]].current * 1e9
-    design_ratio = driver_ratio(design["intents"], design["form"])
-    reference = Point(design_na, "design")
-    _, _, path = write_point(kit, design, table, reference, design_ratio, build / "reference")
-    jobs, names = check.bench_jobs(kit, design, path, build / "reference", corners, LOOP)
-    try:
-        texts = spice.run_many(kit, jobs, peaks=spice.netlist_peak(kit, "loop", path))
-        lowest = min(found["ugb_khz"] for found in check.read_benches(names, texts, LOOP).values())
-    except spice.SpiceError as error:
-        raise StudyError(f"the loop bench of the design's own point failed: {error}") from None
-    ratios = {point: min(max(design_ratio * point.current_na / design_na * lowest / target, RATIO_RANGE[0]),
-                         RATIO_RANGE[1]) for point in points}
-    void = {}
-    for round_ in range(ROUNDS):
-        jobs, keys, peaks = [], [], []
-        for point in points:
-            if point in void:
-                continue
-            folder = build / point.name / f"round{round_}"
-            try:
-                _, _, path = write_point(kit, design, table, point, ratios[point], folder)
-            except size.DesignError as error:
-                void[point] = f"sizing at driver ratio {ratios[point]:.3g}: {error}"
-                continue
-            found, names = check.bench_jobs(kit, design, path, folder, corners, LOOP)
-            jobs += found
-            peaks += [spice.netlist_peak(kit, "loop", path)] * len(found)
-            keys.append((point, names))
-        texts = spice.run_each(kit, jobs, peaks=peaks)
-        for point, names in keys:
-            span, texts = texts[:len(names)], texts[len(names):]
-            try:
-                figures = check.read_benches(names, texts_of(span), LOOP)
-            except (spice.SpiceError, StudyError) as error:
-                void[point] = f"loop bench at driver ratio {ratios[point]:.3g}: {error}"
-                continue
-            tried[point].append((ratios[point], min(found["ugb_khz"] for found in figures.values())))
-            ratios[point] = next_ratio(tried[point], target)
-    return {point: (ratios[point], tried[point], void.get(point)) for point in points}
+def is_memory(failure):
+    return isinstance(failure, spice.SpiceError) and MEMORY_EXIT in str(failure)
+
+
+def run_pool(kit, jobs, peaks):
+    """Every job in one pool, a failed run in its place; a run that failed for memory runs again alone.
+    (logs, folders of the runs that ran again)."""
+    texts = spice.run_each(kit, jobs, peaks=peaks)
+    again = [index for index, text in enumerate(texts) if is_memory(text)]
+    for index in again:
+        texts[index] = spice.run_each(kit, [jobs[index]], workers=1, peaks=[peaks[index]])[0]
+    return texts, [jobs[index][1] for index in again]
 
 
 def texts_of(span):
@@ -435,50 +524,216 @@ def texts_of(span):
     return span
 
 
-def evaluate(kit, design, table, points, ratios, corners, build):
-    """Every figure of every point at every corner, all runs of the kit in one process pool.
+def starts(kit, design, paths):
+    """{key: .nodeset lines or the failure}: each netlist's own starting point, as `paperpad size` writes
+    it for the design, from one pool of nodeset runs."""
+    corner = kit.corner(size.NODESET_CORNER)
+    keys = list(paths)
+    jobs = [(size.nodeset_deck(kit, design, paths[key], corner), Path(paths[key]).parent / "nodeset", "nodeset")
+            for key in keys]
+    texts, _ = run_pool(kit, jobs, [spice.netlist_peak(kit, "op", paths[key]) for key in keys])
+    found = {}
+    for key, text in zip(keys, texts):
+        try:
+            found[key] = size.nodesets(spice.values(texts_of([text])[0]))
+        except (spice.SpiceError, size.DesignError) as error:
+            found[key] = error
+    return found
+
+
+def start_ratio(design, current_na):
+    """The design's driver ratio scaled by a point's current over the design's."""
+    design_na = design["intents"][FIRST_STAGE[design["form"]][0][0]].current * 1e9
+    return driver_ratio(design["intents"], design["form"]) * current_na / design_na
+
+
+# ----------------------------------------------------------------------
+# Load search
+# ----------------------------------------------------------------------
+
+def highest_load(trials):
+    """The highest factor of the ladder below the first that misses, from {factor: reason or None};
+    None where the lowest factor misses."""
+    if not trials:
+        raise StudyError("the load search tried no factor")
+    chosen = None
+    for factor in sorted(trials):
+        if trials[factor] is not None:
+            break
+        chosen = factor
+    return chosen
+
+
+def search_loads(kit, design, table, currents, corners, build):
+    """{current: (highest factor or None, {factor: reason or None})}: each LOAD_FACTORS factor of the
+    load's IC at each current, judged on A1 and the window at every corner; every trial in one pool."""
+    form = design["form"]
+    plans, jobs, peaks, written = [], [], [], {}
+    for current in currents:
+        for factor in LOAD_FACTORS:
+            point = Point(current, load_factor=factor)
+            folder = build / "loads" / point.name
+            try:
+                written[(current, factor)] = write_point(kit, design, table, point, start_ratio(design, current),
+                                                         folder)[1:]
+            except (size.DesignError, StudyError) as error:
+                plans.append((current, factor, f"sizing: {error}", None, None, 0))
+    begun = starts(kit, design, {key: path for key, (_, path) in written.items()})
+    for (current, factor), (report, path) in written.items():
+        if isinstance(begun[(current, factor)], Exception):
+            plans.append((current, factor, f"nodeset run: {begun[(current, factor)]}", None, None, 0))
+            continue
+        folder = path.parent
+        windows = size.window_jobs(kit, design, path, report, folder, corners, begun[(current, factor)])
+        gains = size.gain_jobs(kit, design, path, folder, corners, begun[(current, factor)])
+        count = spice.transistors(path)
+        plans.append((current, factor, None, report, windows, len(jobs)))
+        jobs += windows + gains
+        peaks += [spice.peak(kit, "window", count)] * len(windows) + [spice.peak(kit, "gains", count)] * len(gains)
+    texts, _ = run_pool(kit, jobs, peaks)
+    found = {current: {} for current in currents}
+    for current, factor, reason, report, windows, start in sorted(plans, key=lambda plan: plan[:2]):
+        if reason is None:
+            try:
+                texts_of(texts[start:start + 2 * len(corners)])
+                limits, at_vcm = size.read_windows(kit, design, report, windows, corners)
+                gains = size.read_gains(corners, texts[start + len(corners):start + 2 * len(corners)])
+                misses = check.findings(design["vcm"], limits, at_vcm, gains, {}, {}, {}, form, 0)
+                reason = "; ".join(text for _, _, text in misses[:2]) or None
+            except (spice.SpiceError, size.DesignError) as error:
+                reason = str(error)
+        found[current][factor] = reason
+    return {current: (highest_load(trials), trials) for current, trials in found.items()}
+
+
+# ----------------------------------------------------------------------
+# Driver and figures
+# ----------------------------------------------------------------------
+
+def size_drivers(kit, design, table, points, corners, build):
+    """{point: (ratio, [(ratio, lowest UGB kHz), ...], reason or None, nodesets)}: each point's driver ratio
+    after ROUNDS rounds, the points tried, why the point is void if it is, and the nodesets of its first
+    round; every point of a round in one process pool. The rounds run the loop bench at the SLOWEST
+    corners of the lowest UGB in the design's own run, and every corner is judged when the point runs."""
+    target = check.UGB_LEAST_KHZ[kit.name] * AIM
+    tried = {point: [] for point in points}
+    # A run of the design's own point sets where the rounds start: the UGB follows gm1, so each
+    # point starts from the design's ratio scaled by its current, times the lowest UGB over the aim.
+    design_na = design["intents"][FIRST_STAGE[design["form"]][0][0]].current * 1e9
+    _, _, path = write_point(kit, design, table, Point(design_na), start_ratio(design, design_na), build / "reference")
+    begun = starts(kit, design, {"reference": path})["reference"]
+    if isinstance(begun, Exception):
+        raise StudyError(f"the nodeset run of the design's own point failed: {begun}")
+    jobs, names = check.bench_jobs(kit, design, path, build / "reference", corners, LOOP, nodesets=begun)
+    try:
+        texts, _ = run_pool(kit, jobs, [spice.netlist_peak(kit, "loop", path)] * len(jobs))
+        reference = {corner: found["ugb_khz"] for corner, found in check.read_benches(names, texts_of(texts), LOOP).items()}
+        lowest = min(reference.values())
+    except spice.SpiceError as error:
+        raise StudyError(f"the loop bench of the design's own point failed: {error}") from None
+    ratios = {point: min(max(start_ratio(design, point.current_na) * lowest / target, RATIO_RANGE[0]), RATIO_RANGE[1])
+              for point in points}
+    slowest = [corner for corner in corners if corner.name in sorted(reference, key=lambda name: reference[name])[:SLOWEST]]
+    void, begun = {}, {}
+    for round_ in range(ROUNDS):
+        jobs, keys, peaks, written = [], [], [], {}
+        for point in points:
+            if point in void:
+                continue
+            folder = build / point.name / f"round{round_}"
+            try:
+                written[point] = write_point(kit, design, table, point, ratios[point], folder)[2]
+            except (size.DesignError, StudyError) as error:
+                void[point] = f"sizing at driver ratio {ratios[point]:.4g}: {error}"
+        if round_ == 0:
+            begun = starts(kit, design, written)
+        for point, path in written.items():
+            if isinstance(begun[point], Exception):
+                void[point] = f"nodeset run at driver ratio {ratios[point]:.4g}: {begun[point]}"
+                continue
+            found, names = check.bench_jobs(kit, design, path, path.parent, slowest, LOOP, nodesets=begun[point])
+            jobs += found
+            peaks += [spice.netlist_peak(kit, "loop", path)] * len(found)
+            keys.append((point, names))
+        texts, _ = run_pool(kit, jobs, peaks)
+        for point, names in keys:
+            span, texts = texts[:len(names)], texts[len(names):]
+            try:
+                figures = check.read_benches(names, texts_of(span), LOOP)
+            except (spice.SpiceError, StudyError) as error:
+                void[point] = f"loop bench at driver ratio {ratios[point]:.4g}: {error}"
+                continue
+            tried[point].append((ratios[point], min(found["ugb_khz"] for found in figures.values())))
+            ratios[point] = next_ratio(tried[point], target)
+    return {point: (ratios[point], tried[point], void.get(point), begun.get(point)) for point in points}
+
+
+def evaluate(kit, design, table, points, ratios, corners, build, begun=None):
+    """Every figure of every point at every corner, all runs of the kit in one process pool, from the
+    nodesets given or from a nodeset run of each point.
 
     A point whose sizing, run or reading fails is void, with the reason, and the others go on."""
-    plans, jobs, peaks, results = {}, [], [], {}
+    plans, jobs, peaks, results, written = {}, [], [], {}, {}
     for point in points:
-        folder = build / point.name / "final"
         try:
-            devices, report, path = write_point(kit, design, table, point, ratios[point], folder)
-        except size.DesignError as error:
-            results[point] = {"void": f"sizing at driver ratio {ratios[point]:.3g}: {error}", "ratio": ratios[point]}
+            written[point] = write_point(kit, design, table, point, ratios[point], build / point.name / "final")
+        except (size.DesignError, StudyError) as error:
+            results[point] = {"void": f"sizing at driver ratio {ratios[point]:.4g}: {error}"}
+    if begun is None:
+        begun = starts(kit, design, {point: path for point, (_, _, path) in written.items()})
+    for point, (devices, report, path) in written.items():
+        folder = path.parent
+        try:
+            if isinstance(begun[point], Exception):
+                raise StudyError(f"nodeset run: {begun[point]}")
+            areas = size_of(kit, path)
+        except StudyError as error:
+            results[point] = {"void": str(error)}
             continue
+        nodesets = begun[point]
         first = FIRST_STAGE[design["form"]]
         node_devices = {name: devices[name] for name in (*first[0], first[1])}
         groups = {
-            "window": size.window_jobs(kit, design, path, report, folder, corners),
-            "gains": size.gain_jobs(kit, design, path, folder, corners),
-            "regions": check.region_jobs(kit, design, path, devices, folder, corners),
-            "noise": [(noise_deck(kit, design, path, corner), folder / "noise" / corner.name, "noise")
+            "window": size.window_jobs(kit, design, path, report, folder, corners, nodesets),
+            "gains": size.gain_jobs(kit, design, path, folder, corners, nodesets),
+            "regions": check.region_jobs(kit, design, path, devices, folder, corners, nodesets),
+            "noise": [(noise_deck(kit, design, path, corner, nodesets), folder / "noise" / corner.name, "noise")
                       for corner in corners],
-            "nodes": [(node_deck(kit, design, path, corner, node_devices), folder / "nodes" / corner.name, "nodes")
-                      for corner in corners],
+            "nodes": [(node_deck(kit, design, path, corner, node_devices, nodesets), folder / "nodes" / corner.name,
+                       "nodes") for corner in corners],
         }
         groups["benches"], bench_keys = check.bench_jobs(kit, design, path, folder, corners, FIGURES,
-                                                         {"loop": LOOP_PHASES})
+                                                         {"loop": LOOP_PHASES}, nodesets)
+        post_keys = []
+        if ALLOWANCES[kit.name][0] is None:
+            post = folder / "post" / path.name
+            post.parent.mkdir(parents=True, exist_ok=True)
+            post.write_text(post_layout(path.read_text()))
+            groups["post"], post_keys = check.bench_jobs(kit, design, post, post.parent, corners, LOOP, nodesets=nodesets)
         start = len(jobs)
         count = spice.transistors(path)
         for kind, group in groups.items():
             jobs += group
-            kinds = [bench for _, bench in bench_keys] if kind == "benches" else [kind] * len(group)
+            kinds = ([bench for _, bench in bench_keys] if kind == "benches" else
+                     ["loop"] * len(group) if kind == "post" else [kind] * len(group))
             peaks += [spice.peak(kit, name, count) for name in kinds]
-        plans[point] = (devices, report, groups, bench_keys, start, node_devices)
-    texts = spice.run_each(kit, jobs, peaks=peaks)
-    for point, (devices, report, groups, bench_keys, start, node_devices) in plans.items():
+        plans[point] = (devices, report, groups, bench_keys, post_keys, start, node_devices, areas)
+    texts, again = run_pool(kit, jobs, peaks)
+    for point, (devices, report, groups, bench_keys, post_keys, start, node_devices, areas) in plans.items():
         try:
             results[point] = read_point(kit, design, table, corners, texts, devices, report, groups, bench_keys,
-                                        start, node_devices)
+                                        post_keys, start, node_devices)
         except (spice.SpiceError, StudyError, size.DesignError) as error:
             results[point] = {"void": str(error)}
+        results[point]["gate_um2"], results[point]["drawn_um2"], results[point]["instances"] = areas
+        results[point]["again"] = [folder for folder in again if Path(folder).is_relative_to(build / point.name)]
+    for point in points:
         results[point]["ratio"] = ratios[point]
     return {point: results[point] for point in points}
 
 
-def read_point(kit, design, table, corners, texts, devices, report, groups, bench_keys, start, node_devices):
+def read_point(kit, design, table, corners, texts, devices, report, groups, bench_keys, post_keys, start,
+               node_devices):
     """The figures of one point from its span of the pool's logs."""
     span = {}
     for name, group in groups.items():
@@ -489,6 +744,7 @@ def read_point(kit, design, table, corners, texts, devices, report, groups, benc
     region = check.read_regions(corners, span["regions"], devices, report)
     composite = check.read_composites(kit, corners, span["regions"], report, design["form"])
     benches = check.read_benches(bench_keys, span["benches"], FIGURES)
+    post = check.read_benches(post_keys, span["post"], LOOP) if post_keys else {}
     models = [device.model for device in kit.devices]
     pair, load = pair_and_load(devices, design["form"])
     rows = {}
@@ -497,32 +753,89 @@ def read_point(kit, design, table, corners, texts, devices, report, groups, benc
         found = {**benches[corner.name], **noise_shares(columns, models, pair, load, 2)}
         found["mirror_khz"], found["tail_khz"] = (pole / 1000 for pole in node_poles(
             read_node(node_text, node_devices), design["form"]))
+        found["lag_deg"] = mirror_lag_deg(found["mirror_khz"], found["ugb_khz"])
+        if post:
+            found["pm_post_deg"], found["ugb_post_khz"] = post[corner.name]["pm_deg"], post[corner.name]["ugb_khz"]
         found["a1_db"] = gains[corner.name]["a1"]
         rows[corner.name] = found
     failures = check.findings(design["vcm"], windows, at_vcm, gains, rows, region, composite, design["form"],
                               check.UGB_LEAST_KHZ[kit.name])
     sized = {row[0]: row for row in report}
     area, sigma = load_mismatch(table, sized[FIRST_STAGE[design["form"]][0][2]])
-    return {"rows": rows, "failures": failures, "driver_um": sized[DRIVER[design["form"]][1]][6],
-            "load_um2": area, "load_sigma_mv": sigma}
+    return {"rows": rows, "failures": failures, "allowances": allowance_findings(kit.name, rows),
+            "driver_um": sized[DRIVER[design["form"]][1]][6], "load_um2": area, "load_sigma_mv": sigma}
 
 
-def run(kit_name, build, currents_na, loads=LOADS):
-    """Size the driver of each point to the kit's UGB gate and run every bench of the study on the schematic."""
+# ----------------------------------------------------------------------
+# Round
+# ----------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Round:
+    results: dict
+    loads: dict
+    follower: str
+
+
+def round_points(kit_name, currents, loads):
+    """The points of the round in order, and {point: reason} of those void before they run."""
+    setting = ROUND[kit_name]
+    points, void = [], {}
+    for current in currents:
+        for inversion in setting["inputs"]:
+            for load in setting["loads"]:
+                if load == "design":
+                    points.append(Point(current, inversion))
+                    continue
+                factor, trials = loads[min(loads)]
+                if factor is None:
+                    first = LOAD_FACTORS[0]
+                    void[Point(current, inversion, first)] = f"no raised load IC keeps A1 and the window: {trials[first]}"
+                else:
+                    points.append(Point(current, inversion, factor))
+    return points, void
+
+
+def run(kit_name, build, currents_na=None):
+    """The second round of the study on one kit: load search where the kit has that axis, driver
+    sizing to the UGB gate, every bench at every corner, and the follower point."""
     kit = kits.get(kit_name)
     design = size.load(kits.ROOT / "designs" / f"opamp_{kit.name}.toml")
     table = tables.load(kit)
     corners = corners_of(kit)
-    points = [Point(current, load) for current in currents_na for load in loads]
+    currents = list(currents_na or ROUND[kit.name]["currents"])
     folder = Path(build) / "study" / kit.name
+    loads = (search_loads(kit, design, table, [min(currents)], corners, folder)
+             if "highest" in ROUND[kit.name]["loads"] else {})
+    points, void = round_points(kit.name, currents, loads)
     sized = size_drivers(kit, design, table, points, corners, folder)
     kept = [point for point in points if sized[point][2] is None]
-    results = evaluate(kit, design, table, kept, {point: sized[point][0] for point in kept}, corners, folder)
+    results = evaluate(kit, design, table, kept, {point: sized[point][0] for point in kept}, corners, folder,
+                       {point: sized[point][3] for point in kept})
     for point in points:
-        ratio, tried, void = sized[point]
-        results[point] = {"void": void, "ratio": ratio} if void else results[point]
+        ratio, tried, reason, _ = sized[point]
+        if reason:
+            results[point] = {"void": reason, "ratio": ratio}
         results[point]["tried"] = tried
-    return {point: results[point] for point in points}
+    for point, reason in void.items():
+        results[point] = {"void": reason, "ratio": math.nan, "tried": []}
+
+    base = follower_base(results)
+    if base is None:
+        note = "no follower point: no point keeps every gate of check-design and every extraction allowance"
+    else:
+        try:
+            current = raised_follower_na(point_intents(kit, design, table, base), design["form"],
+                                         {corner: row["idd_ua"] for corner, row in results[base]["rows"].items()})
+        except StudyError as error:
+            current, note = None, f"no follower point from {base.name}: {error}"
+        if current is not None:
+            raised = dataclasses.replace(base, follower_na=current)
+            results.update(evaluate(kit, design, table, [raised], {raised: results[base]["ratio"]}, corners, folder))
+            results[raised]["tried"] = []
+            note = (f"follower point: {base.name} with the follower at {current / 1000:g} uA, where the worst supply "
+                    f"current was {max(row['idd_ua'] for row in results[base]['rows'].values()):.2f} uA")
+    return Round(results, loads, note)
 
 
 # ----------------------------------------------------------------------
@@ -543,68 +856,126 @@ def worst(rows, figure, greatest=True):
     return found
 
 
-def pick(results):
-    """The point with the lowest worst-corner noise that passes every gate, meets the noise row at every
-    corner and keeps PM_PICK_DEG at every corner; None where no point does. A void point is none."""
+def allowance_findings(kit_name, rows):
+    """(corner, item, text) of each extraction allowance that a point's schematic figures miss."""
+    lost, rise = ALLOWANCES[kit_name]
+    step_most = STEP_ROW_PCT - rise
+    found = []
+    for corner, row in rows.items():
+        if lost is None:
+            if "pm_post_deg" not in row:
+                raise StudyError(f"{corner}: the loop at pre_layout=0 gave no phase margin")
+            if not row["pm_post_deg"] >= PRE_LAYOUT_LEAST_DEG:
+                found.append((corner, "pm-post", f"{corner}: phase margin {row['pm_post_deg']:.1f} deg at pre_layout=0 "
+                                                 f"is under {PRE_LAYOUT_LEAST_DEG:g} deg"))
+        elif not row["pm_deg"] > PM_ROW_DEG + lost + MARGIN_SPARE_DEG:
+            found.append((corner, "pm-spare", f"{corner}: phase margin {row['pm_deg']:.1f} deg is not over "
+                                              f"{PM_ROW_DEG + lost + MARGIN_SPARE_DEG:g} deg"))
+        if not row["overshoot_small_pct"] <= step_most:
+            found.append((corner, "step", f"{corner}: small step {row['overshoot_small_pct']:.1f}% is over {step_most:g}%"))
+    return found
+
+
+def measured(results):
+    return [point for point, result in results.items() if not result.get("void")]
+
+
+def keeps_rows(result):
+    """True where a point passes every gate of check-design and keeps every extraction allowance."""
+    return not result.get("void") and not result["failures"] and not result["allowances"]
+
+
+def quietest(results, points):
+    """The point of the lowest worst-corner noise among these, the first given on a tie; None for none."""
     chosen = None
-    for point, result in results.items():
-        if result.get("void"):
-            continue
-        noise = worst(result["rows"], "vn_nv")[1]
-        margin = worst(result["rows"], "pm_deg", greatest=False)[1]
-        if result["failures"] or not noise <= NOISE_ROW_NV or not margin >= PM_PICK_DEG:
-            continue
-        if chosen is None or noise < worst(results[chosen]["rows"], "vn_nv")[1]:
+    for point in points:
+        if chosen is None or worst(results[point]["rows"], "vn_nv")[1] < worst(results[chosen]["rows"], "vn_nv")[1]:
             chosen = point
     return chosen
+
+
+def pick(results):
+    """The point with the lowest worst-corner noise that keeps the rows, meets the noise row at every
+    corner and keeps PM_PICK_DEG at every corner; None where no point does."""
+    return quietest(results, [point for point in measured(results) if keeps_rows(results[point])
+                              and worst(results[point]["rows"], "vn_nv")[1] <= NOISE_ROW_NV
+                              and worst(results[point]["rows"], "pm_deg", greatest=False)[1] >= PM_PICK_DEG])
+
+
+def follower_base(results):
+    """The lowest-noise point that keeps the rows, without a raised follower of its own."""
+    return quietest(results, [point for point in measured(results)
+                              if keeps_rows(results[point]) and point.follower_na is None])
 
 
 def best(results):
     """The lowest worst-corner noise of any point, and the highest worst-corner margin of any point,
     each with its point."""
-    measured = [point for point, result in results.items() if not result.get("void")]
-    if not measured:
+    points = measured(results)
+    if not points:
         raise StudyError("every point of the study is void")
-    noise = min(measured, key=lambda point: worst(results[point]["rows"], "vn_nv")[1])
-    margin = max(measured, key=lambda point: worst(results[point]["rows"], "pm_deg", greatest=False)[1])
+    noise = quietest(results, points)
+    margin = max(points, key=lambda point: worst(results[point]["rows"], "pm_deg", greatest=False)[1])
     return noise, margin
 
 
-def format_results(results):
-    lines = [f"{'point':14s}{'ratio':>7s}{'W um':>8s}  {'corner':8s}{'vn nV':>7s}{'pair%':>7s}{'1/f%':>6s}"
-             f"{'load%':>7s}{'1/f%':>6s}{'UGB kHz':>9s}{'PM':>6s}{'ph2x':>7s}{'ph4x':>7s}{'mirr kHz':>9s}"
-             f"{'tail kHz':>9s}{'step%':>10s}{'gain dB':>8s}{'IDD uA':>8s}"]
+def format_area(value):
+    return f"{value:.0f} um2" if isinstance(value, float) else f"not placed ({value})"
+
+
+def format_results(results, kit_name):
+    post = ALLOWANCES[kit_name][0] is None
+    lines = [f"{'point':22s}{'ratio':>8s}{'W um':>7s}  {'corner':8s}{'vn nV':>6s}{'pair%':>6s}{'1/f%':>5s}"
+             f"{'load%':>6s}{'1/f%':>5s}{'UGB kHz':>8s}{'PM':>5s}" + (f"{'PM0':>5s}" if post else "")
+             + f"{'ph2x':>7s}{'ph4x':>7s}{'mirr kHz':>9s}{'lag':>5s}{'tail kHz':>9s}{'step%':>7s}{'gain dB':>8s}"
+             f"{'IDD uA':>7s}"]
     for point, result in results.items():
         if result.get("void"):
-            lines.append(f"{point.name:14s}{result['ratio']:7.2f}{'':8s}  void: {result['void']}")
+            lines.append(f"{point.name:22s}{result['ratio']:8.2f}{'':7s}  void: {result['void']}")
             continue
         for index, (corner, row) in enumerate(result["rows"].items()):
-            head = f"{point.name:14s}{result['ratio']:7.2f}{result['driver_um']:8.0f}" if index == 0 else " " * 29
-            lines.append(f"{head}  {corner:8s}{row['vn_nv']:7.0f}{row['pair_pct']:7.1f}{row['pair_flicker_pct']:6.1f}"
-                         f"{row['load_pct']:7.1f}{row['load_flicker_pct']:6.1f}{row['ugb_khz']:9.1f}{row['pm_deg']:6.1f}"
-                         f"{row['phase_2x_deg']:7.1f}{row['phase_4x_deg']:7.1f}{row['mirror_khz']:9.1f}"
-                         f"{row['tail_khz']:9.1f}{check.percent(row['overshoot_small_pct'], 10)}{row['gain_db']:8.1f}"
-                         f"{row['idd_ua']:8.2f}")
-        rounds = ", ".join(f"{ratio:.3g} to {ugb:.1f} kHz" for ratio, ugb in result.get("tried", []))
-        lines.append(f"{'':29s}  driver rounds, ratio to lowest UGB: {rounds}")
-        gates = "; ".join(text for _, _, text in result["failures"][:3])
-        more = len(result["failures"]) - 3
-        lines.append(f"{'':29s}  load lower pair {result['load_um2']:.0f} um2 a device, threshold sigma "
-                     f"{result['load_sigma_mv']:.2f} mV; check-design gates: "
-                     + (gates + (f"; and {more} more" if more > 0 else "") if result["failures"] else "all pass"))
+            head = f"{point.name:22s}{result['ratio']:8.2f}{result['driver_um']:7.0f}" if index == 0 else " " * 37
+            lines.append(f"{head}  {corner:8s}{row['vn_nv']:6.0f}{row['pair_pct']:6.1f}{row['pair_flicker_pct']:5.1f}"
+                         f"{row['load_pct']:6.1f}{row['load_flicker_pct']:5.1f}{row['ugb_khz']:8.1f}{row['pm_deg']:5.1f}"
+                         + (f"{row['pm_post_deg']:5.1f}" if post else "")
+                         + f"{row['phase_2x_deg']:7.1f}{row['phase_4x_deg']:7.1f}{row['mirror_khz']:9.1f}"
+                         f"{row['lag_deg']:5.1f}{row['tail_khz']:9.1f}{check.percent(row['overshoot_small_pct'], 7)}"
+                         f"{row['gain_db']:8.1f}{row['idd_ua']:7.2f}")
+        rounds = ", ".join(f"{ratio:.4g} to {ugb:.1f} kHz" for ratio, ugb in result.get("tried", []))
+        lines.append(f"{'':37s}  driver rounds, ratio to lowest UGB: {rounds or 'none, the ratio of its base point'}")
+        lines.append(f"{'':37s}  gate area {result['gate_um2']:.0f} um2, drawn area {format_area(result['drawn_um2'])}, "
+                     f"{result['instances']} transistor instances; load lower pair {result['load_um2']:.0f} um2 a "
+                     f"device, threshold sigma {result['load_sigma_mv']:.2f} mV")
+        for label, found in (("check-design gates", result["failures"]), ("extraction allowances", result["allowances"])):
+            texts = "; ".join(text for _, _, text in found[:3])
+            more = len(found) - 3
+            lines.append(f"{'':37s}  {label}: " + (texts + (f"; and {more} more" if more > 0 else "") if found
+                                                   else "all pass"))
+        if result.get("again"):
+            lines.append(f"{'':37s}  ran again alone after running out of memory: {len(result['again'])} runs")
+    return "\n".join(lines)
+
+
+def format_loads(loads):
+    lines = []
+    for current, (factor, trials) in loads.items():
+        tried = ", ".join(f"{value:g}x {'keeps' if reason is None else 'misses (' + reason + ')'}"
+                          for value, reason in sorted(trials.items()))
+        taken = f"{factor:g}x" if factor is not None else "none"
+        lines.append(f"load IC at {current:g} nA a side: {taken}; {tried}")
     return "\n".join(lines)
 
 
 def format_pick(results, kit_name):
     chosen = pick(results)
     noise, margin = best(results)
+    rule = (f"keep every gate of check-design (UGB {check.UGB_LEAST_KHZ[kit_name]:g} kHz) and every extraction "
+            f"allowance, meet {NOISE_ROW_NV:g} nV/rtHz and keep {PM_PICK_DEG:g} degrees at every corner")
     if chosen is not None:
-        return (f"pick: {chosen.name}, the lowest worst-corner noise ({worst(results[chosen]['rows'], 'vn_nv')[1]:.0f} "
-                f"nV/rtHz) of the points that pass every gate of check-design (UGB {check.UGB_LEAST_KHZ[kit_name]:g} kHz), "
-                f"meet {NOISE_ROW_NV:g} nV/rtHz and keep {PM_PICK_DEG:g} degrees at every corner")
-    return (f"pick: none; no point passes every gate of check-design (UGB {check.UGB_LEAST_KHZ[kit_name]:g} kHz), meets "
-            f"{NOISE_ROW_NV:g} nV/rtHz and keeps {PM_PICK_DEG:g} degrees at every corner. The lowest worst-corner "
-            f"noise is {worst(results[noise]['rows'], 'vn_nv')[1]:.0f} nV/rtHz ({noise.name}, "
+        return (f"pick: {chosen.name}, the lowest worst-corner noise "
+                f"({worst(results[chosen]['rows'], 'vn_nv')[1]:.0f} nV/rtHz) of the points that {rule}")
+    return (f"pick: none; no point can {rule}. The lowest worst-corner noise is "
+            f"{worst(results[noise]['rows'], 'vn_nv')[1]:.0f} nV/rtHz ({noise.name}, "
             f"{worst(results[noise]['rows'], 'pm_deg', greatest=False)[1]:.1f} degrees), and the highest worst-corner "
             f"margin {worst(results[margin]['rows'], 'pm_deg', greatest=False)[1]:.1f} degrees ({margin.name}, "
             f"{worst(results[margin]['rows'], 'vn_nv')[1]:.0f} nV/rtHz)")

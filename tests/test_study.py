@@ -62,19 +62,82 @@ def test_missing_corner_fails():
 # Points: load axis and driver ratio
 # ----------------------------------------------------------------------
 
-def test_raised_load_takes_ten_times_the_ic_at_twice_the_length_or_the_longest():
+def test_raised_load_scales_both_devices_and_keeps_the_lengths():
     design = size.load(DESIGN)
     *_, lower, upper = study.FIRST_STAGE[design["form"]][0]
     intents = design["intents"]
-    found = study.raised_load(intents, design["form"], 16.0)
-    assert found[lower].ic == pytest.approx(10 * intents[lower].ic)
-    assert found[lower].length == 2 * intents[lower].length
-    assert found[upper].ic == pytest.approx(10 * intents[upper].ic)
-    assert found[upper].length == intents[upper].length
-    assert study.raised_load(intents, design["form"], 5.0)[lower].length == 5.0
+    found = study.raised_load(intents, design["form"], 8.0)
+    for name in (lower, upper):
+        assert found[name].ic == pytest.approx(8 * intents[name].ic)
+        assert found[name].length == intents[name].length
     for name in intents:
         if name not in (lower, upper):
             assert found[name] == intents[name]
+    for factor in (0, -2.0, float("nan"), "8"):
+        with pytest.raises(study.StudyError):
+            study.raised_load(intents, design["form"], factor)
+
+
+def test_input_ic_moves_the_lower_device_and_keeps_the_ratio():
+    design = size.load(DESIGN)
+    lower, upper = study.FIRST_STAGE[design["form"]][0][:2]
+    intents = design["intents"]
+    found = study.with_input_ic(intents, design["form"], 0.05)
+    assert found[lower].ic == pytest.approx(0.05)
+    assert found[lower].ic / found[upper].ic == pytest.approx(intents[lower].ic / intents[upper].ic)
+    assert found[lower].ic / found[upper].ic == pytest.approx(10.0)
+    for name in intents:
+        if name not in (lower, upper):
+            assert found[name] == intents[name]
+    with pytest.raises(study.StudyError):
+        study.with_input_ic(intents, design["form"], 0.0)
+
+
+def test_point_names_give_each_axis():
+    assert study.Point(55).name == "55nA"
+    assert study.Point(55, 0.05).name == "55nA_in0.05"
+    assert study.Point(150, load_factor=16.0).name == "150nA_load16x"
+    assert study.Point(75, 0.1, follower_na=9100.0).name == "75nA_in0.1_follower9.1uA"
+
+
+def test_round_points_of_each_kit():
+    points, void = study.round_points("sg13g2", [55.0, 75.0, 100.0], {})
+    assert [point.name for point in points] == ["55nA_in0.05", "55nA_in0.1", "75nA_in0.05", "75nA_in0.1",
+                                                "100nA_in0.05", "100nA_in0.1"]
+    assert void == {}
+    loads = {50.0: (16.0, {2.0: None, 4.0: None, 8.0: None, 16.0: None, 32.0: "tt: A1 49.9 dB is under 50 dB"})}
+    points, void = study.round_points("sky130", [50.0, 100.0], loads)
+    assert [point.name for point in points] == ["50nA", "50nA_load16x", "100nA", "100nA_load16x"]
+    assert void == {}
+    points, void = study.round_points("sky130", [50.0, 100.0], {50.0: (None, {2.0: "ss_cold: the window misses VCM"})})
+    assert [point.name for point in points] == ["50nA", "100nA"]
+    assert list(void) == [study.Point(50.0, None, 2.0), study.Point(100.0, None, 2.0)]
+    assert "window" in void[study.Point(100.0, None, 2.0)]
+
+
+def test_highest_load_stops_at_the_first_miss_in_any_order():
+    keeps = {2.0: None, 4.0: None, 8.0: "tt: A1 49.9 dB is under 50 dB", 16.0: None}
+    assert study.highest_load(keeps) == 4.0
+    assert study.highest_load(dict(reversed(list(keeps.items())))) == 4.0
+    assert study.highest_load({4.0: None, 2.0: None}) == 4.0
+    assert study.highest_load({2.0: "miss", 4.0: None}) is None
+    with pytest.raises(study.StudyError):
+        study.highest_load({})
+
+
+def test_raised_follower_by_hand():
+    # 13.9 uA at worst and 13.3 uA at tt: 1.1 uA x 13.3 / 13.9 = 1.053 uA more at tt, 1.0 uA in steps of 0.1 uA.
+    design = size.load(DESIGN)
+    found = study.raised_follower_na(design["intents"], design["form"], {"tt": 13.3, "ss_hot": 13.9})
+    assert found == pytest.approx(8000.0 + 1000.0)
+    assert found == study.raised_follower_na(design["intents"], design["form"], {"ss_hot": 13.9, "tt": 13.3})
+    raised = study.with_follower(design["intents"], design["form"], found * 1e-9)
+    for name in study.FOLLOWER[design["form"]]:
+        assert raised[name].current == pytest.approx(9e-6)
+    with pytest.raises(study.StudyError, match="no room"):
+        study.raised_follower_na(design["intents"], design["form"], {"tt": 14.0, "ss_hot": 15.0})
+    with pytest.raises(study.StudyError, match="tt"):
+        study.raised_follower_na(design["intents"], design["form"], {"ss_hot": 13.9})
 
 
 def test_driver_ratio_sets_the_upper_device_only():
@@ -259,9 +322,9 @@ def test_node_figures_add_fingers_and_divide_a_stack():
 # Pick
 # ----------------------------------------------------------------------
 
-def result(noise=(150.0, 180.0), margin=(65.0, 61.0), failures=()):
+def result(noise=(150.0, 180.0), margin=(65.0, 61.0), failures=(), allowances=()):
     rows = {corner: {"vn_nv": vn, "pm_deg": pm} for corner, vn, pm in zip(("tt", "ss_hot"), noise, margin)}
-    return {"rows": rows, "failures": list(failures)}
+    return {"rows": rows, "failures": list(failures), "allowances": list(allowances)}
 
 
 def test_worst_takes_the_greatest_or_least_in_both_orders():
@@ -275,19 +338,20 @@ def test_worst_takes_the_greatest_or_least_in_both_orders():
 
 
 def test_pick_takes_the_lowest_worst_noise_in_both_orders():
-    low, high = study.Point(50, "design"), study.Point(25, "design")
+    low, high = study.Point(75, 0.05), study.Point(55, 0.1)
     assert study.pick({low: result((150.0, 170.0)), high: result((150.0, 190.0))}) == low
     assert study.pick({high: result((150.0, 190.0)), low: result((150.0, 170.0))}) == low
 
 
 @pytest.mark.parametrize("values", [{"noise": (150.0, 200.01)}, {"margin": (65.0, 59.99)},
-                                    {"failures": [("tt", "ugb", "tt: UGB 224.9 kHz is under 225 kHz")]}])
+                                    {"failures": [("tt", "ugb", "tt: UGB 224.9 kHz is under 225 kHz")]},
+                                    {"allowances": [("tt", "step", "tt: small step 12.6% is over 12.5%")]}])
 def test_pick_refuses_a_point_just_past_a_limit(values):
-    assert study.pick({study.Point(50, "design"): result(**values)}) is None
+    assert study.pick({study.Point(50): result(**values)}) is None
 
 
 def test_pick_takes_a_point_at_each_limit():
-    point = study.Point(50, "design")
+    point = study.Point(50)
     assert study.pick({point: result((150.0, 200.0), (65.0, 60.0))}) == point
 
 
@@ -390,14 +454,14 @@ def test_pair_and_load_take_their_twins():
 
 
 def test_pick_line_names_the_pick_or_the_best_reached():
-    quiet, steady = study.Point(100, "raised"), study.Point(8.5, "design")
+    quiet, steady = study.Point(100, 0.05), study.Point(55, 0.1)
     results = {quiet: result((150.0, 190.0), (45.0, 41.0)), steady: result((450.0, 560.0), (64.0, 62.0))}
     line = study.format_pick(results, "sg13g2")
     assert line.startswith("pick: none")
-    assert "190 nV/rtHz (100nA_raised, 41.0 degrees)" in line
-    assert "62.0 degrees (8.5nA_design, 560 nV/rtHz)" in line
+    assert "190 nV/rtHz (100nA_in0.05, 41.0 degrees)" in line
+    assert "62.0 degrees (55nA_in0.1, 560 nV/rtHz)" in line
     results[quiet] = result((150.0, 190.0), (65.0, 61.0))
-    assert study.format_pick(results, "sg13g2").startswith("pick: 100nA_raised")
+    assert study.format_pick(results, "sg13g2").startswith("pick: 100nA_in0.05")
 
 
 def test_a_failed_run_voids_its_point_and_no_other():
@@ -405,12 +469,15 @@ def test_a_failed_run_voids_its_point_and_no_other():
     assert study.texts_of(["a", "b"]) == ["a", "b"]
     with pytest.raises(spice.SpiceError, match="timestep"):
         study.texts_of(["a", failure, "b"])
-    void, kept = study.Point(100, "raised"), study.Point(8.5, "design")
+    void, kept = study.Point(150, load_factor=16.0), study.Point(50)
     results = {void: {"void": "loop bench at driver ratio 25: timestep too small", "ratio": 25.0},
                kept: result((150.0, 190.0), (65.0, 61.0))}
     assert study.pick(results) == kept
     assert study.best(results) == (kept, kept)
-    assert "100nA_raised    25.00          void: loop bench" in study.format_results({void: results[void]})
+    assert study.follower_base(results) == kept
+    line = study.format_results({void: results[void]}, "sky130")
+    assert line.split("\n")[1].split() == ["150nA_load16x", "25.00", "void:", "loop", "bench", "at", "driver", "ratio",
+                                           "25:", "timestep", "too", "small"]
     with pytest.raises(study.StudyError, match="every point"):
         study.best({void: results[void]})
 
@@ -424,27 +491,21 @@ def test_run_each_gives_a_failed_run_in_its_place(tmp_path):
     assert spice.values(found[1])["va"] == pytest.approx(1.0)
 
 
-def test_the_driver_takes_the_widest_tabled_finger():
+def test_the_driver_takes_the_widest_tabled_finger_at_its_length():
     from paperpad import tables
     table = tables.load(kits.get("sg13g2"))
     design = size.load(DESIGN)
     upper = study.DRIVER[design["form"]][1]
+    widest = study.widest_finger(table, "sg13_hv_pmos", design["intents"][upper].length)
+    assert widest >= 2.0
     design["intents"][upper] = dataclasses.replace(design["intents"][upper], finger=1.0)
-    assert study.widest_finger(table, "sg13_hv_pmos") == 2.0
-    intents = study.point_intents(kits.get("sg13g2"), design, table, study.Point(8.5, "design"))
-    assert intents[upper].finger == 2.0
+    intents = study.point_intents(kits.get("sg13g2"), design, table, study.Point(55))
+    assert intents[upper].finger == widest
+    assert study.widest_finger(table, "sg13_hv_pmos", 8.0) == 2.0
     with pytest.raises(study.StudyError, match="nokit_pmos"):
-        study.widest_finger(table, "nokit_pmos")
-    with pytest.raises(study.StudyError, match="load"):
-        study.point_intents(kits.get("sg13g2"), design, table, study.Point(8.5, "nokit"))
-
-
-def test_loads_are_read_and_unknown_ones_fail():
-    assert study.parse_loads("design") == ("design",)
-    assert study.parse_loads("raised, design,raised") == ("raised", "design")
-    for text in ("", "nokit", "design,nokit"):
-        with pytest.raises(study.StudyError):
-            study.parse_loads(text)
+        study.widest_finger(table, "nokit_pmos", 0.4)
+    with pytest.raises(study.StudyError, match="L 0.3"):
+        study.widest_finger(table, "sg13_hv_pmos", 0.3)
 
 
 def test_every_run_of_a_point_has_a_folder_of_its_own(tmp_path):
@@ -462,3 +523,158 @@ def test_every_run_of_a_point_has_a_folder_of_its_own(tmp_path):
             *check.bench_jobs(kit, design, path, tmp_path, corners, study.FIGURES)[0]]
     folders = [job[1] for job in jobs]
     assert len(set(folders)) == len(folders)
+
+
+# ----------------------------------------------------------------------
+# Mirror pair, size of a point and the extraction allowances
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequency, lag", [(math.sqrt(2), 19.47), (5.0, 10.49), (0.5, 12.53)])
+def test_mirror_lag_by_hand(frequency, lag):
+    # atan(f / p) - atan(f / 2p): 54.74 - 35.26 at 1.41 p, 78.69 - 68.20 at 5 p, 26.57 - 14.04 at p / 2
+    assert study.mirror_lag_deg(60e3, frequency * 60e3) == pytest.approx(lag, abs=0.01)
+
+
+def test_mirror_lag_of_garbled_figures_fails():
+    for pole, frequency in ((0.0, 1e5), (6e4, -1.0), (float("nan"), 1e5)):
+        with pytest.raises(study.StudyError):
+            study.mirror_lag_deg(pole, frequency)
+
+
+HEAD = "* toy\n.subckt opamp inp inn out ibias vdd vss\n"
+
+
+def test_gate_area_by_hand(tmp_path):
+    # Three fingers of 2 um by 0.5 um and a stack of four units of 2 um by 2 um: 3 + 16 = 19 um2.
+    from paperpad.layout import place
+    path = tmp_path / "opamp_sg13g2.spice"
+    path.write_text(HEAD + "XMN1_1 xa inn tail vss sg13_lv_nmos w=2u l=0.5u ng=1\n"
+                           "XMN1_2 xa inn tail vss sg13_lv_nmos w=4u l=0.5u ng=2\n"
+                           "XMP5A s1 ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1\n"
+                           "XMP5B s2 ibias s1 vdd sg13_lv_pmos w=2u l=2u ng=1\n"
+                           "XMP5C s3 ibias s2 vdd sg13_lv_pmos w=2u l=2u ng=1\n"
+                           "XMP5D tail ibias s3 vdd sg13_lv_pmos w=2u l=2u ng=1\n.ends\n")
+    assert study.gate_area(place.read_netlist(path, kits.get("sg13g2"))) == pytest.approx(19.0)
+
+
+def test_drawn_area_against_the_built_layout(tmp_path):
+    import gdstk
+    from paperpad.layout import place, top
+    kit = kits.get("sky130")
+    path = kits.ROOT / "cells" / "opamp_sky130.spice"
+    estimate = study.drawn_area(kit, place.read_netlist(path, kit))
+    cell, = gdstk.read_gds(top.run("sky130", tmp_path, netlist_path=path)).top_level()
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"\ndrawn area {estimate:.0f} um2 estimated, {(x1 - x0) * (y1 - y0):.0f} um2 in the GDS")
+    assert estimate == pytest.approx((x1 - x0) * (y1 - y0), rel=0.01)
+
+
+def test_size_of_a_netlist_that_cannot_be_read_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="missing"):
+        study.size_of(kits.get("sg13g2"), tmp_path / "opamp_sg13g2.spice")
+
+
+def test_post_layout_sets_every_transistor_and_nothing_else():
+    text = (kits.ROOT / "cells" / "opamp_sg13g2.spice").read_text()
+    found = study.post_layout(text)
+    before, after = text.splitlines(), found.splitlines()
+    assert len(before) == len(after)
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(changed) == spice.transistors(kits.ROOT / "cells" / "opamp_sg13g2.spice")
+    assert all(new == old + " pre_layout=0" for old, new in changed)
+    with pytest.raises(study.StudyError, match="already"):
+        study.post_layout(found)
+    with pytest.raises(study.StudyError, match="no SG13G2"):
+        study.post_layout((kits.ROOT / "cells" / "opamp_sky130.spice").read_text())
+
+
+def test_post_layout_overlap_by_hand(tmp_path):
+    # The gate-drain overlap of sg13_hv_pmos is eps_ox W LOV / TOXOVO, with LOV 34.71 nm in the
+    # schematic and 10.71 nm at pre_layout=0 and TOXOVO 6.945 nm (the kit's hv model card):
+    # 0.3453 fF and 0.1066 fF for a finger of 2 um.
+    kit = kits.get("sg13g2")
+    corner = kit.corner("tt")
+    line = "x1 d g 0 0 sg13_hv_pmos w=2u l=0.4u ng=1"
+    deck = "\n".join(["* overlap at pre_layout 1 and 0", *kit.model_lines(corner.process, models=("sg13_hv_pmos",)),
+                      "vg g 0 -0.9", "vd d 0 -0.6", line, study.post_layout(line.replace("x1", "x2")), ".control", "op",
+                      "let schematic = @n.x1.nsg13_hv_pmos[cgdol]", "let post = @n.x2.nsg13_hv_pmos[cgdol]",
+                      "print schematic post", ".endc", ".end", ""])
+    found = spice.values(spice.run(kit, deck, tmp_path, "overlap"))
+    per_nm = 3.9 * 8.8541878e-12 * 2e-6 / 6.945e-9 * 1e-9
+    assert found["schematic"] == pytest.approx(34.71 * per_nm, rel=0.01)
+    assert found["post"] == pytest.approx(10.71 * per_nm, rel=0.01)
+
+
+@pytest.mark.slow
+def test_post_layout_loop_against_the_schematic(tmp_path):
+    # The extracted overlap is a third of the schematic's, so at pre_layout=0 the Miller capacitance
+    # falls, the UGB rises and the margin falls (plan: 726 to 1042 kHz and 55.8 to 60.5 degrees at
+    # pre_layout=0 against 231 to 337 kHz and 68.1 to 70.2 degrees).
+    from paperpad import check
+    kit = kits.get("sg13g2")
+    design = size.load(DESIGN)
+    path = kits.ROOT / "cells" / "opamp_sg13g2.spice"
+    post = tmp_path / "post" / "opamp_sg13g2.spice"
+    post.parent.mkdir()
+    post.write_text(study.post_layout(path.read_text()))
+    corners = [kit.corner("tt")]
+    found = {}
+    for name, netlist_path in (("schematic", path), ("post", post)):
+        jobs, keys = check.bench_jobs(kit, design, netlist_path, tmp_path / name, corners, study.LOOP)
+        found[name] = check.read_benches(keys, spice.run_many(kit, jobs), study.LOOP)["tt"]
+    print(f"\nschematic {found['schematic']}, pre_layout=0 {found['post']}")
+    assert found["post"]["ugb_khz"] > 2 * found["schematic"]["ugb_khz"]
+    assert found["post"]["pm_deg"] < found["schematic"]["pm_deg"] - 5
+
+
+def rows(pm=(66.0, 61.0), post=(55.0, 51.0), step=(9.0, 11.0)):
+    return {corner: {"pm_deg": a, "pm_post_deg": b, "overshoot_small_pct": c}
+            for corner, a, b, c in zip(("tt", "ss_hot"), pm, post, step)}
+
+
+def test_allowances_just_inside_and_past_each_limit():
+    assert study.allowance_findings("sg13g2", rows(post=(55.0, 50.0), step=(9.0, 12.5))) == []
+    assert [item for _, item, _ in study.allowance_findings("sg13g2", rows(post=(49.99, 55.0)))] == ["pm-post"]
+    assert [item for _, item, _ in study.allowance_findings("sg13g2", rows(step=(12.51, 9.0)))] == ["step"]
+    # SKY130: over 50 + 1.1 + 5 = 56.1 degrees, and 18 - 5.9 = 12.1% at most
+    assert study.allowance_findings("sky130", rows(pm=(56.11, 60.0), step=(12.1, 9.0))) == []
+    assert [item for _, item, _ in study.allowance_findings("sky130", rows(pm=(60.0, 56.1)))] == ["pm-spare"]
+    assert [item for _, item, _ in study.allowance_findings("sky130", rows(step=(9.0, 12.11)))] == ["step"]
+
+
+def test_allowances_of_an_unsettled_step_or_a_missing_margin_fail():
+    assert [item for _, item, _ in study.allowance_findings("sg13g2", rows(step=(float("nan"), 9.0)))] == ["step"]
+    found = rows()
+    del found["tt"]["pm_post_deg"]
+    with pytest.raises(study.StudyError, match="pre_layout=0"):
+        study.allowance_findings("sg13g2", found)
+
+
+def test_follower_base_takes_the_quietest_point_that_keeps_the_rows_in_both_orders():
+    quiet, loud = study.Point(100, 0.05), study.Point(55, 0.1)
+    missed = study.Point(75, 0.05)
+    results = {quiet: result((150.0, 190.0)), loud: result((250.0, 290.0)),
+               missed: result((100.0, 120.0), allowances=[("tt", "pm-post", "tt: 49 deg")])}
+    assert study.follower_base(results) == quiet
+    assert study.follower_base(dict(reversed(list(results.items())))) == quiet
+    raised = study.Point(100, 0.05, follower_na=9000.0)
+    results[raised] = result((140.0, 180.0))
+    assert study.follower_base(results) == quiet
+    assert study.follower_base({missed: results[missed]}) is None
+
+
+def test_memory_failure_runs_again_alone(monkeypatch):
+    kit = kits.get("sky130")
+    calls = []
+
+    def fake(kit, jobs, workers=None, peaks=None, meminfo=None):
+        calls.append((len(jobs), workers))
+        if len(jobs) > 1:
+            return ["a", spice.SpiceError("ngspice failed in b: exit code -9"), spice.SpiceError("ngspice failed in c: "
+                                                                                                "exit code 1")]
+        return ["b again"]
+    monkeypatch.setattr(spice, "run_each", fake)
+    texts, again = study.run_pool(kit, [("deck", "a", "x"), ("deck", "b", "x"), ("deck", "c", "x")], [1.0, 2.0, 3.0])
+    assert texts[:2] == ["a", "b again"] and isinstance(texts[2], spice.SpiceError)
+    assert again == ["b"]
+    assert calls == [(3, None), (1, 1)]
