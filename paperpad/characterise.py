@@ -23,6 +23,12 @@ LENGTHS = {
     "sg13_hv_pmos": [0.4, 0.5, 1, 2, 4, 8],
 }
 UNIT_FINGERS = [1.0, 2.0]
+WIDE_FINGER = 10.0
+# drivers' upper devices
+WIDE_LENGTHS = {
+    "sky130_fd_pr__nfet_01v8": [0.15],
+    "sg13_hv_pmos":            [0.4],
+}
 BODY_BIAS = {
     "sky130": [0.2, 0.45, 0.9],
     "sg13g2": [0.15, 0.3, 0.6],
@@ -50,14 +56,24 @@ class CharacteriseError(Exception):
 # Grid
 # ----------------------------------------------------------------------
 
-def conditions(kit, corner):
-    """(finger width, VDS, VSB) of every swept instance at a corner, magnitudes in um and V.
+def fingers(kit, model, length):
+    """Finger widths swept for a device at a length, in um.
+
+    The wide finger is swept only at the lengths of WIDE_LENGTHS, because over the whole
+    length grid it would take the SKY130 nfet_01v8 table past 3 MB."""
+    wide = [WIDE_FINGER] if any(math.isclose(length, known) for known in WIDE_LENGTHS.get(model, [])) else []
+    return [kit.min_width] + UNIT_FINGERS + wide
+
+
+def conditions(kit, corner, model, length):
+    """(finger width, VDS, VSB) of every swept instance of a device at a corner and length,
+    magnitudes in um and V.
 
     VSB is swept on one fixed grid at every corner, so a device read at the VSB of its
     tt operating point is found at ss_cold and ff_hot too."""
     half = round(corner.vdd / 2, 4)
     found = []
-    for width in [kit.min_width] + UNIT_FINGERS:
+    for width in fingers(kit, model, length):
         for vds in (LOW_VDS, half, corner.vdd):
             found.append((width, vds, 0.0))
         for vsb in BODY_BIAS[kit.name]:
@@ -82,7 +98,7 @@ def sweep_deck(kit, model, length, corner):
         "vg g 0 0",
     ]
     saved = []
-    for index, (width, vds, vsb) in enumerate(conditions(kit, corner), start=1):
+    for index, (width, vds, vsb) in enumerate(conditions(kit, corner, model, length), start=1):
         lines += [
             f"vd{index} d{index} 0 {sign * vds:g}",
             f"vb{index} b{index} 0 {-sign * vsb:g}",
@@ -278,7 +294,7 @@ def characterise_deck(arguments):
     kit = kits.get(kit_name)
     corner = kit.corner(corner_name)
     ut = kits.thermal_voltage(corner.temp)
-    grid = conditions(kit, corner)
+    grid = conditions(kit, corner, model, length)
     name = f"{model}_{corner.name}_{length:g}"
 
     folder = Path(root) / "sweep" / name
@@ -304,7 +320,7 @@ def characterise_deck(arguments):
                             float(np.interp(0.0, np.log(table["ic"]), table["gm_id"])))
 
     folder = Path(root) / "mismatch" / name
-    at = {width: gates[width][0] for width in [kit.min_width] + UNIT_FINGERS}
+    at = {width: gates[width][0] for width in fingers(kit, model, length)}
     spice.run(kit, mismatch_deck(kit, model, length, corner, at), folder, "mismatch")
     coefficients = {width: pelgrom(currents, gates[width][1], width, length)
                     for width, currents in read_mismatch(folder, at).items()}
@@ -320,9 +336,9 @@ def characterise(kit, build, workers=None):
     corners = table_corners(kit)
     jobs = [(kit.name, corner.name, device.model, length, root)
             for corner in corners for device in kit.devices for length in LENGTHS[device.model]]
-    swept = max(len(conditions(kit, corner)) for corner in corners)
-    peak = max(spice.peak(kit, "sweep", swept),
-               spice.peak(kit, "mismatch", (1 + len(UNIT_FINGERS)) * MISMATCH_SAMPLES))
+    swept = max(len(conditions(kit, kit.corner(corner), model, length)) for _, corner, model, length, _ in jobs)
+    widths = max(len(fingers(kit, model, length)) for _, _, model, length, _ in jobs)
+    peak = max(spice.peak(kit, "sweep", swept), spice.peak(kit, "mismatch", widths * MISMATCH_SAMPLES))
     rows, tables = [], []
     for found, frames in spice.side_by_side(characterise_deck, jobs, workers, peaks=peak):
         rows += found
@@ -361,12 +377,16 @@ def write_csv(frame, path, title, command, notes, digits=4):
 def write_tables(kit, table, summary, command, folder=None):
     """One IC table a device and one summary a kit, in kits/KIT or the folder given."""
     for device in kit.devices:
+        wide = WIDE_LENGTHS.get(device.model)
+        notes = [
+            "One block of rows a corner, length, finger width, VDS and VSB (um, V, magnitudes).",
+            "IC = ID / (I0 W/L), resampled at 10 points a decade, so ID / (W/L) is ic * i0_a. vgs in V,",
+            "gm_id and gds_id in 1/V, cgg_ff_um2 = Cgg / (W L). n and i0_a repeat the summary row.",
+        ]
+        if wide:
+            notes.append(f"The {WIDE_FINGER:g} um finger is swept at L {', '.join(f'{length:g}' for length in wide)} um only.")
         write_csv(table[table["device"] == device.model], table_path(kit, device.model, folder),
-                  f"IC table of {device.model}", command, [
-                      "One block of rows a corner, length, finger width, VDS and VSB (um, V, magnitudes).",
-                      "IC = ID / (I0 W/L), resampled at 10 points a decade, so ID / (W/L) is ic * i0_a. vgs in V,",
-                      "gm_id and gds_id in 1/V, cgg_ff_um2 = Cgg / (W L). n and i0_a repeat the summary row.",
-                  ])
+                  f"IC table of {device.model}", command, notes)
     write_csv(summary, summary_path(kit, folder), f"Slope factor, I0, VT and mismatch of the {kit.name} devices",
               command, [
                   "n and I0 fitted together to the EKV gm/ID against IC over IC 0.01 to 10; n_peak is 1 / (UT max gm/ID).",

@@ -157,7 +157,7 @@ def recompute(kit, text, loaded=None):
         model = kit.model(polarity)
         swept = summary[(summary["device"] == model) & (summary["corner"] == "tt")]
         table_length = nearest(sorted(set(swept["l_um"])), length)
-        finger = nearest(sorted(set(swept["w_um"])), width)
+        finger = nearest(sorted(set(swept.loc[swept["l_um"] == table_length, "w_um"])), width)
         condition = tables.Condition(model, "tt", table_length, finger,
                                      tables.level(SWEPT_VDS, corner.vdd), 0.0)
         i0 = loaded.i0(condition)

@@ -339,21 +339,25 @@ def node_poles(parts, form):
 # Runs
 # ----------------------------------------------------------------------
 
-def widest_finger(table, model):
-    """The widest finger that the IC tables hold for a model."""
-    widths = table.summary.loc[table.summary["device"] == model, "w_um"]
-    if widths.empty:
+def widest_finger(table, model, length):
+    """The widest finger that the IC tables hold for a model at a swept length."""
+    rows = table.summary[table.summary["device"] == model]
+    if rows.empty:
         raise StudyError(f"the IC tables hold no {model}")
-    return float(widths.max())
+    widths = [float(width) for known, width in zip(rows["l_um"], rows["w_um"]) if math.isclose(known, length, rel_tol=1e-6)]
+    if not widths:
+        raise StudyError(f"the IC tables hold no {model} at L {length:g} um")
+    return max(widths)
 
 
 def point_intents(kit, design, table, point, ratio=None):
     """The intents of a point. The driver's upper device is drawn in the widest finger that the tables
-    hold, because a netlist writes each finger as an instance, and a driver of thousands of fingers
-    of 1 um takes ngspice tens of minutes a run."""
+    hold at its length, because a netlist writes each finger as an instance, and a driver of thousands
+    of fingers of 1 um takes ngspice tens of minutes a run."""
     intents = scaled(design["intents"], design["form"], point.current_na * 1e-9)
     upper = DRIVER[design["form"]][1]
-    intents[upper] = dataclasses.replace(intents[upper], finger=widest_finger(table, intents[upper].model))
+    intents[upper] = dataclasses.replace(intents[upper],
+                                         finger=widest_finger(table, intents[upper].model, intents[upper].length))
     if point.load == "raised":
         *_, lower, _ = FIRST_STAGE[design["form"]][0]
         intents = raised_load(intents, design["form"], longest_length(table, intents[lower].model))

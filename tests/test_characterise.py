@@ -81,19 +81,36 @@ def test_empty_sweep_fails(tmp_path):
         f"dc vg {characterise.GATE_START:g} {corner.vdd:g}", f"dc vg 0 0.01")
     spice.run(kit, deck, tmp_path, "sweep")
     with pytest.raises(characterise.CharacteriseError, match="the sweep holds 3 points"):
-        characterise.read_sweep(kit, "n", tmp_path, len(characterise.conditions(kit, corner)))
+        characterise.read_sweep(kit, "n", tmp_path, len(characterise.conditions(kit, corner, kit.nmos, 1.0)))
 
 
 def test_vds_follows_the_corner_supply_and_vsb_is_one_grid_at_every_width():
     kit = kits.get("sg13g2")
     for corner in characterise.CORNERS:
         supply = kit.corner(corner).vdd
-        grid = characterise.conditions(kit, kit.corner(corner))
-        assert len(grid) == 18
-        for width in (kit.min_width, 1.0, 2.0):
+        assert len(characterise.conditions(kit, kit.corner(corner), "sg13_lv_nmos", 1.0)) == 18
+        grid = characterise.conditions(kit, kit.corner(corner), "sg13_hv_pmos", 0.4)
+        assert len(grid) == 24
+        for width in (kit.min_width, 1.0, 2.0, 10.0):
             assert {vds for found, vds, vsb in grid if found == width and vsb == 0} == {0.2, supply / 2, supply}
             assert [vsb for found, vds, vsb in grid if found == width and vsb > 0] == [0.15, 0.3, 0.6]
             assert {vds for found, vds, vsb in grid if found == width and vsb > 0} == {supply / 2}
+
+
+@pytest.mark.parametrize("name, model, length", [("sky130", "sky130_fd_pr__nfet_01v8", 0.15), ("sg13g2", "sg13_hv_pmos", 0.4)])
+def test_wide_finger_is_swept_at_the_driver_length_only(name, model, length):
+    kit = kits.get(name)
+    corner = kit.corner("tt")
+    assert characterise.fingers(kit, model, length) == [kit.min_width, 1.0, 2.0, 10.0]
+    others = [known for known in characterise.LENGTHS[model] if known != length]
+    assert all(characterise.fingers(kit, model, known) == [kit.min_width, 1.0, 2.0] for known in others)
+    assert characterise.fingers(kit, kit.pmos if model == kit.nmos else kit.nmos, length) == [kit.min_width, 1.0, 2.0]
+
+    # The wide finger's instances follow the others, so those keep their numbers.
+    wide = [line for line in characterise.sweep_deck(kit, model, length, corner).splitlines()
+            if line.endswith(kit.size_text(10.0, length))]
+    assert [line.split()[0] for line in wide] == [f"x{index}" for index in range(19, 25)]
+    assert characterise.conditions(kit, corner, model, length)[:18] == characterise.conditions(kit, corner, model, others[0])
 
 
 def test_thick_oxide_lengths_start_at_the_model_minimum():

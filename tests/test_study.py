@@ -430,11 +430,14 @@ def test_the_driver_takes_the_widest_tabled_finger():
     design = size.load(DESIGN)
     upper = study.DRIVER[design["form"]][1]
     design["intents"][upper] = dataclasses.replace(design["intents"][upper], finger=1.0)
-    assert study.widest_finger(table, "sg13_hv_pmos") == 2.0
+    assert study.widest_finger(table, "sg13_hv_pmos", 0.4) == 10.0
+    assert study.widest_finger(table, "sg13_hv_pmos", 0.5) == 2.0
     intents = study.point_intents(kits.get("sg13g2"), design, table, study.Point(8.5, "design"))
-    assert intents[upper].finger == 2.0
+    assert intents[upper].length == 0.4 and intents[upper].finger == 10.0
     with pytest.raises(study.StudyError, match="nokit_pmos"):
-        study.widest_finger(table, "nokit_pmos")
+        study.widest_finger(table, "nokit_pmos", 0.4)
+    with pytest.raises(study.StudyError, match="no sg13_hv_pmos at L 0.45 um"):
+        study.widest_finger(table, "sg13_hv_pmos", 0.45)
     with pytest.raises(study.StudyError, match="load"):
         study.point_intents(kits.get("sg13g2"), design, table, study.Point(8.5, "nokit"))
 
