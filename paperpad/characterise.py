@@ -56,24 +56,28 @@ class CharacteriseError(Exception):
 # Grid
 # ----------------------------------------------------------------------
 
-def fingers(kit, model, length):
-    """Finger widths swept for a device at a length, in um.
+def sweep_widths(kit, model, length):
+    """Finger widths in um of each sweep deck of a device at a length.
 
     The wide finger is swept only at the lengths of WIDE_LENGTHS, because over the whole
-    length grid it would take the SKY130 nfet_01v8 table past 3 MB."""
-    wide = [WIDE_FINGER] if any(math.isclose(length, known) for known in WIDE_LENGTHS.get(model, [])) else []
-    return [kit.min_width] + UNIT_FINGERS + wide
+    length grid it would take the SKY130 nfet_01v8 table past 3 MB. It runs in a deck of
+    its own, because on the shared gate beside the other fingers it changed their Newton
+    steps, and weak-inversion rows of sg13_hv_pmos moved in the fourth digit."""
+    decks = [[kit.min_width] + UNIT_FINGERS]
+    if any(math.isclose(length, known) for known in WIDE_LENGTHS.get(model, [])):
+        decks.append([WIDE_FINGER])
+    return decks
 
 
-def conditions(kit, corner, model, length):
-    """(finger width, VDS, VSB) of every swept instance of a device at a corner and length,
-    magnitudes in um and V.
+def conditions(kit, corner, widths=None):
+    """(finger width, VDS, VSB) of every swept instance at a corner, magnitudes in um and V,
+    by default of the minimum and unit fingers.
 
     VSB is swept on one fixed grid at every corner, so a device read at the VSB of its
     tt operating point is found at ss_cold and ff_hot too."""
     half = round(corner.vdd / 2, 4)
     found = []
-    for width in fingers(kit, model, length):
+    for width in widths or [kit.min_width] + UNIT_FINGERS:
         for vds in (LOW_VDS, half, corner.vdd):
             found.append((width, vds, 0.0))
         for vsb in BODY_BIAS[kit.name]:
@@ -89,7 +93,7 @@ def table_corners(kit):
 # Sweeps
 # ----------------------------------------------------------------------
 
-def sweep_deck(kit, model, length, corner):
+def sweep_deck(kit, model, length, corner, widths=None):
     sign = 1 if kit.polarity(model) == "n" else -1
     lines = [
         f"* {kit.model(model)} sweeps at {corner.name}, L {length} um",
@@ -98,7 +102,7 @@ def sweep_deck(kit, model, length, corner):
         "vg g 0 0",
     ]
     saved = []
-    for index, (width, vds, vsb) in enumerate(conditions(kit, corner, model, length), start=1):
+    for index, (width, vds, vsb) in enumerate(conditions(kit, corner, widths), start=1):
         lines += [
             f"vd{index} d{index} 0 {sign * vds:g}",
             f"vb{index} b{index} 0 {-sign * vsb:g}",
@@ -287,40 +291,42 @@ def pelgrom(currents, gm_id, width, length):
 # ----------------------------------------------------------------------
 
 def characterise_deck(arguments):
-    """Sweep, extraction and mismatch run of one device, corner and length, in one worker.
+    """Sweeps, extraction and mismatch run of one device, corner and length, in one worker.
 
     Returns the summary rows and the table rows, so that the main process only gathers."""
     kit_name, corner_name, model, length, root = arguments
     kit = kits.get(kit_name)
     corner = kit.corner(corner_name)
     ut = kits.thermal_voltage(corner.temp)
-    grid = conditions(kit, corner, model, length)
     name = f"{model}_{corner.name}_{length:g}"
+    decks = sweep_widths(kit, model, length)
 
-    folder = Path(root) / "sweep" / name
-    spice.run(kit, sweep_deck(kit, model, length, corner), folder, "sweep")
-    gate, curves = read_sweep(kit, model, folder, len(grid))
     rows, frames, gates = [], [], {}
-    for (width, vds, vsb), curve in zip(grid, curves):
-        where = f"{model} at {corner.name}, L {length} um, W {width} um, VDS {vds} V, VSB {vsb} V"
-        try:
-            summary, table = extract(gate, curve, width, length, ut)
-        except CharacteriseError as error:
-            raise CharacteriseError(f"{where}: {error}") from None
-        key = dict(device=model, corner=corner.name, l_um=length, w_um=width, vds=vds, vsb=vsb)
-        rows.append({**key, "temp": corner.temp, "vdd": corner.vdd, **summary})
-        frame = pd.DataFrame(table)
-        for column, value in reversed(list(key.items())):
-            frame.insert(0, column, value)
-        frame.insert(6, "n", summary["n"])
-        frame.insert(7, "i0_a", summary["i0_a"])
-        frames.append(frame)
-        if vsb == 0 and vds == round(corner.vdd / 2, 4):
-            gates[width] = (float(np.interp(0.0, np.log(table["ic"]), table["vgs"])),
-                            float(np.interp(0.0, np.log(table["ic"]), table["gm_id"])))
+    for widths in decks:
+        folder = Path(root) / "sweep" / (f"{name}_wide" if WIDE_FINGER in widths else name)
+        spice.run(kit, sweep_deck(kit, model, length, corner, widths), folder, "sweep")
+        grid = conditions(kit, corner, widths)
+        gate, curves = read_sweep(kit, model, folder, len(grid))
+        for (width, vds, vsb), curve in zip(grid, curves):
+            where = f"{model} at {corner.name}, L {length} um, W {width} um, VDS {vds} V, VSB {vsb} V"
+            try:
+                summary, table = extract(gate, curve, width, length, ut)
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{where}: {error}") from None
+            key = dict(device=model, corner=corner.name, l_um=length, w_um=width, vds=vds, vsb=vsb)
+            rows.append({**key, "temp": corner.temp, "vdd": corner.vdd, **summary})
+            frame = pd.DataFrame(table)
+            for column, value in reversed(list(key.items())):
+                frame.insert(0, column, value)
+            frame.insert(6, "n", summary["n"])
+            frame.insert(7, "i0_a", summary["i0_a"])
+            frames.append(frame)
+            if vsb == 0 and vds == round(corner.vdd / 2, 4):
+                gates[width] = (float(np.interp(0.0, np.log(table["ic"]), table["vgs"])),
+                                float(np.interp(0.0, np.log(table["ic"]), table["gm_id"])))
 
     folder = Path(root) / "mismatch" / name
-    at = {width: gates[width][0] for width in fingers(kit, model, length)}
+    at = {width: gates[width][0] for widths in decks for width in widths}
     spice.run(kit, mismatch_deck(kit, model, length, corner, at), folder, "mismatch")
     coefficients = {width: pelgrom(currents, gates[width][1], width, length)
                     for width, currents in read_mismatch(folder, at).items()}
@@ -336,8 +342,8 @@ def characterise(kit, build, workers=None):
     corners = table_corners(kit)
     jobs = [(kit.name, corner.name, device.model, length, root)
             for corner in corners for device in kit.devices for length in LENGTHS[device.model]]
-    swept = max(len(conditions(kit, kit.corner(corner), model, length)) for _, corner, model, length, _ in jobs)
-    widths = max(len(fingers(kit, model, length)) for _, _, model, length, _ in jobs)
+    swept = max(len(conditions(kit, corner)) for corner in corners)
+    widths = max(sum(map(len, sweep_widths(kit, model, length))) for _, _, model, length, _ in jobs)
     peak = max(spice.peak(kit, "sweep", swept), spice.peak(kit, "mismatch", widths * MISMATCH_SAMPLES))
     rows, tables = [], []
     for found, frames in spice.side_by_side(characterise_deck, jobs, workers, peaks=peak):

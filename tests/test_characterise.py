@@ -81,15 +81,14 @@ def test_empty_sweep_fails(tmp_path):
         f"dc vg {characterise.GATE_START:g} {corner.vdd:g}", f"dc vg 0 0.01")
     spice.run(kit, deck, tmp_path, "sweep")
     with pytest.raises(characterise.CharacteriseError, match="the sweep holds 3 points"):
-        characterise.read_sweep(kit, "n", tmp_path, len(characterise.conditions(kit, corner, kit.nmos, 1.0)))
+        characterise.read_sweep(kit, "n", tmp_path, len(characterise.conditions(kit, corner)))
 
 
 def test_vds_follows_the_corner_supply_and_vsb_is_one_grid_at_every_width():
     kit = kits.get("sg13g2")
     for corner in characterise.CORNERS:
         supply = kit.corner(corner).vdd
-        assert len(characterise.conditions(kit, kit.corner(corner), "sg13_lv_nmos", 1.0)) == 18
-        grid = characterise.conditions(kit, kit.corner(corner), "sg13_hv_pmos", 0.4)
+        grid = characterise.conditions(kit, kit.corner(corner)) + characterise.conditions(kit, kit.corner(corner), [10.0])
         assert len(grid) == 24
         for width in (kit.min_width, 1.0, 2.0, 10.0):
             assert {vds for found, vds, vsb in grid if found == width and vsb == 0} == {0.2, supply / 2, supply}
@@ -101,16 +100,18 @@ def test_vds_follows_the_corner_supply_and_vsb_is_one_grid_at_every_width():
 def test_wide_finger_is_swept_at_the_driver_length_only(name, model, length):
     kit = kits.get(name)
     corner = kit.corner("tt")
-    assert characterise.fingers(kit, model, length) == [kit.min_width, 1.0, 2.0, 10.0]
-    others = [known for known in characterise.LENGTHS[model] if known != length]
-    assert all(characterise.fingers(kit, model, known) == [kit.min_width, 1.0, 2.0] for known in others)
-    assert characterise.fingers(kit, kit.pmos if model == kit.nmos else kit.nmos, length) == [kit.min_width, 1.0, 2.0]
+    narrow = [kit.min_width, 1.0, 2.0]
+    assert characterise.sweep_widths(kit, model, length) == [narrow, [10.0]]
+    assert all(characterise.sweep_widths(kit, model, known) == [narrow]
+               for known in characterise.LENGTHS[model] if known != length)
+    other = kit.pmos if model == kit.nmos else kit.nmos
+    assert characterise.sweep_widths(kit, other, length) == [narrow]
 
-    # The wide finger's instances follow the others, so those keep their numbers.
-    wide = [line for line in characterise.sweep_deck(kit, model, length, corner).splitlines()
-            if line.endswith(kit.size_text(10.0, length))]
-    assert [line.split()[0] for line in wide] == [f"x{index}" for index in range(19, 25)]
-    assert characterise.conditions(kit, corner, model, length)[:18] == characterise.conditions(kit, corner, model, others[0])
+    # The wide finger has a deck of its own, and the deck of the others is the one without it.
+    wide = characterise.sweep_deck(kit, model, length, corner, [10.0])
+    assert [line.split()[0] for line in wide.splitlines() if line.startswith("x")] == [f"x{index}" for index in range(1, 7)]
+    assert all(line.endswith(kit.size_text(10.0, length)) for line in wide.splitlines() if line.startswith("x"))
+    assert characterise.sweep_deck(kit, model, length, corner, narrow) == characterise.sweep_deck(kit, model, length, corner)
 
 
 def test_thick_oxide_lengths_start_at_the_model_minimum():
