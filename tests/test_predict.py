@@ -11,11 +11,11 @@ import pytest
 
 from paperpad import characterise, kits, spice, tables
 
-# point set: kit, the devices it holds
+# point set: kit, the devices it holds, whether it holds the wide finger
 SETS = {
-    "sky130": ("sky130", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}),
-    "sg13g2": ("sg13g2", {"sg13_lv_nmos", "sg13_lv_pmos"}),
-    "sg13g2_hv": ("sg13g2", {"sg13_hv_nmos", "sg13_hv_pmos"}),
+    "sky130":    ("sky130", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}, True),
+    "sg13g2":    ("sg13g2", {"sg13_lv_nmos", "sg13_lv_pmos"},                      False),
+    "sg13g2_hv": ("sg13g2", {"sg13_hv_nmos", "sg13_hv_pmos"},                      True),
 }
 
 
@@ -23,7 +23,7 @@ SETS = {
 def simulated(tmp_path_factory):
     """ngspice ID and gm of each set's prediction points at tt, ss_cold and ff_hot."""
     found = {}
-    for name, (kit_name, _) in SETS.items():
+    for name, (kit_name, *_) in SETS.items():
         kit = kits.get(kit_name)
         points = tables.read_points(kits.ROOT / "tests" / "cases" / f"prediction_points_{name}.toml")
         build = tmp_path_factory.mktemp(f"predict_{name}")
@@ -37,16 +37,19 @@ def simulated(tmp_path_factory):
 
 @pytest.mark.parametrize("name", SETS)
 def test_tables_predict_id_and_gm_within_15_percent(name, simulated, capsys):
-    kit_name, devices = SETS[name]
+    kit_name, devices, wide = SETS[name]
     kit = kits.get(kit_name)
     points, values = simulated[name]
-    labels = {point.label for point in points}
-    assert labels == {"weak", "moderate", "strong"}
+    assert [point.label for point in points] == ["weak", "moderate", "strong"] + (["wide"] if wide else [])
+    unequal = points[:3]
     assert {point.device for point in points} == devices
-    assert len({point.length for point in points}) == 3 and len({point.finger for point in points}) == 3
-    assert len({point.vds for point in points}) == 3
+    assert len({point.length for point in unequal}) == 3 and len({point.finger for point in unequal}) == 3
+    assert len({point.vds for point in unequal}) == 3
     if name == "sg13g2_hv":
-        assert len({point.vsb for point in points}) == 3
+        assert len({point.vsb for point in unequal}) == 3
+    if wide:
+        assert points[3].finger == characterise.WIDE_FINGER
+        assert points[3].length in characterise.WIDE_LENGTHS[points[3].device]
     rows = tables.compare(tables.load(kit), points, values, characterise.CORNERS)
     with capsys.disabled():
         print(f"\n{name} prediction errors, the worst first")
@@ -54,6 +57,8 @@ def test_tables_predict_id_and_gm_within_15_percent(name, simulated, capsys):
     assert len(rows) == 2 * len(points) * len(characterise.CORNERS)
     inversions = {row[0]: float(row[6].split()[1]) for row in rows if row[1] == "tt"}
     assert inversions["weak"] < 0.1 and 0.3 < inversions["moderate"] < 3 and inversions["strong"] > 10
+    if wide:
+        assert 1 < inversions["wide"] < 10
     assert tables.failures(rows) == []
 
 

@@ -246,6 +246,45 @@ def test_ic_and_vgs_outside_the_table_fail(sky130):
 
 
 # ----------------------------------------------------------------------
+# Wide finger
+# ----------------------------------------------------------------------
+
+WIDE = [("sky130", "sky130_fd_pr__nfet_01v8", 0.15), ("sg13g2", "sg13_hv_pmos", 0.4)]
+
+
+@pytest.mark.parametrize("name, model, length", WIDE)
+def test_wide_finger_is_read_at_the_driver_length_only(name, model, length):
+    kit = kits.get(name)
+    loaded = tables.load(kit)
+    half = round(kit.corner("tt").vdd / 2, 4)
+    for corner in characterise.CORNERS:
+        vds = round(kit.corner(corner).vdd / 2, 4)
+        for vsb in [0.0] + characterise.BODY_BIAS[name]:
+            assert (model, corner, length, 10.0, vds, vsb) in loaded.groups
+    assert loaded.at_ic(tables.Condition(model, "tt", length, 10.0, half, 0.1), 3.0)["vgs"] > 0
+    longer = min(known for known in characterise.LENGTHS[model] if known > length)
+    between = round(length * 1.05, 4)
+    for there in (between, longer):
+        with pytest.raises(tables.TableError, match=rf"finger width 10 um is not a swept value \({kit.min_width:g}, 1, 2 um\)"):
+            loaded.at_ic(tables.Condition(model, "tt", there, 10.0, half, 0.0), 1.0)
+
+
+def test_gate_capacitance_of_the_wide_finger_against_the_unit_finger(capsys):
+    # A figure for the characterisation report, printed and held to no bound.
+    with capsys.disabled():
+        print("\nCgg / (W L) at IC 1, tt, VDS of half the supply, VSB 0")
+        for name, model, length in WIDE:
+            kit = kits.get(name)
+            loaded = tables.load(kit)
+            half = round(kit.corner("tt").vdd / 2, 4)
+            found = {finger: loaded.at_ic(tables.Condition(model, "tt", length, finger, half, 0.0), 1.0)["cgg_ff_um2"]
+                     for finger in (2.0, 10.0)}
+            print(f"{model:26s}L {length:<4g} um  W 2 um {found[2.0]:7.3f} fF/um2  W 10 um {found[10.0]:7.3f} fF/um2  "
+                  f"ratio {found[10.0] / found[2.0]:.3f}")
+            assert all(math.isfinite(value) and value > 0 for value in found.values())
+
+
+# ----------------------------------------------------------------------
 # Bias points
 # ----------------------------------------------------------------------
 

@@ -5,6 +5,7 @@
 # its own device, length, finger width, VDS and VSB from the swept values.
 # vgs is in V (a magnitude) and is the same at every corner; it was read from
 # the tt table at IC 0.03, 1 and 20, so the IC differs at ss_cold and ff_hot.
+# The wide point is the 10 um finger at the driver's length, read at IC 3.
 # vds and vsb are low (0.2 V), half or supply of the corner's own supply, or V.
 
 [[point]]
@@ -36,3 +37,13 @@ fingers  = 2
 vds      = "supply"
 vsb      = 0
 vgs      = 1.383
+
+[[point]]
+label    = "wide"
+device   = "sky130_fd_pr__nfet_01v8"
+l        = 0.15
+finger   = 10.0
+fingers  = 2
+vds      = "half"
+vsb      = 0.2
+vgs      = 0.773
