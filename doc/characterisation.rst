@@ -16,15 +16,31 @@ L um              0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8, 16               lv: 0.13, 
                                                                       hv_nmos: 0.45, 0.5, 1, 2, 4, 8
                                                                       hv_pmos: 0.4, 0.5, 1, 2, 4, 8
 Finger width um   0.42 (kit minimum), 1, 2                            0.3 (kit minimum), 1, 2
+                  10 on nfet_01v8 at L 0.15 only                      10 on hv_pmos at L 0.4 only
 VDS               0.2 V, half the supply, the supply, at VSB 0        the same
 VSB               0.2, 0.45 and 0.9 V at VDS of half the supply       0.15, 0.3 and 0.6 V at VDS of half the supply
 Corners           tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),          tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
                   ff_hot (1.62 V, 85 C)                               ff_hot (1.08 V, 85 C)
 ================  ==================================================  ==================================================
 
-The 1 um and 2 um fingers are the unit fingers of the op-amp. VSB is swept on one fixed grid at every corner and every finger width, including the kit's minimum, so that a device read at the VSB of its tt operating point is also found at ss_cold and ff_hot. The earlier grid took VSB at half of each corner's own supply and on the unit fingers only, and refused such lookups. The thick-oxide devices start at the shortest L that their layout rules allow, and a longer device than 8 um is a series stack of characterised ones.
+The 1 um and 2 um fingers are the unit fingers of the op-amp. The 10 um finger is that of the drivers' upper devices (MN8 on SKY130, MP8 on SG13G2), which run to several thousand um, so that such a device can be drawn in a fifth of the instances. It is swept at the driver's length only, because over the whole length grid it would take the nfet_01v8 table past the 3,000,000 bytes that a table file may hold. VSB is swept on one fixed grid at every corner and every finger width, including the kit's minimum, so that a device read at the VSB of its tt operating point is also found at ss_cold and ff_hot. The earlier grid took VSB at half of each corner's own supply and on the unit fingers only, and refused such lookups. The thick-oxide devices start at the shortest L that their layout rules allow, and a longer device than 8 um is a series stack of characterised ones.
 
-Each device, corner and L is one ngspice deck of 18 instances on a shared gate, followed by its mismatch run, both in their own folders with one thread. One worker runs the sweep, reads its waveform file once, fits every instance and runs the mismatch deck, so the main process only gathers rows. The runs that wrote the tables committed at commit 1754b24 took 71 s for the 54 SKY130 decks (972 swept instances) and 21 s for the 90 SG13G2 decks (1620 swept instances), with 8 workers on an 8-core machine.
+Each device, corner and L is one ngspice deck of 18 instances on a shared gate, followed by its mismatch run, both in their own folders with one thread. At the driver's length the 10 um finger is swept in a second deck of 6 instances. It is kept out of the first deck, because on the shared gate it changed the Newton steps of the other instances, and weak-inversion rows of sg13_hv_pmos at L 0.4 um moved in the fourth digit. One worker runs the sweeps, reads each waveform file once, fits every instance and runs the mismatch deck, so the main process only gathers rows. The runs that wrote the tables committed at commit 1754b24 took 71 s for the 54 SKY130 decks (972 swept instances) and 21 s for the 90 SG13G2 decks (1620 swept instances), with 8 workers on an 8-core machine.
+
+The tables with the 10 um finger were written by ``paperpad characterise --kit sky130 --workers 4`` and ``paperpad characterise --kit sg13g2 --workers 4`` at commit e4d5648, in 137 s (990 swept instances) and 35 s (1638 swept instances) on an 8-core machine shared with other runs. Every row of every other finger and length is the same to the last digit as at commit 1754b24, apart from one value that the run at commit bdaf0bf, before the change, also wrote differently. That value is VGS at IC 0.01 of sg13_lv_nmos at ff_hot, L 1 um, W 2 um, VSB 0.15 V (4.051e-11 V committed, 1.204e-11 V written), which is 0 V within the sweep's resolution, so ic_sg13_lv_nmos.csv was left as committed. The table below gives the size of each file, which must stay under 3,000,000 bytes.
+
+==========================================  ==========  ========================
+File                                        Bytes       Rows added
+==========================================  ==========  ========================
+kits/sky130/ic_sky130_fd_pr__nfet_01v8.csv  2,337,693   906
+kits/sky130/ic_sky130_fd_pr__pfet_01v8.csv  2,090,688   none
+kits/sky130/summary.csv                     109,271     18
+kits/sg13g2/ic_sg13_lv_nmos.csv             2,001,272   none
+kits/sg13g2/ic_sg13_lv_pmos.csv             2,007,554   none
+kits/sg13g2/ic_sg13_hv_nmos.csv             1,273,160   none
+kits/sg13g2/ic_sg13_hv_pmos.csv             1,281,189   852
+kits/sg13g2/summary.csv                     162,058     18
+==========================================  ==========  ========================
 
 2. Extraction
 =============
@@ -33,10 +49,10 @@ Each swept instance keeps the part of its sweep above the leakage floor (where t
 
 n and I0 are fitted together, by least squares, to the EKV form of gm/ID against IC over IC 0.01 to 10. n_peak, 1 / (UT max gm/ID), is stored beside it. On the SKY130 pfet_01v8 the edge device gives a hump in gm/ID near 10 pA, so n_peak is about 1.37 at L 1 um while the currents in use follow n of about 1.9. On SG13G2 the fitted n lies about 10% under n_peak. The EKV form does not follow the PSP model's gm/ID exactly between IC 0.01 and 10, and the fit trades n against I0. The rms of the fit's log error in gm/ID is at most 5.6% on SG13G2 (sg13_hv_nmos) and 12.6% on SKY130, where the short pfet_01v8 fits worst. VT is VGS at IC = ln(2)^2.
 
-The Pelgrom coefficient comes from 200 mismatch samples of each finger width at each length and corner (seed 20261225), at VGS of IC 1 and VDS of half the supply. It is the spread of ln ID over gm/ID, times the root of the gate area. Both kits give the same coefficient at every corner, because their mismatch models do not depend on the process corner.
+The Pelgrom coefficient comes from 200 mismatch samples of each finger width at each length and corner (seed 20261225), at VGS of IC 1 and VDS of half the supply. It is the spread of ln ID over gm/ID, times the root of the gate area. Both kits give the same coefficient at every corner, because their mismatch models do not depend on the process corner. The 10 um finger is a fourth group of 200 samples in the same mismatch deck, so its summary rows carry a coefficient of their own, as those of the other fingers do. Adding the group left the coefficients of the other fingers unchanged.
 
-3. Figures at L 1 um
-====================
+3. Figures
+==========
 
 The table gives the summary rows at a 2 um finger, L 1 um, VDS of half the supply and VSB 0, from the tables committed at commit 1754b24.
 
@@ -76,19 +92,34 @@ sg13_lv_pmos    1214        3230
 sg13_hv_pmos    896         4225
 ==============  ==========  ==========
 
+The table gives the summary rows of the 10 um and 2 um fingers at the driver's length at tt, VDS of half the supply and VSB 0, with Cgg/(W L) at IC 1, as printed by ``test_gate_capacitance_of_the_wide_finger_against_the_unit_finger`` at commit ed19096.
+
+=======  ==========  ======  ======  ======  ======  =======  ===========  ==========
+Kit      Device      L um    W um    n       I0 nA   VT V     AVT mV um    Cgg fF/um2
+=======  ==========  ======  ======  ======  ======  =======  ===========  ==========
+SKY130   nfet_01v8   0.15    2       1.513   668     0.669    6.26         4.404
+SKY130   nfet_01v8   0.15    10      1.416   526     0.626    4.92         4.320
+SG13G2   hv_pmos     0.4     2       1.347   70      0.563    4.59         2.108
+SG13G2   hv_pmos     0.4     10      1.345   65      0.564    5.45         2.078
+=======  ==========  ======  ======  ======  ======  =======  ===========  ==========
+
+I0 of the 10 um finger lies 21% under that of the 2 um finger on nfet_01v8 and 7% under it on sg13_hv_pmos, so a driver drawn in 10 um fingers must be sized from the 10 um rows. Cgg per um2 of the 10 um finger lies 1.9% (nfet_01v8) and 1.4% (sg13_hv_pmos) under that of the 2 um finger.
+
 doc/plots/ holds gm/ID against IC and ID/(W/L) against VGS for each device and corner at L from the device's shortest to its longest, written by ``paperpad plot --kit KIT``.
 
 4. Lookups
 ==========
 
-paperpad/tables.py reads the tables for sizing and takes a device by its model name, so a design can mix thin and thick oxide. It gives the width for a current and IC, and VGS, gm, gds and Cgg at a bias point. The finger width must be a swept value. L is blended in log L between the two neighbouring swept lengths, and an L under the model's minimum is refused with the device named. VDS is blended linearly between swept values. VSB adds the shift, taken at half the supply, between the two neighbouring grid values along sqrt(0.8 V + VSB), the square-root law of the body effect. A straight line in VSB gave 17.7% and 17.6% more current than ngspice on MP1 and MN8 of the op-amp at tt in an earlier grid. A request outside the swept range of any axis fails and names the axis and value.
+paperpad/tables.py reads the tables for sizing and takes a device by its model name, so a design can mix thin and thick oxide. It gives the width for a current and IC, and VGS, gm, gds and Cgg at a bias point. The finger width must be a swept value. The 10 um finger is swept at one length, so it is refused at any other L, including one between that length and the next. L is blended in log L between the two neighbouring swept lengths, and an L under the model's minimum is refused with the device named. VDS is blended linearly between swept values. VSB adds the shift, taken at half the supply, between the two neighbouring grid values along sqrt(0.8 V + VSB), the square-root law of the body effect. A straight line in VSB gave 17.7% and 17.6% more current than ngspice on MP1 and MN8 of the op-amp at tt in an earlier grid. A request outside the swept range of any axis fails and names the axis and value.
 
 ``paperpad size --kit KIT`` reads I0 at tt at each device's own VDS and VSB, given in designs/opamp_KIT.toml, and mirror outputs at their diode's VDS. Rebuilt from the tables of commit 1754b24, where a VSB off the old grid is now read between grid values, four devices moved. SKY130 MN8 went from 85 to 86 fingers, SG13G2 MN2 and MN4 from 10 to 11, and SG13G2 MP8 from 274 to 276. Every other size stayed as committed.
+
+The committed designs draw MN8 (SKY130) and MP8 (SG13G2) in 2 um fingers. Rebuilt from the tables of commit 6ce05c1, which hold the 10 um finger, every netlist and bench parameter file stayed as committed. ``paperpad study`` draws the driver's upper device in the widest finger that the tables hold at its length, which is now 10 um on both kits.
 
 5. Tests against ngspice
 ========================
 
-The tests re-simulate only the points below, never the full sweep. The table gives the worst relative error of ID and gm over the points of each test, from ``make test`` at commit 1754b24.
+The tests re-simulate only the points below, never the full sweep. The table gives the worst relative error of ID and gm over the points of each test, from ``make test`` at commit 1754b24, and for the 10 um points from ``pytest tests/test_predict.py`` at commit ed19096, where the other prediction points gave the same worst errors.
 
 =================================================  ==========================================  ===========
 Test                                               Points                                      Worst error
@@ -99,6 +130,12 @@ Prediction, SG13G2 thin oxide                      3 points (IC 0.08, 1, 15 at t
                                                    corners
 Prediction, SG13G2 thick oxide                     3 points (IC 0.09, 1, 15 at tt) on both     0.6%
                                                    hv devices at 3 corners
+Prediction, 10 um finger, SKY130                   nfet_01v8, L 0.15 um, 2 fingers, IC 3 at    0.24% (ID,
+                                                   tt, VDS of half the supply, VSB 0.2 V, at   ff_hot)
+                                                   3 corners
+Prediction, 10 um finger, SG13G2                   sg13_hv_pmos, L 0.4 um, 2 fingers, IC 3 at  0.23% (gm,
+                                                   tt, VDS of half the supply, VSB 0.15 V, at  ss_cold)
+                                                   3 corners
 Between the swept values, SKY130                   6 op-amp devices near their tt bias and     2.5% (MN10,
                                                    3 own points at 3 corners                   ff_hot)
 Between the swept values, SG13G2                   5 own points on all four devices at 3       9.3% (hvp_min,
@@ -151,3 +188,5 @@ The SKY130 table's I0 lies above the card's because u0 is the low-field mobility
 ===========
 
 ``make characterise-scaling`` runs the SG13G2 sweep once with one worker and once with every core, and compares both sets of tables with each other and with the committed ones. At commit 1754b24 on an 8-core machine it took 151.4 s with one worker and 18.5 s with eight, a ratio of 8.18, and the three sets of tables were the same to the last digit. These are the times of one run each, with nothing else running on the machine. Before the reading and fitting moved into the workers, ``paperpad characterise --kit sg13g2`` took 43 s with eight workers on the old grid of 54 decks (commit 3b0ade7), and after the move 12 s (commit 69d9b67). The move itself left the tables of both kits unchanged to the last digit, which ``git status`` showed after ``paperpad characterise`` on both kits at commit 69d9b67.
+
+On the machine that wrote the tables of commit 6ce05c1, a fresh SG13G2 run differs from the committed tables in the one VGS near 0 V of section 1, so the last comparison of ``make characterise-scaling``, against the committed tables, would fail there on that value. It was not run at that commit, because its second run takes every core.

@@ -46,7 +46,7 @@ The plan was reviewed once before any design work. Its findings are kept below w
      - Current per square 51% off at 0.42 um, 59% off at VDS 0.3 V, a mirror on SG13G2 at 19.7 uA against 8 uA.
      - medium
      - Tables over L, finger width, VDS and VSB, unit fingers, mirrors of equal length and finger width.
-     - ``paperpad characterise`` tables over L, finger width, VDS and VSB at tt, ss_cold and ff_hot for both kits, with VSB on one fixed grid at every finger width, read by ``paperpad size`` at each device's own VDS and VSB. Tests ``test_tables_predict_id_and_gm_within_15_percent`` (three points a device set, weak to strong inversion, on each swept axis), ``test_points_between_the_swept_values_within_15_percent`` (both kits), ``test_every_grid_vsb_is_read_at_every_finger_width_and_corner`` and ``test_sg13g2_mirror_ratio_predicted_and_simulated``. The kit characterisation report gives the figures.
+     - ``paperpad characterise`` tables over L, finger width, VDS and VSB at tt, ss_cold and ff_hot for both kits, with VSB on one fixed grid at every finger width, read by ``paperpad size`` at each device's own VDS and VSB. Tests ``test_tables_predict_id_and_gm_within_15_percent`` (three points a device set, weak to strong inversion, on each swept axis, and one on the 10 um finger of each driver's upper device), ``test_points_between_the_swept_values_within_15_percent`` (both kits), ``test_every_grid_vsb_is_read_at_every_finger_width_and_corner`` and ``test_sg13g2_mirror_ratio_predicted_and_simulated``. The kit characterisation report gives the figures.
    * - DR-6
      - A composite biased from a single diode keeps no region
      - A composite under a single diode's gate carried 0.35 uA against 4 uA.

@@ -49,7 +49,7 @@ Each step reads only what the step before it wrote.
 
 Every pool of ngspice runs (characterise, size, check-design, check-step, study) runs at most as many runs side by side as the smaller of the cores that the process may use and three quarters of MemAvailable at the pool's start over the peak resident memory of its largest run. The peak of each kind of run is a fixed part and a part for each transistor instance, measured on both kits on the committed cell and on a study point at 100 nA a side by a script that the repository does not keep, and written with the measured figures in paperpad/spice.py. On those figures a SKY130 op at 100 nA a side holds 3.2 GiB and a noise run 4.6 GiB, so a pool that holds such a noise run is held to three runs at a time on a machine of 24 GiB.
 
-`paperpad study` sizes the design again at 8.5, 25, 50 and 100 nA a side (pair, load and tail scaled at their ICs), each with the load's lower device as designed and at ten times its IC and up to twice its length. For each point it sizes the driver's upper device, drawn in the widest finger that the tables hold (2 um), so that the lowest UGB of the seven corners lies 3% over the schematic gate (225 kHz on SG13G2, 120 kHz on SKY130): a loop run of the design's own point sets where each point starts, and three rounds of the loop bench follow. It then prints, at every corner, the noise at 1 kHz with the shares of the input pair and the load and the flicker part of each, UGB, phase margin, the loop phase at 2 and 4 times the UGB, the poles of the mirror node d1 and the tail node (gm over C at the operating point), the small step's overshoot, gain and IDD, with the driver's width and the result of every gate of check-design. All runs of a kit go into one process pool, round by round, and a point whose netlist is too large for the memory runs alone. It names the point that passes every gate, meets 200 nV/rtHz and keeps 60 degrees at every corner, or says that none does. `--currents` and `--loads` (design, raised) choose the points. It changes no design file and is not part of CI.
+`paperpad study` sizes the design again at 8.5, 25, 50 and 100 nA a side (pair, load and tail scaled at their ICs), each with the load's lower device as designed and at ten times its IC and up to twice its length. For each point it sizes the driver's upper device, drawn in the widest finger that the tables hold at its length (10 um at L 0.15 um on SKY130 and L 0.4 um on SG13G2), so that the lowest UGB of the seven corners lies 3% over the schematic gate (225 kHz on SG13G2, 120 kHz on SKY130): a loop run of the design's own point sets where each point starts, and three rounds of the loop bench follow. It then prints, at every corner, the noise at 1 kHz with the shares of the input pair and the load and the flicker part of each, UGB, phase margin, the loop phase at 2 and 4 times the UGB, the poles of the mirror node d1 and the tail node (gm over C at the operating point), the small step's overshoot, gain and IDD, with the driver's width and the result of every gate of check-design. All runs of a kit go into one process pool, round by round, and a point whose netlist is too large for the memory runs alone. It names the point that passes every gate, meets 200 nV/rtHz and keeps 60 degrees at every corner, or says that none does. `--currents` and `--loads` (design, raised) choose the points. It changes no design file and is not part of CI.
 
 `paperpad characterise` sweeps the devices of a kit (KIT is sky130 or sg13g2) at tt, ss_cold and ff_hot over L, finger width, VDS and VSB, with one ngspice run a folder. On SKY130 these are nfet_01v8 and pfet_01v8, and on SG13G2 the thin-oxide sg13_lv_nmos and sg13_lv_pmos and the thick-oxide sg13_hv_nmos and sg13_hv_pmos. The lookups take a device by its model name, so a design can mix thin and thick oxide. `make characterise` runs it for both kits and then `make plots`, and `make characterise-scaling` times the SG13G2 sweep with one worker and with every core and compares the tables of both runs with the committed ones. The full sweep is not part of `make` or CI. The tables are committed, and `make test` re-simulates only the bias points of the prediction test, which must agree with the tables within 15% in ID and gm. The kit characterisation report gives the method and the figures.
 
