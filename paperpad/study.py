@@ -7,7 +7,7 @@ import math
 import re
 from pathlib import Path
 
-from . import check, kits, netlist, size, spice, tables
+from . import characterise, check, kits, netlist, size, spice, tables
 
 # form: the input lower and upper device, the load lower and upper device, and the tail
 FIRST_STAGE = {
@@ -146,9 +146,13 @@ def longest_length(table, model):
 def load_mismatch(table, row):
     """(gate area in um2, sigma of the threshold difference in mV) of the load's lower pair, from a
     sizing row and the largest Pelgrom coefficient that the tables give its model at tt. The load's
-    share of the input offset is this times its gm over the pair's, which is 1 or less."""
+    share of the input offset is this times its gm over the pair's, which is 1 or less.
+
+    The wide finger is left out, because it is swept at the driver's length only and no load is
+    drawn in it."""
     model, length, series, width = row[12], row[2], row[5], row[6]
-    rows = table.summary[(table.summary["device"] == model) & (table.summary["corner"] == "tt")]
+    rows = table.summary[(table.summary["device"] == model) & (table.summary["corner"] == "tt")
+                         & (table.summary["w_um"] != characterise.WIDE_FINGER)]
     if rows.empty:
         raise StudyError(f"the IC tables hold no Pelgrom coefficient of {model}")
     area = width * length * series

@@ -351,13 +351,15 @@ def test_mirror_pole_against_an_ac_run(tmp_path):
 
 
 def test_load_mismatch_by_hand():
-    # 9 fingers of 2 um by 4 um: 72 um2, and sigma = A_VT sqrt(2 / 72) with the largest tt A_VT of sg13_hv_pmos.
+    # 9 fingers of 2 um by 4 um: 72 um2, and sigma = A_VT sqrt(2 / 72) with the largest tt A_VT of
+    # sg13_hv_pmos over the minimum and unit fingers. The 10 um finger at L 0.4 um matches worse.
     from paperpad import tables
     table = tables.load(kits.get("sg13g2"))
-    avt = table.summary[(table.summary["device"] == "sg13_hv_pmos") & (table.summary["corner"] == "tt")]["avt_mv_um"].max()
+    rows = table.summary[(table.summary["device"] == "sg13_hv_pmos") & (table.summary["corner"] == "tt")]
+    avt = rows.loc[rows["w_um"] <= 2.0, "avt_mv_um"].max()
     row = ("MP1", "load", 4.0, 2.0, 9, 1, 18.0, 0.03, 0.03, 8.5e-9, 1.2, 1e-7, "sg13_hv_pmos")
     assert study.load_mismatch(table, row) == pytest.approx((72.0, avt * math.sqrt(2 / 72.0)))
-    assert 4.0 < avt < 5.0
+    assert 4.0 < avt < 5.0 < rows.loc[rows["w_um"] == 10.0, "avt_mv_um"].max()
     with pytest.raises(study.StudyError, match="nokit_pmos"):
         study.load_mismatch(table, row[:12] + ("nokit_pmos",))
 
