@@ -49,7 +49,7 @@ Each swept instance keeps the part of its sweep above the leakage floor (where t
 
 n and I0 are fitted together, by least squares, to the EKV form of gm/ID against IC over IC 0.01 to 10. n_peak, 1 / (UT max gm/ID), is stored beside it. On the SKY130 pfet_01v8 the edge device gives a hump in gm/ID near 10 pA, so n_peak is about 1.37 at L 1 um while the currents in use follow n of about 1.9. On SG13G2 the fitted n lies about 10% under n_peak. The EKV form does not follow the PSP model's gm/ID exactly between IC 0.01 and 10, and the fit trades n against I0. The rms of the fit's log error in gm/ID is at most 5.6% on SG13G2 (sg13_hv_nmos) and 12.6% on SKY130, where the short pfet_01v8 fits worst. VT is VGS at IC = ln(2)^2.
 
-The Pelgrom coefficient comes from 200 mismatch samples of each finger width at each length and corner (seed 20261225), at VGS of IC 1 and VDS of half the supply. It is the spread of ln ID over gm/ID, times the root of the gate area. Both kits give the same coefficient at every corner, because their mismatch models do not depend on the process corner. The 10 um finger is a fourth group of 200 samples in the same mismatch deck, so its summary rows carry a coefficient of their own, as those of the other fingers do. Adding the group left the coefficients of the other fingers unchanged.
+The Pelgrom coefficient comes from 200 mismatch samples of each finger width at each length and corner (seed 20261225), at VGS of IC 1 and VDS of half the supply. It is the spread of ln ID over gm/ID, times the root of the gate area. Both kits give the same coefficient at every corner, because their mismatch models do not depend on the process corner. The 10 um finger is a fourth group of 200 samples in the same mismatch deck, so its summary rows carry a coefficient of their own, as those of the other fingers do. Adding the group left the coefficients of the other fingers unchanged. ``paperpad study`` bounds the mismatch of the load by the largest tt coefficient of the load's model, and leaves the 10 um finger out of it, because no load is drawn in that finger.
 
 3. Figures
 ==========
