@@ -88,12 +88,30 @@ def test_vds_follows_the_corner_supply_and_vsb_is_one_grid_at_every_width():
     kit = kits.get("sg13g2")
     for corner in characterise.CORNERS:
         supply = kit.corner(corner).vdd
-        grid = characterise.conditions(kit, kit.corner(corner))
-        assert len(grid) == 18
-        for width in (kit.min_width, 1.0, 2.0):
+        grid = characterise.conditions(kit, kit.corner(corner)) + characterise.conditions(kit, kit.corner(corner), [10.0])
+        assert len(grid) == 24
+        for width in (kit.min_width, 1.0, 2.0, 10.0):
             assert {vds for found, vds, vsb in grid if found == width and vsb == 0} == {0.2, supply / 2, supply}
             assert [vsb for found, vds, vsb in grid if found == width and vsb > 0] == [0.15, 0.3, 0.6]
             assert {vds for found, vds, vsb in grid if found == width and vsb > 0} == {supply / 2}
+
+
+@pytest.mark.parametrize("name, model, length", [("sky130", "sky130_fd_pr__nfet_01v8", 0.15), ("sg13g2", "sg13_hv_pmos", 0.4)])
+def test_wide_finger_is_swept_at_the_driver_length_only(name, model, length):
+    kit = kits.get(name)
+    corner = kit.corner("tt")
+    narrow = [kit.min_width, 1.0, 2.0]
+    assert characterise.sweep_widths(kit, model, length) == [narrow, [10.0]]
+    assert all(characterise.sweep_widths(kit, model, known) == [narrow]
+               for known in characterise.LENGTHS[model] if known != length)
+    other = kit.pmos if model == kit.nmos else kit.nmos
+    assert characterise.sweep_widths(kit, other, length) == [narrow]
+
+    # The wide finger has a deck of its own, and the deck of the others is the one without it.
+    wide = characterise.sweep_deck(kit, model, length, corner, [10.0])
+    assert [line.split()[0] for line in wide.splitlines() if line.startswith("x")] == [f"x{index}" for index in range(1, 7)]
+    assert all(line.endswith(kit.size_text(10.0, length)) for line in wide.splitlines() if line.startswith("x"))
+    assert characterise.sweep_deck(kit, model, length, corner, narrow) == characterise.sweep_deck(kit, model, length, corner)
 
 
 def test_thick_oxide_lengths_start_at_the_model_minimum():
