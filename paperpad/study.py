@@ -946,7 +946,8 @@ def format_results(results, kit_name):
                          f"{row['lag_deg']:5.1f}{row['tail_khz']:9.1f}{check.percent(row['overshoot_small_pct'], 7)}"
                          f"{row['gain_db']:8.1f}{row['idd_ua']:7.2f}")
         rounds = ", ".join(f"{ratio:.4g} to {ugb:.1f} kHz" for ratio, ugb in result.get("tried", []))
-        lines.append(f"{'':37s}  driver rounds, ratio to lowest UGB: {rounds or 'none, the ratio of its base point'}")
+        lines.append(f"{'':37s}  driver rounds at the {SLOWEST} corners of the lowest UGB, ratio to lowest UGB: "
+                     f"{rounds or 'none, the ratio of its base point'}")
         lines.append(f"{'':37s}  gate area {result['gate_um2']:.0f} um2, drawn area {format_area(result['drawn_um2'])}, "
                      f"{result['instances']} transistor instances; load lower pair {result['load_um2']:.0f} um2 a "
                      f"device, threshold sigma {result['load_sigma_mv']:.2f} mV")
@@ -956,7 +957,7 @@ def format_results(results, kit_name):
             lines.append(f"{'':37s}  {label}: " + (texts + (f"; and {more} more" if more > 0 else "") if found
                                                    else "all pass"))
         if result.get("again"):
-            lines.append(f"{'':37s}  ran again alone after running out of memory: {len(result['again'])} runs")
+            lines.append(f"{'':37s}  runs that ran again alone after running out of memory: {len(result['again'])}")
     return "\n".join(lines)
 
 

@@ -681,3 +681,31 @@ def test_memory_failure_runs_again_alone(monkeypatch):
     assert texts[:2] == ["a", "b again"] and isinstance(texts[2], spice.SpiceError)
     assert again == ["b"]
     assert calls == [(3, None), (1, 1)]
+
+
+def full_row(**figures):
+    row = {"vn_nv": 231.0, "pair_pct": 54.0, "pair_flicker_pct": 20.0, "load_pct": 46.0, "load_flicker_pct": 30.0,
+           "ugb_khz": 232.0, "pm_deg": 62.4, "pm_post_deg": 51.3, "phase_2x_deg": -140.0, "phase_4x_deg": -170.0,
+           "mirror_khz": 60.0, "lag_deg": 11.2, "tail_khz": 9000.0, "overshoot_small_pct": 11.0, "gain_db": 103.0,
+           "idd_ua": 13.4}
+    row.update(figures)
+    return row
+
+
+def test_results_print_every_figure_of_a_point():
+    point = study.Point(55, 0.1)
+    found = {"rows": {"tt": full_row(), "ss_hot": full_row(pm_post_deg=49.9)}, "failures": [],
+             "allowances": study.allowance_findings("sg13g2", {"ss_hot": full_row(pm_post_deg=49.9)}),
+             "driver_um": 2960.0, "load_um2": 208.0, "load_sigma_mv": 0.44, "gate_um2": 4589.0, "drawn_um2": 20880.0,
+             "instances": 1349, "ratio": 21.4, "tried": [(17.5, 274.2), (21.4, 232.1)], "again": ["a"]}
+    lines = study.format_results({point: found}, "sg13g2").split("\n")
+    assert lines[0].split()[:13] == ["point", "ratio", "W", "um", "corner", "vn", "nV", "pair%", "1/f%", "load%", "1/f%",
+                                     "UGB", "kHz"]
+    assert "PM0" in lines[0] and "PM0" not in study.format_results({}, "sky130")
+    assert lines[1].split()[:5] == ["55nA_in0.1", "21.40", "2960", "tt", "231"]
+    assert lines[2].split()[7:9] == ["62.4", "49.9"]
+    assert "gate area 4589 um2, drawn area 20880 um2, 1349 transistor instances" in lines[4]
+    assert lines[6].strip() == "extraction allowances: ss_hot: phase margin 49.9 deg at pre_layout=0 is under 50 deg"
+    assert lines[7].strip() == "runs that ran again alone after running out of memory: 1"
+    found["drawn_um2"] = "the layout generator cannot place the point: nokit"
+    assert "drawn area not placed (the layout generator" in study.format_results({point: found}, "sg13g2")
