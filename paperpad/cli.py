@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import pickle
 import sys
 from pathlib import Path
 
@@ -59,9 +58,7 @@ def do_check_step(arguments):
 
 def do_study(arguments):
     currents = study.parse_currents(arguments.currents) if arguments.currents else None
-    found = study.run(arguments.kit, arguments.build, currents)
-    with open(arguments.build / "study" / arguments.kit / "round.pickle", "wb") as stream:
-        pickle.dump(found, stream)
+    found = study.run(arguments.kit, arguments.build, currents, arguments.resume)
     if found.loads:
         print(study.format_loads(found.loads))
     print(f"second round: first-stage current a side and second axis, with the driver's upper device sized to "
@@ -122,6 +119,8 @@ def parser():
         if name == "study":
             step.add_argument("--currents", help="first-stage currents a side in nA, comma-separated "
                                                  "(default: the kit's three of the second round)")
+            step.add_argument("--resume", action="store_true",
+                              help="take the points of the record of an earlier run in --build and run the missing ones")
     return top
 
 

@@ -4,6 +4,7 @@
 
 import dataclasses
 import math
+import pickle
 import re
 from pathlib import Path
 
@@ -800,33 +801,59 @@ def round_points(kit_name, currents, loads):
     return points, void
 
 
-def run(kit_name, build, currents_na=None):
+def record_path(build, kit_name):
+    return Path(build) / "study" / kit_name / "round.pickle"
+
+
+def read_record(path):
+    """The Round that an earlier run of the study wrote."""
+    try:
+        with open(path, "rb") as stream:
+            found = pickle.load(stream)
+    except OSError as error:
+        raise StudyError(f"{path}: the study's record cannot be read ({error.strerror or error})") from None
+    except (pickle.UnpicklingError, EOFError, AttributeError, ImportError) as error:
+        raise StudyError(f"{path}: the study's record is garbled ({error})") from None
+    if not isinstance(found, Round):
+        raise StudyError(f"{path}: the study's record holds no round")
+    return found
+
+
+def run(kit_name, build, currents_na=None, resume=False):
     """The second round of the study on one kit: load search where the kit has that axis, driver
-    sizing to the UGB gate, every bench at every corner, and the follower point."""
+    sizing to the UGB gate, every bench at every corner, and the follower point. With resume, the
+    points and the load search of the record that an earlier run wrote are taken as they stand, and
+    only the points missing from it run."""
     kit = kits.get(kit_name)
     design = size.load(kits.ROOT / "designs" / f"opamp_{kit.name}.toml")
     table = tables.load(kit)
     corners = corners_of(kit)
     currents = list(currents_na or ROUND[kit.name]["currents"])
     folder = Path(build) / "study" / kit.name
-    loads = (search_loads(kit, design, table, [min(currents)], corners, folder)
-             if "highest" in ROUND[kit.name]["loads"] else {})
+    record = record_path(build, kit.name)
+    earlier = read_record(record) if resume else Round({}, {}, "")
+    if earlier.loads or "highest" not in ROUND[kit.name]["loads"]:
+        loads = earlier.loads
+    else:
+        loads = search_loads(kit, design, table, [min(currents)], corners, folder)
     points, void = round_points(kit.name, currents, loads)
-    sized = size_drivers(kit, design, table, points, corners, folder)
-    kept = [point for point in points if sized[point][2] is None]
+    todo = [point for point in points if point not in earlier.results]
+    sized = size_drivers(kit, design, table, todo, corners, folder) if todo else {}
+    kept = [point for point in todo if sized[point][2] is None]
     results = evaluate(kit, design, table, kept, {point: sized[point][0] for point in kept}, corners, folder,
                        {point: sized[point][3] for point in kept})
-    for point in points:
+    for point in todo:
         ratio, tried, reason, _ = sized[point]
         if reason:
             results[point] = {"void": reason, "ratio": ratio}
         results[point]["tried"] = tried
     for point, reason in void.items():
         results[point] = {"void": reason, "ratio": math.nan, "tried": []}
+    results = {point: earlier.results.get(point) or results[point] for point in [*points, *void]}
 
-    base = follower_base(results)
+    base, rule = follower_base(results)
     if base is None:
-        note = "no follower point: no point keeps every gate of check-design and every extraction allowance"
+        note = "no follower point: no point keeps every gate of check-design"
     else:
         try:
             current = raised_follower_na(point_intents(kit, design, table, base), design["form"],
@@ -835,11 +862,19 @@ def run(kit_name, build, currents_na=None):
             current, note = None, f"no follower point from {base.name}: {error}"
         if current is not None:
             raised = dataclasses.replace(base, follower_na=current)
-            results.update(evaluate(kit, design, table, [raised], {raised: results[base]["ratio"]}, corners, folder))
-            results[raised]["tried"] = []
-            note = (f"follower point: {base.name} with the follower at {current / 1000:g} uA, where the worst supply "
-                    f"current was {max(row['idd_ua'] for row in results[base]['rows'].values()):.2f} uA")
-    return Round(results, loads, note)
+            if raised in earlier.results:
+                results[raised] = earlier.results[raised]
+            else:
+                results.update(evaluate(kit, design, table, [raised], {raised: results[base]["ratio"]}, corners,
+                                        folder))
+                results[raised]["tried"] = []
+            note = (f"follower point: {base.name}, {rule}, with the follower at {current / 1000:g} uA, where the worst "
+                    f"supply current was {max(row['idd_ua'] for row in results[base]['rows'].values()):.2f} uA")
+    found = Round(results, loads, note)
+    record.parent.mkdir(parents=True, exist_ok=True)
+    with open(record, "wb") as stream:
+        pickle.dump(found, stream)
+    return found
 
 
 # ----------------------------------------------------------------------
@@ -907,9 +942,17 @@ def pick(results):
 
 
 def follower_base(results):
-    """The lowest-noise point that keeps the rows, without a raised follower of its own."""
-    return quietest(results, [point for point in measured(results)
-                              if keeps_rows(results[point]) and point.follower_na is None])
+    """(point, rule): the lowest-noise point that keeps every gate of check-design and every extraction
+    allowance, or where none does, the lowest-noise point that keeps every gate; a point with a raised
+    follower of its own is none. (None, None) where no point keeps every gate."""
+    gated = [point for point in measured(results) if not results[point]["failures"] and point.follower_na is None]
+    kept = [point for point in gated if not results[point]["allowances"]]
+    if kept:
+        return quietest(results, kept), "the quietest point that keeps every gate and every extraction allowance"
+    if gated:
+        return quietest(results, gated), ("the quietest point that keeps every gate, since no point keeps every "
+                                          "extraction allowance")
+    return None, None
 
 
 def best(results):
@@ -930,7 +973,7 @@ def format_area(value):
 def format_results(results, kit_name):
     post = ALLOWANCES[kit_name][0] is None
     lines = [f"{'point':22s}{'ratio':>8s}{'W um':>7s}  {'corner':8s}{'vn nV':>6s}{'pair%':>6s}{'1/f%':>5s}"
-             f"{'load%':>6s}{'1/f%':>5s}{'UGB kHz':>8s}{'PM':>5s}" + (f"{'PM0':>5s}" if post else "")
+             f"{'load%':>6s}{'1/f%':>5s}{'UGB kHz':>8s}{'PM':>5s}" + (f"{'UGB0':>7s}{'PM0':>5s}" if post else "")
              + f"{'ph2x':>7s}{'ph4x':>7s}{'mirr kHz':>9s}{'lag':>5s}{'tail kHz':>9s}{'step%':>7s}{'gain dB':>8s}"
              f"{'IDD uA':>7s}"]
     for point, result in results.items():
@@ -941,7 +984,7 @@ def format_results(results, kit_name):
             head = f"{point.name:22s}{result['ratio']:8.2f}{result['driver_um']:7.0f}" if index == 0 else " " * 37
             lines.append(f"{head}  {corner:8s}{row['vn_nv']:6.0f}{row['pair_pct']:6.1f}{row['pair_flicker_pct']:5.1f}"
                          f"{row['load_pct']:6.1f}{row['load_flicker_pct']:5.1f}{row['ugb_khz']:8.1f}{row['pm_deg']:5.1f}"
-                         + (f"{row['pm_post_deg']:5.1f}" if post else "")
+                         + (f"{row['ugb_post_khz']:7.0f}{row['pm_post_deg']:5.1f}" if post else "")
                          + f"{row['phase_2x_deg']:7.1f}{row['phase_4x_deg']:7.1f}{row['mirror_khz']:9.1f}"
                          f"{row['lag_deg']:5.1f}{row['tail_khz']:9.1f}{check.percent(row['overshoot_small_pct'], 7)}"
                          f"{row['gain_db']:8.1f}{row['idd_ua']:7.2f}")

@@ -476,7 +476,7 @@ def test_a_failed_run_voids_its_point_and_no_other():
                kept: result((150.0, 190.0), (65.0, 61.0))}
     assert study.pick(results) == kept
     assert study.best(results) == (kept, kept)
-    assert study.follower_base(results) == kept
+    assert study.follower_base(results)[0] == kept
     line = study.format_results({void: results[void]}, "sky130")
     assert line.split("\n")[1].split() == ["150nA_load16x", "25.00", "void:", "loop", "bench", "at", "driver", "ratio",
                                            "25:", "timestep", "too", "small"]
@@ -655,15 +655,37 @@ def test_allowances_of_an_unsettled_step_or_a_missing_margin_fail():
 
 def test_follower_base_takes_the_quietest_point_that_keeps_the_rows_in_both_orders():
     quiet, loud = study.Point(100, 0.05), study.Point(55, 0.1)
-    missed = study.Point(75, 0.05)
+    missed, failed = study.Point(75, 0.05), study.Point(75, 0.1)
     results = {quiet: result((150.0, 190.0)), loud: result((250.0, 290.0)),
-               missed: result((100.0, 120.0), allowances=[("tt", "pm-post", "tt: 49 deg")])}
-    assert study.follower_base(results) == quiet
-    assert study.follower_base(dict(reversed(list(results.items())))) == quiet
+               missed: result((100.0, 120.0), allowances=[("tt", "pm-post", "tt: 49 deg")]),
+               failed: result((90.0, 110.0), failures=[("tt", "pm", "tt: 54.9 deg")])}
+    assert study.follower_base(results)[0] == quiet
+    assert study.follower_base(dict(reversed(list(results.items()))))[0] == quiet
     raised = study.Point(100, 0.05, follower_na=9000.0)
     results[raised] = result((140.0, 180.0))
-    assert study.follower_base(results) == quiet
-    assert study.follower_base({missed: results[missed]}) is None
+    assert study.follower_base(results)[0] == quiet
+    # with no point that keeps the allowances, the quietest that keeps every gate
+    point, rule = study.follower_base({missed: results[missed], loud: result((250.0, 290.0), allowances=[1]),
+                                       failed: results[failed]})
+    assert point == missed and "no point keeps every extraction allowance" in rule
+    assert study.follower_base({failed: results[failed]}) == (None, None)
+
+
+def test_record_of_a_run_is_read_back_and_a_garbled_one_fails(tmp_path):
+    import pickle
+    found = study.Round({study.Point(55, 0.1): result()}, {}, "no follower point")
+    path = study.record_path(tmp_path, "sg13g2")
+    path.parent.mkdir(parents=True)
+    path.write_bytes(pickle.dumps(found))
+    assert study.read_record(path).results == found.results
+    path.write_bytes(b"garbled")
+    with pytest.raises(study.StudyError, match="garbled"):
+        study.read_record(path)
+    path.write_bytes(pickle.dumps({"results": {}}))
+    with pytest.raises(study.StudyError, match="no round"):
+        study.read_record(path)
+    with pytest.raises(study.StudyError, match="cannot be read"):
+        study.read_record(tmp_path / "nokit.pickle")
 
 
 def test_memory_failure_runs_again_alone(monkeypatch):
@@ -687,7 +709,7 @@ def full_row(**figures):
     row = {"vn_nv": 231.0, "pair_pct": 54.0, "pair_flicker_pct": 20.0, "load_pct": 46.0, "load_flicker_pct": 30.0,
            "ugb_khz": 232.0, "pm_deg": 62.4, "pm_post_deg": 51.3, "phase_2x_deg": -140.0, "phase_4x_deg": -170.0,
            "mirror_khz": 60.0, "lag_deg": 11.2, "tail_khz": 9000.0, "overshoot_small_pct": 11.0, "gain_db": 103.0,
-           "idd_ua": 13.4}
+           "idd_ua": 13.4, "ugb_post_khz": 232.0}
     row.update(figures)
     return row
 
@@ -703,7 +725,7 @@ def test_results_print_every_figure_of_a_point():
                                      "UGB", "kHz"]
     assert "PM0" in lines[0] and "PM0" not in study.format_results({}, "sky130")
     assert lines[1].split()[:5] == ["55nA_in0.1", "21.40", "2960", "tt", "231"]
-    assert lines[2].split()[7:9] == ["62.4", "49.9"]
+    assert lines[2].split()[7:10] == ["62.4", "232", "49.9"]
     assert "gate area 4589 um2, drawn area 20880 um2, 1349 transistor instances" in lines[4]
     assert lines[6].strip() == "extraction allowances: ss_hot: phase margin 49.9 deg at pre_layout=0 is under 50 deg"
     assert lines[7].strip() == "runs that ran again alone after running out of memory: 1"
