@@ -8,7 +8,7 @@ import pickle
 import re
 from pathlib import Path
 
-from . import characterise, check, kits, netlist, size, spice, tables
+from . import characterise, check, ic, kits, netlist, size, spice, tables
 from .layout import place
 
 # form: the input lower and upper device, the load lower and upper device, and the tail
@@ -474,12 +474,36 @@ def widest_finger(table, model, length):
     return float(widths.max())
 
 
+def tail_finger(table, intent):
+    """The finger that the tables hold at the tail's length whose whole units come nearest to the tail's
+    IC, the tail's own finger first on a tie. The tail mirrors the reference at the same IC, so a unit
+    count rounded off its IC takes the first stage off its current: on SG13G2 the 2 um unit gives
+    125 nA to a tail that asks for 110 nA or 150 nA."""
+    summary = table.summary
+    rows = summary[(summary["device"] == intent.model) & ((summary["l_um"] - intent.length).abs() < 1e-9)]
+    fingers = sorted({float(width) for width in rows["w_um"]} - {intent.finger}, reverse=True)
+    chosen = None
+    for finger in [intent.finger, *fingers]:
+        condition = tables.Condition(intent.model, size.SIZING_CORNER, intent.length, finger, intent.vds, intent.vsb)
+        try:
+            i0 = table.i0(condition)
+        except tables.TableError as error:
+            raise StudyError(f"tail: {error}") from None
+        parallel, series = ic.units(intent.current, intent.ic, i0, intent.length, finger)
+        error = abs(ic.inversion(intent.current, finger * parallel, intent.length * series, i0) / intent.ic - 1)
+        if chosen is None or error < chosen[0] - 1e-6:
+            chosen = (error, finger)
+    return chosen[1]
+
+
 def point_intents(kit, design, table, point, ratio=None):
     """The intents of a point. The driver's upper device is drawn in the widest finger that the tables
     hold at its length, because a netlist writes each finger as an instance, and a driver of thousands
     of fingers of 2 um holds gigabytes in each ngspice run."""
     form = design["form"]
     intents = scaled(design["intents"], form, point.current_na * 1e-9)
+    tail = FIRST_STAGE[form][1]
+    intents[tail] = dataclasses.replace(intents[tail], finger=tail_finger(table, intents[tail]))
     upper = DRIVER[form][1]
     intents[upper] = dataclasses.replace(intents[upper], finger=widest_finger(table, intents[upper].model,
                                                                               intents[upper].length))
@@ -756,8 +780,9 @@ def read_point(kit, design, table, corners, texts, devices, report, groups, benc
     for corner, (_, folder, _), node_text in zip(corners, groups["noise"], span["nodes"]):
         columns = spice.read_columns(folder / "noise.raw")
         found = {**benches[corner.name], **noise_shares(columns, models, pair, load, 2)}
-        found["mirror_khz"], found["tail_khz"] = (pole / 1000 for pole in node_poles(
-            read_node(node_text, node_devices), design["form"]))
+        parts = read_node(node_text, node_devices)
+        found["mirror_khz"], found["tail_khz"] = (pole / 1000 for pole in node_poles(parts, design["form"]))
+        found["side_na"] = parts[FIRST_STAGE[design["form"]][0][0]]["id"] * 1e9
         found["lag_deg"] = mirror_lag_deg(found["mirror_khz"], found["ugb_khz"])
         if post:
             found["pm_post_deg"], found["ugb_post_khz"] = post[corner.name]["pm_deg"], post[corner.name]["ugb_khz"]
@@ -767,8 +792,10 @@ def read_point(kit, design, table, corners, texts, devices, report, groups, benc
                               check.UGB_LEAST_KHZ[kit.name])
     sized = {row[0]: row for row in report}
     area, sigma = load_mismatch(table, sized[FIRST_STAGE[design["form"]][0][2]])
+    tail = sized[FIRST_STAGE[design["form"]][1]]
     return {"rows": rows, "failures": failures, "allowances": allowance_findings(kit.name, rows),
-            "driver_um": sized[DRIVER[design["form"]][1]][6], "load_um2": area, "load_sigma_mv": sigma}
+            "driver_um": sized[DRIVER[design["form"]][1]][6], "load_um2": area, "load_sigma_mv": sigma,
+            "tail": (tail[4], tail[3], tail[5], 100 * (tail[7] / tail[8] - 1))}
 
 
 # ----------------------------------------------------------------------
@@ -994,6 +1021,12 @@ def format_results(results, kit_name):
         lines.append(f"{'':37s}  gate area {result['gate_um2']:.0f} um2, drawn area {format_area(result['drawn_um2'])}, "
                      f"{result['instances']} transistor instances; load lower pair {result['load_um2']:.0f} um2 a "
                      f"device, threshold sigma {result['load_sigma_mv']:.2f} mV")
+        if "tail" in result:
+            parallel, finger, series, off = result["tail"]
+            sides = [row["side_na"] for row in result["rows"].values()]
+            lines.append(f"{'':37s}  tail {parallel} x {finger:g} um in a stack of {series}, {off:+.1f}% off twice the "
+                         f"side's current by its drawn IC; the input lower device carries {min(sides):.1f} to "
+                         f"{max(sides):.1f} nA over the corners")
         for label, found in (("check-design gates", result["failures"]), ("extraction allowances", result["allowances"])):
             texts = "; ".join(text for _, _, text in found[:3])
             more = len(found) - 3

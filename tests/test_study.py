@@ -709,7 +709,7 @@ def full_row(**figures):
     row = {"vn_nv": 231.0, "pair_pct": 54.0, "pair_flicker_pct": 20.0, "load_pct": 46.0, "load_flicker_pct": 30.0,
            "ugb_khz": 232.0, "pm_deg": 62.4, "pm_post_deg": 51.3, "phase_2x_deg": -140.0, "phase_4x_deg": -170.0,
            "mirror_khz": 60.0, "lag_deg": 11.2, "tail_khz": 9000.0, "overshoot_small_pct": 11.0, "gain_db": 103.0,
-           "idd_ua": 13.4, "ugb_post_khz": 232.0}
+           "idd_ua": 13.4, "ugb_post_khz": 232.0, "side_na": 55.2}
     row.update(figures)
     return row
 
@@ -729,5 +729,22 @@ def test_results_print_every_figure_of_a_point():
     assert "gate area 4589 um2, drawn area 20880 um2, 1349 transistor instances" in lines[4]
     assert lines[6].strip() == "extraction allowances: ss_hot: phase margin 49.9 deg at pre_layout=0 is under 50 deg"
     assert lines[7].strip() == "runs that ran again alone after running out of memory: 1"
+    found["tail"] = (1, 2.0, 2, 13.5)
+    found["rows"]["ss_hot"]["side_na"] = 58.1
+    assert study.format_results({point: found}, "sg13g2").split("\n")[5].strip() == (
+        "tail 1 x 2 um in a stack of 2, +13.5% off twice the side's current by its drawn IC; the input lower device "
+        "carries 55.2 to 58.1 nA over the corners")
     found["drawn_um2"] = "the layout generator cannot place the point: nokit"
     assert "drawn area not placed (the layout generator" in study.format_results({point: found}, "sg13g2")
+
+
+def test_tail_takes_the_finger_nearest_its_ic_and_its_own_on_a_tie():
+    # SG13G2 MN5 at L 1 um and IC 0.7: 150 nA in one 2 um unit of a stack of 2 is 16.7% off, and in
+    # one 1 um finger 2.0% off. SKY130 MP5 in 1 um fingers is exact at 100 nA, and so would a 2 um one be.
+    from paperpad import tables
+    for kit_name, current, finger in (("sg13g2", 150e-9, 1.0), ("sg13g2", 50e-9, 2.0), ("sky130", 100e-9, 1.0)):
+        kit = kits.get(kit_name)
+        design = size.load(kits.ROOT / "designs" / f"opamp_{kit_name}.toml")
+        tail = study.FIRST_STAGE[design["form"]][1]
+        intent = dataclasses.replace(design["intents"][tail], current=current)
+        assert study.tail_finger(tables.load(kit), intent) == finger
