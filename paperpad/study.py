@@ -535,10 +535,22 @@ def is_memory(failure):
     return isinstance(failure, spice.SpiceError) and MEMORY_EXIT in str(failure)
 
 
-def run_pool(kit, jobs, peaks):
-    """Every job in one pool, a failed run in its place; a run that failed for memory runs again alone.
-    (logs, folders of the runs that ran again)."""
-    texts = spice.run_each(kit, jobs, peaks=peaks)
+def run_pool(kit, jobs, peaks, meminfo=spice.MEMINFO):
+    """Every job, a failed run in its place; a run that failed for memory runs again alone.
+    (logs, folders of the runs that ran again).
+
+    The jobs go into one pool for each width that their peak memory allows, the widest runs first,
+    because a pool takes the width of its largest run, and the few largest runs of a study would
+    hold every small one to their width."""
+    bands = {}
+    for index, peak in enumerate(peaks):
+        bands.setdefault(spice.pool_width(peak, len(jobs), meminfo=meminfo), []).append(index)
+    texts = [None] * len(jobs)
+    for width in sorted(bands):
+        band = bands[width]
+        for index, text in zip(band, spice.run_each(kit, [jobs[index] for index in band],
+                                                   peaks=[peaks[index] for index in band], meminfo=meminfo)):
+            texts[index] = text
     again = [index for index, text in enumerate(texts) if is_memory(text)]
     for index in again:
         texts[index] = spice.run_each(kit, [jobs[index]], workers=1, peaks=[peaks[index]])[0]

@@ -694,6 +694,7 @@ def test_memory_failure_runs_again_alone(monkeypatch):
 
     def fake(kit, jobs, workers=None, peaks=None, meminfo=None):
         calls.append((len(jobs), workers))
+        assert peaks == [1.0, 2.0, 3.0][:len(jobs)] or peaks == [2.0]
         if len(jobs) > 1:
             return ["a", spice.SpiceError("ngspice failed in b: exit code -9"), spice.SpiceError("ngspice failed in c: "
                                                                                                 "exit code 1")]
@@ -748,3 +749,24 @@ def test_tail_takes_the_finger_nearest_its_ic_and_its_own_on_a_tie():
         tail = study.FIRST_STAGE[design["form"]][1]
         intent = dataclasses.replace(design["intents"][tail], current=current)
         assert study.tail_finger(tables.load(kit), intent) == finger
+
+
+def test_runs_of_unequal_memory_go_into_pools_of_their_own_widths(tmp_path, monkeypatch):
+    # 24 GiB available: 18 GiB for runs, so 4 GiB runs go four at a time and 1 GiB runs eight.
+    meminfo = tmp_path / "meminfo"
+    meminfo.write_text(f"MemTotal: {24 * 1024 * 1024} kB\nMemAvailable: {24 * 1024 * 1024} kB\n")
+    monkeypatch.setattr(spice, "cores", lambda: 8)
+    calls = []
+
+    def fake(kit, jobs, workers=None, peaks=None, meminfo=None):
+        calls.append((sorted(folder for _, folder, _ in jobs), spice.pool_width(peaks, len(jobs), meminfo=meminfo)))
+        return [folder for _, folder, _ in jobs]
+    monkeypatch.setattr(spice, "run_each", fake)
+    jobs = [("deck", name, "x") for name in ("small1", "large1", "small2", "large2", "small3")]
+    peaks = [1024.0, 4096.0, 1024.0, 4096.0, 1024.0]
+    for order in (list(range(5)), list(reversed(range(5)))):
+        calls.clear()
+        texts, again = study.run_pool(kits.get("sky130"), [jobs[index] for index in order],
+                                      [peaks[index] for index in order], meminfo)
+        assert texts == [jobs[index][1] for index in order] and again == []
+        assert calls == [(["large1", "large2"], 2), (["small1", "small2", "small3"], 3)]
