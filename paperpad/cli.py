@@ -58,7 +58,10 @@ def do_check_step(arguments):
 
 def do_study(arguments):
     currents = study.parse_currents(arguments.currents) if arguments.currents else None
-    found = study.run(arguments.kit, arguments.build, currents, arguments.resume)
+    again = [name.strip() for name in arguments.again.split(",") if name.strip()] if arguments.again else []
+    if again and not arguments.resume:
+        raise study.StudyError("--again names points of a record, so it needs --resume")
+    found = study.run(arguments.kit, arguments.build, currents, arguments.resume, again)
     if found.loads:
         print(study.format_loads(found.loads))
     print(f"second round: first-stage current a side and second axis, with the driver's upper device sized to "
@@ -121,6 +124,7 @@ def parser():
                                                  "(default: the kit's three of the second round)")
             step.add_argument("--resume", action="store_true",
                               help="take the points of the record of an earlier run in --build and run the missing ones")
+            step.add_argument("--again", help="with --resume, points of the record to run again, comma-separated names")
     return top
 
 

@@ -474,14 +474,17 @@ def widest_finger(table, model, length):
     return float(widths.max())
 
 
-def tail_finger(table, intent):
+def tail_finger(kit, table, intent):
     """The finger that the tables hold at the tail's length whose whole units come nearest to the tail's
     IC, the tail's own finger first on a tie. The tail mirrors the reference at the same IC, so a unit
     count rounded off its IC takes the first stage off its current: on SG13G2 the 2 um unit gives
-    125 nA to a tail that asks for 110 nA or 150 nA."""
+    125 nA to a tail that asks for 110 nA or 150 nA. The kit's minimum finger is left out, because its
+    narrow-width shift moves the mirror's ratio from corner to corner: four SG13G2 fingers of 0.3 um
+    gave the input device 36.6 to 84.6 nA over the corners where 100 nA was asked."""
     summary = table.summary
     rows = summary[(summary["device"] == intent.model) & ((summary["l_um"] - intent.length).abs() < 1e-9)]
     fingers = sorted({float(width) for width in rows["w_um"]} - {intent.finger}, reverse=True)
+    fingers = [finger for finger in fingers if finger > kit.min_width + 1e-9]
     chosen = None
     for finger in [intent.finger, *fingers]:
         condition = tables.Condition(intent.model, size.SIZING_CORNER, intent.length, finger, intent.vds, intent.vsb)
@@ -503,7 +506,7 @@ def point_intents(kit, design, table, point, ratio=None):
     form = design["form"]
     intents = scaled(design["intents"], form, point.current_na * 1e-9)
     tail = FIRST_STAGE[form][1]
-    intents[tail] = dataclasses.replace(intents[tail], finger=tail_finger(table, intents[tail]))
+    intents[tail] = dataclasses.replace(intents[tail], finger=tail_finger(kit, table, intents[tail]))
     upper = DRIVER[form][1]
     intents[upper] = dataclasses.replace(intents[upper], finger=widest_finger(table, intents[upper].model,
                                                                               intents[upper].length))
@@ -858,11 +861,11 @@ def read_record(path):
     return found
 
 
-def run(kit_name, build, currents_na=None, resume=False):
+def run(kit_name, build, currents_na=None, resume=False, again=()):
     """The second round of the study on one kit: load search where the kit has that axis, driver
     sizing to the UGB gate, every bench at every corner, and the follower point. With resume, the
     points and the load search of the record that an earlier run wrote are taken as they stand, and
-    only the points missing from it run."""
+    only the points missing from it or named in `again` run."""
     kit = kits.get(kit_name)
     design = size.load(kits.ROOT / "designs" / f"opamp_{kit.name}.toml")
     table = tables.load(kit)
@@ -871,6 +874,10 @@ def run(kit_name, build, currents_na=None, resume=False):
     folder = Path(build) / "study" / kit.name
     record = record_path(build, kit.name)
     earlier = read_record(record) if resume else Round({}, {}, "")
+    unknown = set(again) - {point.name for point in earlier.results}
+    if unknown:
+        raise StudyError(f"the record holds no point {', '.join(sorted(unknown))} to run again")
+    earlier.results = {point: result for point, result in earlier.results.items() if point.name not in again}
     if earlier.loads or "highest" not in ROUND[kit.name]["loads"]:
         loads = earlier.loads
     else:

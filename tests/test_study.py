@@ -741,14 +741,17 @@ def test_results_print_every_figure_of_a_point():
 
 def test_tail_takes_the_finger_nearest_its_ic_and_its_own_on_a_tie():
     # SG13G2 MN5 at L 1 um and IC 0.7: 150 nA in one 2 um unit of a stack of 2 is 16.7% off, and in
-    # one 1 um finger 2.0% off. SKY130 MP5 in 1 um fingers is exact at 100 nA, and so would a 2 um one be.
+    # one 1 um finger 2.0% off. At 200 nA one 2 um unit is 24.9% off and one 1 um finger 26.5%, and
+    # four 0.3 um fingers, 9.9% off, are left out. SKY130 MP5 in 1 um fingers is exact at 100 nA, and
+    # so would a 2 um one be.
     from paperpad import tables
-    for kit_name, current, finger in (("sg13g2", 150e-9, 1.0), ("sg13g2", 50e-9, 2.0), ("sky130", 100e-9, 1.0)):
+    for kit_name, current, finger in (("sg13g2", 150e-9, 1.0), ("sg13g2", 50e-9, 2.0), ("sg13g2", 200e-9, 2.0),
+                                      ("sky130", 100e-9, 1.0)):
         kit = kits.get(kit_name)
         design = size.load(kits.ROOT / "designs" / f"opamp_{kit_name}.toml")
         tail = study.FIRST_STAGE[design["form"]][1]
         intent = dataclasses.replace(design["intents"][tail], current=current)
-        assert study.tail_finger(tables.load(kit), intent) == finger
+        assert study.tail_finger(kit, tables.load(kit), intent) == finger
 
 
 def test_runs_of_unequal_memory_go_into_pools_of_their_own_widths(tmp_path, monkeypatch):
@@ -770,3 +773,12 @@ def test_runs_of_unequal_memory_go_into_pools_of_their_own_widths(tmp_path, monk
                                       [peaks[index] for index in order], meminfo)
         assert texts == [jobs[index][1] for index in order] and again == []
         assert calls == [(["large1", "large2"], 2), (["small1", "small2", "small3"], 3)]
+
+
+def test_a_point_to_run_again_that_the_record_lacks_fails(tmp_path):
+    import pickle
+    path = study.record_path(tmp_path, "sg13g2")
+    path.parent.mkdir(parents=True)
+    path.write_bytes(pickle.dumps(study.Round({study.Point(55, 0.1): result()}, {}, "")))
+    with pytest.raises(study.StudyError, match="no point 75nA_in0.1"):
+        study.run("sg13g2", tmp_path, resume=True, again=["75nA_in0.1"])
