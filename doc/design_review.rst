@@ -243,7 +243,7 @@ Two cases came from runs on a clean clone of 2ce8727, and one reviewer of the fi
 5. Review of the second study round and the CI budget
 =====================================================
 
-Runs on clean clones of 2b012af came first: .ci/run took 40 min 11 s on eight cores of a slow host and 66 min 18 s on two. One reviewer of the second study round and the CI budget then found DR-30 to DR-34, and DR-35 came from timing the sign-off decks. DR-30, DR-31, DR-34 and DR-35 are covered below. DR-32 and DR-33 belong to the second round of the first-stage study, which is not built yet, so neither is covered yet.
+Runs on clean clones of 2b012af came first: .ci/run took 40 min 11 s on eight cores of a slow host and 66 min 18 s on two. One reviewer of the second study round and the CI budget then found DR-30 to DR-34, and DR-35 came from timing the sign-off decks. Each is covered below, DR-32 and DR-33 by the second round of the first-stage study.
 
 .. list-table::
    :header-rows: 1
@@ -267,6 +267,18 @@ Runs on clean clones of 2b012af came first: .ci/run took 40 min 11 s on eight co
      - high
      - .ci/host_speed.py, the loop in a function, run by the project's interpreter five times on one pinned core, prints the median. .ci/run runs it alone before the tests and after the last step. Each two-core run is recorded with its wall, user and system time and both medians.
      - CI times, sections 1 and 2: the two-core run at 87cc465, 20 min 13 s with medians of 0.66 s and 0.76 s, 38 min 53 s scaled by the faster, and at 9ecf5e1, with the design-gate faults, 25 min 01 s with medians of 1.42 s and 0.78 s, 40 min 44 s scaled by the faster.
+   * - DR-32
+     - A schematic margin of 60 degrees lets through points that fail after extraction
+     - At 25 nA extraction took the SG13G2 margin from 68.1 to 58.6 degrees and raised the small step from 10.4% to 15.9%, because the hv models give a schematic instance three times the overlap of an extracted one (34.7 nm against 10.7 nm). The lag past the UGB steepens with the current, so a 55 nA point at about 62 degrees could land near 51 degrees extracted.
+     - medium
+     - The study takes a point only if it keeps the extraction allowances of the last extraction. On SG13G2 the loop bench runs again with every transistor at pre_layout=0 and must keep 50 degrees. On SKY130 the schematic margin must exceed 50 degrees by the last extraction's loss (1.1 degrees) plus 5. On both the schematic small step must stay at 18% less the last extraction's rise, 12.5% on SG13G2 and 12.1% on SKY130.
+     - ``test_allowances_just_inside_and_past_each_limit``, ``test_allowances_of_an_unsettled_step_or_a_missing_margin_fail``, ``test_post_layout_sets_every_transistor_and_nothing_else`` and ``test_post_layout_overlap_by_hand``, which holds the gate-drain overlap of sg13_hv_pmos at both settings to eps_ox W LOV / TOXOVO from the model card within 1% (0.345 fF and 0.107 fF for 2 um). ``test_post_layout_loop_against_the_schematic`` runs in ``make test-slow``: on the design of 36df7fc at tt, 273.5 kHz and 69.3 degrees on the schematic against 857.6 kHz and 58.3 degrees at pre_layout=0. The study's second round (SG13G2 op-amp, section 5.2; SKY130 op-amp, section 9.1): no SG13G2 point keeps 50 degrees at pre_layout=0 (19.8 to 48.1 degrees), and every point misses the small-step allowance at one corner or more.
+   * - DR-33
+     - The mirror-pole placement rule rejects every SG13G2 point
+     - The d1 pole sat at 46.4 to 100.2 kHz at every current of the first round, against a fifth of the lowest UGB and twice the highest, and its lag at the UGB is 10.5 to 12.5 degrees in either allowed place against 11.2 degrees where it is.
+     - medium
+     - No placement rule. The study prints the pole-zero pair's lag at each corner's UGB, a pole at p and a zero at 2 p, and the measured margin decides.
+     - ``test_mirror_lag_by_hand`` (19.47 degrees at 1.41 p, 10.49 at 5 p, 12.53 at p / 2) and ``test_mirror_pole_against_an_ac_run``. The study's second round: on SG13G2 the pole lies at 49 to 105 kHz and lags by 10.8 to 14.4 degrees at the UGB at every point (SG13G2 op-amp, section 5.2).
    * - DR-34
      - The memory bound allows the run that ran out of memory
      - Eight SKY130 runs of about 3 GB at 100 nA ran out of a machine of 24 GB available, and a bound of 24 GB over 3 GB allows eight again. One pool holds every point of a kit, so a count set from the 0.4 GB of an 8.5 nA run would allow 60.

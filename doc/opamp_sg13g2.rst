@@ -205,6 +205,117 @@ Two effects took the margin. First, the extracted UGB lies well over the schemat
 
 The same rules took the 8.5 nA design from the 53.8 to 56.4 degrees of its sign-off to the row of 1554d23, because MN4 then turned its gate bar from n1 to xb. The layout now keeps xa, xb, ya and yb off every gate bar (section 7), which gave the row of 9d3d667. The input composite's lower devices then went from IC 0.03 to 0.1. That keeps the composite's ratio of 10 and with it A1 (65.0 to 67.8 dB), but the upper devices need a third of the width (38 um against 128 um) and the lower devices a third of the drain area, so x carries about a third of the capacitance. The cost is noise, 244 to 359 nV/rtHz against 212 to 322 nV/rtHz at d3d39f8, because the smaller input devices have more flicker noise, and offset, -5.2 to 4.5 mV at 3 sigma against -2.2 to 2.4 mV. Probes on working copies that were not committed, so their figures are not given here, shortened or narrowed the upper input devices instead (L 1 um or 0.5 um, ratios 4 to 8). Those that met the small-step row took A1 under the 50 dB gate of check-design at one corner or more, and those at ratios of 7 to 10 with L 1 um, whose A1 was not run, missed the small-step row. A longer lower device at IC 0.1 (L 8 um) added drain area to x and missed it as well.
 
+5.2 Second round of the study
+-----------------------------
+
+The second round sizes the design of this report again at 55, 75 and 100 nA a side, each with the input composite's lower devices MN1 and MN3 at IC 0.05 and at the design's 0.1, the upper devices keeping the composite's ratio of 10. The pair, the load and the tail are scaled at the ICs of the design file, and the driver's upper device MP8 is drawn in 10 um fingers at L 0.4 um and sized so that the lowest schematic UGB of the seven corners lies 3% over the 225 kHz gate: a loop run of the design's own point sets where each point starts, and three rounds of the loop bench follow at the three corners of the lowest UGB in that run. Every bench starts from nodesets of the point's own netlist. The printout adds to the first round's figures the loop bench run again with every transistor at pre_layout=0 (UGB0 and PM0), the lag of the mirror's pole-zero pair at each corner's UGB, the gate area, the area of the box that the layout generator places for the point's netlist, the count of transistor instances, the tail's units with the current that MN1 carries at each corner, and the extraction allowances of plan section 2.8. On SG13G2 those allowances are a margin of 50 degrees or more at pre_layout=0 and a schematic small step of 12.5% or less (the 18% row less the 5.5 points that extraction added at 370d3d7, section 5.1).
+
+The tail MN5 mirrors MN11 at the same IC, so its current is set by its whole units, not by the current asked. A first run, ``paperpad study --kit sg13g2`` at commit 21217f8, drew the tail in the design's 2 um unit, and the node run showed MN1 carrying about 58 nA at tt where 55 and 75 nA were asked and about 118 nA where 100 nA was asked, because two units in a stack carry 125 nA and one unit 250 nA. The study now draws the tail in the finger that the tables hold at its length whose whole units come nearest its IC, the design's own finger first and the kit's minimum finger left out: a second run drew the 100 nA tail in four 0.3 um fingers, 9.9% off at tt, and MN1 then carried 36.6 to 84.6 nA over the corners, because the narrow fingers' threshold moves against MN11's 2 um fingers from corner to corner. In the round below the 55 nA tail is a stack of two 2 um units (13.5% over at tt by its drawn IC), the 75 nA tail one 1 um finger (2.0% under) and the 100 nA tail one 2 um unit (24.9% over), and MN1 carries 52.5 to 61.3 nA, 70.7 to 91.1 nA and 105.8 to 125.2 nA over the corners. The study's points keep the names of the currents asked, and the findings below give the currents carried.
+
+The round ran as ``paperpad study --kit sg13g2`` at commit 69f2ae3, whose tail rule gave the 55 and 75 nA points the tails above, and ``paperpad study --kit sg13g2 --resume --again 100nA_in0.05,100nA_in0.1`` at commit b96ab5f ran the two 100 nA points again with the minimum finger left out, ran the follower point and printed the table below. The run's build folder was given by --build on the machine.
+
+::
+
+    second round: first-stage current a side and second axis, with the driver's upper device sized to 225 kHz, against the figures of the schematic at every corner
+    point                    ratio   W um  corner   vn nV pair% 1/f% load% 1/f% UGB kHz   PM   UGB0  PM0   ph2x   ph4x mirr kHz  lag tail kHz  step% gain dB IDD uA
+    55nA_in0.05              16.31   2720  tt         179  57.2 27.8  42.7  2.5   274.8 60.6    787 36.5 -129.5 -158.8     68.6 12.5  15487.2   14.2   108.8  13.57
+                                           ss_cold    151  58.2 31.6  41.8  3.2   324.8 59.3    909 34.1 -131.6 -162.1     84.2 12.9  14060.5   15.1   107.6  13.05
+                                           ss_hot     213  56.7 25.8  43.2  2.1   237.8 60.1    663 32.5 -131.6 -163.6     55.4 11.9  14557.5   14.0   105.3  13.48
+                                           ff_hot     204  56.3 24.3  43.6  2.0   235.4 61.7    684 38.4 -127.8 -156.0     56.9 12.2  15950.2   13.7   107.2  13.79
+                                           ff_cold    142  57.9 30.6  42.1  3.1   333.6 60.7    972 40.2 -128.0 -154.8     90.0 13.3  15125.6   14.6   109.2  13.71
+                                           sf_hot     210  56.7 25.6  43.2  2.0   231.0 61.3    664 36.9 -128.8 -157.9     55.7 12.2  14922.8   13.6   107.5  13.65
+                                           fs_cold    144  57.9 30.9  42.0  3.3   342.7 59.8    975 35.8 -130.5 -160.1     88.9 12.9  14860.1   15.0   108.5  13.50
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 13.99 to 264.2 kHz, 15.95 to 235.5 kHz, 16.24 to 232.5 kHz
+                                           gate area 4344 um2, drawn area 28648 um2, 1352 transistor instances; load lower pair 456 um2 a device, threshold sigma 0.31 mV
+                                           tail 1 x 2 um in a stack of 2, +13.5% off twice the side's current by its drawn IC; the input lower device carries 52.7 to 61.3 nA over the corners
+                                           check-design gates: all pass
+                                           extraction allowances: tt: phase margin 36.5 deg at pre_layout=0 is under 50 deg; tt: small step 14.2% is over 12.5%; ss_cold: phase margin 34.1 deg at pre_layout=0 is under 50 deg; and 11 more
+    55nA_in0.1               15.97   2660  tt         195  61.3 40.4  38.6  2.5   274.5 64.1    796 44.5 -122.6 -145.8     69.0 12.6  19181.7   11.9   108.1  13.57
+                                           ss_cold    167  62.4 44.4  37.6  3.2   320.7 62.9    909 42.7 -124.2 -148.0     84.7 13.0  17306.4   12.6   106.9  13.05
+                                           ss_hot     230  60.7 38.3  39.2  2.1   238.4 63.7    674 40.5 -124.5 -150.1     55.7 11.9  18544.7   11.8   105.5  13.48
+                                           ff_hot     219  60.0 36.4  39.9  2.0   236.4 65.0    694 45.8 -121.4 -143.9     57.2 12.2  19804.9   11.6   106.8  13.79
+                                           ff_cold    157  62.0 43.3  38.0  3.1   330.3 64.0    970 48.1 -121.4 -142.1     90.4 13.4  18235.9   12.3   108.4  13.71
+                                           sf_hot     227  60.6 38.0  39.3  2.0   231.6 64.7    673 44.6 -122.1 -145.2     56.0 12.2  18885.1   11.5   107.1  13.65
+                                           fs_cold    159  62.1 43.6  37.9  3.3   339.1 63.3    976 44.0 -123.4 -146.7     89.4 13.0  18008.0   12.5   107.7  13.50
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 13.99 to 260.1 kHz, 15.7 to 235.4 kHz, 15.98 to 231.6 kHz
+                                           gate area 3856 um2, drawn area 25981 um2, 1246 transistor instances; load lower pair 456 um2 a device, threshold sigma 0.31 mV
+                                           tail 1 x 2 um in a stack of 2, +13.5% off twice the side's current by its drawn IC; the input lower device carries 52.5 to 61.2 nA over the corners
+                                           check-design gates: all pass
+                                           extraction allowances: tt: phase margin 44.5 deg at pre_layout=0 is under 50 deg; ss_cold: phase margin 42.7 deg at pre_layout=0 is under 50 deg; ss_cold: small step 12.6% is over 12.5%; and 6 more
+    75nA_in0.05              19.41   3230  tt         155  56.6 26.3  43.0  2.4   298.2 58.4    827 28.5 -135.2 -170.8     66.5 11.5  10882.6   16.1   108.6  13.61
+                                           ss_cold    123  58.5 33.2  41.3  3.6   407.0 54.9   1074 21.4 -141.6 -182.3     94.8 11.9  10496.1   19.5   107.4  13.11
+                                           ss_hot     192  55.6 22.9  43.8  1.9   237.0 58.7    641 27.2 -135.9 -171.9     49.0 10.8   9739.4   15.5   105.0  13.50
+                                           ff_hot     181  55.4 21.9  44.2  1.8   240.6 60.3    682 32.4 -132.0 -164.8     51.7 11.1  10887.9   14.9   107.0  13.81
+                                           ff_cold    114  58.4 33.0  41.4  3.6   435.0 56.6   1220 26.0 -137.7 -175.9    105.2 12.2  11437.3   18.1   108.9  13.77
+                                           sf_hot     189  55.6 22.8  43.9  1.8   231.8 60.0    650 31.4 -132.8 -166.1     49.6 11.1  10039.0   14.7   107.3  13.68
+                                           fs_cold    116  58.4 33.1  41.4  3.8   442.2 55.2   1190 21.8 -141.0 -182.1    103.0 11.9  11205.3   19.4   108.3  13.57
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 19.07 to 234.9 kHz, 19.34 to 232.4 kHz, 19.41 to 231.8 kHz
+                                           gate area 5641 um2, drawn area 34377 um2, 1622 transistor instances; load lower pair 616 um2 a device, threshold sigma 0.27 mV
+                                           tail 1 x 1 um in a stack of 1, -2.0% off twice the side's current by its drawn IC; the input lower device carries 71.1 to 91.1 nA over the corners
+                                           check-design gates: ss_cold: phase margin 54.9 deg is under 55 deg
+                                           extraction allowances: tt: phase margin 28.5 deg at pre_layout=0 is under 50 deg; tt: small step 16.1% is over 12.5%; ss_cold: phase margin 21.4 deg at pre_layout=0 is under 50 deg; and 11 more
+    75nA_in0.1               18.99   3160  tt         170  61.1 40.2  38.6  2.4   296.7 62.6    838 37.6 -127.1 -155.5     66.6 11.5  13758.4   13.0   108.3  13.61
+                                           ss_cold    139  63.4 47.5  36.4  3.6   397.2 59.4   1072 31.4 -132.3 -165.0     94.9 12.1  13024.9   15.2   106.9  13.11
+                                           ss_hot     208  59.8 36.1  39.8  1.9   237.2 62.9    654 36.2 -127.5 -156.5     49.2 10.8  12862.0   12.5   105.5  13.50
+                                           ff_hot     196  59.4 34.8  40.2  1.8   241.2 64.2    694 40.8 -124.5 -150.9     51.8 11.1  13931.6   12.2   107.0  13.81
+                                           ff_cold    128  63.3 47.3  36.6  3.6   425.3 60.7   1213 35.6 -129.3 -159.9    105.3 12.4  13887.2   14.4   108.4  13.77
+                                           sf_hot     204  59.7 36.0  39.8  1.8   232.0 64.0    662 40.2 -124.9 -151.4     49.7 11.1  13149.0   12.1   107.2  13.68
+                                           fs_cold    131  63.3 47.4  36.6  3.8   432.7 59.5   1188 31.5 -132.1 -165.4    103.1 12.1  13676.3   15.0   107.7  13.56
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 19.07 to 230.7 kHz, 18.99 to 232.0 kHz, 19 to 231.3 kHz
+                                           gate area 4957 um2, drawn area 30798 um2, 1475 transistor instances; load lower pair 616 um2 a device, threshold sigma 0.27 mV
+                                           tail 1 x 1 um in a stack of 1, -2.0% off twice the side's current by its drawn IC; the input lower device carries 70.7 to 90.5 nA over the corners
+                                           check-design gates: all pass
+                                           extraction allowances: tt: phase margin 37.6 deg at pre_layout=0 is under 50 deg; tt: small step 13.0% is over 12.5%; ss_cold: phase margin 31.4 deg at pre_layout=0 is under 50 deg; and 8 more
+    100nA_in0.05             33.00   5500  tt         127  57.5 29.1  42.3  2.8   276.2 52.8    685 23.2 -143.1 -181.0     76.7 13.5  11476.2   20.7   108.7  13.69
+                                           ss_cold    107  58.4 32.8  41.4  3.6   323.9 51.4    785 21.4 -145.1 -183.6     93.4 13.9  10409.6   22.4   107.4  13.16
+                                           ss_hot     151  57.0 27.0  42.8  2.4   236.6 51.4    559 19.8 -146.5 -186.2     61.7 12.9  10776.8   22.1   105.4  13.60
+                                           ff_hot     144  56.5 25.6  43.2  2.2   237.3 53.8    595 24.6 -141.6 -178.8     63.9 13.2  11830.2   19.8   107.2  13.91
+                                           ff_cold    100  58.2 32.2  41.7  3.5   339.6 53.6    877 26.6 -140.4 -176.2    101.2 14.2  11270.7   20.1   109.0  13.83
+                                           sf_hot     149  56.9 26.8  42.8  2.2   231.5 53.3    573 23.5 -142.6 -180.3     62.1 13.2  11054.2   19.9   107.5  13.78
+                                           fs_cold    102  58.3 32.4  41.6  3.7   346.1 52.0    856 22.6 -144.0 -182.3     99.7 13.9  11056.3   22.0   108.3  13.62
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 25.43 to 289.9 kHz, 31.82 to 238.8 kHz, 32.92 to 232.2 kHz
+                                           gate area 7902 um2, drawn area 47389 um2, 2119 transistor instances; load lower pair 824 um2 a device, threshold sigma 0.23 mV
+                                           tail 1 x 2 um in a stack of 1, +24.9% off twice the side's current by its drawn IC; the input lower device carries 106.6 to 125.2 nA over the corners
+                                           check-design gates: tt: phase margin 52.8 deg is under 55 deg; ss_cold: phase margin 51.4 deg is under 55 deg; ss_hot: phase margin 51.4 deg is under 55 deg; and 4 more
+                                           extraction allowances: tt: phase margin 23.2 deg at pre_layout=0 is under 50 deg; tt: small step 20.7% is over 12.5%; ss_cold: phase margin 21.4 deg at pre_layout=0 is under 50 deg; and 11 more
+    100nA_in0.1              32.07   5340  tt         140  62.3 43.4  37.5  2.8   275.5 56.5    693 30.6 -135.8 -167.4     76.8 13.6  14353.0   16.6   108.3  13.69
+                                           ss_cold    120  63.3 47.2  36.6  3.5   318.7 55.4    785 29.4 -137.0 -168.6     93.5 14.1  12923.0   17.9   107.0  13.16
+                                           ss_hot     166  61.6 41.2  38.2  2.4   237.1 55.3    569 27.0 -138.9 -172.4     61.8 12.9  13896.6   17.5   105.8  13.60
+                                           ff_hot     157  61.0 39.4  38.8  2.2   238.3 57.3    605 31.4 -134.8 -166.2     64.0 13.2  14843.3   16.0   107.1  13.91
+                                           ff_cold    113  63.0 46.4  36.9  3.5   334.9 57.3    876 34.3 -133.1 -162.4    101.4 14.4  13693.7   16.2   108.5  13.82
+                                           sf_hot     163  61.5 40.9  38.2  2.2   231.9 56.9    582 30.6 -135.5 -167.1     62.3 13.2  14153.4   16.1   107.4  13.77
+                                           fs_cold    114  63.1 46.7  36.8  3.7   341.5 55.9    857 30.3 -136.3 -167.9     99.8 14.0  13503.7   17.3   107.8  13.62
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 25.43 to 283.3 kHz, 31.09 to 237.9 kHz, 32.04 to 231.9 kHz
+                                           gate area 6966 um2, drawn area 42633 um2, 1917 transistor instances; load lower pair 824 um2 a device, threshold sigma 0.23 mV
+                                           tail 1 x 2 um in a stack of 1, +24.9% off twice the side's current by its drawn IC; the input lower device carries 105.8 to 124.6 nA over the corners
+                                           check-design gates: all pass
+                                           extraction allowances: tt: phase margin 30.6 deg at pre_layout=0 is under 50 deg; tt: small step 16.6% is over 12.5%; ss_cold: phase margin 29.4 deg at pre_layout=0 is under 50 deg; and 11 more
+    100nA_in0.1_follower9uA   32.07   5340  tt         140  62.3 43.4  37.5  2.8   275.5 57.1    698 31.6 -134.7 -165.8     76.8 13.6  14353.0   16.2   108.3  14.70
+                                           ss_cold    120  63.3 47.2  36.6  3.5   318.8 55.9    790 30.4 -136.1 -167.2     93.5 14.1  12923.0   17.4   107.0  14.15
+                                           ss_hot     166  61.6 41.2  38.2  2.4   237.1 55.9    573 28.0 -137.9 -170.9     61.8 12.9  13896.6   17.0   105.8  14.60
+                                           ff_hot     157  61.0 39.4  38.8  2.2   238.3 57.9    610 32.5 -133.7 -164.6     64.0 13.2  14843.3   15.6   107.1  14.92
+                                           ff_cold    113  63.0 46.4  36.9  3.5   334.9 57.8    883 35.5 -132.1 -160.8    101.4 14.4  13693.7   15.9   108.5  14.85
+                                           sf_hot     163  61.5 40.9  38.2  2.2   231.9 57.5    586 31.7 -134.4 -165.6     62.3 13.2  14153.4   15.7   107.4  14.78
+                                           fs_cold    114  63.1 46.7  36.8  3.7   341.5 56.4    864 31.4 -135.2 -166.3     99.8 14.0  13503.7   16.9   107.8  14.63
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: none, the ratio of its base point
+                                           gate area 6982 um2, drawn area 42837 um2, 1947 transistor instances; load lower pair 824 um2 a device, threshold sigma 0.23 mV
+                                           tail 1 x 2 um in a stack of 1, +24.9% off twice the side's current by its drawn IC; the input lower device carries 105.8 to 124.6 nA over the corners
+                                           check-design gates: all pass
+                                           extraction allowances: tt: phase margin 31.6 deg at pre_layout=0 is under 50 deg; tt: small step 16.2% is over 12.5%; ss_cold: phase margin 30.4 deg at pre_layout=0 is under 50 deg; and 11 more
+    follower point: 100nA_in0.1, the quietest point that keeps every gate, since no point keeps every extraction allowance, with the follower at 9 uA, where the worst supply current was 13.91 uA
+    pick: none; no point can keep every gate of check-design (UGB 225 kHz) and every extraction allowance, meet 200 nV/rtHz and keep 60 degrees at every corner. The lowest worst-corner noise is 151 nV/rtHz (100nA_in0.05, 51.4 degrees), and the highest worst-corner margin 62.9 degrees (55nA_in0.1, 230 nV/rtHz)
+
+No point of the round keeps every gate of check-design and both extraction allowances, so the round has no pick, and the design of this report stays. The lowest worst-corner noise is 151 nV/rtHz (100nA_in0.05), which misses the 55 degree gate of check-design at every corner (51.4 to 53.8 degrees). Of the points that keep every gate, 100nA_in0.1 has the lowest noise, 113 to 166 nV/rtHz, which meets the row at every corner, with a schematic margin of 55.3 to 57.3 degrees, short of the 60 degrees of the pick. The findings of the round:
+
+- No point keeps 50 degrees at pre_layout=0. The margin there is 19.8 to 48.1 degrees, with 40.5 degrees at the worst corner of 55nA_in0.1 as the best, and it falls with the current. At pre_layout=0 the UGB lies 2.4 to 2.9 times over the schematic's, where the extraction of 370d3d7 measured 1.56 to 1.65 times at 25 nA, so the allowance bounds the extracted margin from below by a wide step at these currents. The small-step allowance (12.5%) is missed as well by every point, by 55nA_in0.1 least (11.5% to 12.6%, over at ss_cold and ff_cold).
+- The noise follows the current that MN1 carries at ss_hot, the worst corner: 213 and 230 nV/rtHz at 59 nA, 192 and 208 at 71 nA, and 151 and 166 at 119 to 120 nA, for IC 0.05 and 0.1. The row (200 nV/rtHz at every corner) holds at 71 nA with IC 0.05 and at 119 nA with IC 0.1.
+- IC 0.05 lowers the worst-corner noise by 7% to 9% against IC 0.1, because the larger input devices carry less flicker noise (19% to 33% of the pair's share against 31% to 48%), and costs 3.6 to 4.5 degrees of margin, 7 to 10 degrees at pre_layout=0 and 2.5 to 4.5 points of small step at the worst corner. At 75 and 100 nA it takes the margin under the 55 degree gate (54.9 degrees at ss_cold at 75 nA).
+- The pair gives 55% to 64% of the noise power and the load 36% to 45%, and the load's flicker part stays at 1.5% to 3.8%.
+- The mirror pole lies at 49 to 105 kHz and its pole-zero pair lags by 10.8 to 14.4 degrees at the UGB, which sits at 3.3 to 4.8 times the pole. The pair does not move with the current at a fixed load IC and length, as the review found (DR-33).
+- The driver's upper device grows with the current from 2660 um (266 fingers of 10 um) at 55 nA to 5500 um at 100 nA. The points hold 1246 to 2119 transistor instances against 1233 in the design of this report, 3856 to 7902 um2 of gate area, and the layout generator places them in 25981 to 47389 um2, against 17388 um2 today (section 7) and the 20000 um2 of the area row.
+- Raising the follower from 8 to 9 uA on 100nA_in0.1 takes the worst supply current from 13.91 to 14.92 uA and adds 0.5 to 0.6 degrees of margin and 1.0 to 1.2 degrees at pre_layout=0, with the same noise.
+- Gain stays at 104.4 to 109.2 dB and A1 at 64.5 to 68.4 dB at every point.
+
 6. Loop bench and composites on the schematic
 =============================================
 
@@ -323,7 +434,7 @@ The 100 mV step overshoots by 16.0% to 18.4%, against 26.0% to 27.9% for the 8.5
 11. Open items
 ==============
 
-The noise stretch row (244 to 359 nV/rtHz) is missed at every corner and stands in signoff/pending, with mn2_load_min_width of section 9. The three matched groups are not drawn common-centroid, and no check of the project reads their tap rings. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run. The study of section 5 sized the first stage at the ICs of the design file, and the change of section 5.1 to IC 0.1 for the input composite's lower devices was found by probes, not by a run of the study.
+The noise stretch row (244 to 359 nV/rtHz) is missed at every corner and stands in signoff/pending, with mn2_load_min_width of section 9. The second round of the study (section 5.2) meets the row on the schematic at about 120 nA a side with every gate of check-design held, but no point of it keeps the extraction allowances, so the design stays at 25 nA. The three matched groups are not drawn common-centroid, and no check of the project reads their tap rings. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run. The first round of the study (section 5) sized the first stage at the ICs of the design file, and the change of section 5.1 to IC 0.1 for the input composite's lower devices was found by probes. The second round takes that IC as an axis, at 0.05 and 0.1. The first round rounded the tail to whole units of the design's finger in the same way, and its currents were not checked against what the tail carried.
 
 12. The 8.5 nA design
 =====================

@@ -49,7 +49,7 @@ Each step reads only what the step before it wrote.
 
 Every pool of ngspice runs (characterise, size, check-design, check-step, study) runs at most as many runs side by side as the smaller of the cores that the process may use and three quarters of MemAvailable at the pool's start over the peak resident memory of its largest run. The peak of each kind of run is a fixed part and a part for each transistor instance, measured on both kits on the committed cell and on a study point at 100 nA a side by a script that the repository does not keep, and written with the measured figures in paperpad/spice.py. On those figures a SKY130 op at 100 nA a side holds 3.2 GiB and a noise run 4.6 GiB, so a pool that holds such a noise run is held to three runs at a time on a machine of 24 GiB.
 
-`paperpad study` runs the second round of the first-stage current study on the schematic. On SG13G2 it sizes the design again at 55, 75 and 100 nA a side (pair, load and tail scaled at their ICs), each with the input composite's lower device at IC 0.05 and 0.1. On SKY130 it takes 50, 100 and 150 nA a side, each with the load composite at its design IC and at the highest of 2, 4, 8 and so on to 256 times it that keeps A1 at 50 dB and the common-mode window at every corner. A search of the window and gain benches at the lowest current finds that factor first, because at fixed ICs the gate voltages and the gains stay as the widths scale, and every point is judged on all gates again. The tail mirrors the NMOS or PMOS reference at the same IC, so its current is set by its whole units. Each point draws the tail in the finger that the tables hold at its length whose units come nearest its IC, and prints the current that the input device carries at each corner. For each point the driver's upper device, drawn in the widest finger that the tables hold at its length (10 um at L 0.15 um on SKY130 and L 0.4 um on SG13G2), is sized so that the lowest UGB of the seven corners lies 3% over the schematic gate (225 kHz on SG13G2, 120 kHz on SKY130): a loop run of the design's own point sets where each point starts, and three rounds of the loop bench follow at the three corners of the lowest UGB in that run. It then prints, at every corner, the noise at 1 kHz with the shares of the input pair and the load and the flicker part of each, UGB, phase margin, on SG13G2 the phase margin of the loop run again with every transistor at pre_layout=0, the loop phase at 2 and 4 times the UGB, the mirror pole of d1 and the lag of its pole-zero pair at the UGB, the tail pole, the small step's overshoot, gain and IDD. Each point also gives the driver's width, the gate area, the drawn area of the box that the layout generator places for its netlist, the count of transistor instances, every gate of check-design that it misses and every extraction allowance that it misses. The allowances come from the last extraction of each kit: on SG13G2 the margin at pre_layout=0 must be 50 degrees or more, on SKY130 the schematic margin must exceed 56.1 degrees, and the small step must stay at 12.5% (SG13G2) or 12.1% (SKY130) or less. The lowest-noise point that keeps every gate and allowance, or where none does, the lowest-noise point that keeps every gate, runs once more with the follower raised to the current that takes the worst supply current to 15 uA. The runs of a kit go into one process pool for each width that their peak memory allows, and a run that fails for memory runs again alone. Every bench starts from nodesets of the point's own netlist, as `paperpad size` writes them for the design. It names the point that keeps every gate and allowance, meets 200 nV/rtHz and keeps 60 degrees at every corner, or says that none does. `--currents` chooses other currents. The round's record goes to build/study/KIT/round.pickle, and `--resume` takes the points of that record as they stand and runs only those missing from it. It changes no design file and is not part of CI.
+`paperpad study` runs the second round of the first-stage current study on the schematic. On SG13G2 it sizes the design again at 55, 75 and 100 nA a side (pair, load and tail scaled at their ICs), each with the input composite's lower device at IC 0.05 and 0.1. On SKY130 it takes 50, 100 and 150 nA a side, each with the load composite at its design IC and at the highest of 2, 4, 8 and so on to 256 times it that keeps A1 at 50 dB and the common-mode window at every corner. A search of the window and gain benches at the lowest current finds that factor first, because at fixed ICs the gate voltages and the gains stay as the widths scale, and every point is judged on all gates again. The tail mirrors the NMOS or PMOS reference at the same IC, so its current is set by its whole units. Each point draws the tail in the finger that the tables hold at its length whose units come nearest its IC, and prints the current that the input device carries at each corner. For each point the driver's upper device, drawn in the widest finger that the tables hold at its length (10 um at L 0.15 um on SKY130 and L 0.4 um on SG13G2), is sized so that the lowest UGB of the seven corners lies 3% over the schematic gate (225 kHz on SG13G2, 120 kHz on SKY130): a loop run of the design's own point sets where each point starts, and three rounds of the loop bench follow at the three corners of the lowest UGB in that run. It then prints, at every corner, the noise at 1 kHz with the shares of the input pair and the load and the flicker part of each, UGB, phase margin, on SG13G2 the phase margin of the loop run again with every transistor at pre_layout=0, the loop phase at 2 and 4 times the UGB, the mirror pole of d1 and the lag of its pole-zero pair at the UGB, the tail pole, the small step's overshoot, gain and IDD. Each point also gives the driver's width, the gate area, the drawn area of the box that the layout generator places for its netlist, the count of transistor instances, every gate of check-design that it misses and every extraction allowance that it misses. The allowances come from the last extraction of each kit: on SG13G2 the margin at pre_layout=0 must be 50 degrees or more, on SKY130 the schematic margin must exceed 56.1 degrees, and the small step must stay at 12.5% (SG13G2) or 12.1% (SKY130) or less. The lowest-noise point that keeps every gate and allowance, or where none does, the lowest-noise point that keeps every gate, runs once more with the follower raised to the current that takes the worst supply current to 15 uA. The runs of a kit go into one process pool for each width that their peak memory allows, and a run that fails for memory runs again alone. Every bench starts from nodesets of the point's own netlist, as `paperpad size` writes them for the design. It names the point that keeps every gate and allowance, meets 200 nV/rtHz and keeps 60 degrees at every corner, or says that none does. `--currents` chooses other currents. The round's record goes to build/study/KIT/round.pickle, and `--resume` takes the points of that record as they stand and runs only those missing from it and those that `--again` names. It changes no design file and is not part of CI.
 
 `paperpad characterise` sweeps the devices of a kit (KIT is sky130 or sg13g2) at tt, ss_cold and ff_hot over L, finger width, VDS and VSB, with one ngspice run a folder. On SKY130 these are nfet_01v8 and pfet_01v8, and on SG13G2 the thin-oxide sg13_lv_nmos and sg13_lv_pmos and the thick-oxide sg13_hv_nmos and sg13_hv_pmos. The lookups take a device by its model name, so a design can mix thin and thick oxide. `make characterise` runs it for both kits and then `make plots`, and `make characterise-scaling` times the SG13G2 sweep with one worker and with every core and compares the tables of both runs with the committed ones. The full sweep is not part of `make` or CI. The tables are committed, and `make test` re-simulates only the bias points of the prediction test, which must agree with the tables within 15% in ID and gm. The kit characterisation report gives the method and the figures.
 
