@@ -272,7 +272,7 @@ Runs on clean clones of 2b012af came first: .ci/run took 40 min 11 s on eight co
      - At 25 nA extraction took the SG13G2 margin from 68.1 to 58.6 degrees and raised the small step from 10.4% to 15.9%, because the hv models give a schematic instance three times the overlap of an extracted one (34.7 nm against 10.7 nm). The lag past the UGB steepens with the current, so a 55 nA point at about 62 degrees could land near 51 degrees extracted.
      - medium
      - The study takes a point only if it keeps the extraction allowances of the last extraction. On SG13G2 the loop bench runs again with every transistor at pre_layout=0 and must keep 50 degrees. On SKY130 the schematic margin must exceed 50 degrees by the last extraction's loss (1.1 degrees) plus 5. On both the schematic small step must stay at 18% less the last extraction's rise, 12.5% on SG13G2 and 12.1% on SKY130.
-     - ``test_allowances_just_inside_and_past_each_limit``, ``test_allowances_of_an_unsettled_step_or_a_missing_margin_fail``, ``test_post_layout_sets_every_transistor_and_nothing_else`` and ``test_post_layout_overlap_by_hand``, which holds the gate-drain overlap of sg13_hv_pmos at both settings to eps_ox W LOV / TOXOVO from the model card within 1% (0.345 fF and 0.107 fF for 2 um). ``test_post_layout_loop_against_the_schematic`` runs in ``make test-slow``: on the design of 36df7fc at tt, 273.5 kHz and 69.3 degrees on the schematic against 857.6 kHz and 58.3 degrees at pre_layout=0. The study's second round (SG13G2 op-amp, section 5.2; SKY130 op-amp, section 9.1): no SG13G2 point keeps 50 degrees at pre_layout=0 (19.8 to 48.1 degrees), and every point misses the small-step allowance at one corner or more.
+     - ``test_allowances_just_inside_and_past_each_limit``, ``test_allowances_of_an_unsettled_step_or_a_missing_margin_fail``, ``test_post_layout_sets_every_transistor_and_nothing_else`` and ``test_post_layout_overlap_by_hand``, which holds the gate-drain overlap of sg13_hv_pmos at both settings to eps_ox W LOV / TOXOVO from the model card within 1% (0.345 fF and 0.107 fF for 2 um). ``test_post_layout_loop_against_the_schematic`` runs in ``make test-slow``, and ``pytest -s -m slow -k post_layout_loop`` at commit 094837a printed, for the committed SG13G2 cell at tt, 273.5 kHz and 69.3 degrees on the schematic against 857.6 kHz and 58.3 degrees at pre_layout=0. The study's second round (SG13G2 op-amp, section 5.2; SKY130 op-amp, section 9.1): no SG13G2 point keeps 50 degrees at pre_layout=0 (19.8 to 48.1 degrees), and every point misses the small-step allowance at one corner or more.
    * - DR-33
      - The mirror-pole placement rule rejects every SG13G2 point
      - The d1 pole sat at 46.4 to 100.2 kHz at every current of the first round, against a fifth of the lowest UGB and twice the highest, and its lag at the UGB is 10.5 to 12.5 degrees in either allowed place against 11.2 degrees where it is.
