@@ -272,7 +272,7 @@ Runs on clean clones of 2b012af came first: .ci/run took 40 min 11 s on eight co
      - At 25 nA extraction took the SG13G2 margin from 68.1 to 58.6 degrees and raised the small step from 10.4% to 15.9%, because the hv models give a schematic instance three times the overlap of an extracted one (34.7 nm against 10.7 nm). The lag past the UGB steepens with the current, so a 55 nA point at about 62 degrees could land near 51 degrees extracted.
      - medium
      - The study takes a point only if it keeps the extraction allowances of the last extraction. On SG13G2 the loop bench runs again with every transistor at pre_layout=0 and must keep 50 degrees. On SKY130 the schematic margin must exceed 50 degrees by the last extraction's loss (1.1 degrees) plus 5. On both the schematic small step must stay at 18% less the last extraction's rise, 12.5% on SG13G2 and 12.1% on SKY130.
-     - ``test_allowances_just_inside_and_past_each_limit``, ``test_allowances_of_an_unsettled_step_or_a_missing_margin_fail``, ``test_post_layout_sets_every_transistor_and_nothing_else`` and ``test_post_layout_overlap_by_hand``, which holds the gate-drain overlap of sg13_hv_pmos at both settings to eps_ox W LOV / TOXOVO from the model card within 1% (0.345 fF and 0.107 fF for 2 um). ``test_post_layout_loop_against_the_schematic`` runs in ``make test-slow``, and ``pytest -s -m slow -k post_layout_loop`` at commit 094837a printed, for the committed SG13G2 cell at tt, 273.5 kHz and 69.3 degrees on the schematic against 857.6 kHz and 58.3 degrees at pre_layout=0. The study's second round (SG13G2 op-amp, section 5.2; SKY130 op-amp, section 9.1): no SG13G2 point keeps 50 degrees at pre_layout=0 (19.8 to 48.1 degrees), and every point misses the small-step allowance at one corner or more.
+     - ``test_allowances_just_inside_and_past_each_limit``, ``test_allowances_of_an_unsettled_step_or_a_missing_margin_fail``, ``test_post_layout_sets_every_transistor_and_nothing_else`` and ``test_post_layout_overlap_by_hand``, which holds the gate-drain overlap of sg13_hv_pmos at both settings to eps_ox W LOV / TOXOVO from the model card within 1% (0.345 fF and 0.107 fF for 2 um). ``test_post_layout_loop_against_the_schematic`` runs in ``make test-slow``, and ``pytest -s -m slow -k post_layout_loop`` at commit 094837a printed, for the committed SG13G2 cell at tt, 273.5 kHz and 69.3 degrees on the schematic against 857.6 kHz and 58.3 degrees at pre_layout=0. The study's second round (SG13G2 op-amp, section 5.2; SKY130 op-amp, section 9.1): no SG13G2 point keeps 50 degrees at pre_layout=0 (19.8 to 48.1 degrees), and every SG13G2 point misses the small-step allowance at one corner or more. On SKY130 the 50 and 100 nA points with the design's load keep both allowances, and the 150 nA point misses the small step's by 0.1 points at ff_cold (12.2%).
    * - DR-33
      - The mirror-pole placement rule rejects every SG13G2 point
      - The d1 pole sat at 46.4 to 100.2 kHz at every current of the first round, against a fifth of the lowest UGB and twice the highest, and its lag at the UGB is 10.5 to 12.5 degrees in either allowed place against 11.2 degrees where it is.
@@ -284,7 +284,7 @@ Runs on clean clones of 2b012af came first: .ci/run took 40 min 11 s on eight co
      - Eight SKY130 runs of about 3 GB at 100 nA ran out of a machine of 24 GB available, and a bound of 24 GB over 3 GB allows eight again. One pool holds every point of a kit, so a count set from the 0.4 GB of an 8.5 nA run would allow 60.
      - medium
      - Every pool runs at most the smaller of its cores and three quarters of MemAvailable at its start over the peak of its largest run. The peak of each kind of run is a fixed part and a part per transistor instance, measured on both kits on the committed cell and on a study point at 100 nA a side (paperpad/spice.py).
-     - ``test_a_run_near_or_over_the_memory_runs_alone``, ``test_unequal_figures_take_the_largest_in_any_order``, ``test_width_is_the_fewer_of_cores_and_runs_that_fit``, ``test_meminfo_without_a_clean_memavailable_line_fails``, ``test_missing_meminfo_fails_before_any_run`` and ``test_sky130_study_points_at_100_na_share_24_gib_five_at_most``. The study's SKY130 points at 100 nA have not run yet, because the second study round is not built.
+     - ``test_a_run_near_or_over_the_memory_runs_alone``, ``test_unequal_figures_take_the_largest_in_any_order``, ``test_width_is_the_fewer_of_cores_and_runs_that_fit``, ``test_meminfo_without_a_clean_memavailable_line_fails``, ``test_missing_meminfo_fails_before_any_run`` and ``test_sky130_study_points_at_100_na_share_24_gib_five_at_most``. The second round of the study ran every SKY130 point to the end at commit ee30bb5, the 100 and 150 nA points of 2588 and 3840 transistor instances among them, in one pool for each width that the runs' peak memory allows, and no run failed for memory (SKY130 op-amp, section 9.1).
    * - DR-35
      - The operating point of every analysis costs most of the sign-off run
      - On the SG13G2 extraction of 2b012af one op at ss_cold takes 15.3 s with the noopiter option, and one sign-off run solves about 110 of them, most of the 1465 s that the SG13G2 spec check took on two cores of the slow host.

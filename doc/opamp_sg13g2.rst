@@ -152,7 +152,7 @@ The tail MN5 sets every lower edge, and the upper input device MN4 or the follow
     100nA_raised    46.65          void: ngspice failed in build/study/sg13g2/100nA_raised/final/size/sg13g2/tt: exit code -15
     pick: none; no point passes every gate of check-design (UGB 225 kHz), meets 200 nV/rtHz and keeps 60 degrees at every corner. The lowest worst-corner noise is 145 nV/rtHz (100nA_design, 46.4 degrees), and the highest worst-corner margin 62.1 degrees (8.5nA_design, 561 nV/rtHz)
 
-The run did not reach the 100 nA point with the raised load. Its driver, at a ratio of 46.65 (about 7200 um), made every run of it the slowest of the study, so its ngspice runs were stopped as they started, to end the run within the session, and it stands void with the stop as its reason (exit code -15); signoff/pending lists it. The run's build folder was given by --build on the machine, and its absolute path is shortened to build/ in the void line.
+The run did not reach the 100 nA point with the raised load. Its driver, at a ratio of 46.65 (about 7200 um), made every run of it the slowest of the study, so its ngspice runs were stopped as they started, to end the run within the session, and it stands void with the stop as its reason (exit code -15). The second round (section 5.2) ran every one of its points to the end. The run's build folder was given by --build on the machine, and its absolute path is shortened to build/ in the void line.
 
 No point passes every gate of check-design at 225 kHz, meets the noise row and keeps 60 degrees at every corner. The lowest worst-corner noise is 145 nV/rtHz at 100 nA a side, with 46.4 degrees; the highest worst-corner margin is 62.1 degrees at 8.5 nA, with 561 nV/rtHz. The findings of the run:
 

@@ -159,7 +159,7 @@ Each configuration adds the project's own row overshoot_small: a 10 mV step up a
 
 ``paperpad study --kit sky130`` at commit 63ed5cb sizes the design again at 8.5, 25, 50 and 100 nA a side, with the input pair, the load and the tail scaled at the ICs of the design file, each with the load's lower device as designed (L 16 um, IC 0.016) and raised to ten times its IC (at the same length, since 16 um is the longest that the tables hold, so with 12% to 33% of the gate area once the fingers are rounded). At every point the driver's upper device MN8 is sized so that the lowest schematic UGB of the seven corners lies 3% over the 120 kHz gate of the plan (section 5): a loop run of the design's own point sets where each point starts, and three rounds of the loop bench follow. The stage-2 and follower currents stay as designed. Its printout follows. At each corner it gives the input noise at 1 kHz, the shares of the input pair and of the load in its power with the flicker part of each share, UGB, phase margin, the loop phase at 2 and 4 times the UGB, the poles of the mirror node d1 and of the tail node from gm over C at the operating point, the small step's overshoot, gain and IDD. Each point gives its driver ratio and width, the rounds of its driver sizing, the gate area and threshold sigma of the load's lower pair, and every gate of check-design that it misses (the first three are printed).
 
-The run did not reach three points. The window sweeps of the SKY130 schematic fall back to gmin stepping at most of their 181 steps and took 13 to 15 minutes a corner at 50 nA, so the ngspice runs of the 50 nA point with the raised load and of both 100 nA points were stopped as they started, to end the run within the session, and those points stand void with the stop as their reason (exit code -15). The run's build folder was given by --build on the machine, and its absolute path is shortened to build/ in the void lines. A second run, ``paperpad study --kit sky130 --currents 8.5,25,100 --loads design`` at commit 1c13d96, repeated the 8.5 and 25 nA points to the last digit, but its 100 nA point went void in its first round: eight loop runs at once of a driver of 1546 fingers took about 3 GB each, and the machine's 23 GB ran out. The 100 nA points stay listed in signoff/pending.
+The run did not reach three points. The window sweeps of the SKY130 schematic fall back to gmin stepping at most of their 181 steps and took 13 to 15 minutes a corner at 50 nA, so the ngspice runs of the 50 nA point with the raised load and of both 100 nA points were stopped as they started, to end the run within the session, and those points stand void with the stop as their reason (exit code -15). The run's build folder was given by --build on the machine, and its absolute path is shortened to build/ in the void lines. A second run, ``paperpad study --kit sky130 --currents 8.5,25,100 --loads design`` at commit 1c13d96, repeated the 8.5 and 25 nA points to the last digit, but its 100 nA point went void in its first round: eight loop runs at once of a driver of 1546 fingers took about 3 GB each, and the machine's 23 GB ran out. The second round (section 9.1) ran every one of its points to the end, the 100 and 150 nA points among them.
 
 ::
 
@@ -222,4 +222,111 @@ No point passes every gate of check-design, meets the noise row and keeps 60 deg
 - The load gives 72% to 77% of the noise power and the pair 22% to 27%, with flicker parts of 5% to 9% and 12% to 27%. The SKY130 pfet_01v8 model gives a drain noise of about 0.4 times 2 q ID in weak inversion (signoff/pending, paperpad:miss:sky130_pair_noise_floor), so the pair lies under the floor of plan section 2.7, and the NMOS load sets the figure.
 - The raised load does not help. With its smaller gate area its flicker part grows to 15% to 37%, and at 25 nA its noise is worse (372 to 474 nV/rtHz). Its mirror pole moves from 15 to 23 kHz up to 51 to 136 kHz, near the UGB, and the margin falls to 47.9 to 56.3 degrees, under the 55 degree gate at four corners at 8.5 nA and at all seven at 25 nA. Its threshold sigma (2.35 mV before the gm ratio) is past the load's 2.0 mV share of the offset budget.
 - The tail node's pole lies at 580 kHz or more, and the loop phase at twice the UGB is -118 to -133 degrees for the design's load.
+
+
+9.1 Second round of the study
+-----------------------------
+
+The second round sizes the design again at 50, 100 and 150 nA a side, each with the load composite at its design IC (MN1 at IC 0.016, L 16 um) and raised. The raised load takes both load devices to the highest of 2, 4, 8 and so on to 256 times their IC that keeps A1 at 50 dB or more and the common-mode window at every corner, found first by the window and gain benches at 50 nA, with the driver at the design's ratio scaled by the current. At fixed ICs the gate voltages and the gains stay as the widths scale, and every point is judged on all gates of check-design again. The tail MP5 is one to three 1 um fingers, which carry exactly twice the side's current from the 100 nA fingers of MP6 (0.1% off by the drawn IC). The driver's upper device MN8 is drawn in 10 um fingers at L 0.15 um and sized so that the lowest schematic UGB of the seven corners lies 3% over the 120 kHz gate, with three rounds of the loop bench at the three corners of the lowest UGB of the design's own point, and every bench starts from nodesets of the point's own netlist. The extraction allowances on SKY130 are a schematic margin over 56.1 degrees (50 degrees, plus the 1.1 degrees that extraction took off the worst-corner margin at 8.5 nA, plan section 2.8, plus 5) and a schematic small step of 12.1% or less (the 18% row less the 5.9 points that extraction added at d9022a0, section 9). The printout below came from ``paperpad study --kit sky130`` at commit ee30bb5, whose runs went into one pool for each width that their peak memory allows. No run failed for memory. The run's build folder was given by --build on the machine.
+
+::
+
+    load IC at 50 nA a side: 256x; 2x keeps, 4x keeps, 8x keeps, 16x keeps, 32x keeps, 64x keeps, 128x keeps, 256x keeps
+    second round: first-stage current a side and second axis, with the driver's upper device sized to 120 kHz, against the figures of the schematic at every corner
+    point                    ratio   W um  corner   vn nV pair% 1/f% load% 1/f% UGB kHz   PM   ph2x   ph4x mirr kHz  lag tail kHz  step% gain dB IDD uA
+    50nA                   1214.39   1390  tt         288  23.0 18.1  75.7  5.8   133.5 65.2 -124.2 -153.0     17.1  7.1    634.3   10.0   105.2  13.45
+                                           ss_cold    242  22.5 24.1  76.2  7.6   155.3 61.4 -132.4 -167.6     19.1  6.8    581.7   10.3   105.9  12.84
+                                           ss_hot     309  26.5 12.6  72.0  4.9   133.0 65.4 -126.4 -158.3     14.9  6.2    660.2    8.9   104.8  13.39
+                                           ff_hot     308  26.5 12.1  72.0  4.7   123.3 66.6 -122.2 -149.8     15.1  6.8    678.4    9.9   103.1  13.61
+                                           ff_cold    235  22.7 24.0  76.1  7.5   151.7 62.9 -127.8 -159.0     19.9  7.2    607.4   11.4   105.7  13.49
+                                           sf_hot     310  26.4 12.2  72.0  4.8   126.4 65.6 -124.8 -154.3     14.9  6.5    660.0    9.2   104.1  13.49
+                                           fs_cold    232  23.0 24.6  75.8  7.8   160.7 62.8 -129.6 -163.3     20.0  6.9    611.4   11.0   106.7  13.35
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 782 to 190.3 kHz, 1204 to 124.1 kHz, 1209 to 124.1 kHz
+                                           gate area 4572 um2, drawn area 20045 um2, 1339 transistor instances; load lower pair 1120 um2 a device, threshold sigma 0.56 mV
+                                           tail 1 x 1 um in a stack of 1, +0.1% off twice the side's current by its drawn IC; the input lower device carries 45.8 to 48.6 nA over the corners
+                                           check-design gates: all pass
+                                           extraction allowances: all pass
+    50nA_load256x          1392.50   1590  tt         202  46.3 18.1  53.1 14.4   134.6 57.1 -130.1 -155.8    121.1 19.0    635.0   13.8   108.5  13.45
+                                           ss_cold    171  45.1 24.1  54.2 19.2   156.0 53.5 -137.9 -169.7    132.7 19.2    582.3   15.0   109.3  12.84
+                                           ss_hot     223  51.0 12.6  48.3 12.2   131.7 57.7 -131.0 -159.5    104.8 19.3    661.0   13.0   107.9  13.39
+                                           ff_hot     222  50.9 12.1  48.5 11.7   123.9 58.4 -128.0 -152.6    108.7 19.1    679.2   13.7   106.2  13.61
+                                           ff_cold    166  45.4 24.0  54.0 18.7   153.8 54.7 -134.2 -162.4    142.8 18.8    608.0   15.8   109.3  13.49
+                                           sf_hot     224  50.8 12.2  48.5 11.7   126.5 57.8 -130.0 -156.7    105.1 19.2    660.8   12.9   107.3  13.49
+                                           fs_cold    164  45.8 24.6  53.6 19.6   160.8 54.5 -135.4 -165.4    143.1 19.0    612.0   15.8   110.0  13.35
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 782 to 205.1 kHz, 1298 to 130.7 kHz, 1380 to 124.5 kHz
+                                           gate area 1698 um2, drawn area 17693 um2, 747 transistor instances; load lower pair 224 um2 a device, threshold sigma 1.25 mV
+                                           tail 1 x 1 um in a stack of 1, +0.1% off twice the side's current by its drawn IC; the input lower device carries 45.9 to 48.7 nA over the corners
+                                           check-design gates: ss_cold: phase margin 53.5 deg is under 55 deg; ff_cold: phase margin 54.7 deg is under 55 deg; fs_cold: phase margin 54.5 deg is under 55 deg
+                                           extraction allowances: tt: small step 13.8% is over 12.1%; ss_cold: phase margin 53.5 deg is not over 56.1 deg; ss_cold: small step 15.0% is over 12.1%; and 7 more
+    100nA                  2418.74   2770  tt         204  23.0 18.4  75.6  5.9   133.9 63.7 -127.2 -158.9     17.3  7.1    643.0   10.4   105.3  13.55
+                                           ss_cold    171  22.6 24.4  76.0  7.7   156.1 59.7 -135.7 -174.2     19.3  6.8    590.5   10.9   106.0  12.93
+                                           ss_hot     219  26.4 12.8  71.9  5.0   133.2 63.6 -130.0 -165.5     15.1  6.3    669.0    9.4   104.9  13.49
+                                           ff_hot     218  26.5 12.3  71.9  4.8   123.6 65.1 -125.1 -155.5     15.2  6.8    687.4   10.3   103.1  13.70
+                                           ff_cold    166  22.7 24.3  76.0  7.6   152.5 61.6 -130.4 -164.3     20.1  7.3    616.6   11.8   105.7  13.59
+                                           sf_hot     220  26.4 12.4  72.0  4.8   126.6 64.0 -127.7 -160.2     15.0  6.6    668.8    9.6   104.2  13.58
+                                           fs_cold    164  23.1 24.9  75.6  7.9   161.4 61.2 -132.8 -169.8     20.2  6.9    620.7   11.4   106.8  13.44
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 1564 to 191.2 kHz, 2419 to 123.6 kHz, 2419 to 123.6 kHz
+                                           gate area 8970 um2, drawn area 36329 um2, 2588 transistor instances; load lower pair 2208 um2 a device, threshold sigma 0.40 mV
+                                           tail 2 x 1 um in a stack of 1, +0.1% off twice the side's current by its drawn IC; the input lower device carries 91.7 to 97.2 nA over the corners
+                                           check-design gates: all pass
+                                           extraction allowances: all pass
+    100nA_load256x         4175.03   4780  tt         156  39.2 18.4  60.7 29.1   134.5 48.8 -149.4 -178.1    207.6 15.0    643.7   17.1   109.1  13.55
+                                           ss_cold    133  37.1 24.4  62.7 36.3   155.1 44.6 -156.9 -191.6    225.0 15.6    591.1   20.8   110.0  12.93
+                                           ss_hot     169  44.3 12.8  55.5 24.9   129.5 47.5 -150.8 -181.9    177.1 16.1    669.8   18.2   108.4  13.49
+                                           ff_hot     169  44.1 12.3  55.8 24.5   123.6 49.5 -147.6 -174.8    186.5 15.2    688.2   16.8   106.8  13.70
+                                           ff_cold    130  37.2 24.3  62.6 36.2   154.9 46.4 -153.8 -184.5    248.5 14.6    617.2   19.9   109.9  13.59
+                                           sf_hot     170  44.0 12.4  55.8 24.6   125.3 48.9 -148.7 -177.9    177.8 15.8    669.6   16.8   107.8  13.58
+                                           fs_cold    128  37.8 24.9  62.1 36.7   160.8 44.9 -155.9 -188.4    249.0 15.0    621.3   21.6   110.7  13.44
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 1564 to 253.9 kHz, 3213 to 149.5 kHz, 4055 to 126.3 kHz
+                                           gate area 2888 um2, drawn area 18954 um2, 1547 transistor instances; load lower pair 128 um2 a device, threshold sigma 1.66 mV
+                                           tail 2 x 1 um in a stack of 1, +0.1% off twice the side's current by its drawn IC; the input lower device carries 91.8 to 97.4 nA over the corners
+                                           check-design gates: tt: phase margin 48.8 deg is under 55 deg; ss_cold: phase margin 44.6 deg is under 55 deg; ss_hot: phase margin 47.5 deg is under 55 deg; and 4 more
+                                           extraction allowances: tt: phase margin 48.8 deg is not over 56.1 deg; tt: small step 17.1% is over 12.1%; ss_cold: phase margin 44.6 deg is not over 56.1 deg; and 11 more
+    150nA                  3632.94   4160  tt         166  22.9 18.3  75.5  5.8   133.7 62.2 -130.2 -164.8     17.2  7.1    640.0   10.8   105.3  13.64
+                                           ss_cold    140  22.5 24.3  76.0  7.7   155.8 58.0 -139.1 -180.8     19.2  6.8    587.5   11.5   106.1  13.02
+                                           ss_hot     179  26.4 12.8  71.8  4.9   133.0 61.7 -133.7 -172.7     15.0  6.3    666.0    9.8   105.0  13.59
+                                           ff_hot     178  26.5 12.2  71.9  4.7   123.5 63.7 -128.1 -161.4     15.2  6.8    684.4   10.6   103.2  13.80
+                                           ff_cold    136  22.7 24.2  75.9  7.6   152.3 60.3 -133.1 -169.7     20.1  7.3    613.5   12.2   105.7  13.68
+                                           sf_hot     180  26.4 12.3  71.9  4.8   126.5 62.5 -130.7 -166.1     15.0  6.6    665.8    9.9   104.2  13.68
+                                           fs_cold    134  23.0 24.8  75.6  7.8   161.0 59.5 -136.1 -176.2     20.2  6.9    617.5   11.9   106.9  13.54
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 2346 to 190.9 kHz, 3624 to 123.7 kHz, 3629 to 123.7 kHz
+                                           gate area 13451 um2, drawn area 53251 um2, 3840 transistor instances; load lower pair 3328 um2 a device, threshold sigma 0.33 mV
+                                           tail 3 x 1 um in a stack of 1, +0.1% off twice the side's current by its drawn IC; the input lower device carries 137.5 to 145.9 nA over the corners
+                                           check-design gates: all pass
+                                           extraction allowances: ff_cold: small step 12.2% is over 12.1%
+    150nA_load256x         7980.96   9140  tt         163  23.8 18.3  76.0 49.4   133.9 55.8 -153.4 -198.3    329.5 10.6    640.7   10.3   107.8  13.64
+                                           ss_cold    143  21.4 24.3  78.4 57.8   155.3 50.8 -162.2 -212.5    351.2 11.4    588.1   15.4   108.7  13.02
+                                           ss_hot     172  28.6 12.8  71.3 43.9   131.0 52.7 -158.2 -205.7    280.0 11.9    666.8   13.4   107.1  13.59
+                                           ff_hot     172  28.4 12.2  71.5 43.3   123.6 56.4 -152.1 -195.8    297.9 10.8    685.2    9.9   105.5  13.80
+                                           ff_cold    140  21.4 24.2  78.4 57.9   154.4 53.7 -157.3 -204.5    395.3 10.3    614.1   12.6   108.5  13.68
+                                           sf_hot     173  28.3 12.3  71.6 43.5   125.7 55.3 -153.7 -198.4    280.9 11.5    666.6   10.6   106.5  13.68
+                                           fs_cold    138  21.9 24.8  78.0 58.2   161.6 51.2 -161.8 -211.7    396.5 10.7    618.2   15.6   109.3  13.54
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: 2346 to 339.6 kHz, 6446 to 149.5 kHz, 7980 to 123.6 kHz
+                                           gate area 4334 um2, drawn area 22002 um2, 2466 transistor instances; load lower pair 64 um2 a device, threshold sigma 2.35 mV
+                                           tail 3 x 1 um in a stack of 1, +0.1% off twice the side's current by its drawn IC; the input lower device carries 137.7 to 146.1 nA over the corners
+                                           check-design gates: ss_cold: phase margin 50.8 deg is under 55 deg; ss_hot: phase margin 52.7 deg is under 55 deg; ff_cold: phase margin 53.7 deg is under 55 deg; and 1 more
+                                           extraction allowances: tt: phase margin 55.8 deg is not over 56.1 deg; ss_cold: phase margin 50.8 deg is not over 56.1 deg; ss_cold: small step 15.4% is over 12.1%; and 7 more
+    100nA_follower9.2uA    2418.74   2770  tt         204  23.0 18.4  75.6  5.9   133.9 63.9 -126.7 -158.0     17.3  7.1    643.0   10.3   105.3  15.02
+                                           ss_cold    171  22.6 24.4  76.0  7.7   156.1 59.9 -135.2 -173.2     19.3  6.8    590.5   10.8   106.0  14.32
+                                           ss_hot     219  26.4 12.8  71.9  5.0   133.3 63.8 -129.5 -164.5     15.1  6.3    669.0    9.3   104.9  14.96
+                                           ff_hot     218  26.5 12.3  71.9  4.8   123.6 65.4 -124.7 -154.6     15.2  6.8    687.4   10.2   103.1  15.20
+                                           ff_cold    166  22.7 24.3  76.0  7.6   152.5 61.8 -130.0 -163.4     20.1  7.3    616.6   11.7   105.7  15.06
+                                           sf_hot     220  26.4 12.4  72.0  4.8   126.6 64.3 -127.2 -159.2     15.0  6.6    668.8    9.5   104.2  15.07
+                                           fs_cold    164  23.1 24.9  75.6  7.9   161.4 61.4 -132.3 -168.8     20.2  6.9    620.7   11.4   106.8  14.89
+                                           driver rounds at the 3 corners of the lowest UGB, ratio to lowest UGB: none, the ratio of its base point
+                                           gate area 8978 um2, drawn area 36329 um2, 2593 transistor instances; load lower pair 2208 um2 a device, threshold sigma 0.40 mV
+                                           tail 2 x 1 um in a stack of 1, +0.1% off twice the side's current by its drawn IC; the input lower device carries 91.7 to 97.2 nA over the corners
+                                           check-design gates: all pass
+                                           extraction allowances: all pass
+    follower point: 100nA, the quietest point that keeps every gate and every extraction allowance, with the follower at 9.2 uA, where the worst supply current was 13.70 uA
+    pick: none; no point can keep every gate of check-design (UGB 120 kHz) and every extraction allowance, meet 200 nV/rtHz and keep 60 degrees at every corner. The lowest worst-corner noise is 170 nV/rtHz (100nA_load256x, 44.6 degrees), and the highest worst-corner margin 61.4 degrees (50nA, 310 nV/rtHz)
+
+Every factor of the ladder keeps A1 and the window at 50 nA, so the round takes its top, 256 times (IC 4.1 for MN1), and the highest IC that keeps both lies above the ladder. No point keeps every gate and allowance, meets the noise row and keeps 60 degrees at every corner, so the round has no pick. The 150 nA point with the design's load comes nearest: it meets the row at every corner (134 to 180 nV/rtHz) and passes every gate of check-design, but its margin is 58.0 degrees at ss_cold and 59.5 degrees at fs_cold, under the 60 degrees of the pick, and its small step is 12.2% at ff_cold, 0.1 points over the allowance. It is the lowest-noise point that passes every gate. The findings of the round:
+
+- With the design's load the noise falls as one over the square root of the current: 232 to 310 nV/rtHz at 50 nA, 164 to 220 at 100 nA and 134 to 180 at 150 nA. The margin falls from 61.4 to 66.6 degrees at 50 nA to 58.0 to 63.7 degrees at 150 nA, and the small step rises from 8.9% to 11.4% to 9.8% to 12.2%. The 50 and 100 nA points keep every gate and allowance.
+- The load gives 72% to 76% of the noise power at every current with the design's load, as in the first round. The raised load takes it to 48% to 63% at 50 and 100 nA and lowers the noise by 23% to 28% (164 to 224 nV/rtHz at 50 nA, 128 to 170 at 100 nA), but at 150 nA the flicker part of the load's share (43% to 58%) leaves it within 4% of the design's load at the worst corner (138 to 173 nV/rtHz).
+- The raised load moves the mirror pole from 15 to 20 kHz up to 105 to 397 kHz, near or past the UGB, and its pole-zero pair lags by 10.3 to 19.3 degrees at the UGB against 6.2 to 7.3 degrees with the design's load. Its margin is 44.6 to 58.4 degrees, under the 55 degree gate at three to seven corners at every current, and its threshold sigma of 1.25 to 2.35 mV before the gm ratio is over the load's 2.0 mV share of the offset budget at 150 nA.
+- The driver's upper device grows with the current, from 1390 um at 50 nA to 4160 um at 150 nA with the design's load and to 9140 um with the raised load. The points hold 747 to 3840 transistor instances against 367 in the design, 1698 to 13451 um2 of gate area, and the layout generator places them in 17693 to 53251 um2, against 5845 um2 for the design and the 20000 um2 of the area row. The 100 and 150 nA points with the design's load would take 36329 and 53251 um2.
+- Raising the follower from 8 to 9.2 uA on the 100 nA point adds 0.2 to 0.3 degrees of margin and takes the worst supply current from 13.70 to 15.20 uA, 0.2 uA over the 15 uA goal, because the rise at ff_hot is larger than the tt rise scaled by the worst supply current over tt's, which the study takes for it. The noise does not move.
+- Gain stays at 103.1 to 110.7 dB and A1 at 62.7 to 67.9 dB at every point, the raised load's A1 higher than the design's.
 
