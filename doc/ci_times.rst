@@ -5,25 +5,27 @@ paperpad CI times
 1. Steps
 ========
 
-The times below are those of one run of .ci/run on a clean clone at commit 9ecf5e1, with an empty HOME, held to two cores by ``taskset -c 0,1`` on an 8-core machine, and timed by ``/usr/bin/time -v``. No other run of the project used the remaining six cores, and every apt package was already on the machine. Both kits are built, both go through the design gate, and both sign-off runs go side by side, each with nine benches (the small step among them) and six faults, followed by ``make couplings``. The sixth fault of each kit plants the cut of the input composite's upper devices and runs ``make check-design`` for its kit, which sign-off runs twice, once on a clean copy, where it must pass, and once on the planted one.
+The times below are those of one run of .ci/run on a clean clone at commit 79afcc5, with an empty HOME, held to two cores by ``taskset -c 0,1`` on an 8-core machine, and timed by ``/usr/bin/time -v``. No other run of the project used the remaining six cores, and every apt package was already on the machine. Both kits are built, both go through the design gate, and both sign-off runs go side by side, each with nine benches (the small step among them) and six faults, followed by ``make couplings``. The sixth fault of each kit plants the cut of the input composite's upper devices and runs ``make check-design`` for its kit, which sign-off runs twice, once on a clean copy, where it must pass, and once on the planted one.
 
-The run took 25 min 01 s of wall time, 2700 s of user time and 92 s of system time, and passed. .ci/host_speed.py printed a median of 1.42 s before the tests (1.40 to 1.46 s over its five runs) and 0.78 s after the last step (0.72 to 0.89 s), so the host ran slower than in the runs of section 2 (0.65 to 0.71 s), and slowest at the start. Scaled to the 1.27 s host by the faster of the two medians, the run takes 40 min 44 s against the 50 minutes that the budget allows, and 48 min 53 s if scaled by the 0.65 s of the quietest run below. The table gives each step against its budget line, scaled by the faster median.
+The run took 25 min 34 s of wall time, 2800 s of user time and 95 s of system time, and passed. .ci/host_speed.py printed a median of 1.11 s before the tests (0.68 to 1.22 s over its five runs) and 0.69 s after the last step (0.68 to 0.73 s). Scaled to the 1.27 s host by the faster of the two medians, the run takes 47 min 04 s against the 50 minutes that the budget allows. The table gives each step against its budget line, scaled by the faster median.
 
 ==============================  ===========  ===========  ==========
 Step                            Time         Scaled       Budget
 ==============================  ===========  ===========  ==========
-install (virtual environment)   0 min 38 s   1 min 01 s   2 min
-make test                       4 min 24 s   7 min 09 s   6 min
-build views, both kits          0 min 32 s   0 min 52 s   1 min
-check-design, both kits         3 min 28 s   5 min 38 s   14 min
-signoff, both kits together     15 min 46 s  25 min 40 s  27 min
-host speed, couplings, pending  0 min 13 s   0 min 21 s   none set
-whole run                       25 min 01 s  40 min 44 s  50 min
+install (virtual environment)   0 min 28 s   0 min 52 s   2 min
+make test                       3 min 50 s   7 min 03 s   6 min
+build views, both kits          0 min 28 s   0 min 52 s   1 min
+check-design, both kits         3 min 44 s   6 min 52 s   14 min
+signoff, both kits together     16 min 54 s  31 min 06 s  27 min
+host speed, couplings, pending  0 min 10 s   0 min 18 s   none set
+whole run                       25 min 34 s  47 min 04 s  50 min
 ==============================  ===========  ===========  ==========
 
-``make test`` is over its line by 1 min 09 s scaled, with 420 tests on two workers. Every other step is inside its line. In sign-off the SG13G2 spec check took 672 s and its faults 272 s, and the SKY130 spec check 120 s and its faults 392 s, of which the design-gate fault took the most: its clean run of check-design is the whole gate, and the planted run stops after the op bench.
+``make test`` is over its line by 1 min 03 s scaled, with 448 tests on two workers, and sign-off by 4 min 06 s. In sign-off the SG13G2 spec check took 732 s and its faults 281 s, and the SKY130 spec check 139 s and its faults 491 s. The designs, benches and sign-off configurations are those of commit 9ecf5e1, whose run is given below, so sign-off read the same inputs, and the difference lies in the host, which ran at 1.11 s at the start of this run against 0.69 s at its end.
 
-Three earlier runs of this change, each the same two-core run on a clean clone with an empty HOME, show where the design-gate faults first took the run past its budget. Each passed.
+The run before it, at commit 9ecf5e1, took 25 min 01 s of wall time, 2700 s of user time and 92 s of system time with medians of 1.42 s before and 0.78 s after, 40 min 44 s scaled by the faster: 0 min 38 s to install, 4 min 24 s of tests (420 tests), 0 min 32 s of views, 3 min 28 s of the design gate and 15 min 46 s of sign-off, in which the SG13G2 spec check took 672 s and its faults 272 s, and the SKY130 spec check 120 s and its faults 392 s, of which the design-gate fault took the most: its clean run of check-design is the whole gate, and the planted run stops after the op bench.
+
+Three earlier runs of the change of 9ecf5e1, each the same two-core run on a clean clone with an empty HOME, show where the design-gate faults first took the run past its budget. Each passed.
 
 - At commit 0175bfa, with the gate faults added and check-design whole on both copies, the run took 32 min 45 s (3695 s of user time) at medians of 0.65 s before and after, 63 min 59 s scaled: 4 min 02 s of tests, 5 min 19 s of the design gate and 22 min 28 s of sign-off, in which the SKY130 faults took 706 s, the SG13G2 spec check 812 s and its faults 534 s.
 - At commit 37c879d, where check-design stops after the op bench once that already fails, the run took 29 min 45 s (3310 s of user time) at medians of 1.44 s before and 0.65 s after, 58 min 06 s scaled by the faster: 4 min 00 s of tests, 6 min 18 s of the design gate and 18 min 08 s of sign-off.

@@ -266,7 +266,7 @@ Runs on clean clones of 2b012af came first: .ci/run took 40 min 11 s on eight co
      - The same 20 million additions took 1.39 s in a function and 4.22 s at module level, 2.73 to 4.80 s on one pinned core within a minute, and 9.7 to 19.7 s on two cores shared with the run. A 66 min run read against a loop of 7.5 s normalises to 44 min.
      - high
      - .ci/host_speed.py, the loop in a function, run by the project's interpreter five times on one pinned core, prints the median. .ci/run runs it alone before the tests and after the last step. Each two-core run is recorded with its wall, user and system time and both medians.
-     - CI times, sections 1 and 2: the two-core run at 87cc465, 20 min 13 s with medians of 0.66 s and 0.76 s, 38 min 53 s scaled by the faster, and at 9ecf5e1, with the design-gate faults, 25 min 01 s with medians of 1.42 s and 0.78 s, 40 min 44 s scaled by the faster.
+     - CI times, sections 1 and 2: the two-core run at 87cc465, 20 min 13 s with medians of 0.66 s and 0.76 s, 38 min 53 s scaled by the faster, and at 9ecf5e1, with the design-gate faults, 25 min 01 s with medians of 1.42 s and 0.78 s, 40 min 44 s scaled by the faster, and at 79afcc5, after the second study round, 25 min 34 s with medians of 1.11 s and 0.69 s, 47 min 04 s scaled by the faster.
    * - DR-32
      - A schematic margin of 60 degrees lets through points that fail after extraction
      - At 25 nA extraction took the SG13G2 margin from 68.1 to 58.6 degrees and raised the small step from 10.4% to 15.9%, because the hv models give a schematic instance three times the overlap of an extracted one (34.7 nm against 10.7 nm). The lag past the UGB steepens with the current, so a 55 nA point at about 62 degrees could land near 51 degrees extracted.
