@@ -115,10 +115,14 @@ class Point:
         return "_".join(parts)
 
 
+def need_positive(value, what, unit=""):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise StudyError(f"{what} must be a positive number{unit}, not {value!r}")
+
+
 def scaled(intents, form, current):
     """The intents with each first-stage device at `current` a side and the tail at twice it, every IC kept."""
-    if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
-        raise StudyError(f"a first-stage current must be a positive number of amperes, not {current!r}")
+    need_positive(current, "a first-stage current", " of amperes")
     if form not in FIRST_STAGE:
         raise StudyError(f"form {form!r} is none of {', '.join(FIRST_STAGE)}")
     sides, tail = FIRST_STAGE[form]
@@ -134,8 +138,7 @@ def scaled(intents, form, current):
 
 def raised_load(intents, form, factor):
     """The load composite with both devices at `factor` times their IC, lengths and ratio kept."""
-    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 0):
-        raise StudyError(f"a load IC factor must be a positive number, not {factor!r}")
+    need_positive(factor, "a load IC factor")
     *_, lower, upper = FIRST_STAGE[form][0]
     found = dict(intents)
     for name in (lower, upper):
@@ -145,8 +148,7 @@ def raised_load(intents, form, factor):
 
 def with_input_ic(intents, form, inversion):
     """The input composite with its lower device at IC `inversion` and the upper device at the same ratio."""
-    if not (isinstance(inversion, (int, float)) and math.isfinite(inversion) and inversion > 0):
-        raise StudyError(f"an input IC must be a positive number, not {inversion!r}")
+    need_positive(inversion, "an input IC")
     lower, upper = FIRST_STAGE[form][0][:2]
     ratio = intents[lower].ic / intents[upper].ic
     found = dict(intents)
@@ -157,8 +159,7 @@ def with_input_ic(intents, form, inversion):
 
 def with_follower(intents, form, current):
     """The follower and its current source at `current` amperes."""
-    if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
-        raise StudyError(f"a follower current must be a positive number of amperes, not {current!r}")
+    need_positive(current, "a follower current", " of amperes")
     found = dict(intents)
     for name in FOLLOWER[form]:
         found[name] = dataclasses.replace(intents[name], current=current)
@@ -188,8 +189,7 @@ def driver_ratio(intents, form):
 
 def with_driver_ratio(intents, form, ratio):
     """The intents with the driver's upper device at the given ratio to its lower device."""
-    if not (isinstance(ratio, (int, float)) and math.isfinite(ratio) and ratio > 0):
-        raise StudyError(f"a driver ratio must be a positive number, not {ratio!r}")
+    need_positive(ratio, "a driver ratio")
     lower, upper = DRIVER[form]
     found = dict(intents)
     found[upper] = dataclasses.replace(intents[upper], ic=intents[lower].ic / ratio)
@@ -465,13 +465,19 @@ def post_layout(text):
 # Runs
 # ----------------------------------------------------------------------
 
+def tabled_fingers(table, model, length):
+    """Finger widths in um that the IC tables hold for a model at a length."""
+    summary = table.summary
+    return {float(width) for width in
+            summary.loc[(summary["device"] == model) & ((summary["l_um"] - length).abs() < 1e-9), "w_um"]}
+
+
 def widest_finger(table, model, length):
     """The widest finger that the IC tables hold for a model at a length."""
-    summary = table.summary
-    widths = summary.loc[(summary["device"] == model) & ((summary["l_um"] - length).abs() < 1e-9), "w_um"]
-    if widths.empty:
+    widths = tabled_fingers(table, model, length)
+    if not widths:
         raise StudyError(f"the IC tables hold no {model} at L {length:g} um")
-    return float(widths.max())
+    return max(widths)
 
 
 def tail_finger(kit, table, intent):
@@ -481,9 +487,7 @@ def tail_finger(kit, table, intent):
     125 nA to a tail that asks for 110 nA or 150 nA. The kit's minimum finger is left out, because its
     narrow-width shift moves the mirror's ratio from corner to corner: four SG13G2 fingers of 0.3 um
     gave the input device 36.6 to 84.6 nA over the corners where 100 nA was asked."""
-    summary = table.summary
-    rows = summary[(summary["device"] == intent.model) & ((summary["l_um"] - intent.length).abs() < 1e-9)]
-    fingers = sorted({float(width) for width in rows["w_um"]} - {intent.finger}, reverse=True)
+    fingers = sorted(tabled_fingers(table, intent.model, intent.length) - {intent.finger}, reverse=True)
     fingers = [finger for finger in fingers if finger > kit.min_width + 1e-9]
     chosen = None
     for finger in [intent.finger, *fingers]:
@@ -585,10 +589,14 @@ def starts(kit, design, paths):
     return found
 
 
+def design_na(design):
+    """The design's first-stage current a side in nA."""
+    return design["intents"][FIRST_STAGE[design["form"]][0][0]].current * 1e9
+
+
 def start_ratio(design, current_na):
     """The design's driver ratio scaled by a point's current over the design's."""
-    design_na = design["intents"][FIRST_STAGE[design["form"]][0][0]].current * 1e9
-    return driver_ratio(design["intents"], design["form"]) * current_na / design_na
+    return driver_ratio(design["intents"], design["form"]) * current_na / design_na(design)
 
 
 # ----------------------------------------------------------------------
@@ -663,8 +671,8 @@ def size_drivers(kit, design, table, points, corners, build):
     tried = {point: [] for point in points}
     # A run of the design's own point sets where the rounds start: the UGB follows gm1, so each
     # point starts from the design's ratio scaled by its current, times the lowest UGB over the aim.
-    design_na = design["intents"][FIRST_STAGE[design["form"]][0][0]].current * 1e9
-    _, _, path = write_point(kit, design, table, Point(design_na), start_ratio(design, design_na), build / "reference")
+    own = design_na(design)
+    _, _, path = write_point(kit, design, table, Point(own), start_ratio(design, own), build / "reference")
     begun = starts(kit, design, {"reference": path})["reference"]
     if isinstance(begun, Exception):
         raise StudyError(f"the nodeset run of the design's own point failed: {begun}")
