@@ -9,7 +9,7 @@ PAPERPAD := $(BIN)/paperpad
 KITS     := sky130 sg13g2
 TABLES   := sky130 sg13g2
 
-.PHONY: all venv characterise characterise-scaling plots paper netlist check-design check-step layout layout-race views signoff couplings test test-slow clean
+.PHONY: all venv characterise characterise-scaling plots paper netlist check-design check-step layout check-rings layout-race views signoff couplings floorplans test test-slow clean
 
 all: views signoff
 
@@ -67,6 +67,18 @@ check-step: | $(PAPERPAD)
 
 layout: | $(PAPERPAD)
 	for kit in $(KITS); do $(PAPERPAD) layout --kit $$kit || exit 1; done
+
+# Reads the GDS of the last layout of each kit
+check-rings: | $(PAPERPAD)
+	for kit in $(KITS); do $(PAPERPAD) check-rings --kit $$kit || exit 1; done
+
+# Pictures of the last layout of each kit for doc/layout.rst, in the kit's layer colours
+LYP_sky130 := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+LYP_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+floorplans:
+	$(foreach kit,$(KITS),klayout -zz -r paperpad/layout/floorplan.py -rd gds=build/layout/$(kit)/opamp.gds \
+		-rd lyp=$(LYP_$(kit)) -rd png=doc/plots/floorplan_$(kit).png &&) true
 
 # Eight SG13G2 layouts at once, three rounds, each in its own build folder. Every run
 # must write its device library, which two KLayout runs sharing /tmp could lose.

@@ -6,11 +6,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, check, couplings, kits, paper, size, spice, study, tables
+from . import characterise, check, couplings, kits, paper, rings, size, spice, study, tables
 from .layout.place import LayoutError
 
 ERRORS = (kits.KitError, size.DesignError, characterise.CharacteriseError, spice.SpiceError, tables.TableError,
-          paper.PaperError, check.CheckError, study.StudyError, couplings.CouplingError, LayoutError)
+          paper.PaperError, check.CheckError, study.StudyError, couplings.CouplingError, rings.RingError,
+          LayoutError)
 
 
 def do_characterise(arguments):
@@ -75,6 +76,10 @@ def do_couplings(arguments):
     couplings.run(arguments.kit, arguments.netlist)
 
 
+def do_check_rings(arguments):
+    rings.run(arguments.kit, arguments.gds)
+
+
 def do_layout(arguments):
     from .layout import top
     top.run(arguments.kit, arguments.build)
@@ -90,6 +95,7 @@ STEPS = {
     "layout": do_layout,
     "study": do_study,
     "couplings": do_couplings,
+    "check-rings": do_check_rings,
 }
 
 
@@ -106,6 +112,10 @@ def parser():
         if name == "couplings":
             step.add_argument("--netlist", type=Path,
                               help="an extracted netlist (default: the last sign-off's, build/signoff/opamp_KIT/netlists/opamp.spice)")
+            continue
+        if name == "check-rings":
+            step.add_argument("--gds", type=Path,
+                              help="an op-amp layout (default: the last layout's, build/layout/KIT/opamp.gds)")
             continue
         step.add_argument("--build", type=Path, default=kits.ROOT / "build", help="folder for run folders and outputs")
         if name == "characterise":

@@ -74,6 +74,22 @@ FORMS = {
     "nmos-input": (COMPLEMENT, COMPLEMENT_GROUPS),
 }
 
+# Common-centroid groups and their pairs, whose two devices share one centroid.
+# A composite pair matches its two sides, lower device with lower device and upper
+# with upper; the stage-2 driver puts its lower and upper device on one centre.
+MATCHED = {
+    "pmos-input": {
+        "input pair":     (("MP1", "MP3"), ("MP2", "MP4")),
+        "composite load": (("MN1", "MN3"), ("MN2", "MN4")),
+        "stage-2 driver": (("MN7", "MN8"),),
+    },
+    "nmos-input": {
+        "input pair":     (("MN1", "MN3"), ("MN2", "MN4")),
+        "composite load": (("MP1", "MP3"), ("MP2", "MP4")),
+        "stage-2 driver": (("MP7", "MP8"),),
+    },
+}
+
 
 def topology(form):
     if form not in FORMS:

@@ -42,9 +42,9 @@ def test_missing_kit_argument_exits():
 @pytest.mark.parametrize("kit, other", [("sky130", "sg13g2"), ("sg13g2", "sky130")])
 def test_fault_builds_remake_their_own_kit_only(root, kit, other):
     configuration = tomllib.loads((root / "signoff" / f"opamp_{kit}.toml").read_text())
-    assert len(configuration["fault"]) == 6
+    assert len(configuration["fault"]) == 7
     builds = [fault[key] for fault in configuration["fault"] for key in ("build", "command") if key in fault]
-    assert len(builds) == 7
+    assert len(builds) == 9
     for build in builds:
         words = shlex.split(build)
         assert words[0] == "make" and f"KITS={kit}" in words

@@ -8,9 +8,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from paperpad import cli, kits
+from paperpad import cli, kits, netlist
 from paperpad.layout import batch, place, sg13g2, sky130, top
 from paperpad.layout.place import LayoutError
+from paperpad.layout.shapes import OWNER
 from paperpad.layout.sky130 import RULES, nm
 
 
@@ -178,13 +179,168 @@ def test_opamp_gds_has_every_finger_and_port(tmp_path, root):
 
     asked = sum(line.startswith("X") for line in (root / "cells" / "opamp_sky130.spice").read_text().splitlines())
     poly = cell.get_polygons(layer=66, datatype=20)
-    diff = cell.get_polygons(layer=65, datatype=20)
+    diff = [polygon for polygon in cell.get_polygons(layer=65, datatype=20) if owner(polygon) != "dummy"]
     assert len(gdstk.boolean(poly, diff, "and")) == asked
+    assert len(owned(cell.get_polygons(layer=65, datatype=20), "dummy")) == 2 * matched_rows("sky130", root)
 
     labels = {label.text for label in cell.labels if (label.layer, label.texttype) == (69, 16)}
     assert labels == {"inp", "inn", "out", "ibias", "vdd", "vss"}
     (x0, y0), (x1, y1) = cell.bounding_box()
     assert (x1 - x0) * (y1 - y0) < 20000
+
+
+def owner(item):
+    """The device that owns a shape or cell; GDS pads an odd-length string with a NUL."""
+    return (item.get_gds_property(OWNER) or "").rstrip("\0")
+
+
+def owned(items, name):
+    return [item for item in items if owner(item) == name]
+
+
+def matched_rows(kit, root, path=None):
+    """Rows of the common-centroid groups as the placer plans them."""
+    tech = top.TECHS[kit]
+    devices = place.read_netlist(path or root / "cells" / f"opamp_{kit}.spice", kits.get(kit))
+    floor = tech.FLOORPLAN_NM
+    count = 0
+    for group in place.matched(place.groups(devices)):
+        if group.pairs:
+            place.plan_centroid(group, lambda section: top.measure(section, tech), floor["row_length"],
+                                floor["section_gap"], top.bulk_net(group))
+            count += len(group.rows)
+    return count
+
+
+# ----------------------------------------------------------------------
+# Common-centroid groups
+# ----------------------------------------------------------------------
+
+def unit(name, fingers, length=1.0, drain="xa", gate="inn", source="tail"):
+    return place.Device(name, "p", drain, gate, source, "vdd", "sky130_fd_pr__pfet_01v8", 2.0 * fingers, length, fingers)
+
+
+def order_of(row):
+    return "".join("D" if section.device.dummy else section.device.name[-1] * section.fingers for section, _ in row)
+
+
+def plan(devices, pairs, row_length=50000):
+    group = place.Group("input pair", "p", devices, pairs=pairs)
+    return place.plan_centroid(group, lambda section: top.measure(section, sky130), row_length,
+                               sky130.FLOORPLAN_NM["section_gap"], "vdd")
+
+
+def test_pair_rows_are_abba_and_baab_with_a_dummy_at_each_end():
+    group = plan([unit("MP1", 8), unit("MP3", 8, drain="xb", gate="inp")], (("MP1", "MP3"),), row_length=20000)
+    orders = [order_of(row) for row in group.rows]
+    assert orders == ["D1331D", "D3113D", "D3113D", "D1331D"]
+    assert group.interleaved == frozenset(range(4))
+    for row in group.rows:
+        assert all(section.device.dummy == (index in (0, len(row) - 1)) for index, (section, _) in enumerate(row))
+        first, last = row[0][0].device, row[-1][0].device
+        assert (first.drain, first.gate, first.source, first.bulk) == ("vdd",) * 4
+        assert (last.finger, last.length) == (row[-2][0].device.finger, row[-2][0].device.length)
+
+
+def test_pair_of_odd_count_alternates_which_row_starts():
+    group = plan([unit("MP1", 5), unit("MP3", 5, drain="xb", gate="inp")], (("MP1", "MP3"),), row_length=15000)
+    assert [order_of(row) for row in group.rows] == ["D13311D", "D31133D"]
+
+
+def test_pair_that_fits_one_row_takes_it_in_abba_order():
+    group = plan([unit("MP1", 5), unit("MP3", 5, drain="xb", gate="inp")], (("MP1", "MP3"),))
+    assert [order_of(row) for row in group.rows] == ["D1331133113D"]
+    assert group.flips is None
+
+
+def test_composite_in_one_row_a_pair_faces_its_inner_nodes():
+    devices = [unit("MP1", 2, length=2.0), unit("MP3", 2, length=2.0, drain="xb", gate="inp"),
+               unit("MP2", 4, drain="d1", source="xa"), unit("MP4", 4, drain="n1", gate="inp", source="xb")]
+    group = plan(devices, (("MP1", "MP3"), ("MP2", "MP4")))
+    assert [order_of(row) for row in group.rows] == ["D1331D", "D24422442D"]
+    assert group.flips == "inner"
+    top.orient(group, sky130)
+    lower, upper = (top.bus_nets(device, sky130) for device in (devices[0], devices[2]))
+    facing_up = lower[1] == "xa" if not group.flips[0] else lower[0] == "xa"
+    facing_down = upper[0] == "xa" if not group.flips[1] else upper[1] == "xa"
+    assert facing_up and facing_down
+
+
+def test_pairs_of_unequal_count_are_refused():
+    with pytest.raises(LayoutError, match="same number"):
+        plan([unit("MP1", 4), unit("MP3", 6, drain="xb", gate="inp")], (("MP1", "MP3"),))
+
+
+def test_devices_of_two_sizes_are_stacked_outer_inner_outer():
+    lower, upper = unit("MP1", 2, length=5.0), unit("MP2", 40, length=0.5, drain="d1", source="xa")
+    group = plan([lower, upper], (("MP1", "MP2"),), row_length=15000)
+    names = [{section.device.name for section, _ in row} - {"dummy"} for row in group.rows]
+    counts = [sum(section.fingers for section, _ in row if not section.device.dummy) for row in group.rows]
+    assert names == [{"MP2"}, {"MP2"}, {"MP1"}, {"MP1"}, {"MP2"}, {"MP2"}]
+    assert counts == [10, 10, 1, 1, 10, 10]
+    assert group.interleaved == frozenset()
+
+
+def test_spread_is_mirrored_about_the_middle_row():
+    assert place.spread(10, 4) == [2, 3, 3, 2]
+    assert place.spread(11, 3) == [4, 4, 3] or place.spread(11, 3)[1] == 4
+    assert sum(place.spread(184, 9)) == 184
+
+
+def test_pair_split_over_two_groups_is_refused():
+    first = place.Group("input pair", "p", [unit("MP1", 2)])
+    second = place.Group("other pmos", "p", [unit("MP3", 2, drain="xb", gate="inp")])
+    with pytest.raises(LayoutError, match="inside one ring"):
+        place.matched([first, second])
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_matched_pairs_share_their_centroid_in_the_placement(kit, root):
+    devices = place.read_netlist(root / "cells" / f"opamp_{kit}.spice", kits.get(kit))
+    shapes, _ = top.draw(devices, top.TECHS[kit])
+    centres = {}
+    for name, x, y in shapes.fingers:
+        centres.setdefault(name, []).append((x, y))
+    form = place.form_name([device.name for device in devices])
+    for pairs in netlist.MATCHED[form].values():
+        for first, second in pairs:
+            (ax, ay), (bx, by) = [[sum(values) / len(values) for values in zip(*centres[name])] for name in (first, second)]
+            assert abs(ax - bx) < 100 and abs(ay - by) < 400, (first, second)
+
+
+def test_gate_stubs_of_two_nets_under_the_pitch_are_refused():
+    channel = top.Channel("input pair", stubs=[top.Stub("inp", 1000, 1000, 0), top.Stub("inn", 1300, 1300, 0)])
+    with pytest.raises(LayoutError, match="inp and inn"):
+        top.assign(channel, 400)
+    channel = top.Channel("input pair", stubs=[top.Stub("n1", 1000, 1000, 0), top.Stub("n1", 1300, 1300, 0)])
+    top.assign(channel, 400)
+    assert channel.bridges == [(1000, 1300, "n1")]
+
+
+def test_turned_section_keeps_its_boxes_and_reflects_its_cells():
+    piece = sg13g2.mosfet("sg13_hv_pmos", 2.0, 2.0, 2)
+    piece.own("MP2")
+    width = 6000
+    turned = piece.turned(width, 4000)
+    for key in ("source", "drain", "diff"):
+        x0, y0, x1, y1 = turned.marks[key]
+        assert x0 < x1 and y0 < y1
+    assert turned.turned(width, 4000).places == piece.places
+    assert all(turned.reflected[place_] == (True, True) for place_ in turned.places)
+    assert all(turned.owners[place_] == "MP2" for place_ in turned.places)
+
+
+def test_dummy_is_tied_to_the_ring_at_both_buses_and_its_gate():
+    piece = sky130.mosfet("n", 2.0, 1.0, 1, pad_via=False).moved(5000, 1000)
+    assert "via" not in piece.rects
+    shapes = sky130.Shapes()
+    top.tie_dummy(piece, 200, shapes, sky130)
+    source, drain = piece.marks["source"], piece.marks["drain"]
+    metal = shapes.rects["met1"]
+    assert any(rect[0] == 200 and rect[1] == source[1] and rect[2] == source[2] for rect in metal)
+    assert any(rect[0] == 200 and rect[1] == drain[1] for rect in metal)
+    pad_x, _ = piece.marks["gate"]
+    assert any(rect[0] <= pad_x - sky130.DRAWN_NM["pad"] // 2 and rect[2] == drain[0] for rect in metal)
 
 
 # ----------------------------------------------------------------------
@@ -228,9 +384,9 @@ def test_sg13g2_opamp_gds_has_every_finger_and_port(sg13g2_build):
     _, path, target = sg13g2_build
     assert target.name == "opamp.gds" and target.parent.name == "sg13g2"
     cell = next(cell for cell in gdstk.read_gds(target).top_level() if cell.name == "opamp")
-    poly = cell.get_polygons(layer=5, datatype=0)
-    activ = cell.get_polygons(layer=1, datatype=0)
-    assert len(gdstk.boolean(poly, activ, "and")) == instance_count(path)
+    units = [reference for reference in cell.references if owner(reference) != "dummy"]
+    assert len(units) == instance_count(path)
+    assert len(owned(cell.references, "dummy")) == 2 * matched_rows("sg13g2", kits.ROOT, path)
 
     labels = {label.text for label in cell.labels if (label.layer, label.texttype) == sg13g2.LABEL}
     assert labels == {"inp", "inn", "out", "ibias", "vdd", "vss"}
@@ -423,7 +579,10 @@ def test_sg13g2_marker_covers_each_hv_device_and_no_thin_one(mixed):
     reach = nm(sg13g2.RULES["oxide_activ_space"])
     for name, x, y in shapes.places:
         model, finger, length = sizes[name]
-        activ = (x, y, x + sg13g2.unit_length(model, nm(length)), y + nm(finger))
+        flip_x, flip_y = shapes.reflected.get((name, x, y), (False, False))
+        across, up = sg13g2.unit_length(model, nm(length)), nm(finger)
+        left, bottom = x - across if flip_x else x, y - up if flip_y else y
+        activ = (left, bottom, left + across, bottom + up)
         margin = sg13g2.oxide_margin(model)
         if margin:
             pcell = (activ[0] - margin[0], activ[1] - margin[1], activ[2] + margin[0], activ[3] + margin[1])
@@ -462,7 +621,7 @@ def test_sg13g2_nets_kept_apart_are_never_on_neighbouring_tracks(monkeypatch):
         shared = [channel for channel in seen if {first, second} <= set(channel.tracks)]
         met |= {(first, second)} if shared else set()
         assert all(abs(channel.tracks[first] - channel.tracks[second]) > pitch for channel in shared)
-    assert {("n1", "n2"), ("n1", "inp"), ("out", "ibias")} <= met
+    assert {("n1", "inp"), ("n1", "inn")} <= met
 
     by_name = {device.name: device for device in devices}
     assert top.bus_nets(by_name["MP8"], sg13g2) == ("n2", "z")

@@ -29,10 +29,16 @@ class Device:
     length: float
     fingers: int
     series: int = 1
+    dummy: bool = False
 
     @property
     def finger(self):
         return self.width / self.fingers
+
+    @property
+    def units(self):
+        """Fingers, or one for a series stack, which is drawn as one unit."""
+        return 1 if self.series > 1 else self.fingers
 
 
 @dataclass(frozen=True)
@@ -40,6 +46,7 @@ class Section:
     device: Device
     fingers: int
     index: int
+    pad_offset: int = None      # nm from gate pad centre to diffusion, where not the kit's default
 
 
 @dataclass
@@ -48,6 +55,9 @@ class Group:
     polarity: str
     devices: list
     rows: list = None
+    pairs: tuple = ()
+    interleaved: frozenset = frozenset()
+    flips: tuple = None
 
 
 # ----------------------------------------------------------------------
@@ -149,12 +159,17 @@ def owner(name):
     return name
 
 
+def form_name(names):
+    """The op-amp form whose topology names the most of these devices."""
+    def known(name):
+        topology = netlist.FORMS[name][0]
+        return sum(entry in topology or owner(entry) in topology for entry in names)
+    return max(netlist.FORMS, key=known)
+
+
 def form(names):
     """(topology, groups) of the op-amp form that names the most of these devices."""
-    def known(entry):
-        topology = entry[0]
-        return sum(name in topology or owner(name) in topology for name in names)
-    return max(netlist.FORMS.values(), key=known)
+    return netlist.FORMS[form_name(names)]
 
 
 def join_fingers(units, path, topology):
@@ -286,6 +301,172 @@ def plan(group, measure, row_length, gap):
             most -= 1
         sections += split(device, most)
     group.rows = pack(sections, measure, row_length, gap)
+    return group
+
+
+# ----------------------------------------------------------------------
+# Common-centroid groups
+# ----------------------------------------------------------------------
+
+def matched(groups):
+    """Give each common-centroid group its pairs; a pair split over two groups is refused."""
+    names = [device.name for group in groups for device in group.devices]
+    table = netlist.MATCHED[form_name(names)]
+    home = {device.name: group for group in groups for device in group.devices}
+    for name, pairs in table.items():
+        for pair in pairs:
+            held = {home[device].name for device in pair if device in home}
+            if len(held) > 1:
+                raise LayoutError(f"{pair[0]} and {pair[1]} of the {name} fall in the groups {' and '.join(sorted(held))}; "
+                                  f"a common-centroid pair is drawn inside one ring")
+        owners = [home[device] for pair in pairs for device in pair if device in home]
+        if owners:
+            owners[0].pairs = tuple(pair for pair in pairs if all(device in home for device in pair))
+    return groups
+
+
+def dummy(device, rail):
+    """A unit of the device's size with every terminal on the rail."""
+    return Device("dummy", device.polarity, rail, rail, rail, rail, device.model, device.finger, device.length, 1,
+                  dummy=True)
+
+
+def runs(devices):
+    """Consecutive units of one device joined into sections; stacks stay one unit each."""
+    joined = []
+    for device in devices:
+        if joined and joined[-1][0] is device and device.series == 1:
+            joined[-1][1] += 1
+        else:
+            joined.append([device, 1])
+    return [Section(device, count, index) for index, (device, count) in enumerate(joined)]
+
+
+def row(units, rail, measure, gap):
+    """A row of (section, x): a dummy, the units in the given order and a dummy."""
+    sections = [Section(dummy(units[0], rail), 1, 0), *runs(units), Section(dummy(units[-1], rail), 1, 1)]
+    placed, x = [], 0
+    for section in sections:
+        placed.append((section, x))
+        x += measure(section) + gap
+    return placed
+
+
+def width(placed, measure):
+    section, x = placed[-1]
+    return x + measure(section)
+
+
+def abba(count, first, second):
+    """count units in the order A B B A A B B A ..., starting with first."""
+    return [first if index % 4 in (0, 3) else second for index in range(count)]
+
+
+def interleaved(first, second, rail, measure, row_length, gap):
+    """Rows of two devices of one unit size in ABBA and BAAB order.
+
+    Rows go in pairs of one A-first and one B-first row with the same count,
+    so that the x centroids of both devices agree; the pairs alternate which
+    row comes first (A B, B A, A B, ...) so that an odd count per row moves
+    the y centroids apart by a row pitch over the units at most. The fewest
+    rows that keep every row within the row length are taken, and where even
+    two units a row overrun it, two a row.
+    """
+    count = first.units
+    if second.units != count:
+        raise LayoutError(f"{first.name} and {second.name} have {count} and {second.units} units; "
+                          f"an interleaved pair needs the same number")
+    pairs = 1
+    while True:
+        base, extra = divmod(count, pairs)
+        sizes = [base + (1 if index < extra else 0) for index in range(pairs)]
+        rows = []
+        for index, size in enumerate(sizes):
+            forward = row(abba(size, first, second), rail, measure, gap)
+            backward = row(abba(size, second, first), rail, measure, gap)
+            rows += [forward, backward] if index % 2 == 0 else [backward, forward]
+        if max(width(placed, measure) for placed in rows) <= row_length or max(sizes) <= min(2, count):
+            return rows
+        pairs += 1
+
+
+def spread(count, rows):
+    """Units of each row, as even as they can be and mirrored about the middle row."""
+    base, extra = divmod(count, rows)
+    sizes = [base] * rows
+    middle = [(rows // 2,)] if rows % 2 else []
+    middle += [(rows // 2 - 1 - index, (rows + 1) // 2 + index) for index in range(rows // 2)]
+    for places in middle:
+        for place in places:
+            if extra:
+                sizes[place] += 1
+                extra -= 1
+    return sizes
+
+
+def single(device, rail, measure, row_length, gap, even):
+    """Rows of one device, the fewest (an even number where asked) that keep within the row length."""
+    rows = 2 if even else 1
+    while True:
+        sizes = spread(device.units, rows)
+        placed = [row([device] * size, rail, measure, gap) for size in sizes if size]
+        if len(placed) < rows or max(width(item, measure) for item in placed) <= row_length:
+            return placed
+        rows += 2 if even else 1
+
+
+def stacked(first, second, rail, measure, row_length, gap):
+    """Rows of two devices of different unit sizes, B A A B from the bottom up.
+
+    Each row holds one device and is centred in the ring. The device with the
+    fewer rows sits in the middle and the other one's rows are split evenly
+    above and below, so that both centroids lie on the middle of the group.
+    """
+    inner = single(first, rail, measure, row_length, gap, even=False)
+    outer = single(second, rail, measure, row_length, gap, even=True)
+    if len(outer) < len(inner):
+        inner = single(second, rail, measure, row_length, gap, even=False)
+        outer = single(first, rail, measure, row_length, gap, even=True)
+    half = len(outer) // 2
+    return outer[:half] + inner + outer[half:]
+
+
+def plan_centroid(group, measure, row_length, gap, rail):
+    """Rows of a common-centroid group, a dummy at each row end, each pair in turn from the bottom up.
+
+    A pair of one unit size whose units all fit one row takes that row in
+    ABBA order, which is mirrored about its middle to within one unit;
+    otherwise it takes pairs of rows. Where both pairs of a composite take
+    one row each, group.flips is "inner": the layout turns the two rows so
+    that they face each other with the buses of the composite's inner
+    nodes, which then need one channel and no trunk. Otherwise every second
+    row is turned.
+    """
+    by_name = {device.name: device for device in group.devices}
+    paired = {name for pair in group.pairs for name in pair}
+    rest = [device for device in group.devices if device.name not in paired]
+    if rest:
+        raise LayoutError(f"group {group.name} holds {', '.join(device.name for device in rest)}, "
+                          f"which no pair of its common-centroid arrangement takes")
+    pairs = [(by_name[first], by_name[second]) for first, second in group.pairs]
+    alike = [(a.model, a.finger, a.length, a.series) == (b.model, b.finger, b.length, b.series) for a, b in pairs]
+    for (a, b), same in zip(pairs, alike):
+        if same and a.units != b.units:
+            raise LayoutError(f"{a.name} and {b.name} have {a.units} and {b.units} units; "
+                              f"an interleaved pair needs the same number")
+
+    rows, mixed, single = [], set(), []
+    for (a, b), same in zip(pairs, alike):
+        if not same:
+            rows += stacked(a, b, rail, measure, row_length, gap)
+            continue
+        whole = row(abba(2 * a.units, a, b), rail, measure, gap)
+        added = [whole] if width(whole, measure) <= row_length else interleaved(a, b, rail, measure, row_length, gap)
+        single.append(len(added) == 1)
+        mixed |= set(range(len(rows), len(rows) + len(added)))
+        rows += added
+    group.rows, group.interleaved = rows, frozenset(mixed)
+    group.flips = "inner" if len(pairs) == 2 and single == [True, True] else None
     return group
 
 

@@ -326,19 +326,21 @@ def diffusion_length(model, length, fingers, series=1):
     return count * unit_length(model, length) + (count - 1) * DRAWN_NM["unit_gap"]
 
 
-def outline(model, finger, length, fingers, series=1):
+def outline(model, finger, length, fingers, series=1, pad_offset=None):
     """Width in nm of a device from its gate pad to the end of its diffusion."""
     _, gate = check_size(model, finger, length, fingers)
-    return DRAWN_NM["gate_pad_offset"] + DRAWN_NM["pad"] // 2 + diffusion_length(model, gate, fingers, series)
+    return (pad_offset or DRAWN_NM["gate_pad_offset"]) + DRAWN_NM["pad"] // 2 + diffusion_length(model, gate, fingers, series)
 
 
-def mosfet(model, finger, length, fingers, series=1):
+def mosfet(model, finger, length, fingers, series=1, pad_via=True, pad_offset=None):
     """A row of one-gate PCells with shared buses, or a series stack of them.
 
     The first diffusion starts at the origin. A poly bar over the diffusion
     straps the gates to one pad on the left. A stack is joined unit to unit
     in met1, and only its two ends reach the buses. Mark "oxide" is the box
-    that the PCells of a thick-oxide device cover with ThickGateOx.
+    that the PCells of a thick-oxide device cover with ThickGateOx. Without
+    pad_via the gate pad stays on met1, for a dummy that is tied there;
+    pad_offset moves the pad further left than the drawn default.
     """
     width, gate = check_size(model, finger, length, fingers)
     if series > 1 and fingers != 1:
@@ -360,14 +362,16 @@ def mosfet(model, finger, length, fingers, series=1):
     for left in gates:
         shapes.add("poly", left, width, left + gate, bar_high)
     half_pad = DRAWN_NM["pad"] // 2
-    pad_x = -DRAWN_NM["gate_pad_offset"]
+    pad_x = -(pad_offset or DRAWN_NM["gate_pad_offset"])
     pad_y = (bar_low + bar_high) // 2
     shapes.add("poly", pad_x - half_pad, bar_low, gates[-1] + gate, bar_high)
     half = RULE_NM["cont"] // 2
     shapes.add("cont", pad_x - half, pad_y - half, pad_x + half, pad_y + half)
     shapes.add("met1", pad_x - half_pad, pad_y - half_pad, pad_x + half_pad, pad_y + half_pad)
-    via(shapes, pad_x, pad_y)
+    if pad_via:
+        via(shapes, pad_x, pad_y)
     shapes.marks["gate"] = (pad_x, pad_y)
+    shapes.marks["gates"] = tuple(value for left in gates for value in (left + gate // 2, width // 2))
 
     # source and drain columns
     source_bus = (0, -DRAWN_NM["bus_gap"] - DRAWN_NM["bus"], total, -DRAWN_NM["bus_gap"])
@@ -403,7 +407,7 @@ def tap(kind, x0, y0, x1, y1, contacts=None, strap=True):
 
     contacts lists the spans along the bar that are contacted (default the
     whole bar). With strap, met1 runs the bar's whole length; without it,
-    met1 covers only each span's contacts.
+    met1 covers each span.
     """
     if kind not in ("n", "p"):
         raise LayoutError(f"tap kind must be n or p, not {kind!r}")
@@ -441,7 +445,7 @@ def tap(kind, x0, y0, x1, y1, contacts=None, strap=True):
             else:
                 shapes.add("cont", middle, place, middle + across, place + across)
         if not strap:
-            metal(places[0] - end, places[-1] + across + end)
+            metal(min(low, places[0] - end), max(high, places[-1] + across + end))
     if strap:
         metal(*((x0, x1) if horizontal else (y0, y1)))
     return shapes
@@ -452,8 +456,8 @@ def ring(kind, x0, y0, x1, y1, open_side="right", rows=None):
 
     Activ closes all round and met1 runs along three sides. Tracks leave
     over the open side, so its contacts and their met1 stay within the
-    row spans (rows, y ranges that no track crosses). Mark "tie" is the
-    met1 of the bottom side.
+    row spans (rows, y ranges that no track crosses), where a dummy at a
+    row's end is tied. Mark "tie" is the met1 of the bottom side.
     """
     bar = DRAWN_NM["tap_width"]
     if x1 - x0 < 2 * bar + RULE_NM["activ_space"] or y1 - y0 < 2 * bar + RULE_NM["activ_space"]:

@@ -87,14 +87,14 @@ DRAWN = {
 
 # Floorplan in um
 FLOORPLAN = {
-    "row_length":         50.0,    # target row length; a wider finger widens the row
+    "row_length":        110.0,    # target row length; a wider finger widens the row
     "section_gap":        0.40,    # bus end to the next section's gate pad
     "ring_margin":        0.60,    # ring to the nearest section
     "strip_above":        0.70,    # diffusion top to the tap strip over it
     "strip_below":        0.30,    # tap strip to the diffusion over it
     "wire_gap":           0.30,    # met1 bus or ring strap to the nearest track
     "track_pitch":        0.46,
-    "stub_pitch":         0.45,
+    "stub_pitch":         0.40,    # met2 stub and m2.2 space
     "trunk_gap":          0.70,    # ring to the first trunk
     "trunk_pitch":        0.70,
     "group_gap":          2.00,    # ring to ring, over the n-well spacing
@@ -106,9 +106,16 @@ FLOORPLAN_NM = {key: nm(value) for key, value in FLOORPLAN.items()}
 
 LABEL = LAYERS["met2_pin"]
 STRIPS = True
+
+# No pair of nets is kept apart yet (signoff/pending, paperpad:couplings:sky130).
 SHORT_NETS = ()
 APART = ()
-QUIET = ()
+
+# The inner nodes of the input and load composites go on the buses away from the gate bars.
+# A composite whose two pairs take one row each then faces its two rows with those buses, so
+# that xa and xb take one channel and no trunk. At 8.5 nA a side their pole lies near the
+# UGB, and their wiring to a trunk raised the small step's overshoot past its row.
+QUIET = ("xa", "xb", "ya", "yb")
 
 
 # ----------------------------------------------------------------------
@@ -117,6 +124,7 @@ QUIET = ()
 
 class Shapes(base.Shapes):
     LAYERS = LAYERS
+    OWNED = ("diff", "poly")
 
 
 def device_library(sizes, build):
@@ -164,17 +172,19 @@ def variant(device):
     return device.polarity
 
 
-def outline(polarity, finger, length, fingers, series=1):
+def outline(polarity, finger, length, fingers, series=1, pad_offset=None):
     """Width in nm of a device from its gate pad to the end of its diffusion; it is the same for n and p."""
     _, gate = check_size(finger, length, fingers)
-    return DRAWN_NM["gate_pad_offset"] + DRAWN_NM["pad"] // 2 + diffusion_length(gate, fingers, series)
+    return (pad_offset or DRAWN_NM["gate_pad_offset"]) + DRAWN_NM["pad"] // 2 + diffusion_length(gate, fingers, series)
 
 
-def mosfet(polarity, finger, length, fingers, series=1):
+def mosfet(polarity, finger, length, fingers, series=1, pad_via=True, pad_offset=None):
     """One row of fingers with shared sources and drains, or a series stack.
 
     The diffusion starts at the origin. Even columns are sources and odd ones
-    drains, and a stack is contacted only at its two ends.
+    drains, and a stack is contacted only at its two ends. Without pad_via the
+    gate pad stays on met1, for a dummy that is tied there; pad_offset moves
+    the pad further left than the drawn default.
     """
     if polarity not in ("n", "p"):
         raise LayoutError(f"polarity must be n or p, not {polarity!r}")
@@ -217,15 +227,17 @@ def mosfet(polarity, finger, length, fingers, series=1):
         shapes.add("licon", x, contact_low, x + RULE_NM["licon"], contact_high)
     npc = RULE_NM["npc_over_licon"]
     shapes.add("npc", xs[0] - npc, contact_low - npc, xs[-1] + RULE_NM["licon"] + npc, contact_high + npc)
-    pad_x = -DRAWN_NM["gate_pad_offset"]
+    pad_x = -(pad_offset or DRAWN_NM["gate_pad_offset"])
     pad_y = (contact_low + contact_high) // 2
     half = RULE_NM["mcon"] // 2
     shapes.add("li", pad_x - half, contact_low, xs[-1] + RULE_NM["licon"] + RULE_NM["li_past_licon"], contact_high)
     shapes.add("mcon", pad_x - half, contact_low, pad_x + half, contact_high)
     half_pad = DRAWN_NM["pad"] // 2
     shapes.add("met1", pad_x - half_pad, pad_y - half_pad, pad_x + half_pad, pad_y + half_pad)
-    via(shapes, pad_x, pad_y)
+    if pad_via:
+        via(shapes, pad_x, pad_y)
     shapes.marks["gate"] = (pad_x, pad_y)
+    shapes.marks["gates"] = tuple(value for left in gates for value in (left + gate // 2, width // 2))
 
     # source and drain columns
     if series > 1:
@@ -313,10 +325,10 @@ def tap(kind, x0, y0, x1, y1, metal=True, contacts=None):
 def ring(kind, x0, y0, x1, y1, open_side="right", rows=None):
     """A closed tap ring with outer corners (x0, y0) and (x1, y1).
 
-    Tap and li close all round; met1 is left off one side, so that met1
-    tracks can leave the ring over it.  Mark "tie" is the met1 of the
-    bottom side.  The li of the open side carries its contacts, so the
-    row spans (rows) are not needed here.
+    Tap and li close all round. met1 runs along three sides and, on the open
+    side, only over the row spans (rows, y ranges that no track crosses), so
+    that met1 tracks can leave the ring between them and a dummy at a row's
+    end can be tied to the ring. Mark "tie" is the met1 of the bottom side.
     """
     bar = DRAWN_NM["tap_width"]
     if x1 - x0 < 2 * bar + RULE_NM["diff_space"] or y1 - y0 < 2 * bar + RULE_NM["diff_space"]:
@@ -330,11 +342,35 @@ def ring(kind, x0, y0, x1, y1, open_side="right", rows=None):
     }
     shapes = Shapes()
     for side, (a, b, c, d, span) in sides.items():
-        shapes.extend(tap(kind, a, b, c, d, metal=side != open_side, contacts=span))
+        bar_shapes = tap(kind, a, b, c, d, metal=side != open_side, contacts=span)
+        shapes.extend(bar_shapes)
+        if side == open_side:
+            open_metal(shapes, bar_shapes, (a, b, c, d), rows or [])
     middle = y0 + bar // 2
     shapes.marks["tie"] = (x0, middle - DRAWN_NM["ring_met1"] // 2, x1, middle + DRAWN_NM["ring_met1"] // 2)
     shapes.marks["inside"] = (x0 + bar, y0 + bar, x1 - bar, y1 - bar)
     return shapes
+
+
+def open_metal(shapes, bar_shapes, box, spans):
+    """mcon and met1 over the contacts of a ring's open side within each span."""
+    a, b, c, d = box
+    vertical = (d - b) > (c - a)
+    side = DRAWN_NM["ring_met1"] // 2
+    end = RULE_NM["met1_past_mcon"]
+    for low, high in spans:
+        inside = [rect for rect in bar_shapes.rects["licon"]
+                  if (rect[1] if vertical else rect[0]) >= low + end and (rect[3] if vertical else rect[2]) <= high - end]
+        if not inside:
+            continue
+        for rect in inside:
+            shapes.add("mcon", *rect)
+        if vertical:
+            middle = (a + c) // 2
+            shapes.add("met1", middle - side, low, middle + side, high)
+        else:
+            middle = (b + d) // 2
+            shapes.add("met1", low, middle - side, high, middle + side)
 
 
 def strip(kind, x0, y0, x1):

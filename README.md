@@ -40,7 +40,8 @@ Each step reads only what the step before it wrote.
 | `paperpad size --kit sg13g2` | designs/opamp_sg13g2.toml, the IC tables | cells/opamp_sg13g2.spice, benches/kit_sg13g2.sp (bench parameters and nodesets) |
 | `paperpad check-design --kit KIT` | the design, cells/opamp_KIT.spice, benches/ | a report on the terminal; fails naming the device or figure and the corner |
 | `paperpad check-step --kit KIT` | the design, cells/opamp_KIT.spice, benches/ | the small step on the schematic at every corner, on the terminal |
-| `paperpad layout --kit KIT` | cells/opamp_KIT.spice (on SG13G2 also the kit's PCells, through `klayout -zz`) | build/layout/KIT/opamp.gds |
+| `paperpad layout --kit KIT` | cells/opamp_KIT.spice (on SG13G2 also the kit's PCells, through `klayout -zz`) | build/layout/KIT/opamp.gds, and the rows of each common-centroid group on the terminal |
+| `paperpad check-rings --kit KIT` | build/layout/KIT/opamp.gds, or `--gds FILE` | the tap ring and the pair centroids of each common-centroid group, on the terminal; fails naming the group |
 | `paperpad study --kit KIT` | the design, the IC tables, benches/ | the first-stage current study of the plan's section 2.8 at every corner, on the terminal |
 | `paperpad couplings --kit KIT` | build/signoff/opamp_KIT/netlists/opamp.spice, or `--netlist FILE` | the capacitance from inp and inn to n1 and n2 and from out to ibias, nb and d1, on the terminal |
 | `signoff run signoff/opamp_KIT.toml` | all of the above, benches/ | build/signoff/opamp_KIT/ |
@@ -55,7 +56,9 @@ Every pool of ngspice runs (characterise, size, check-design, check-step, study)
 
 `paperpad paper` recomputes the inversion coefficients of the paper's Table I with each kit's tt I0 and prints them beside the paper's claims, as a comparison with no pass mark. It reads the paper's text from tests/fixtures/, copied unchanged with `cp ../shared/references/composite-cascode-opamp-97db-21uw.txt tests/fixtures/`.
 
-`paperpad couplings` sums the capacitors between each named pair of nets in the extracted netlist of the last sign-off and fails on a missing file, a garbled value or a net that the netlist lacks. `make couplings` runs it for both kits after sign-off in CI. The SG13G2 router keeps n1 and n2 off the tracks beside inp, inn, ibias and out, keeps out off those beside ibias and the mirror gate nets d1 and nb, and keeps the composites' inner nodes (xa, xb, ya, yb) off every gate bar (paperpad/layout/sg13g2.py).
+`paperpad couplings` sums the capacitors between each named pair of nets in the extracted netlist of the last sign-off and fails on a missing file, a garbled value or a net that the netlist lacks. `make couplings` runs it for both kits after sign-off in CI. The SG13G2 router keeps n1 and n2 off the tracks beside inp, inn, ibias and out and keeps out off those beside ibias and the mirror gate nets d1 and nb (paperpad/layout/sg13g2.py). On both kits the composites' inner nodes (xa, xb, ya, yb) lie on the buses away from the gate bars.
+
+The input pair, the composite load and the stage-2 driver are each drawn as one common-centroid group with a dummy unit at each row end, whose gate, source and drain are tied to the group's tap ring, and the layout tags every diffusion, gate and unit cell with its device's name (GDS property 1). `paperpad check-rings` (make check-rings, run by CI after the layout) reads the GDS with klayout.db and fails, naming the group, where a matched group lacks a closed ring of tap with contacts, where the ring is not joined to the group's rail (vss for a substrate ring, vdd for an n-well ring), or where the centroids of a pair lie one finger pitch or more apart. The layout report gives the floorplans, the arrangement of each group and the check's output. `make floorplans` draws the PNG pictures of that report from the last layout with `klayout -zz`.
 
 On SG13G2, `paperpad layout` draws the transistors with the kit's PCells in `klayout -zz`. The kit's PCell library writes some of its modules to files of fixed names in the temporary folder while it loads, so each KLayout run of the project gets a temporary folder of its own (TMPDIR), made before KLayout starts and removed after it. `make layout-race` starts eight SG13G2 layouts at once, three times, each in its own build folder, and fails unless all 24 write their device library. It is not part of CI.
 
