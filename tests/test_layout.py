@@ -250,7 +250,7 @@ def test_pair_of_odd_count_alternates_which_row_starts():
 def test_pair_that_fits_one_row_takes_it_in_abba_order():
     group = plan([unit("MP1", 5), unit("MP3", 5, drain="xb", gate="inp")], (("MP1", "MP3"),))
     assert [order_of(row) for row in group.rows] == ["D1331133113D"]
-    assert group.flips is None
+    assert not group.inner
 
 
 def test_composite_in_one_row_a_pair_faces_its_inner_nodes():
@@ -258,7 +258,7 @@ def test_composite_in_one_row_a_pair_faces_its_inner_nodes():
                unit("MP2", 4, drain="d1", source="xa"), unit("MP4", 4, drain="n1", gate="inp", source="xb")]
     group = plan(devices, (("MP1", "MP3"), ("MP2", "MP4")))
     assert [order_of(row) for row in group.rows] == ["D1331D", "D24422442D"]
-    assert group.flips == "inner"
+    assert group.inner and group.flips is None
     top.orient(group, sky130)
     lower, upper = (top.bus_nets(device, sky130) for device in (devices[0], devices[2]))
     facing_up = lower[1] == "xa" if not group.flips[0] else lower[0] == "xa"

@@ -58,6 +58,7 @@ class Group:
     pairs: tuple = ()
     interleaved: frozenset = frozenset()
     flips: tuple = None
+    inner: bool = False
 
 
 # ----------------------------------------------------------------------
@@ -373,9 +374,6 @@ def interleaved(first, second, rail, measure, row_length, gap):
     two units a row overrun it, two a row.
     """
     count = first.units
-    if second.units != count:
-        raise LayoutError(f"{first.name} and {second.name} have {count} and {second.units} units; "
-                          f"an interleaved pair needs the same number")
     pairs = 1
     while True:
         base, extra = divmod(count, pairs)
@@ -437,10 +435,10 @@ def plan_centroid(group, measure, row_length, gap, rail):
     A pair of one unit size whose units all fit one row takes that row in
     ABBA order, which is mirrored about its middle to within one unit;
     otherwise it takes pairs of rows. Where both pairs of a composite take
-    one row each, group.flips is "inner": the layout turns the two rows so
-    that they face each other with the buses of the composite's inner
-    nodes, which then need one channel and no trunk. Otherwise every second
-    row is turned.
+    one row each, group.inner is set: the layout turns the two rows so that
+    they face each other with the buses of the composite's inner nodes,
+    which then need one channel and no trunk. Otherwise every second row is
+    turned.
     """
     by_name = {device.name: device for device in group.devices}
     paired = {name for pair in group.pairs for name in pair}
@@ -455,18 +453,18 @@ def plan_centroid(group, measure, row_length, gap, rail):
             raise LayoutError(f"{a.name} and {b.name} have {a.units} and {b.units} units; "
                               f"an interleaved pair needs the same number")
 
-    rows, mixed, single = [], set(), []
+    rows, mixed, one_row = [], set(), []
     for (a, b), same in zip(pairs, alike):
         if not same:
             rows += stacked(a, b, rail, measure, row_length, gap)
             continue
         whole = row(abba(2 * a.units, a, b), rail, measure, gap)
         added = [whole] if width(whole, measure) <= row_length else interleaved(a, b, rail, measure, row_length, gap)
-        single.append(len(added) == 1)
+        one_row.append(len(added) == 1)
         mixed |= set(range(len(rows), len(rows) + len(added)))
         rows += added
-    group.rows, group.interleaved = rows, frozenset(mixed)
-    group.flips = "inner" if len(pairs) == 2 and single == [True, True] else None
+    group.rows, group.interleaved, group.flips = rows, frozenset(mixed), None
+    group.inner = len(pairs) == 2 and one_row == [True, True]
     return group
 
 

@@ -222,7 +222,7 @@ def draw(devices, tech, planned=None):
 
 def orient(group, tech):
     """Turn the two rows of a composite whose pairs take one row each so that its inner nodes face."""
-    if group.flips != "inner":
+    if not group.inner:
         return
     lower, upper = (next(section.device for section, _ in row if not section.device.dummy) for row in group.rows)
     inner = ({lower.drain, lower.source} & {upper.drain, upper.source}).pop()
