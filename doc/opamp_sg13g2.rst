@@ -394,6 +394,26 @@ Over 40 fixed-seed mismatch samples at tt the offset was -5.21 mV to 4.51 mV at 
 
 Every bench starts its operating point from the nodesets of benches/kit_sg13g2.sp, which ``paperpad size`` writes from the schematic at ss_cold, and the configuration sets reltol to 1e-4 (README, section 2). The noopiter option, which an earlier design needed at ss_cold, is no longer set.
 
+8.1 Common-centroid layout
+--------------------------
+
+Since commit 0fe86f6 the input pair, the composite load and the stage-2 driver are drawn as common-centroid groups with a dummy at each row end (Op-amp layout, section 2), and the layout is 51.52 um by 384.46 um (19807 um2, against 17388 um2 at commit 950fde6). ``signoff run signoff/opamp_sg13g2.toml`` in the .ci/run at commit 0fe86f6 ended SIGNOFF OPEN on the listed sg13g2_mn2_load_min_width (section 9). DRC, LVS, the sg13g2_ring_gap fault and the other faults passed, and every row of the specification held at the seven corners on the extracted netlist but the noise stretch row. The table gives its figures.
+
+=======  =======  =======  ======  ======  ========  =======  =======  =======
+Corner   Gain dB  UGB kHz  PM deg  IDD uA  vn 1 kHz  CMRR dB  PSRR dB  Step %
+                                           nV/rtHz
+=======  =======  =======  ======  ======  ========  =======  =======  =======
+tt       107.95   435.59   59.38   13.50   303       118.6    83.0     12.86
+ss_cold  106.72   496.71   58.60   12.99   258       105.2    84.2     14.26
+ss_hot   104.91   372.80   58.12   13.41   359       84.8     79.0     14.62
+ff_hot   106.51   384.18   60.19   13.71   342       99.8     81.6     11.67
+ff_cold  108.36   529.28   60.67   13.64   244       117.0    84.7     11.48
+sf_hot   106.76   373.26   59.67   13.58   354       101.2    81.5     12.22
+fs_cold  107.65   528.12   59.27   13.43   247       126.9    84.9     13.41
+=======  =======  =======  ======  ======  ========  =======  =======  =======
+
+Against the layout of commit 36df7fc (the table of section 8) the phase margin fell by 0.1 to 0.6 degrees and the UGB by about 1%, and the small step fell by 0.9 to 1.4 points at each corner. The couplings of inp to n1 (10.09 fF) and of out to ibias (12.98 fF) are in the layout report (Op-amp layout, section 4). Over 40 fixed-seed mismatch samples at tt the offset was -4.09 mV to 4.47 mV at the mean minus and plus 3 sigma, and the largest magnitude was 2.55 mV (sample 26).
+
 9. Sizing faults
 ================
 
@@ -434,7 +454,7 @@ The 100 mV step overshoots by 16.0% to 18.4%, against 26.0% to 27.9% for the 8.5
 11. Open items
 ==============
 
-The noise stretch row (244 to 359 nV/rtHz) is missed at every corner and stands in signoff/pending, with mn2_load_min_width of section 9. The second round of the study (section 5.2) meets the row on the schematic at about 120 nA a side with every gate of check-design held, but no point of it keeps the extraction allowances, so the design stays at 25 nA. The three matched groups are not drawn common-centroid, and no check of the project reads their tap rings. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run. The first round of the study (section 5) sized the first stage at the ICs of the design file, and the change of section 5.1 to IC 0.1 for the input composite's lower devices was found by probes. The second round takes that IC as an axis, at 0.05 and 0.1. The first round rounded the tail to whole units of the design's finger in the same way, and its currents were not checked against what the tail carried.
+The noise stretch row (244 to 359 nV/rtHz) is missed at every corner and stands in signoff/pending, with mn2_load_min_width of section 9. The second round of the study (section 5.2) meets the row on the schematic at about 120 nA a side with every gate of check-design held, but no point of it keeps the extraction allowances, so the design stays at 25 nA. The kit's LU.b and wide-line rules are not checked on the GDS by the project's own check. The extraction is capacitance only, and antenna rules are not run. The first round of the study (section 5) sized the first stage at the ICs of the design file, and the change of section 5.1 to IC 0.1 for the input composite's lower devices was found by probes. The second round takes that IC as an axis, at 0.05 and 0.1. The first round rounded the tail to whole units of the design's finger in the same way, and its currents were not checked against what the tail carried.
 
 12. The 8.5 nA design
 =====================

@@ -109,6 +109,26 @@ fs_cold  105.27     174.1    59.0    13.27
 
 Over 40 fixed-seed mismatch samples at tt the offset was -3.21 mV to 2.97 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 3.16 mV (stretch row). The extraction lowers the UGB by about 30% against the schematic, through the wiring capacitance on n1, and the phase margin by 1 to 3 degrees.
 
+5.1 Common-centroid layout
+--------------------------
+
+Since commit 0fe86f6 the input pair, the composite load and the stage-2 driver are drawn as common-centroid groups with a dummy at each row end (Op-amp layout, section 2). The input pair's two pairs take one row each, facing each other with the inner nodes xa and xb, and the layout is 119.06 um by 79.78 um (9498 um2, against 5845 um2 at commit 950fde6). ``signoff run signoff/opamp_sky130.toml`` in the .ci/run at commit 0fe86f6 ended SIGNOFF OPEN on the two listed entries of mn2_weak_inversion (section 7). DRC, LVS, the ring_gap fault and the other faults passed, and every row of the specification held at the seven corners on the extracted netlist but the noise stretch row. The table gives its figures.
+
+=======  =======  =======  ======  ======  ========  =======  =======  =======
+Corner   Gain dB  UGB kHz  PM deg  IDD uA  vn 1 kHz  CMRR dB  PSRR dB  Step %
+                                           nV/rtHz
+=======  =======  =======  ======  ======  ========  =======  =======  =======
+tt       105.29   132.23   61.04   13.37   639       108.9    93.9     10.05
+ss_cold  105.00   148.26   55.11   12.76   536       102.4    93.6     17.45
+ss_hot   104.46   127.15   61.11   13.32   693       109.5    92.6     10.81
+ff_hot   103.58   120.36   62.55   13.53   691       146.0    93.4     9.09
+ff_cold  105.72   143.45   56.95   13.42   529       103.7    95.9     15.05
+sf_hot   104.59   123.23   60.67   13.41   694       128.8    92.5     10.32
+fs_cold  105.29   149.02   57.24   13.27   523       104.5    95.8     15.49
+=======  =======  =======  ======  ======  ========  =======  =======  =======
+
+Against the layout of commit 950fde6, run through ``signoff run signoff/opamp_sky130.toml --only drc,lvs,pex,spec`` on a clean worktree of that commit, the UGB fell by 10% to 12% and the phase margin by 0.7 to 2.3 degrees, and the small step rose from 15.34% to 17.45% at ss_cold, 0.55 points under its row. Over 40 fixed-seed mismatch samples at tt the offset was -4.13 mV to 4.30 mV at the mean minus and plus 3 sigma, and the largest magnitude was 4.75 mV (sample 10).
+
 6. Further benches
 ==================
 
