@@ -17,12 +17,12 @@ The pictures below are drawn by ``make floorplans`` (``klayout -zz`` with paperp
 
 The table gives the outline of each kit as ``paperpad layout`` printed it at commit 0fe86f6, against the layout of commit 950fde6, whose groups were packed in netlist order with no dummies.
 
-======  ==========================  ==========================  ========
-Kit     950fde6                     0fe86f6                     Change
-======  ==========================  ==========================  ========
-SKY130  61.12 by 95.64 um, 5845 um2  119.06 by 79.78 um, 9498 um2  +62%
-SG13G2  51.25 by 339.28 um, 17388 um2  51.52 by 384.46 um, 19807 um2  +14%
-======  ==========================  ==========================  ========
+======  ===================  ==========  ===================  ==========  ======
+Kit     950fde6 um           um2         0fe86f6 um           um2         Change
+======  ===================  ==========  ===================  ==========  ======
+SKY130  61.12 by 95.64       5845        119.06 by 79.78      9498        +62%
+SG13G2  51.25 by 339.28      17388       51.52 by 384.46      19807       +14%
+======  ===================  ==========  ===================  ==========  ======
 
 On SKY130 the outline grows with the load's lower devices, whose rows of two 16 um units between two dummies set the width of every ring (70 um), and with the single row of the input pair's upper devices (107 um, section 2). On SG13G2 the rows are held to 36 um by the latch-up distance, and the dummies and the shorter runs of one device added rows. Both stay under the 20000 um2 of the area stretch row, SG13G2 by 1%.
 
