@@ -5,6 +5,29 @@ paperpad CI times
 1. Steps
 ========
 
+1.1 The common-centroid layout
+------------------------------
+
+The run of .ci/run on a clean clone at commit 9b93335, with an empty HOME, held to two cores by ``taskset -c 0,1`` on an 8-core machine on which no other run of the project used the remaining six cores, and timed by ``/usr/bin/time -v``, took 43 min 50 s of wall time, 4734 s of user time and 197 s of system time, and passed. .ci/host_speed.py printed a median of 0.88 s before the tests (0.76 to 1.16 s) and 1.00 s after the last step (0.82 to 1.08 s). Scaled to the 1.27 s host by the faster median, the run takes 63 min 15 s, over the 50 minutes that the budget allows and over the hour. The table gives each step, scaled by the same median.
+
+==============================  ===========  ===========  ==========
+Step                            Time         Scaled       Budget
+==============================  ===========  ===========  ==========
+install (virtual environment)   0 min 40 s   0 min 58 s   2 min
+make test                       7 min 11 s   10 min 22 s  6 min
+build views, both kits          0 min 48 s   1 min 09 s   1 min
+check-rings, both kits          0 min 04 s   0 min 06 s   none set
+check-design, both kits         6 min 19 s   9 min 07 s   14 min
+signoff, both kits together     28 min 34 s  41 min 14 s  27 min
+host speed, couplings, pending  0 min 14 s   0 min 20 s   none set
+whole run                       43 min 50 s  63 min 15 s  50 min
+==============================  ===========  ===========  ==========
+
+In sign-off the SG13G2 spec check took 1269 s and its faults 444 s, and the SKY130 spec check 274 s and its faults 674 s. check-design read the same designs and netlists as at commit 79afcc5 (section 1.2), yet took 1.69 times as long, and the user time of the whole run was 1.69 times that run's, while the host's median was 0.88 s against 1.11 s before that run. So the host ran slower during this run than its median shows, and the scaled figure overstates the change. The change's own cost was measured apart: ``signoff sim signoff/opamp_sg13g2.toml BENCH --corner tt -j 1`` for the op, ac, loop, cmrr, psrr, noise and smallstep benches, on one core each for a clean clone of commit 950fde6 and for the clone of this run, both at once on an otherwise idle machine after the run, took 141.6 s and 154.1 s (8.8% more), since the dummies add 138 transistor instances to the 1233 of the SG13G2 extraction. The ring check takes 4 s, and each ring fault builds the layout of its kit and runs the check once. Added to the run of commit 79afcc5, those costs give about 50 min 30 s scaled, which is still over the 50 minutes. Sign-off and make test were over their lines before this change, and the budget stands in signoff/pending.
+
+1.2 The first-stage study
+-------------------------
+
 The times below are those of one run of .ci/run on a clean clone at commit 79afcc5, with an empty HOME, held to two cores by ``taskset -c 0,1`` on an 8-core machine, and timed by ``/usr/bin/time -v``. No other run of the project used the remaining six cores, and every apt package was already on the machine. Both kits are built, both go through the design gate, and both sign-off runs go side by side, each with nine benches (the small step among them) and six faults, followed by ``make couplings``. The sixth fault of each kit plants the cut of the input composite's upper devices and runs ``make check-design`` for its kit, which sign-off runs twice, once on a clean copy, where it must pass, and once on the planted one.
 
 The run took 25 min 34 s of wall time, 2800 s of user time and 95 s of system time, and passed. .ci/host_speed.py printed a median of 1.11 s before the tests (0.68 to 1.22 s over its five runs) and 0.69 s after the last step (0.68 to 0.73 s). Scaled to the 1.27 s host by the faster of the two medians, the run takes 47 min 04 s against the 50 minutes that the budget allows. The table gives each step against its budget line, scaled by the faster median.
