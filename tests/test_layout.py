@@ -200,16 +200,9 @@ def owned(items, name):
 
 def matched_rows(kit, root, path=None):
     """Rows of the common-centroid groups as the placer plans them."""
-    tech = top.TECHS[kit]
     devices = place.read_netlist(path or root / "cells" / f"opamp_{kit}.spice", kits.get(kit))
-    floor = tech.FLOORPLAN_NM
-    count = 0
-    for group in place.matched(place.groups(devices)):
-        if group.pairs:
-            place.plan_centroid(group, lambda section: top.measure(section, tech), floor["row_length"],
-                                floor["section_gap"], top.bulk_net(group))
-            count += len(group.rows)
-    return count
+    groups, _ = top.plan(devices, top.TECHS[kit])
+    return sum(len(group.rows) for group in groups if group.pairs)
 
 
 # ----------------------------------------------------------------------

@@ -343,14 +343,19 @@ def runs(devices):
     return [Section(device, count, index) for index, (device, count) in enumerate(joined)]
 
 
-def row(units, rail, measure, gap):
-    """A row of (section, x): a dummy, the units in the given order and a dummy."""
-    sections = [Section(dummy(units[0], rail), 1, 0), *runs(units), Section(dummy(units[-1], rail), 1, 1)]
+def line(sections, measure, gap):
+    """The sections side by side from x = 0, gap apart, as (section, x)."""
     placed, x = [], 0
     for section in sections:
         placed.append((section, x))
         x += measure(section) + gap
     return placed
+
+
+def row(units, rail, measure, gap):
+    """A row of (section, x): a dummy, the units in the given order and a dummy."""
+    return line([Section(dummy(units[0], rail), 1, 0), *runs(units), Section(dummy(units[-1], rail), 1, 1)],
+                measure, gap)
 
 
 def width(placed, measure):

@@ -252,11 +252,8 @@ def widen(groups, measure, tech):
                 if narrowest >= least:
                     continue
                 offset = drawn["gate_pad_offset"] + snap_up(least - narrowest)
-                placed, x = [], 0
-                for section in [replace(section, pad_offset=offset) for section, _ in row]:
-                    placed.append((section, x))
-                    x += measure(section) + floor["section_gap"]
-                group.rows[index] = placed
+                group.rows[index] = place.line([replace(section, pad_offset=offset) for section, _ in row],
+                                               measure, floor["section_gap"])
 
 
 def centre(groups, widest, measure, tech):
