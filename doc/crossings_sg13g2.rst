@@ -5,7 +5,7 @@ SG13G2 op-amp, crossings
 1. Runs
 =======
 
-The seven corners of the specification fix each process corner to one supply and one temperature. The crossings run takes the loop and ac benches on the extracted netlist to both supply extremes and both temperature extremes at every process corner, and runs the offset bench over 300 samples. The runs below were made on the extraction of ``signoff run signoff/opamp_sg13g2.toml`` at commit 12dbd40, the thick-oxide design at 25 nA a side, outside CI, with these commands. Commit 36df7fc changed the design gate and the fault patches, not the netlist or the layout.
+The seven corners of the specification fix each process corner to one supply and one temperature. The crossings run takes the loop and ac benches on the extracted netlist to both supply extremes and both temperature extremes at every process corner, and runs the offset bench over 300 samples. The runs below were made outside CI with these commands, on the extraction of ``signoff run signoff/opamp_sg13g2.toml --only drc,lvs,pex,spec`` at commit 354f9d0, which holds the thick-oxide design at 25 nA a side in its common-centroid layout (SG13G2 op-amp, section 8.1).
 
     signoff sim signoff/opamp_sg13g2.toml loop --at vdd=1.08,1.32
     signoff sim signoff/opamp_sg13g2.toml loop --at temp=-40,85
@@ -21,14 +21,14 @@ The table gives the worst figure of each row over the 14 crossings of each run, 
 ========  ============================  =========================================  ============
 Row       Worst figure                  Where                                      Limit
 ========  ============================  =========================================  ============
-gain      104.92 dB                     ss_hot at 1.08 V; ss_cold at 85 C          80 dB or more
-ugb       375.8 kHz                     ss_hot at 1.08 V; ss_cold at 85 C          100 kHz or more
-pm        58.59 deg                     ss_hot at 1.08 V; ss_cold at 85 C          50 deg or more
-offset    -4.77 to 4.51 mV (3 sigma)    tt, 300 samples                            -10 to 10 mV
-offset    4.83 mV (largest of 300)      tt, sample 210                             10 mV (stretch)
+gain      104.91 dB                     ss_hot at 1.08 V; ss_cold at 85 C          80 dB or more
+ugb       372.8 kHz                     ss_hot at 1.08 V; ss_cold at 85 C          100 kHz or more
+pm        58.12 deg                     ss_hot at 1.08 V; ss_cold at 85 C          50 deg or more
+offset    -4.27 to 4.69 mV (3 sigma)    tt, 300 samples                            -10 to 10 mV
+offset    4.14 mV (largest of 300)      tt, sample 196                             10 mV (stretch)
 ========  ============================  =========================================  ============
 
-No crossing fails a row. Every worst figure falls at the slow process, the low supply and 85 C, which is the corner ss_hot itself, and the high supply or the cold end raises each figure: the gain to 104.92 to 108.36 dB, the UGB to 375.8 to 534.5 kHz and the margin to 58.59 to 60.92 degrees over the 14 crossings of each run. The 300-sample offset has a sigma of 1.55 mV about a mean of -0.13 mV, and its 3-sigma spread is 4% narrower than the 40-sample one of sign-off (-5.21 to 4.51 mV at the same commit), inside the 2.8 mV sigma that the plan budgets for the offset (section 2.6 of the plan).
+No crossing fails a row. Every worst figure falls at the slow process, the low supply and 85 C, which is the corner ss_hot itself. Over the 14 crossings of each run the gain lies at 104.91 to 108.36 dB, the UGB at 372.8 to 529.3 kHz and the margin at 58.12 to 60.67 degrees. The 300-sample offset has a sigma of 1.49 mV about a mean of 0.21 mV, and its 3-sigma spread is 5% wider than the 40-sample one of sign-off (-4.09 to 4.47 mV, SG13G2 op-amp, section 8.1), inside the 2.8 mV sigma that the plan budgets for the offset (section 2.6 of the plan).
 
 3. Earlier design
 =================

@@ -291,6 +291,12 @@ Runs on clean clones of 2b012af came first: .ci/run took 40 min 11 s on eight co
      - high
      - ``paperpad size`` writes nodesets of the named nets from the schematic's operating point at ss_cold into the kit's bench parameters, a net that follows the supply given from vdd. From the nets at tt, which the finding proposed, Newton fell back to gmin stepping at the cold corners of both extracted cells, and from those at ss_cold it did not at any corner. noopiter is dropped, and both configurations set reltol to 1e-4, because from a nodeset at the default of 1e-3 Newton can stop far enough off on the high-impedance node d1 that the small step reads the drift as an edge that did not settle.
      - ``test_operating_point_with_and_without_the_nodesets`` (both kits, seven corners, every named net, the supply current and the offset) and ``test_every_bench_figure_with_and_without_the_nodesets_at_every_corner``, which runs outside CI and passed at e0019f6. The power-up of the step bench reached VCM at every corner of both kits. The sign-off figures of both kits at 87cc465 against those of 2b012af, and the spec check times (CI times, section 5).
+   * - DR-36
+     - Reports kept earlier-layout figures and omitted the source on inp
+     - SKY130 crossings UGB 137.3 kHz, shipped layout 120.36 kHz
+     - low
+     - Benches run again at 354f9d0, ideal source stated
+     - The crossings and op-amp reports of both kits
 
 6. Not reached
 ==============

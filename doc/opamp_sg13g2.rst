@@ -390,7 +390,7 @@ fs_cold  107.65   532.61   59.40   13.43   247       127.4    84.4     14.8
 
 The step is the project's own row overshoot_small: a 10 mV step up and down in unity feedback with the 5 pF load may overshoot by 18% at most, read from the level before the step against the nominal 10 mV, on the worse edge (benches/smallstep.sp). The falling edge is the worse at every corner, and each step settles to 1% in 3.3 to 4.9 us. A two-pole loop of 58.6 to 60.9 degrees overshoots by 8.0% to 10.0%, and the schematic's step reads 9.6% to 10.4% (section 6), so the extraction still adds a few percent that the loop bench does not see. The noise stretch row misses 200 nV/rtHz at every corner and stands in signoff/pending. CMRR keeps 14.8 dB over its 70 dB stretch row and PSRR 18.7 dB over its 60 dB one, both at ss_hot.
 
-Over 40 fixed-seed mismatch samples at tt the offset was -5.21 mV to 4.51 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 4.44 mV (sample 8). Over 300 samples on the extraction of commit 12dbd40 it was -4.77 to 4.51 mV, and 4.83 mV at most (SG13G2 op-amp, crossings).
+Over 40 fixed-seed mismatch samples at tt the offset was -5.21 mV to 4.51 mV at the mean minus and plus 3 sigma, against plus and minus 10 mV, and the largest magnitude was 4.44 mV (sample 8).
 
 Every bench starts its operating point from the nodesets of benches/kit_sg13g2.sp, which ``paperpad size`` writes from the schematic at ss_cold, and the configuration sets reltol to 1e-4 (README, section 2). The noopiter option, which an earlier design needed at ss_cold, is no longer set.
 
@@ -412,7 +412,7 @@ sf_hot   106.76   373.26   59.67   13.58   354       101.2    81.5     12.22
 fs_cold  107.65   528.12   59.27   13.43   247       126.9    84.9     13.41
 =======  =======  =======  ======  ======  ========  =======  =======  =======
 
-Against the layout of commit 36df7fc (the table of section 8) the phase margin fell by 0.1 to 0.6 degrees and the UGB by about 1%, and the small step fell by 0.9 to 1.4 points at each corner. The couplings of inp to n1 (10.09 fF) and of out to ibias (12.98 fF) are in the layout report (Op-amp layout, section 4). Over 40 fixed-seed mismatch samples at tt the offset was -4.09 mV to 4.47 mV at the mean minus and plus 3 sigma, and the largest magnitude was 2.55 mV (sample 26).
+Against the layout of commit 36df7fc (the table of section 8) the phase margin fell by 0.1 to 0.6 degrees and the UGB by about 1%, and the small step fell by 0.9 to 1.4 points at each corner. The couplings of inp to n1 (10.09 fF) and of out to ibias (12.98 fF) are in the layout report (Op-amp layout, section 4). Over 40 fixed-seed mismatch samples at tt the offset was -4.09 mV to 4.47 mV at the mean minus and plus 3 sigma, and the largest magnitude was 2.55 mV (sample 26). Over 300 samples on the same layout it was -4.27 to 4.69 mV, and 4.14 mV at most (SG13G2 op-amp, crossings).
 
 9. Sizing faults
 ================
@@ -434,22 +434,22 @@ Gains are in dB and supply currents in uA. The cut of the input composite takes 
 10. Step bench
 ==============
 
-The step bench has no row, so sign-off does not run it, and it runs for this report outside CI with ``signoff sim signoff/opamp_sg13g2.toml step`` on the extraction of ``signoff run`` at commit 12dbd40, whose netlist and layout are those of commit 36df7fc. A first run steps the input from VCM - 50 mV to VCM + 50 mV at 1 us and back at 21 us in unity feedback with the 5 pF load, and reads the slew rate between 20% and 80% of each edge, the overshoot on the worse edge and the settling to 1%. A second run ramps the supply from 0 V over 10 us with the input at VCM and reads the time from the start of the ramp until the output stays within 1% of VCM.
+The step bench has no row, so sign-off does not run it, and it runs for this report outside CI with ``signoff sim signoff/opamp_sg13g2.toml step`` on the extraction of ``signoff run signoff/opamp_sg13g2.toml --only drc,lvs,pex,spec`` at commit 354f9d0, the common-centroid layout of section 8.1. A first run steps the input from VCM - 50 mV to VCM + 50 mV at 1 us and back at 21 us in unity feedback with the 5 pF load, and reads the slew rate between 20% and 80% of each edge, the overshoot on the worse edge and the settling to 1%. A second run ramps the supply from 0 V over 10 us with the input at VCM and reads the time from the start of the ramp until the output stays within 1% of VCM.
 
 =======  ===========  ===========  ==========  =========  ==========
 Corner   Rise V/us    Fall V/us    Overshoot   Settle us  Start-up
                                    %                      us
 =======  ===========  ===========  ==========  =========  ==========
-tt       0.216        0.189        17.1        4.3        41.7
-ss_cold  0.206        0.188        18.3        3.7        60.3
-ss_hot   0.203        0.178        18.4        5.2        38.4
-ff_hot   0.207        0.183        16.0        5.1        27.4
-ff_cold  0.203        0.196        16.1        3.5        44.7
-sf_hot   0.204        0.178        16.4        5.2        31.3
-fs_cold  0.214        0.197        17.6        3.5        52.0
+tt       0.216        0.195        17.1        4.2        39.2
+ss_cold  0.213        0.195        18.7        3.6        57.0
+ss_hot   0.204        0.184        18.2        5.0        36.2
+ff_hot   0.203        0.187        15.6        5.0        25.7
+ff_cold  0.201        0.203        16.3        3.4        42.0
+sf_hot   0.202        0.184        16.3        5.0        29.5
+fs_cold  0.217        0.204        17.8        3.4        48.8
 =======  ===========  ===========  ==========  =========  ==========
 
-The 100 mV step overshoots by 16.0% to 18.4%, against 26.0% to 27.9% for the 8.5 nA design (section 12.4), and by a few percent more than the 10 mV step of section 8 at the same corner. The falling edge slews at 0.18 to 0.20 V/us. The output reaches VCM 27 to 60 us after the start of the supply ramp at every corner. The run of commit 370d3d7 gave the same overshoot, settling and start-up, and a rising slew up to 0.006 V/us faster.
+The 100 mV step overshoots by 15.6% to 18.7%, against 26.0% to 27.9% for the 8.5 nA design (section 12.4), and by 3.6 to 4.8 points more than the 10 mV step of section 8.1 at the same corner. The edges slew at 0.18 to 0.22 V/us, and the falling edge is the slower at every corner but ff_cold. The output reaches VCM 26 to 57 us after the start of the supply ramp at every corner.
 
 11. Open items
 ==============

@@ -5,7 +5,7 @@ SKY130 op-amp
 1. Design
 =========
 
-The SKY130 op-amp is the three-stage composite cascode op-amp with a PMOS composite input pair, an NMOS composite load, an NMOS composite driver under a short PMOS load, and an NMOS source follower. It has no compensation capacitor. The dominant pole is set at n1 by the driver's gate and the Miller part of its upper device's gate-drain capacitance. It runs from 1.8 V with VCM at 0.30 V and a 1.0 uA reference drawn out of ibias.
+The SKY130 op-amp is the three-stage composite cascode op-amp with a PMOS composite input pair, an NMOS composite load, an NMOS composite driver under a short PMOS load, and an NMOS source follower. It has no compensation capacitor. The dominant pole is set at n1 by the driver's gate and the Miller part of its upper device's gate-drain capacitance. It runs from 1.8 V with VCM at 0.30 V and a 1.0 uA reference drawn out of ibias. Every figure is for inputs driven from an ideal source. The layout couples inp to n1 (Op-amp layout, section 4), so a source impedance of megohms on inp lowers the phase margin, under the specification's 50 degrees at the cold corners.
 
 Every device is drawn in unit fingers, and the netlist writes each finger as its own instance. The table below is the header of cells/opamp_sky130.spice, written by ``paperpad size --kit sky130`` from designs/opamp_sky130.toml. I0 is read from the IC tables at tt at each device's own VDS and VSB, as the kit characterisation report describes in section 4. MP3, MP4, MN3 and MN4 take the sizes of MP1, MP2, MN1 and MN2.
 
@@ -132,22 +132,22 @@ Against the layout of commit 950fde6, run through ``signoff run signoff/opamp_sk
 6. Further benches
 ==================
 
-The table gives the cmrr, psrr, noise and step benches on the extracted netlist at each corner, from ``signoff sim signoff/opamp_sky130.toml BENCH`` on the extraction of the sign-off run for the design of commit 0c36140. The step figures are the worse of the rising and falling 100 mV steps, and startup_us counts from the start of the 10 us supply ramp.
+The table gives the cmrr, psrr, noise and step benches on the extracted netlist at each corner, from ``signoff sim signoff/opamp_sky130.toml BENCH`` on the extraction of ``signoff run signoff/opamp_sky130.toml --only drc,lvs,pex,spec`` at commit 354f9d0, the common-centroid layout of section 5.1. The step figures are the worse of the rising and falling 100 mV steps, and startup_us counts from the start of the 10 us supply ramp.
 
 =======  ========  ========  =========  =========  ======  ======  ==========  ==========
 Corner   CMRR dB   PSRR dB   vn 1 kHz   vn 10 Hz   Slew    Settle  Overshoot   Start-up
                              nV/rtHz    nV/rtHz    V/us    us      %           us
 =======  ========  ========  =========  =========  ======  ======  ==========  ==========
-tt       109.0     96.2      639        1859       0.082   9.6     18.5        53.5
-ss_cold  102.4     95.4      536        1745       0.096   8.1     29.3        70.7
-ss_hot   109.5     94.7      693        1835       0.087   10.4    19.2        49.3
-ff_hot   144.8     95.7      691        1798       0.069   11.1    15.5        45.7
-ff_cold  103.7     98.3      529        1696       0.084   8.7     25.8        63.5
-sf_hot   129.1     94.6      694        1816       0.081   10.5    18.3        43.7
-fs_cold  104.5     98.2      523        1706       0.092   8.6     27.1        68.5
+tt       108.9     93.9      639        1859       0.068   9.2     20.3        50.3
+ss_cold  102.4     93.6      536        1745       0.081   7.8     30.4        68.9
+ss_hot   109.5     92.6      693        1835       0.072   9.5     21.7        50.0
+ff_hot   146.0     93.4      691        1798       0.058   10.7    17.7        45.5
+ff_cold  103.7     95.9      529        1696       0.069   8.3     26.3        60.6
+sf_hot   128.8     92.5      694        1816       0.069   9.5     21.5        45.6
+fs_cold  104.5     95.8      523        1706       0.073   8.3     26.8        65.6
 =======  ========  ========  =========  =========  ======  ======  ==========  ==========
 
-The noise row (200 nV/rtHz at 1 kHz) is missed at every corner and stands in signoff/pending. At 8.5 nA a side the white floor of the pair and load alone is about 380 nV/rtHz. The common-mode gain changes sign across the corners, so the CMRR reads highest where it passes through zero (ff_hot, sf_hot). The output overshoots the 100 mV step by 16% to 29% although the small-signal phase margin is 57 degrees or more. The step is larger than the linear range of the weak-inversion input pair (about 2 n UT, or 70 mV), so the response is a large-signal one, and its overshoot has not been analysed further. The 10 mV step of section 9, which the input pair follows in its linear range, overshoots by 8.7% to 15.3% on the extraction at commit d9022a0, about half of the figures above, which come from an earlier extraction. By that comparison, about half of the 100 mV step's overshoot comes with the large signal. On power-up the schematic's output follows the supply to about 0.86 V, falls to about 0 V, and settles at VCM once the load's gate node d1 has charged through the nA-level input-stage current, which takes 44 to 71 us on the extracted netlist.
+The noise row (200 nV/rtHz at 1 kHz) is missed at every corner and stands in signoff/pending. At 8.5 nA a side the white floor of the pair and load alone is about 380 nV/rtHz. The common-mode gain changes sign across the corners, so the CMRR reads highest where it passes through zero (ff_hot, sf_hot). The output overshoots the 100 mV step by 18% to 30% although the small-signal phase margin is 55 degrees or more. The step is larger than the linear range of the weak-inversion input pair (about 2 n UT, or 70 mV), so the response is a large-signal one, and its overshoot has not been analysed further. The 10 mV step, which the input pair follows in its linear range, overshoots by 9.1% to 17.5% on the same layout (section 5.1), 0.48 to 0.58 of the figure above at the same corner, so about half of the 100 mV step's overshoot comes with the large signal. On power-up the schematic's output follows the supply to about 0.86 V, falls to about 0 V, and settles at VCM once the load's gate node d1 has charged through the nA-level input-stage current, which takes 46 to 69 us on the extracted netlist.
 
 7. Sizing faults
 ================

@@ -1,6 +1,6 @@
 # paperpad
 
-paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out and extracted block on SKY130 (1.8 V) and SG13G2 (1.2 V). On SKY130 the input pair is PMOS, so the paper's circuit appears with its polarity turned over, and the block meets every row of the specification, while sign-off stays OPEN on two entries of one planted fault that neither the design nor the design gate can fail (signoff/pending). On SG13G2 the input pair is NMOS, as in the paper, with a PMOS composite load and driver, the devices on the first-stage output are thick-oxide, and the first stage runs at 25 nA a side, the current that the first-stage study picks. It meets every row of the specification, while sign-off stays OPEN on one planted sizing fault that the design cannot fail (signoff/pending).
+paperpad sizes the three-stage composite cascode op-amp of "A 97dB, 21 μW uncompensated CMOS Operational Amplifier Design for Biomedical Applications" by its inversion-coefficient method, and takes it to a laid-out and extracted block on SKY130 (1.8 V) and SG13G2 (1.2 V). On SKY130 the input pair is PMOS, so the paper's circuit appears with its polarity turned over, and the block meets every binding row of the specification and misses the noise stretch row, while sign-off stays OPEN on two entries of one planted fault that neither the design nor the design gate can fail (signoff/pending). On SG13G2 the input pair is NMOS, as in the paper, with a PMOS composite load and driver, the devices on the first-stage output are thick-oxide, and the first stage runs at 25 nA a side, the current that the first-stage study picks. It meets every binding row of the specification and misses the noise stretch row, while sign-off stays OPEN on one planted sizing fault that the design cannot fail (signoff/pending).
 
 ## 1. Set-up
 
